@@ -1,0 +1,51 @@
+# esker-wake
+#   make typ                 gain, NF, S11 and power at the typical corner, on transistors
+#   make wake CORNER=NAME    enable pulse, calibration under d_cosim, settling of the core current (PNG in build/)
+#   make test                pytest, then the whole sign-off (signoff run), and the pending list
+#   make netlist | venv | cosim | rtl-bench
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lna_core core_passives rf_input bias_mirror idac6 cal_comparator sf_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+VENV := build/venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/esker_wake.toml
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CORNER ?= tt
+
+.PHONY: typ wake test netlist venv cosim
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder (an empty HOME has none) and undo in memory when many start at once.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; exit 1; }
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+include rtl/rtl.mk
+
+# The typical corner's four figures, each from its own bench (signoff sim), as `name = value`.
+typ: netlist venv cosim
+	@signoff sim $(CONFIG) ac noise s11 power --corner tt --samples 0 --out build/typ >build/typ.log 2>&1 || { tail -30 build/typ.log; exit 1; }
+	@python3 benches/figures.py build/typ.log gain_db nf_db s11_max_db p_active_mw
+
+wake: netlist venv cosim
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
+	@signoff sim $(CONFIG) wake --corner $(CORNER) --out build/wake-$(CORNER) >build/wake-$(CORNER).log 2>&1 || { tail -30 build/wake-$(CORNER).log; exit 1; }
+	@python3 benches/figures.py build/wake-$(CORNER).log t_settle_us code done
+	@$(PY) benches/plot_wake.py build/wake-$(CORNER) build/wake-$(CORNER).png
+
+test: netlist venv cosim
+	$(PY) -m pytest -q tests
+	@echo "--- signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+	signoff run $(CONFIG) -j $$(nproc) > build/signoff.log 2>&1; rc=$$?; cat build/signoff.log; \
+	  tail -1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && [ $$rc = 0 ]

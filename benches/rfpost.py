@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""NF and S11 post of the noise, s11 and cm benches (numpy and scikit-rf).
+
+    build/venv/bin/python benches/rfpost.py noise|s11|zin_cm
+
+runs from the project root after the deck, reads the deck's files in $SIGNOFF_DIR and prints figures as
+`name = number`. Anything missing or unparsable exits non-zero and prints no figure.
+
+Files (ngspice `wrdata` with `set wr_vecnames` and `set wr_singlescale`: one header line of names, then one
+frequency column and one column per real vector, two (real, imaginary) per complex vector):
+  noise.dat   frequency onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c   (noise1 plot, V/sqrt(Hz), C)
+  zin_dm.dat  frequency zin_dm zin_dm        Zin,dm = V(RFINP,RFINN) / Idm (1 A AC into RFINP, out of RFINN), ohms
+  zin_cm.dat  frequency zin_cm zin_cm        Zin,cm = Vcm / (Ip + In), Vcm = (V(RFINP)+V(RFINN))/2, ohms
+The known-answer decks tests/cases/nf_pad_netlist.sp, zin_dm_rc.sp and zin_cm_rc.sp write them with the
+same lines as benches/noise.sp, s11.sp and cm.sp.
+"""
+import os
+import sys
+
+for _var in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):   # one core is plenty
+    os.environ.setdefault(_var, "1")
+
+import numpy as np  # noqa: E402
+import skrf  # noqa: E402
+
+T0_K = 290.0                  # reference source temperature of the noise figure
+F_NF = 2.44e9                 # NF frequency
+BAND = (2.40e9, 2.48e9)       # S11 band
+WIDE = (0.5e9, 10e9)          # stability band: Re Zin over it
+Z0_DM = 100.0                 # differential source impedance
+F_TOL = 1e3                   # Hz: grid points within this of a band edge count as the edge
+MAX_BAND_STEP = 10e6          # Hz: the S11 band must be sampled at least this densely
+TEMP_TOL_C = 0.01             # the deck's source resistors must sit at SIGNOFF_TEMP
+
+
+class PostError(Exception):
+    """A figure that cannot be computed: the post fails, never prints a default."""
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file by name: {name: array}, complex where a name is repeated."""
+    if not os.path.isfile(path):
+        raise PostError(f"{path}: missing")
+    with open(path) as fh:
+        names = fh.readline().split()
+        try:
+            data = np.loadtxt(fh, ndmin=2)
+        except ValueError as exc:
+            raise PostError(f"{path}: unparsable ({exc})") from None
+    if not names or names[0] != "frequency":
+        raise PostError(f"{path}: no wrdata header with a frequency column (set wr_vecnames, wr_singlescale)")
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise PostError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for header {names}")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: non-finite values")
+    cols, i = {"frequency": data[:, 0]}, 1
+    while i < len(names):
+        if i + 1 < len(names) and names[i + 1] == names[i]:      # complex vector: real, imaginary
+            cols[names[i]] = data[:, i] + 1j * data[:, i + 1]
+            i += 2
+        else:
+            cols[names[i]] = data[:, i]
+            i += 1
+    if np.any(np.diff(cols["frequency"]) <= 0):
+        raise PostError(f"{path}: frequency not increasing")
+    return cols
+
+
+def column(cols, name, path, complex_=False):
+    if name not in cols:
+        raise PostError(f"{path}: no column {name}")
+    if np.iscomplexobj(cols[name]) != complex_:
+        raise PostError(f"{path}: {name} must be {'complex' if complex_ else 'real'}")
+    return cols[name]
+
+
+def interp_at(f, y, f0, what):
+    """y(f0), linear in frequency; f0 must lie inside the grid (no extrapolation)."""
+    if not f[0] - F_TOL <= f0 <= f[-1] + F_TOL:
+        raise PostError(f"{what}: {f0:g} Hz outside the grid {f[0]:g}..{f[-1]:g} Hz")
+    return float(np.interp(f0, f, y))
+
+
+# ---------------------------------------------------------------- noise figure
+def noise_factor(n_total, n_src, temp_k):
+    """F with the source at 290 K, from output noise densities (V^2/Hz) of a run where all sits at T.
+
+    The source resistors at T give N_src at the output; at 290 K they would give N_src*290/T, and every
+    other contribution is unchanged:
+        F = (N_total - N_src + N_src*290/T) / (N_src*290/T)
+    """
+    if not n_src > 0:
+        raise PostError(f"source noise {n_src:g} V^2/Hz: not positive")
+    if n_total < n_src * (1 - 1e-6):
+        raise PostError(f"total noise {n_total:g} below the source's share {n_src:g} V^2/Hz")
+    n_src0 = n_src * T0_K / temp_k
+    return (n_total - n_src + n_src0) / n_src0
+
+
+def nf_from_file(path, temp_c):
+    """NF in dB at 2.44 GHz from noise.dat; the source is rsp + rsn (two 50 ohm, 100 ohm differential)."""
+    cols = read_wrdata(path)
+    f = cols["frequency"]
+    for name in ("temp_rsp_c", "temp_rsn_c"):        # the deck's own resistor temperatures
+        t = column(cols, name, path)
+        if np.max(np.abs(t - temp_c)) > TEMP_TOL_C:
+            raise PostError(f"{path}: {name} = {t[0]:g} C, but SIGNOFF_TEMP = {temp_c:g} C")
+    # ngspice's noise densities are V/sqrt(Hz); uncorrelated contributions add in V^2/Hz
+    n_total = column(cols, "onoise_spectrum", path) ** 2
+    n_src = column(cols, "onoise_rsp", path) ** 2 + column(cols, "onoise_rsn", path) ** 2
+    f_nf = noise_factor(interp_at(f, n_total, F_NF, path), interp_at(f, n_src, F_NF, path),
+                        temp_c + 273.15)
+    return 10 * np.log10(f_nf)
+
+
+# ---------------------------------------------------------------- S11 and Re Zin
+def s11_from_zin(f, zin, z0=Z0_DM):
+    """Complex S11 of a one-port of impedance zin(f) in a z0 system: S11 = (Zin - z0)/(Zin + z0)."""
+    freq = skrf.Frequency.from_f(np.asarray(f, float), unit="hz")
+    z = np.asarray(zin, complex).reshape(-1, 1, 1)
+    ntwk = skrf.Network(frequency=freq, s=skrf.network.z2s(z, z0=z0), z0=z0)
+    return ntwk.s[:, 0, 0]
+
+
+def band_mask(f, lo, hi, what, max_step=None):
+    """Grid points in lo..hi; the grid must reach both edges (and be dense enough if max_step)."""
+    m = (f >= lo - F_TOL) & (f <= hi + F_TOL)
+    fb = f[m]
+    if fb.size < 2 or fb[0] > lo + F_TOL or fb[-1] < hi - F_TOL:
+        raise PostError(f"{what}: the grid does not cover {lo:g}..{hi:g} Hz")
+    if max_step is not None and np.max(np.diff(fb)) > max_step:
+        raise PostError(f"{what}: grid step {np.max(np.diff(fb)):g} Hz in {lo:g}..{hi:g} Hz, above {max_step:g}")
+    return m
+
+
+def s11_figures(path):
+    """(worst S11 in dB over 2.40-2.48 GHz, minimum Re Zin,dm over 0.5-10 GHz in ohms) from zin_dm.dat."""
+    cols = read_wrdata(path)
+    f, zin = cols["frequency"], column(cols, "zin_dm", path, complex_=True)
+    band = band_mask(f, *BAND, path, MAX_BAND_STEP)
+    wide = band_mask(f, *WIDE, path)
+    s11_db = 20 * np.log10(np.abs(s11_from_zin(f[band], zin[band])))
+    return float(np.max(s11_db)), float(np.min(zin[wide].real))
+
+
+def re_zin_cm_min(path):
+    """Minimum Re Zin,cm over 0.5-10 GHz in ohms from zin_cm.dat."""
+    cols = read_wrdata(path)
+    f, zin = cols["frequency"], column(cols, "zin_cm", path, complex_=True)
+    return float(np.min(zin[band_mask(f, *WIDE, path)].real))
+
+
+# ---------------------------------------------------------------- command line
+def figures(mode, run_dir, env):
+    if mode == "noise":
+        if "SIGNOFF_TEMP" not in env:
+            raise PostError("SIGNOFF_TEMP not set")
+        try:
+            temp_c = float(env["SIGNOFF_TEMP"])
+        except ValueError:
+            raise PostError(f"SIGNOFF_TEMP = {env['SIGNOFF_TEMP']!r}: not a number") from None
+        return {"nf_db": nf_from_file(os.path.join(run_dir, "noise.dat"), temp_c)}
+    if mode == "s11":
+        s11_max, re_min = s11_figures(os.path.join(run_dir, "zin_dm.dat"))
+        return {"s11_max_db": s11_max, "re_zin_dm_min_ohm": re_min}
+    if mode == "zin_cm":
+        return {"re_zin_cm_min_ohm": re_zin_cm_min(os.path.join(run_dir, "zin_cm.dat"))}
+    raise PostError(f"unknown mode {mode!r}: noise, s11 or zin_cm")
+
+
+def main(argv, env):
+    if len(argv) != 2:
+        print("usage: rfpost.py noise|s11|zin_cm   (files in $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        if not env.get("SIGNOFF_DIR"):
+            raise PostError("SIGNOFF_DIR not set")
+        figs = figures(argv[1], env["SIGNOFF_DIR"], env)
+        for name, value in figs.items():
+            if not np.isfinite(value):
+                raise PostError(f"{name} = {value}: not finite")
+    except PostError as exc:
+        print(f"rfpost: {exc}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv, os.environ))

@@ -1,0 +1,19 @@
+esker-wake wake: enable to core current within 3 % of its final value, calibration included
+* sar_cal under d_cosim (Verilator); two wake-ups, EN 5 ns before and 5 ns after a CLK rising edge
+* (DR-3): the worse settling time is printed, with DONE (both wake-ups must end with DONE = 1, DR-8)
+* and the code of the slower one.
+.include fixture_tran.sp
+.control
+set num_threads=1
+.include wake_tran.inc
+if tset1 > tset2
+  let t_settle_us = tset1
+  let code = code1
+else
+  let t_settle_us = tset2
+  let code = code2
+end
+let done = done1 * done2
+print t_settle_us code done
+.endc
+.end

@@ -1,0 +1,33 @@
+* esker_wake: analog top of the duty-cycled 2.44 GHz differential LNA (hand-written; leaf cells are the
+* xschem schematics, netlisted by make into build/netlist/). The coils stay outside the drawn core.
+*
+* Ports: RFINP RFINN   differential RF input pins (100 ohm differential source)
+*        OUTP OUTN     buffered outputs, each into the mixer input (200 fF || 1 kohm in the benches)
+*        EN            enable, active high (asynchronous; the analog turns on at once)
+*        CLK           10 MHz calibration clock; the comparator evaluates on its falling edge
+*        IREF          reference current pin: the SoC sinks 75 uA from it while EN is high
+*        CMP           comparator decision, 1 = replica current above target
+*        CMP_EN HALF B5..B0   from the calibration logic (sar_cal)
+*        REP           replica drain (kept as a pin so benches read it on the extracted core too)
+*        VDDLNA        the load transformer's centre tap: the core current is this pin's current alone
+*        VDD VSS       1.2 V supply and ground
+*
+* Sizes of the passives that live here (see the architecture, budgets):
+*   Lg = 7.2 nH a side (Q 30): resonates Cc in series with the pair's input capacitance at 2.44 GHz.
+*   Degeneration transformer: 0.7 nH a coil, k = 0.5, so Ls(1+k) = 1.05 nH a side; with the pair's
+*     omega_T ~ 48e9 rad/s, Re Zin = omega_T*Ls(1+k) ~ 45-50 ohm a side.
+*   Load transformer: 1.0 nH a coil, k = 0.7, so 2L(1+k) = 3.4 nH differential with ~2.7 pF a side.
+.subckt esker_wake RFINP RFINN OUTP OUTN EN CLK IREF CMP CMP_EN HALF B5 B4 B3 B2 B1 B0 REP VDDLNA VDD VSS
+xrfin RFINP RFINN GP0 GN0 VBG VSS rf_input
+xlgp GP0 GP coil l=7.2n q=30
+xlgn GN0 GN coil l=7.2n q=30
+xcore GP GN SP SN TAIL DP DN VBG VTAIL REP EN VDD VSS lna_core
+xdeg SP TAIL SN xfmr l=0.7n k=0.5 q=10
+xload DP VDDLNA DN xfmr l=1.0n k=0.7 q=10
+xpas DP DN TAIL VSS core_passives
+xbufp DP OUTP EN VDD VSS sf_buffer
+xbufn DN OUTN EN VDD VSS sf_buffer
+xbias IDAC VTAIL VBG VPB EN VDD VSS bias_mirror
+xdac B5 B4 B3 B2 B1 B0 HALF VPB IDAC EN VDD VSS idac6
+xcmp REP IREF CLK CMP_EN EN CMP VDD VSS cal_comparator
+.ends esker_wake

@@ -1,0 +1,24 @@
+* Re Zin,cm known answer: Zin,cm of the RC one-port in rc_oneport.sp, written as benches/cm.sp writes it
+.param r1=30 r2=100 c1=1e-12
+.include rc_oneport.sp
+
+* --- benches/cm.sp's sources: vsrc through an ideal balun (off here), vcm under the balun, 50 ohm a pin
+vsrc in 0 dc 0 ac 1
+ebalp srcp cmn in 0 0.5
+ebaln srcn cmn in 0 -0.5
+vcm cmn 0 dc 0 ac 0
+rsp srcp rfinp 50
+rsn srcn rfinn 50
+
+.control
+set num_threads=1
+* --- benches/cm.sp's common-mode run and its Zin,cm = Vcm / (Ip + In), pin currents through rsp and rsn
+alter vsrc acmag = 0
+alter vcm acmag = 1
+ac lin 1901 0.5e9 10e9
+let zin_cm = ((v(rfinp) + v(rfinn)) / 2) / ((v(cmn) - v(rfinp)) / 50 + (v(cmn) - v(rfinn)) / 50)
+set wr_vecnames
+set wr_singlescale
+wrdata zin_cm.dat zin_cm
+.endc
+.end

@@ -1,0 +1,180 @@
+"""Known answers for benches/rfpost.py (NF, S11, Re Zin), through ngspice and the post's command line.
+
+NF: a matched 100 ohm differential pad of loss L, driven and named as in the noise bench, all at T:
+    F = 1 + (L - 1)*T/290        (F = L at 290 K; the uncorrected N_total/N_src would read L at any T)
+S11: a symmetric RC one-port, each pin to ground through Zh = r1 + (r2 || c1):
+    Zin,dm = 2*Zh,  Zin,cm = Zh/2,  S11 = (Zin,dm - 100)/(Zin,dm + 100)
+The decks are in tests/cases/ and are run in a temporary folder, as the sign-off tool runs a bench.
+"""
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+for _var in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):   # stay on one core
+    os.environ.setdefault(_var, "1")
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+POST = ROOT / "benches" / "rfpost.py"
+
+_spec = importlib.util.spec_from_file_location("rfpost", POST)
+rfpost = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(rfpost)
+
+NF_TOL_DB = 0.05
+S11_TOL_DB = 0.05
+S11_TOL_DEG = 1.0
+
+
+def deck_values(deck):
+    """{name: value} of the deck's .param lines (plain numbers) and its .temp as 'temp'."""
+    vals = {}
+    for line in (CASES / deck).read_text().splitlines():
+        if line.lower().startswith(".param"):
+            vals.update({k: float(v) for k, v in re.findall(r"(\w+)=([-+0-9.eE]+)(?=\s|$)", line)})
+        elif line.lower().startswith(".temp"):
+            vals["temp"] = float(line.split()[1])
+    return vals
+
+
+def run_deck(tmp_path, deck, include, out):
+    """Run a case deck with ngspice in tmp_path; return the folder, which must hold the file `out`."""
+    assert shutil.which("ngspice"), "ngspice not on PATH: the known-answer tests cannot run"
+    for name in (deck, include):
+        shutil.copy(CASES / name, tmp_path / name)
+    res = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert res.returncode == 0, res.stdout + res.stderr
+    assert (tmp_path / out).is_file(), f"ngspice wrote no {out}:\n{res.stdout}{res.stderr}"
+    return tmp_path
+
+
+def post(mode, run_dir, temp_c=None):
+    """Run the post as the sign-off tool does: from the project root, folder in SIGNOFF_DIR."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env["SIGNOFF_DIR"] = str(run_dir)
+    if temp_c is not None:
+        env["SIGNOFF_TEMP"] = repr(temp_c)
+    return subprocess.run([sys.executable, str(POST), mode], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(res):
+    assert res.returncode == 0, res.stderr
+    figs = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in res.stdout.splitlines())
+    return {k: float(v) for k, v in figs.items()}
+
+
+def zh(f, v):
+    """Half-circuit impedance of rc_oneport.sp: r1 + (r2 || c1)."""
+    w = 2 * np.pi * np.asarray(f)
+    return v["r1"] + v["r2"] / (1 + 1j * w * v["r2"] * v["c1"])
+
+
+# ---------------------------------------------------------------- NF of a matched pad
+@pytest.mark.parametrize("deck", ["nf_pad_3db_290k.sp", "nf_pad_10db_290k.sp",
+                                  "nf_pad_10db_85c.sp", "nf_pad_3db_m40c.sp"])
+def test_nf_of_matched_pad(tmp_path, deck):
+    v = deck_values(deck)
+    run_deck(tmp_path, deck, "nf_pad_netlist.sp", "noise.dat")
+    nf_db = figures(post("noise", tmp_path, v["temp"]))["nf_db"]
+    loss = 10 ** (v["loss_db"] / 10)
+    t_k = v["temp"] + 273.15
+    expected = 10 * math.log10(1 + (loss - 1) * t_k / 290)
+    assert abs(nf_db - expected) < NF_TOL_DB, (nf_db, expected)
+    if abs(t_k - 290) < 1e-9:
+        assert abs(nf_db - v["loss_db"]) < NF_TOL_DB      # NF equals the loss at 290 K
+    else:
+        assert abs(expected - v["loss_db"]) > 5 * NF_TOL_DB  # the 290 K correction is really exercised
+
+
+def test_nf_fails_on_wrong_temperature(tmp_path):
+    """The deck's source resistors must sit at SIGNOFF_TEMP (a deck that sets its own .temp fails)."""
+    run_deck(tmp_path, "nf_pad_10db_85c.sp", "nf_pad_netlist.sp", "noise.dat")
+    res = post("noise", tmp_path, 27.0)
+    assert res.returncode != 0 and res.stdout == ""
+
+
+def test_nf_fails_without_temperature(tmp_path):
+    run_deck(tmp_path, "nf_pad_3db_290k.sp", "nf_pad_netlist.sp", "noise.dat")
+    res = post("noise", tmp_path, None)
+    assert res.returncode != 0 and res.stdout == ""
+
+
+# ---------------------------------------------------------------- S11 and Re Zin of an RC one-port
+def test_s11_of_rc_oneport(tmp_path):
+    deck = "zin_dm_rc.sp"
+    v = deck_values(deck)
+    run_deck(tmp_path, deck, "rc_oneport.sp", "zin_dm.dat")
+    cols = rfpost.read_wrdata(tmp_path / "zin_dm.dat")
+    f, zin = cols["frequency"], cols["zin_dm"]
+    z_ref = 2 * zh(f, v)
+    s11 = rfpost.s11_from_zin(f, zin)
+    s11_ref = (z_ref - 100) / (z_ref + 100)
+    assert np.max(np.abs(20 * np.log10(np.abs(s11 / s11_ref)))) < S11_TOL_DB
+    assert np.max(np.abs(np.degrees(np.angle(s11 / s11_ref)))) < S11_TOL_DEG
+
+    figs = figures(post("s11", tmp_path))
+    band = (f >= 2.40e9 - 1e3) & (f <= 2.48e9 + 1e3)
+    assert np.count_nonzero(band) == 17
+    assert abs(figs["s11_max_db"] - np.max(20 * np.log10(np.abs(s11_ref[band])))) < S11_TOL_DB
+    assert figs["re_zin_dm_min_ohm"] == pytest.approx(np.min(z_ref.real), rel=1e-4)
+    assert figs["re_zin_dm_min_ohm"] == pytest.approx(2 * zh(10e9, v).real, rel=1e-4)  # at 10 GHz
+
+
+def test_negative_re_zin_dm(tmp_path):
+    """A one-port with negative Re Zin (as an unstable input would show) is reported with its sign."""
+    deck = "zin_dm_negr.sp"
+    v = deck_values(deck)
+    run_deck(tmp_path, deck, "rc_oneport.sp", "zin_dm.dat")
+    figs = figures(post("s11", tmp_path))
+    assert figs["re_zin_dm_min_ohm"] < 0
+    assert figs["re_zin_dm_min_ohm"] == pytest.approx(2 * zh(10e9, v).real, rel=1e-4)
+    z = 2 * zh(np.linspace(2.40e9, 2.48e9, 17), v)
+    assert abs(figs["s11_max_db"] - np.max(20 * np.log10(np.abs((z - 100) / (z + 100))))) < S11_TOL_DB
+
+
+def test_re_zin_cm_of_rc_oneport(tmp_path):
+    deck = "zin_cm_rc.sp"
+    v = deck_values(deck)
+    run_deck(tmp_path, deck, "rc_oneport.sp", "zin_cm.dat")
+    cols = rfpost.read_wrdata(tmp_path / "zin_cm.dat")
+    f, zin = cols["frequency"], cols["zin_cm"]
+    np.testing.assert_allclose(zin, zh(f, v) / 2, rtol=1e-5)
+    figs = figures(post("zin_cm", tmp_path))
+    assert figs["re_zin_cm_min_ohm"] == pytest.approx(zh(10e9, v).real / 2, rel=1e-4)
+
+
+# ---------------------------------------------------------------- the post fails rather than guess
+def test_s11_from_zin_exact():
+    s = rfpost.s11_from_zin([1e9, 2e9, 3e9], [100, 0, 100j])
+    np.testing.assert_allclose(s, [0, -1, 1j], atol=1e-12)
+
+
+def write_zin(path, f, columns, names):
+    header = " ".join(["frequency"] + names)
+    np.savetxt(path, np.column_stack([f] + columns), header=header, comments="")
+
+
+def test_post_fails_on_missing_or_bad_files(tmp_path):
+    for mode in ("noise", "s11", "zin_cm"):                      # nothing written
+        res = post(mode, tmp_path, 27.0)
+        assert res.returncode != 0 and res.stdout == ""
+    f = np.linspace(0.5e9, 10e9, 1901)
+    write_zin(tmp_path / "zin_dm.dat", f, [np.full_like(f, 50.0)], ["zin_dm"])   # real, not complex
+    assert post("s11", tmp_path).returncode != 0
+    fs = np.linspace(0.5e9, 10e9, 20)                             # 0.5 GHz steps: band not dense
+    write_zin(tmp_path / "zin_dm.dat", fs, [np.full_like(fs, 50.0), np.zeros_like(fs)], ["zin_dm", "zin_dm"])
+    assert post("s11", tmp_path).returncode != 0
+    fn = np.linspace(1e9, 10e9, 1801)                             # does not reach 0.5 GHz
+    write_zin(tmp_path / "zin_cm.dat", fn, [np.full_like(fn, 50.0), np.zeros_like(fn)], ["zin_cm", "zin_cm"])
+    assert post("zin_cm", tmp_path).returncode != 0
+    res = post("nf", tmp_path, 27.0)                              # unknown mode
+    assert res.returncode != 0 and res.stdout == ""
