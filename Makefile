@@ -31,7 +31,7 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet -r requirements.txt
 	touch $@
 
-include rtl/rtl.mk
+-include rtl/rtl.mk
 
 # The typical corner's four figures, each from its own bench (signoff sim), as `name = value`.
 typ: netlist venv cosim

@@ -18,13 +18,14 @@ set num_threads=1
 .include sar_op.inc
 ac lin 1901 0.5e9 10e9
 let gdm = db((v(xdut.dp) - v(xdut.dn)) / (v(rfinp) - v(rfinn)))
+set dmplot = $curplot
 alter vsrc acmag = 0
 alter vcm acmag = 1
 ac lin 1901 0.5e9 10e9
 let gcm = db((v(xdut.dp) + v(xdut.dn)) / (v(rfinp) + v(rfinn)))
-let rej = ac1.gdm - gcm
+let rej = {$dmplot}.gdm - gcm
 meas ac rejection_db min rej from=2.40e9 to=2.48e9
-meas ac gdm_db find ac1.gdm at=2.44e9
+meas ac gdm_db find {$dmplot}.gdm at=2.44e9
 meas ac gcm_db find gcm at=2.44e9
 let zin_cm = ((v(rfinp) + v(rfinn)) / 2) / ((v(cmn) - v(rfinp)) / 50 + (v(cmn) - v(rfinn)) / 50)
 set wr_vecnames

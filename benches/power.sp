@@ -16,7 +16,7 @@ meas tran is1 avg isup from=$&pa1 to=$&w1b
 meas tran is2 avg isup from=$&pa2 to=$&w2b
 let p1 = is1 * v(vdd)[0] * 1000
 let p2 = is2 * v(vdd)[0] * 1000
-if p1 > p2
+if p1 gt p2
   let p_active_mw = p1
 else
   let p_active_mw = p2

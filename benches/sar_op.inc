@@ -1,21 +1,26 @@
 * SAR search on op (for the small-signal benches): HALF on while searching, one bit a step from the
-* MSB, keep the trial bit while V(REP) > V(IREF) (replica current below 4 x IREF), then HALF off.
+* MSB, keep the trial bit while V(REP) is above V(IREF) (replica current below 4 x IREF), then HALF off.
+* Each op makes a new plot, so the search's state is kept in shell variables (set), not vectors.
 op
-let vddv = v(vdd)
-alter vhalf dc = $&vddv
-let code = 0
-let wt = 32
+let tmp = v(vdd)
+set vddv = "$&tmp"
+set code = 0
+set wt = 32
+alter vhalf dc = $vddv
 foreach bit vb5 vb4 vb3 vb2 vb1 vb0
-  alter $bit dc = $&vddv
+  alter $bit dc = $vddv
   op
-  if v(rep) < v(iref)
+  if v(rep) lt v(iref)
     alter $bit dc = 0
   else
-    let code = code + wt
+    let tmp = $code + $wt
+    set code = "$&tmp"
   end
-  let wt = wt / 2
+  let tmp = $wt / 2
+  set wt = "$&tmp"
 end
 alter vhalf dc = 0
 op
+let code = $code
 let icore_ma = -i(vddl) * 1000
 print code icore_ma

@@ -13,14 +13,14 @@ let e1 = abs(ifin1 - itarget) / itarget * 100
 let e2 = abs(ifin2 - itarget) / itarget * 100
 let u1 = abs(iun1 - itarget) / itarget * 100
 let u2 = abs(iun2 - itarget) / itarget * 100
-if e1 > e2
+if e1 gt e2
   let ibias_err_pct = e1
   let code = code1
 else
   let ibias_err_pct = e2
   let code = code2
 end
-if u1 > u2
+if u1 gt u2
   let ibias_untrimmed_pct = u1
 else
   let ibias_untrimmed_pct = u2

@@ -6,7 +6,7 @@ esker-wake wake: enable to core current within 3 % of its final value, calibrati
 .control
 set num_threads=1
 .include wake_tran.inc
-if tset1 > tset2
+if tset1 gt tset2
   let t_settle_us = tset1
   let code = code1
 else
@@ -15,5 +15,9 @@ else
 end
 let done = done1 * done2
 print t_settle_us code done
+* the core current against time, for the plot of make wake
+set wr_vecnames
+set wr_singlescale
+wrdata wake.dat icore v(en) v(done) v(half)
 .endc
 .end

@@ -32,13 +32,13 @@ let wt = 1
 foreach bit b0 b1 b2 b3 b4 b5
   meas tran vb1 find v($bit) at=$&w1b
   meas tran vb2 find v($bit) at=$&w2b
-  if vb1 > vth
+  if vb1 gt vth
     let code1 = code1 + wt
   end
-  if vb2 > vth
+  if vb2 gt vth
     let code2 = code2 + wt
   end
   let wt = wt * 2
 end
-let done1 = dn1 > vth
-let done2 = dn2 > vth
+let done1 = dn1 gt vth
+let done2 = dn2 gt vth
