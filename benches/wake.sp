@@ -13,11 +13,11 @@ else
   let t_settle_us = tset2
   let code = code2
 end
-let done = done1 * done2
-print t_settle_us code done
-* the core current against time, for the plot of make wake
+* the core current against time, for the plot of make wake (before a vector named done hides v(done))
 set wr_vecnames
 set wr_singlescale
 wrdata wake.dat icore v(en) v(done) v(half)
+let done = done1 * done2
+print t_settle_us code done
 .endc
 .end

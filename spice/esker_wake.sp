@@ -19,8 +19,8 @@
 *   Load transformer: 1.0 nH a coil, k = 0.7, so 2L(1+k) = 3.4 nH differential with ~2.7 pF a side.
 .subckt esker_wake RFINP RFINN OUTP OUTN EN CLK IREF CMP CMP_EN HALF B5 B4 B3 B2 B1 B0 REP VDDLNA VDD VSS
 xrfin RFINP RFINN GP0 GN0 VBG VSS rf_input
-xlgp GP0 GP coil l=7.2n q=30
-xlgn GN0 GN coil l=7.2n q=30
+xlgp GP0 GP coil l=9.2n q=30
+xlgn GN0 GN coil l=9.2n q=30
 xcore GP GN SP SN TAIL DP DN VBG VTAIL REP EN VDD VSS lna_core
 xdeg SP TAIL SN xfmr l=0.7n k=0.5 q=10
 xload DP VDDLNA DN xfmr l=1.0n k=0.7 q=10

@@ -1,0 +1,68 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias_mirror: base current, VPB for the DAC, the tail diode at VTAIL, the VBG branch} 0 -400 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=IDAC}
+C {iopin.sym} -400 -270 0 0 {name=p2 lab=VTAIL}
+C {iopin.sym} -400 -240 0 0 {name=p3 lab=VBG}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=VPB}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=EN}
+C {iopin.sym} -400 -150 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 l=4u w=75u ng=125 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 20 30 0 1 {name=l10 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 20 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
+T {reference diode: 125 units of 0.6u/4u (the DAC's unit), near weak inversion so Vsg ~ 0.61 V moves little; VPB from the base alone (DR-2)} 70 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB w=1u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 0 {name=l12 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 0 230 0 0 {name=l13 sig_type=std_logic lab=NB}
+T {Rb ~ 11 kohm rppd: base current (VDD - Vsg)/Rb ~ 53 uA at tt; ~6 pF of PMOS gates on VPB settle in < 0.15 us at this current (start within the hold, DR-3); s = 0.79 to 1.27 over the corners (rppd spread, VDD, Vth), no start-up loop} 70 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l14 sig_type=std_logic lab=NB}
+C {lab_pin.sym} -20 400 0 0 {name=l15 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 430 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {opens the reference branch when EN is low (DR-7)} 70 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 600 0 0 {name=l19 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 630 0 1 {name=l20 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 20 600 0 1 {name=l21 sig_type=std_logic lab=VDD}
+T {pulls VPB to VDD when EN is low: every PMOS of the mirror and the DAC off} 70 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPB l=4u w=75u ng=125 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 800 0 0 {name=l23 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 20 830 0 1 {name=l24 sig_type=std_logic lab=IDAC}
+C {lab_pin.sym} 20 800 0 1 {name=l25 sig_type=std_logic lab=VDD}
+T {base copy: 125 units, 1:1 with the reference, 0.72 T s with T = 75 uA (s = 0.95 at tt)} 70 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RT w=1u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 970 0 0 {name=l26 sig_type=std_logic lab=IDAC}
+C {lab_pin.sym} 0 1030 0 0 {name=l27 sig_type=std_logic lab=VTAIL}
+T {~2.1 kohm: keeps the DAC's steps off the 37 tail gates (~7 pF); VTAIL = V(IDAC) at DC} 70 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MD l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l28 sig_type=std_logic lab=IDAC}
+C {lab_pin.sym} -20 1200 0 0 {name=l29 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 20 1230 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l31 sig_type=std_logic lab=VSS}
+T {the diode: one tail unit, 10u/2u as the core's 32 and the replica's 4, carries base + DAC = T after the trim} 70 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPG l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1400 0 0 {name=l33 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 20 1430 0 1 {name=l34 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 20 1400 0 1 {name=l35 sig_type=std_logic lab=VDD}
+T {VBG branch current ~ 60 uA: the VBG node carries both DC blocks Cc (2 x 5 pF) through Rb, and must settle within the hold} 70 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MG l=0.13u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l36 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 880 0 0 0 {name=l37 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 920 30 0 1 {name=l38 sig_type=std_logic lab=SG}
+C {lab_pin.sym} 920 0 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {VBG diode: one pair unit (25u/0.13u, 4 fingers), ~0.8 of the pair's current density} 970 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RG w=1u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 170 0 0 {name=l40 sig_type=std_logic lab=SG}
+C {lab_pin.sym} 900 230 0 0 {name=l41 sig_type=std_logic lab=VSS}
+T {~6 kohm under the diode: tail Vds ~ 0.35 V at tt, 0.29 V at ss_hot, about 0.1 V above its saturation edge (DR-9)} 970 160 0 0 0.2 0.2 {}
