@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_mirror: base current, VPB for the DAC, the tail diode at VTAIL, the VBG branch} 0 -400 0 0 0.4 0.4 {}
+T {bias_mirror: base current, VPB for the DAC, the tail diode at VTAIL, the VBG branch from the trimmed current} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IDAC}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VTAIL}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VBG}
@@ -50,19 +50,37 @@ C {lab_pin.sym} -20 1200 0 0 {name=l29 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 20 1230 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {the diode: one tail unit, 10u/2u as the core's 32 and the replica's 4, carries base + DAC = T after the trim} 70 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MPG l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1400 0 0 {name=l33 sig_type=std_logic lab=VPB}
-C {lab_pin.sym} 20 1430 0 1 {name=l34 sig_type=std_logic lab=VBG}
-C {lab_pin.sym} 20 1400 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {VBG branch current ~ 60 uA: the VBG node carries both DC blocks Cc (2 x 5 pF) through Rb, and must settle within the hold} 70 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MG l=0.13u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l36 sig_type=std_logic lab=VBG}
-C {lab_pin.sym} 880 0 0 0 {name=l37 sig_type=std_logic lab=VBG}
-C {lab_pin.sym} 920 30 0 1 {name=l38 sig_type=std_logic lab=SG}
-C {lab_pin.sym} 920 0 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {VBG diode: one pair unit (25u/0.13u, 4 fingers), ~0.8 of the pair's current density} 970 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RG w=1u l=23u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 170 0 0 {name=l40 sig_type=std_logic lab=SG}
-C {lab_pin.sym} 900 230 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {~6 kohm under the diode: tail Vds ~ 0.35 V at tt, 0.29 V at ss_hot, about 0.1 V above its saturation edge (DR-9)} 970 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MX l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l32 sig_type=std_logic lab=VPX}
+C {lab_pin.sym} -20 1400 0 0 {name=l33 sig_type=std_logic lab=VTAIL}
+C {lab_pin.sym} 20 1430 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1400 0 1 {name=l35 sig_type=std_logic lab=VSS}
+T {one more tail unit: copies the trimmed unit current T for the VBG branch} 70 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPX l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 0 0 0 {name=l37 sig_type=std_logic lab=VPX}
+C {lab_pin.sym} 920 30 0 1 {name=l38 sig_type=std_logic lab=VPX}
+C {lab_pin.sym} 920 0 0 1 {name=l39 sig_type=std_logic lab=VDD}
+T {PMOS diode of T; 2 x MPG} 970 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPXU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 200 0 0 {name=l41 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 920 230 0 1 {name=l42 sig_type=std_logic lab=VPX}
+C {lab_pin.sym} 920 200 0 1 {name=l43 sig_type=std_logic lab=VDD}
+T {pulls VPX to VDD when EN is low} 970 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPG l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 400 0 0 {name=l45 sig_type=std_logic lab=VPX}
+C {lab_pin.sym} 920 430 0 1 {name=l46 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 920 400 0 1 {name=l47 sig_type=std_logic lab=VDD}
+T {VBG branch: T/2, from the trimmed current, not the base, so the tail Vds does not follow the base's spread s} 970 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MG l=0.13u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l48 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 880 600 0 0 {name=l49 sig_type=std_logic lab=VBG}
+C {lab_pin.sym} 920 630 0 1 {name=l50 sig_type=std_logic lab=SG}
+C {lab_pin.sym} 920 600 0 1 {name=l51 sig_type=std_logic lab=VSS}
+T {VBG diode: half a pair unit (2 of its 4 fingers of 6.25u) at T/2, the pair's own current density, so Vgs(MG) = Vgs(pair)} 970 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RG w=1u l=31u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 770 0 0 {name=l52 sig_type=std_logic lab=SG}
+C {lab_pin.sym} 900 830 0 0 {name=l53 sig_type=std_logic lab=VSS}
+T {~8.5 kohm: tail Vds = (T/2) RG ~ 0.32 V at tt, over 50 mV above the tail's saturation edge at ss_hot (DR-9); VBG settles its 2 x 1.5 pF of Cc through Rb within the hold} 970 760 0 0 0.2 0.2 {}

@@ -1,0 +1,80 @@
+# esker-wake: design notes
+
+Each design failure met while building the first cut, with its cause and its fix. Figures name the run
+that made them (`signoff sim signoff/esker_wake.toml BENCH --corner tt`, schematic netlists).
+
+## RF path
+
+**Gain 11 dB with the architecture's Rsh of about 170 ohm.** Measured: with 0.8 nH load coils and
+Rsh about 170 ohm differential the ac bench gave 11 dB at tt, against the budget's 18 dB from
+Gm = 1/(omega0 Ls (1+k)) times Rsh/2; the budget's product leaves out the load coils' loss and the
+follower's load, which were not split out further. Fix: Rsh about 600 ohm differential and load coils of
+1.0 nH (k 0.7) with 2.3 pF of MIM a side; the ac bench gives 18.1 dB at tt. The budget's "Rsh about
+170 ohm" and "load coils about 0.8 nH" are not what the first cut uses.
+
+**Negative common-mode input resistance with a plain 40 pF tail bypass.** Cause: 40 pF in series with the
+tail's wiring still left the common-mode degeneration capacitive near 3 GHz; the cm bench printed
+Re Zin,cm = -24 ohm (DR-5's failure, smaller). Fix: the bypass is R-C damped, about 23 ohm of rppd in
+series with 40 pF of MIM; Re Zin,cm became positive over 0.5 to 10 GHz and the CM rejection rose from
+23 to 34 dB.
+
+**VBG too slow for the hold: the search started on a starved replica.** Cause: the DC blocks Cc were
+5 pF a side, and the VBG branch charged both (10 pF) through Rb with about 10 uA; VBG was at 0.5 V when
+the first trial bit was judged, the replica's tail sat in triode, and every bit was kept (code 63, wake
+bench at tt). Fix: Cc 1.5 pF (Lg 9.2 nH re-tunes the input), a VBG branch of T/2 (about 37 uA), and a
+reference branch of about 50 uA so that the ~6 pF of PMOS gates on VPB settle within the two cycles of
+hold (DR-3). The bias, DAC and VBG branches now draw about 0.3 mA, over the architecture's 0.15 mA for
+bias and DAC.
+
+**The DAC ran out of range at ss_hot (trim error 6 to 8 %).** Cause: the VBG branch's current came from
+the base, so the tail's Vds followed the base's spread s: 0.21 V at ss_hot, where the tail is near
+triode; the core current compressed, the search reached code 63 and stopped 6 % short (sign-off run of
+23 December, bias_trimmed at ss_hot). Fix: the VBG branch takes T/2 from the trimmed diode (one more
+tail unit and a PMOS mirror) into half a pair unit over RG, so the tail Vds is (T/2) RG, about 0.30 to
+0.31 V at tt, ss_hot and ff_hot; with the base re-centred the codes are 8 (ff) to 55 (ss) without
+mismatch, and the 8 samples at ss_hot trim to 1.5 % or better.
+
+## Calibration
+
+**HALF added half an LSB in the wrong direction.** Cause: with the half-LSB unit on during the search and
+off after it, the SAR keeps a bit while I(code + 1/2) < target, so it ends at floor(t - 1/2) and the
+current left is one LSB low on average (-0.5 to -1.5 LSB). Fix: idac6 steers the half unit into IDAC when
+HALF is low and dumps it during the search; the search judges I(code) and the result carries code + 1/2,
+so the error is within +-1/2 LSB (round to nearest, as DR-2 intends). The architecture's "HALF adds 1/2
+LSB while the search runs" is read as this.
+
+**The comparator always answered "above target" after its first decision.** Cause: the SR latch hung
+directly on the StrongARM's outputs; while both outputs fell in the common-mode phase the latch switched,
+and its gates fed the switching back into the output nodes, so the StrongARM followed the latch's last
+state (hysteresis beyond 30 mV). Fix: an inverter on each output, then a NOR latch.
+
+**StrongARM kickback made a 4:1 offset.** Cause: Rrep (830 ohm) and Rref (3.3 kohm) differ by four, so
+the same kickback charge moved IREF four times as far as REP. Fix: 2 pF MIM from each input to VDD, so
+both look alike at the edges; the kick is then common-mode.
+
+**Comparator offset 14 mV rms.** Cause: the first pair (8u/2u) ran at a large overdrive from a 4u
+minimum-length tail, so it had little gain ahead of 2u/0.5u latch devices (4.2 mV sigma each). Fix: a
+32u/1u pair on a starved 1u/1u tail and 8u/2u latch devices: 2.4 mV rms over 8 mismatch samples at tt
+(a ramp bench of the comparator alone), still over the 1.25 mV budget; it is the largest term of the
+trim error (1.6 % worst of 8 samples at tt).
+
+**A metastable latch drew 38 uA in power-down.** Cause: the operating point left the SR latch at its
+metastable point with both inputs held high, and a transient never leaves it; the pd bench measured its
+crowbar current. Fix: EN low clears the latch (a third input of its NOR), so CMP is 0 in power-down.
+The pd bench gives 0.09 uA at tt.
+
+## Benches
+
+**The SAR search on `op` lost its state.** Cause: every `op` makes a new plot, and vectors made with `let`
+live in the plot where they were made. Fix: the search keeps its code and weight in shell variables
+(`set`), read back with `$&`.
+
+**`if v(rep) > v(iref)` wrote a file.** Cause: in an ngspice .control block `>` and `<` redirect output.
+Fix: `gt` and `lt`.
+
+**A vector named like a node hid the node.** Cause: after `let done = ...`, `v(done)` in `wrdata` read the
+vector, a constant 1. Fix: wrdata runs before the figure's vector is made.
+
+**d_cosim library name.** Cause: `ngspice vlnggen` names its library after the .sv file's module and
+reorders ports. Fix: the wrapper sar_cal_cosim has one input vector and one output vector, built from a
+file of the same name.
