@@ -46,6 +46,7 @@ wake: netlist venv cosim
 
 test: netlist venv cosim
 	$(PY) -m pytest -q tests
-	@echo "--- signoff/pending"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
+	@echo "--- signoff/pending (what is not met or not built yet)"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "(empty)"
 	signoff run $(CONFIG) -j $$(nproc) > build/signoff.log 2>&1; rc=$$?; cat build/signoff.log; \
 	  tail -1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && [ $$rc = 0 ]

@@ -14,9 +14,11 @@ follower's load, which were not split out further. Fix: Rsh about 600 ohm differ
 
 **Negative common-mode input resistance with a plain 40 pF tail bypass.** Cause: 40 pF in series with the
 tail's wiring still left the common-mode degeneration capacitive near 3 GHz; the cm bench printed
-Re Zin,cm = -24 ohm (DR-5's failure, smaller). Fix: the bypass is R-C damped, about 23 ohm of rppd in
+Re Zin,cm = -24 ohm (DR-5's failure, smaller). Fix: the bypass is R-C damped, first about 23 ohm of rppd in
 series with 40 pF of MIM; Re Zin,cm became positive over 0.5 to 10 GHz and the CM rejection rose from
-23 to 34 dB.
+23 to 34 dB. With the smaller DC blocks of the next note it fell again to -0.46 ohm at 0.5 GHz at ff_cold
+(sign-off run of 24 December, row re_zin_cm); 60 pF with about 32 ohm gives at least 12.4 ohm at every
+corner and 34 dB or more of CM rejection (cm bench, five corners, no mismatch).
 
 **VBG too slow for the hold: the search started on a starved replica.** Cause: the DC blocks Cc were
 5 pF a side, and the VBG branch charged both (10 pF) through Rb with about 10 uA; VBG was at 0.5 V when

@@ -10,7 +10,7 @@ guards it in this project and its status after the sign-off run named in the REA
 | DR-2 DAC range and rounding | I = s T (0.72 + 0.0115 code); VPB from the base alone; half-LSB unit | row trim_code (2..61, every sample, 5 corners); row bias_untrimmed (reported) | guarded; the half-LSB unit is steered the other way round from the architecture's words (design notes, Calibration, "HALF added half an LSB in the wrong direction"), so that the result rounds to nearest |
 | DR-3 MSB decided before the bias was up | two cycles of hold; Rb Cc <= 40 ns (11 ns here); EN 5 ns before and after a CLK rising edge, worse kept | wake and trim benches (both EN phases); rows wake_time, bias_trimmed | guarded; VBG and VPB needed stronger branches to settle within the hold (design notes, RF path) |
 | DR-4 tank Q set the gain | differential rppd shunt across DP-DN, loaded Q about 5 | row gain (5 corners); row re_zin_dm (s11 bench, 0.5 to 10 GHz) | guarded; Rsh is about 600 ohm and the load coils 1.0 nH, not the budget's 170 ohm and 0.8 nH (design notes, RF path) |
-| DR-5 capacitive tail, negative CM input resistance | 40 pF tail bypass, R-C damped with about 23 ohm | rows re_zin_cm (5 corners), cm_kick (a CM kick in a transient decays) and cm_rejection | guarded |
+| DR-5 capacitive tail, negative CM input resistance | 60 pF tail bypass, R-C damped with about 32 ohm | rows re_zin_cm (5 corners), cm_kick (a CM kick in a transient decays) and cm_rejection | guarded |
 | DR-6 IREF without a DC path in power-down | Rrep, Rref plain rppd to VDD; IREF flows exactly while EN is high in every bench | wake, trim, power and pd benches start with EN low; rows wake_done, pd_current, pd_current_tt | guarded |
 | DR-7 follower and comparator clock on in power-down | sf_buffer drain switch; comparator clock gated by CMP_EN and EN; comparator latch cleared by EN | rows pd_current (stretch, 85 C corners) and pd_current_tt | guarded |
 | DR-8 two-state simulator never applied the reset code | sar_cal outputs gated by the EN level and its synchronised copy | rtl bench (EN low from t = 0 without CLK, CLK 1 us after EN, EN falling mid-search); row wake_done | guarded |
