@@ -70,6 +70,8 @@ def main(run, readme):
         key = f"esker_wake:spec:{name}"
         if not vals:
             status = "pending: not measured" if key in pend else "not measured"
+            if s.get("stretch"):
+                status += " (stretch)"
             lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | | | | {status} |")
             continue
         if "min" in s and "max" not in s:
@@ -100,7 +102,9 @@ def main(run, readme):
             status += " (stretch)"
         lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | {tt_text} | {fmt(worst[1])} | "
                      f"{worst[0]} | {status} |")
-    verdict = report.get("verdict", "?")
+    verdict = str(report.get("verdict", "?"))
+    if not verdict.startswith("SIGNOFF"):
+        verdict = f"SIGNOFF {verdict}"
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(os.path.join(run, "report.json"))))
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,

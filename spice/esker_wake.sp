@@ -13,7 +13,8 @@
 *        VDD VSS       1.2 V supply and ground
 *
 * Sizes of the passives that live here (see the architecture, budgets):
-*   Lg = 7.2 nH a side (Q 30): resonates Cc in series with the pair's input capacitance at 2.44 GHz.
+*   Lg = 9.2 nH a side (Q 30): with Ls(1+k) it resonates Cc (1.5 pF) in series with the pair's input
+*     capacitance (~0.58 pF) at 2.44 GHz.
 *   Degeneration transformer: 0.7 nH a coil, k = 0.5, so Ls(1+k) = 1.05 nH a side; with the pair's
 *     omega_T ~ 48e9 rad/s, Re Zin = omega_T*Ls(1+k) ~ 45-50 ohm a side.
 *   Load transformer: 1.0 nH a coil, k = 0.7, so 2L(1+k) = 3.4 nH differential with ~2.7 pF a side.
