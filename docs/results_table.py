@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Write the README's table of results from one sign-off run.
 
-    python3 docs/results_table.py [RUN_FOLDER] [README]
+    python3 docs/results_table.py [--label TEXT] [RUN_FOLDER] [README]
 
 RUN_FOLDER is the folder that `signoff run signoff/esker_wake.toml` fills (default
 build/signoff/esker_wake): its report.json (verdict, rows) and spec/values.csv (every figure at every
 corner and sample). The rows and their limits come from signoff/esker_wake.limits.toml (the locked
 rows) and signoff/esker_wake.toml (the project's own rows); a row listed in signoff/pending is shown as
-pending. The table replaces what stands between the README's two results markers.
+pending. The table replaces what stands between the README's two results markers. TEXT says which
+run it was (for example "the CI run of .ci/run on a fresh clone").
 """
 import csv
 import json
@@ -56,7 +57,7 @@ def fmt(x):
     return f"{x:.4g}"
 
 
-def main(run, readme):
+def main(run, readme, label):
     report = json.load(open(os.path.join(run, "report.json")))
     values = {}
     with open(os.path.join(run, "spec", "values.csv")) as fh:
@@ -114,7 +115,8 @@ def main(run, readme):
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
     source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    head = (f"From the run `signoff run signoff/esker_wake.toml -j 8` of {stamp} on {source}, schematic netlists "
+    which = f" ({label})" if label else ""
+    head = (f"From the run `signoff run signoff/esker_wake.toml`{which} of {stamp} on {source}, schematic netlists "
             f"(verdict: {verdict}). The tt column gives every sample's range where a row draws mismatch "
             f"samples; worst is over every corner and sample of the row.")
     block = "\n".join([BEGIN, head, "", *lines, END])
@@ -129,6 +131,11 @@ def main(run, readme):
 
 if __name__ == "__main__":
     args = sys.argv[1:]
+    label = ""
+    if args[:1] == ["--label"]:
+        if len(args) < 2:
+            sys.exit(__doc__)
+        label, args = args[1], args[2:]
     if len(args) > 2:
         sys.exit(__doc__)
-    main(args[0] if args else "build/signoff/esker_wake", args[1] if len(args) > 1 else "README.md")
+    main(args[0] if args else "build/signoff/esker_wake", args[1] if len(args) > 1 else "README.md", label)
