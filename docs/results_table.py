@@ -116,9 +116,9 @@ def main(run, readme, label):
         commit, dirty = "unknown", ""
     source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
     which = f" ({label})" if label else ""
-    head = (f"From the run `signoff run signoff/esker_wake.toml`{which} of {stamp} on {source}, schematic netlists "
-            f"(verdict: {verdict}). The tt column gives every sample's range where a row draws mismatch "
-            f"samples; worst is over every corner and sample of the row.")
+    head = (f"From the run `signoff run signoff/esker_wake.toml`{which} that wrote its report at {stamp}, "
+            f"schematic netlists (verdict: {verdict}); table written at {source}. The tt column gives every "
+            f"sample's range where a row draws mismatch samples; worst is over every corner and sample of the row.")
     block = "\n".join([BEGIN, head, "", *lines, END])
     text = open(readme).read()
     if BEGIN not in text or END not in text:
