@@ -6,7 +6,7 @@ guards it in this project and its status after the sign-off run named in the REA
 
 | finding | what it changed | guarded by | status |
 |---|---|---|---|
-| DR-1 comparator decided on the previous trial code | cal_comparator evaluates on CLK falling (PHI = not CLK and CMP_EN and EN), resets while CLK is high | rows wake_time, bias_trimmed (trim bench, 5 corners, 8 samples) and rtl_failures (Verilator bench whose comparator model answers with latency) | guarded; bias_trimmed is pending (see the pending list) |
+| DR-1 comparator decided on the previous trial code | cal_comparator evaluates on CLK falling (PHI = not CLK and CMP_EN and EN), resets while CLK is high | rows wake_time, bias_trimmed (trim bench, 5 corners, 8 samples) and rtl_failures (Verilator bench whose comparator model answers with latency) | guarded |
 | DR-2 DAC range and rounding | I = s T (0.72 + 0.0115 code); VPB from the base alone; half-LSB unit | row trim_code (2..61, every sample, 5 corners); row bias_untrimmed (reported) | guarded; the half-LSB unit is steered the other way round from the architecture's words (design notes, Calibration, "HALF added half an LSB in the wrong direction"), so that the result rounds to nearest |
 | DR-3 MSB decided before the bias was up | two cycles of hold; Rb Cc <= 40 ns (11 ns here); EN 5 ns before and after a CLK rising edge, worse kept | wake and trim benches (both EN phases); rows wake_time, bias_trimmed | guarded; VBG and VPB needed stronger branches to settle within the hold (design notes, RF path) |
 | DR-4 tank Q set the gain | differential rppd shunt across DP-DN, loaded Q about 5 | row gain (5 corners); row re_zin_dm (s11 bench, 0.5 to 10 GHz) | guarded; Rsh is about 600 ohm and the load coils 1.0 nH, not the budget's 170 ohm and 0.8 nH (design notes, RF path) |
@@ -14,6 +14,6 @@ guards it in this project and its status after the sign-off run named in the REA
 | DR-6 IREF without a DC path in power-down | Rrep, Rref plain rppd to VDD; IREF flows exactly while EN is high in every bench | wake, trim, power and pd benches start with EN low; rows wake_done, pd_current, pd_current_tt | guarded |
 | DR-7 follower and comparator clock on in power-down | sf_buffer drain switch; comparator clock gated by CMP_EN and EN; comparator latch cleared by EN | rows pd_current (stretch, 85 C corners) and pd_current_tt | guarded |
 | DR-8 two-state simulator never applied the reset code | sar_cal outputs gated by the EN level and its synchronised copy | rtl bench (EN low from t = 0 without CLK, CLK 1 us after EN, EN falling mid-search); row wake_done | guarded |
-| DR-9 trim error understated | replica 4 + 4 units; Rref = 4 Rrep; tail Vds about 0.3 V; rounding by HALF | row bias_trimmed, 8 samples at each of five corners | pending: the comparator's offset (2.4 mV rms, budget 1.25 mV) is the largest term; see the pending list for the worst figure |
+| DR-9 trim error understated | replica 4 + 4 units; Rref = 4 Rrep; tail Vds about 0.3 V; rounding by HALF | row bias_trimmed, 8 samples at each of five corners | guarded: met at every corner and sample, worst 1.75 % (README's table of results); the comparator's offset, 2.4 mV rms over 8 samples of a ramp bench at tt, is over its 1.25 mV budget and is the largest term |
 | DR-10 buffer's noise share | follower sized for the gm it gets | row nf (5 corners) | guarded for the transistors; the model's noise split is not built (model pending) |
 | DR-11 stability nowhere measured | minimum Re Zin, DM and CM, 0.5 to 10 GHz | rows re_zin_dm, re_zin_cm (5 corners); the wake PNG of make wake | guarded |
