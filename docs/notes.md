@@ -56,9 +56,10 @@ both look alike at the edges; the kick is then common-mode.
 
 **Comparator offset 14 mV rms.** Cause: the first pair (8u/2u) ran at a large overdrive from a 4u
 minimum-length tail, so it had little gain ahead of 2u/0.5u latch devices (4.2 mV sigma each). Fix: a
-32u/1u pair on a starved 1u/1u tail and 8u/2u latch devices: 2.4 mV rms over 8 mismatch samples at tt
-(a ramp bench of the comparator alone), still over the 1.25 mV budget; it is the largest term of the
-trim error (1.6 % worst of 8 samples at tt).
+32u/1u pair on a starved 1u/1u tail and 8u/2u latch devices. The cmpoff bench (the comparator alone,
+a slow ramp, 8 mismatch samples at tt) gives a sigma of 2.0 mV and a largest offset of 3.8 mV, still
+over the 1.25 mV budget; it is the largest term of the trim error, which stays within 1.8 % at every
+corner and sample (bias_trimmed).
 
 **A metastable latch drew 38 uA in power-down.** Cause: the operating point left the SR latch at its
 metastable point with both inputs held high, and a transient never leaves it; the pd bench measured its

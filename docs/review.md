@@ -14,6 +14,6 @@ guards it in this project and its status after the sign-off run named in the REA
 | DR-6 IREF without a DC path in power-down | Rrep, Rref plain rppd to VDD; IREF flows exactly while EN is high in every bench | wake, trim, power and pd benches start with EN low; rows wake_done, pd_current, pd_current_tt | guarded |
 | DR-7 follower and comparator clock on in power-down | sf_buffer drain switch; comparator clock gated by CMP_EN and EN; comparator latch cleared by EN | rows pd_current (stretch, 85 C corners) and pd_current_tt | guarded |
 | DR-8 two-state simulator never applied the reset code | sar_cal outputs gated by the EN level and its synchronised copy | rtl bench (EN low from t = 0 without CLK, CLK 1 us after EN, EN falling mid-search); row wake_done | guarded |
-| DR-9 trim error understated | replica 4 + 4 units; Rref = 4 Rrep; tail Vds about 0.3 V; rounding by HALF | row bias_trimmed, 8 samples at each of five corners | guarded: met at every corner and sample, worst 1.75 % (README's table of results); the comparator's offset, 2.4 mV rms over 8 samples of a ramp bench at tt, is over its 1.25 mV budget and is the largest term |
+| DR-9 trim error understated | replica 4 + 4 units; Rref = 4 Rrep; tail Vds about 0.3 V; rounding by HALF | row bias_trimmed, 8 samples at each of five corners; row cmp_offset (stretch, reported) | guarded: met at every corner and sample, worst 1.75 % (esker-wake, Results); the comparator's offset (row cmp_offset, reported: sigma 2.0 mV, largest 3.8 mV over 8 samples at tt) is over its 1.25 mV budget and is the largest term |
 | DR-10 buffer's noise share | follower sized for the gm it gets | row nf (5 corners) | guarded for the transistors; the model's noise split is not built (model pending) |
 | DR-11 stability nowhere measured | minimum Re Zin, DM and CM, 0.5 to 10 GHz | rows re_zin_dm, re_zin_cm (5 corners); the wake PNG of make wake | guarded |
