@@ -25,7 +25,8 @@ corner and 34 dB or more of CM rejection (cm bench, five corners, no mismatch).
 the first trial bit was judged, the replica's tail sat in triode, and every bit was kept (code 63, wake
 bench at tt). Fix: Cc 1.5 pF (Lg 9.2 nH re-tunes the input), a VBG branch of T/2 (about 37 uA), and a
 reference branch of about 50 uA so that the ~6 pF of PMOS gates on VPB settle within the two cycles of
-hold (DR-3). The bias, DAC and VBG branches now draw about 0.3 mA, over the architecture's 0.15 mA for
+hold (DR-3). By their sizes the bias, DAC and VBG branches draw about 0.27 mA (reference 50, base 50,
+DAC 51, VBG copy 75, VBG 37 uA; not measured one by one), over the architecture's 0.15 mA for
 bias and DAC.
 
 **The DAC ran out of range at ss_hot (trim error 6 to 8 %).** Cause: the VBG branch's current came from
@@ -34,7 +35,8 @@ triode; the core current compressed, the search reached code 63 and stopped 6 % 
 23 December, bias_trimmed at ss_hot). Fix: the VBG branch takes T/2 from the trimmed diode (one more
 tail unit and a PMOS mirror) into half a pair unit over RG, so the tail Vds is (T/2) RG, about 0.30 to
 0.31 V at tt, ss_hot and ff_hot; with the base re-centred the codes are 8 (ff) to 55 (ss) without
-mismatch, and the 8 samples at ss_hot trim to 1.5 % or better.
+mismatch (ac bench at the five corners), and the 8 samples at ss_hot trim to 1.5 % or better (trim
+bench at ss_hot).
 
 ## Calibration
 
