@@ -7,7 +7,7 @@ RUN_FOLDER is the folder that `signoff run signoff/esker_wake.toml` fills (defau
 build/signoff/esker_wake): its report.json (verdict, rows) and spec/values.csv (every figure at every
 corner and sample). The rows and their limits come from signoff/esker_wake.limits.toml (the locked
 rows) and signoff/esker_wake.toml (the project's own rows); a row listed in signoff/pending is shown as
-pending. The table replaces what stands between the README's two results markers. TEXT says which
+pending. Each row's status is the one signoff gave it in report.json. The table replaces what stands between the README's two results markers. TEXT says which
 run it was (for example "the CI run of .ci/run on a fresh clone").
 """
 import csv
@@ -25,11 +25,22 @@ END = "<!-- results: end -->"
 def rows():
     locked = tomllib.load(open("signoff/esker_wake.limits.toml", "rb"))
     own = tomllib.load(open("signoff/esker_wake.toml", "rb"))
-    corners = [c["name"] for c in locked["corner"]]
     out = []
     for origin, spec in (("specification", locked["spec"]), ("project", own.get("spec", []))):
         for s in spec:
-            out.append(dict(s, origin=origin, corners=s.get("corners", corners)))
+            out.append(dict(s, origin=origin))
+    return out
+
+
+def verdicts(report):
+    """Each row's status as signoff judged it: gated rows are items, stretch rows are notes."""
+    spec = report["checks"]["spec"]
+    out = {item["name"]: {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+           for item in spec["items"]}
+    for note in spec.get("notes", []):
+        if note.startswith("stretch row "):
+            name, _, rest = note[len("stretch row "):].partition(", ")
+            out[name] = rest.split(":")[0].replace(" on the schematic", "") + " (stretch)"
     return out
 
 
@@ -64,15 +75,20 @@ def main(run, readme, label):
         for r in csv.DictReader(fh):
             values.setdefault(r["row"], []).append((r["where"], float(r["value"])))
     pend = pending_keys()
+    judged = verdicts(report)
     lines = ["| row | from | limit | unit | tt | worst | at | status |", "|---|---|---|---|---|---|---|---|"]
     for s in rows():
         name = s["name"]
         vals = values.get(name, [])
         key = f"esker_wake:spec:{name}"
+        if name not in judged:
+            sys.exit(f"row {name} has no status in {run}/report.json")
+        status = judged[name]
+        if not vals and status == "missed":
+            status = "not measured"
+        if key in pend and not status.startswith("met"):
+            status = f"pending ({status})"
         if not vals:
-            status = "pending: not measured" if key in pend else "not measured"
-            if s.get("stretch"):
-                status += " (stretch)"
             lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | | | | {status} |")
             continue
         if "min" in s and "max" not in s:
@@ -84,23 +100,12 @@ def main(run, readme, label):
         else:
             worst = max(vals, key=lambda v: abs(v[1]))
         tt = [v for w, v in vals if w == "tt" or w.startswith("tt sample")]
-        if tt and len(tt) > 1:
+        if len(tt) > 1:
             tt_text = f"{fmt(min(tt))} to {fmt(max(tt))}"
         elif tt:
             tt_text = fmt(tt[0])
         else:
             tt_text = "(not at tt)"
-        ok = all(("min" not in s or v >= s["min"]) and ("max" not in s or v <= s["max"]) for _, v in vals)
-        if "min" not in s and "max" not in s:
-            status = "reported"
-        elif ok:
-            status = "met"
-        elif key in pend:
-            status = "pending (unmet)"
-        else:
-            status = "missed"
-        if s.get("stretch"):
-            status += " (stretch)"
         lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | {tt_text} | {fmt(worst[1])} | "
                      f"{worst[0]} | {status} |")
     verdict = str(report.get("verdict", "?"))
