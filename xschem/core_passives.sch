@@ -21,11 +21,11 @@ C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CTN model=cap_cmim w=38.9e-6 l=38.9
 C {lab_pin.sym} 400 170 0 0 {name=l9 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 400 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {as CTP} 470 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RDAMP w=12e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RDAMP w=12e-6 l=2.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l20 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 800 30 0 0 {name=l21 sig_type=std_logic lab=CB}
-T {R-C damping of the tail bypass: ~32 ohm makes the common-mode degeneration resistive at RF, so Re Zin,cm > 0 from 0.5 GHz up (DR-5) and the CM gain falls ~10 dB} 870 -40 0 0 0.2 0.2 {}
+T {R-C damping of the tail bypass, ~64 ohm (58 to 71 over the corners): keeps the CM degeneration resistive at RF (DR-5) and, below 0.5 GHz where the 60 pF turns capacitive, keeps the pair's -(wT/w)X under the gate bias's shunt, so Re Zin,cm > 0 from 10 MHz (DR-13). 32 ohm gave -27 ohm at 116 MHz (ff_cold), the edge is ~33 ohm; more R lowers the minimum near 3 GHz (8.8 ohm at 64, 7.3 at 80, worst corner)} 870 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CTAIL model=cap_cmim w=81e-6 l=81e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l22 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 800 230 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {CM bypass at TAIL: 6 x 10 pF = 60 pF in series with RDAMP (DR-5); with 40 pF and 23 ohm, Re Zin,cm fell to -0.5 ohm at 0.5 GHz at ff_cold} 870 160 0 0 0.2 0.2 {}
+T {CM bypass at TAIL: 6 x 10 pF = 60 pF in series with RDAMP (DR-5); with less C the 100 MHz edge of RDAMP rises (~43 ohm at 36 pF, DR-13)} 870 160 0 0 0.2 0.2 {}
