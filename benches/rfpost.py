@@ -8,11 +8,15 @@ runs from the project root after the deck, reads the deck's files in $SIGNOFF_DI
 
 Files (ngspice `wrdata` with `set wr_vecnames` and `set wr_singlescale`: one header line of names, then one
 frequency column and one column per real vector, two (real, imaginary) per complex vector):
-  noise.dat   frequency onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c   (noise1 plot, V/sqrt(Hz), C)
-  zin_dm.dat  frequency zin_dm zin_dm        Zin,dm = V(RFINP,RFINN) / Idm (1 A AC into RFINP, out of RFINN), ohms
-  zin_cm.dat  frequency zin_cm zin_cm        Zin,cm = Vcm / (Ip + In), Vcm = (V(RFINP)+V(RFINN))/2, ohms
-The known-answer decks tests/cases/nf_pad_netlist.sp, zin_dm_rc.sp and zin_cm_rc.sp write them with the
-same lines as benches/noise.sp, s11.sp and cm.sp.
+  noise.dat        frequency onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c   (noise1 plot, V/sqrt(Hz), C)
+  zin_dm_band.dat  frequency zin_dm zin_dm   Zin,dm = V(RFINP,RFINN) / Idm (1 A AC into RFINP, out of RFINN), ohms,
+                                             2.40-2.48 GHz in steps of at most 10 MHz (S11)
+  zin_dm.dat       frequency zin_dm zin_dm   the same from 10 MHz to 10 GHz, 50 or more points a decade
+  zin_cm.dat       frequency zin_cm zin_cm   Zin,cm = Vcm / (Ip + In), Vcm = (V(RFINP)+V(RFINN))/2, ohms,
+                                             10 MHz to 10 GHz, 50 or more points a decade
+Re Zin is checked from 10 MHz (DR-13: with the first tail damping Re Zin,cm was negative near 116 MHz, below
+the 0.5 GHz where the check first began). The known-answer decks tests/cases/nf_pad_netlist.sp,
+zin_dm_rc.sp and zin_cm_rc.sp write them with the same lines as benches/noise.sp, s11.sp and cm.sp.
 """
 import os
 import sys
@@ -26,7 +30,8 @@ import skrf  # noqa: E402
 T0_K = 290.0                  # reference source temperature of the noise figure
 F_NF = 2.44e9                 # NF frequency
 BAND = (2.40e9, 2.48e9)       # S11 band
-WIDE = (0.5e9, 10e9)          # stability band: Re Zin over it
+WIDE = (10e6, 10e9)           # stability band: Re Zin over it (DR-13)
+MIN_PER_DECADE = 50           # the wide sweep must have at least this many points a decade
 Z0_DM = 100.0                 # differential source impedance
 F_TOL = 1e3                   # Hz: grid points within this of a band edge count as the edge
 MAX_BAND_STEP = 10e6          # Hz: the S11 band must be sampled at least this densely
@@ -133,21 +138,35 @@ def band_mask(f, lo, hi, what, max_step=None):
     return m
 
 
-def s11_figures(path):
-    """(worst S11 in dB over 2.40-2.48 GHz, minimum Re Zin,dm over 0.5-10 GHz in ohms) from zin_dm.dat."""
+def wide_sweep(path, name):
+    """(f, Zin) of a sweep that covers 10 MHz-10 GHz with at least MIN_PER_DECADE points a decade."""
     cols = read_wrdata(path)
-    f, zin = cols["frequency"], column(cols, "zin_dm", path, complex_=True)
-    band = band_mask(f, *BAND, path, MAX_BAND_STEP)
-    wide = band_mask(f, *WIDE, path)
-    s11_db = 20 * np.log10(np.abs(s11_from_zin(f[band], zin[band])))
-    return float(np.max(s11_db)), float(np.min(zin[wide].real))
+    f, zin = cols["frequency"], column(cols, name, path, complex_=True)
+    m = band_mask(f, *WIDE, path)
+    step = np.max(np.diff(np.log10(f[m])))
+    if step > 1.0 / MIN_PER_DECADE * (1 + 1e-6):
+        raise PostError(f"{path}: {1 / step:.1f} points a decade somewhere in {WIDE[0]:g}..{WIDE[1]:g} Hz, "
+                        f"under {MIN_PER_DECADE}")
+    return f[m], zin[m]
+
+
+def s11_figures(path_band, path_wide):
+    """(worst S11 in dB over 2.40-2.48 GHz, minimum Re Zin,dm over 10 MHz-10 GHz in ohms).
+
+    S11 from the band's sweep (zin_dm_band.dat); Re Zin,dm from both sweeps (zin_dm.dat and the band's).
+    """
+    cols = read_wrdata(path_band)
+    fb, zb = cols["frequency"], column(cols, "zin_dm", path_band, complex_=True)
+    band = band_mask(fb, *BAND, path_band, MAX_BAND_STEP)
+    s11_db = 20 * np.log10(np.abs(s11_from_zin(fb[band], zb[band])))
+    _, zw = wide_sweep(path_wide, "zin_dm")
+    return float(np.max(s11_db)), float(min(np.min(zw.real), np.min(zb[band].real)))
 
 
 def re_zin_cm_min(path):
-    """Minimum Re Zin,cm over 0.5-10 GHz in ohms from zin_cm.dat."""
-    cols = read_wrdata(path)
-    f, zin = cols["frequency"], column(cols, "zin_cm", path, complex_=True)
-    return float(np.min(zin[band_mask(f, *WIDE, path)].real))
+    """Minimum Re Zin,cm over 10 MHz-10 GHz in ohms from zin_cm.dat."""
+    _, zin = wide_sweep(path, "zin_cm")
+    return float(np.min(zin.real))
 
 
 # ---------------------------------------------------------------- command line
@@ -161,7 +180,7 @@ def figures(mode, run_dir, env):
             raise PostError(f"SIGNOFF_TEMP = {env['SIGNOFF_TEMP']!r}: not a number") from None
         return {"nf_db": nf_from_file(os.path.join(run_dir, "noise.dat"), temp_c)}
     if mode == "s11":
-        s11_max, re_min = s11_figures(os.path.join(run_dir, "zin_dm.dat"))
+        s11_max, re_min = s11_figures(os.path.join(run_dir, "zin_dm_band.dat"), os.path.join(run_dir, "zin_dm.dat"))
         return {"s11_max_db": s11_max, "re_zin_dm_min_ohm": re_min}
     if mode == "zin_cm":
         return {"re_zin_cm_min_ohm": re_zin_cm_min(os.path.join(run_dir, "zin_cm.dat"))}

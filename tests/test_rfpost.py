@@ -4,6 +4,8 @@ NF: a matched 100 ohm differential pad of loss L, driven and named as in the noi
     F = 1 + (L - 1)*T/290        (F = L at 290 K; the uncorrected N_total/N_src would read L at any T)
 S11: a symmetric RC one-port, each pin to ground through Zh = r1 + (r2 || c1):
     Zin,dm = 2*Zh,  Zin,cm = Zh/2,  S11 = (Zin,dm - 100)/(Zin,dm + 100)
+Re Zin from 10 MHz (DR-13): a one-port Zh = r1 + (r2 || c1) + (r3 || l1) whose real part is negative only
+below 0.5 GHz.
 The decks are in tests/cases/ and are run in a temporary folder, as the sign-off tool runs a bench.
 """
 import importlib.util
@@ -113,19 +115,20 @@ def test_s11_of_rc_oneport(tmp_path):
     deck = "zin_dm_rc.sp"
     v = deck_values(deck)
     run_deck(tmp_path, deck, "rc_oneport.sp", "zin_dm.dat")
-    cols = rfpost.read_wrdata(tmp_path / "zin_dm.dat")
+    cols = rfpost.read_wrdata(tmp_path / "zin_dm_band.dat")
     f, zin = cols["frequency"], cols["zin_dm"]
+    assert f.size == 17 and f[0] == pytest.approx(2.40e9) and f[-1] == pytest.approx(2.48e9)
     z_ref = 2 * zh(f, v)
     s11 = rfpost.s11_from_zin(f, zin)
     s11_ref = (z_ref - 100) / (z_ref + 100)
     assert np.max(np.abs(20 * np.log10(np.abs(s11 / s11_ref)))) < S11_TOL_DB
     assert np.max(np.abs(np.degrees(np.angle(s11 / s11_ref)))) < S11_TOL_DEG
+    wide = rfpost.read_wrdata(tmp_path / "zin_dm.dat")
+    assert wide["frequency"][0] == pytest.approx(10e6) and wide["frequency"][-1] == pytest.approx(10e9)
+    np.testing.assert_allclose(wide["zin_dm"], 2 * zh(wide["frequency"], v), rtol=1e-5)
 
     figs = figures(post("s11", tmp_path))
-    band = (f >= 2.40e9 - 1e3) & (f <= 2.48e9 + 1e3)
-    assert np.count_nonzero(band) == 17
-    assert abs(figs["s11_max_db"] - np.max(20 * np.log10(np.abs(s11_ref[band])))) < S11_TOL_DB
-    assert figs["re_zin_dm_min_ohm"] == pytest.approx(np.min(z_ref.real), rel=1e-4)
+    assert abs(figs["s11_max_db"] - np.max(20 * np.log10(np.abs(s11_ref)))) < S11_TOL_DB
     assert figs["re_zin_dm_min_ohm"] == pytest.approx(2 * zh(10e9, v).real, rel=1e-4)  # at 10 GHz
 
 
@@ -152,6 +155,27 @@ def test_re_zin_cm_of_rc_oneport(tmp_path):
     assert figs["re_zin_cm_min_ohm"] == pytest.approx(zh(10e9, v).real / 2, rel=1e-4)
 
 
+def zh_dip(f, v):
+    """Half-circuit impedance of dip_oneport.sp: r1 + (r2 || c1) + (r3 || l1)."""
+    w = 2 * np.pi * np.asarray(f)
+    return (v["r1"] + v["r2"] / (1 + 1j * w * v["r2"] * v["c1"])
+            + 1j * w * v["l1"] * v["r3"] / (v["r3"] + 1j * w * v["l1"]))
+
+
+def test_negative_re_zin_cm_below_half_ghz(tmp_path):
+    """A Re Zin,cm that is negative only below 0.5 GHz (DR-13's shape) is found, at its least value."""
+    deck = "zin_cm_dip.sp"
+    v = deck_values(deck)
+    run_deck(tmp_path, deck, "dip_oneport.sp", "zin_cm.dat")
+    f = rfpost.read_wrdata(tmp_path / "zin_cm.dat")["frequency"]
+    re_ref = (zh_dip(f, v) / 2).real
+    assert np.all(re_ref[f >= 0.5e9] > 0) and np.min(re_ref) < -10     # negative below 0.5 GHz alone
+    fine = np.logspace(7, 10, 30001)                                    # the dip's own least value
+    assert np.min(re_ref) == pytest.approx(np.min((zh_dip(fine, v) / 2).real), abs=0.05)
+    figs = figures(post("zin_cm", tmp_path))
+    assert figs["re_zin_cm_min_ohm"] == pytest.approx(np.min(re_ref), rel=1e-4)
+
+
 # ---------------------------------------------------------------- the post fails rather than guess
 def test_s11_from_zin_exact():
     s = rfpost.s11_from_zin([1e9, 2e9, 3e9], [100, 0, 100j])
@@ -167,14 +191,28 @@ def test_post_fails_on_missing_or_bad_files(tmp_path):
     for mode in ("noise", "s11", "zin_cm"):                      # nothing written
         res = post(mode, tmp_path, 27.0)
         assert res.returncode != 0 and res.stdout == ""
-    f = np.linspace(0.5e9, 10e9, 1901)
-    write_zin(tmp_path / "zin_dm.dat", f, [np.full_like(f, 50.0)], ["zin_dm"])   # real, not complex
+    def cplx(f, name):
+        return [np.full_like(f, 50.0), np.zeros_like(f)], [name, name]
+
+    fb, fw = np.linspace(2.40e9, 2.48e9, 17), np.logspace(7, 10, 301)
+    write_zin(tmp_path / "zin_dm_band.dat", fb, *cplx(fb, "zin_dm"))
+    write_zin(tmp_path / "zin_dm.dat", fw, *cplx(fw, "zin_dm"))
+    assert figures(post("s11", tmp_path))["re_zin_dm_min_ohm"] == 50.0   # the good pair is read
+    write_zin(tmp_path / "zin_dm.dat", fw, [np.full_like(fw, 50.0)], ["zin_dm"])   # real, not complex
     assert post("s11", tmp_path).returncode != 0
-    fs = np.linspace(0.5e9, 10e9, 20)                             # 0.5 GHz steps: band not dense
-    write_zin(tmp_path / "zin_dm.dat", fs, [np.full_like(fs, 50.0), np.zeros_like(fs)], ["zin_dm", "zin_dm"])
+    write_zin(tmp_path / "zin_dm.dat", fw, *cplx(fw, "zin_dm"))
+    fs = np.linspace(2.40e9, 2.48e9, 5)                           # 20 MHz steps: band not dense
+    write_zin(tmp_path / "zin_dm_band.dat", fs, *cplx(fs, "zin_dm"))
     assert post("s11", tmp_path).returncode != 0
-    fn = np.linspace(1e9, 10e9, 1801)                             # does not reach 0.5 GHz
-    write_zin(tmp_path / "zin_cm.dat", fn, [np.full_like(fn, 50.0), np.zeros_like(fn)], ["zin_cm", "zin_cm"])
+    (tmp_path / "zin_dm_band.dat").unlink()                       # band file missing
+    assert post("s11", tmp_path).returncode != 0
+    write_zin(tmp_path / "zin_cm.dat", fw, *cplx(fw, "zin_cm"))
+    assert figures(post("zin_cm", tmp_path))["re_zin_cm_min_ohm"] == 50.0
+    fo = np.linspace(0.5e9, 10e9, 1901)                           # the old grid: does not reach 10 MHz
+    write_zin(tmp_path / "zin_cm.dat", fo, *cplx(fo, "zin_cm"))
+    assert post("zin_cm", tmp_path).returncode != 0
+    fc = np.logspace(7, 10, 61)                                   # 20 points a decade: too coarse
+    write_zin(tmp_path / "zin_cm.dat", fc, *cplx(fc, "zin_cm"))
     assert post("zin_cm", tmp_path).returncode != 0
     res = post("nf", tmp_path, 27.0)                              # unknown mode
     assert res.returncode != 0 and res.stdout == ""

@@ -12,10 +12,11 @@ rsn srcn rfinn 50
 
 .control
 set num_threads=1
-* --- benches/cm.sp's common-mode run and its Zin,cm = Vcm / (Ip + In), pin currents through rsp and rsn
+* --- benches/cm.sp's common-mode run, 100 points a decade from 10 MHz to 10 GHz, and its
+*     Zin,cm = Vcm / (Ip + In), pin currents through rsp and rsn
 alter vsrc acmag = 0
 alter vcm acmag = 1
-ac lin 1901 0.5e9 10e9
+ac dec 100 10e6 10e9
 let zin_cm = ((v(rfinp) + v(rfinn)) / 2) / ((v(cmn) - v(rfinp)) / 50 + (v(cmn) - v(rfinn)) / 50)
 set wr_vecnames
 set wr_singlescale

@@ -10,11 +10,14 @@ rdcn rfinn 0 1g
 
 .control
 set num_threads=1
-* --- benches/s11.sp's lines: 5 MHz steps, 17 points in 2.40-2.48 GHz, both edges on the grid
-ac lin 1901 0.5e9 10e9
-let zin_dm = v(rfinp,rfinn)
+* --- benches/s11.sp's lines: the band's 5 MHz grid, then 100 points a decade from 10 MHz to 10 GHz
 set wr_vecnames
 set wr_singlescale
+ac lin 17 2.40e9 2.48e9
+let zin_dm = v(rfinp,rfinn)
+wrdata zin_dm_band.dat zin_dm
+ac dec 100 10e6 10e9
+let zin_dm = v(rfinp,rfinn)
 wrdata zin_dm.dat zin_dm
 .endc
 .end
