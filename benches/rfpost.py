@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""NF and S11 post of the noise, s11 and cm benches (numpy and scikit-rf).
+"""NF (with its split by block), S11 and Re Zin post of the noise, s11 and cm benches (numpy and scikit-rf).
 
     build/venv/bin/python benches/rfpost.py noise|s11|zin_cm
 
@@ -9,6 +9,10 @@ runs from the project root after the deck, reads the deck's files in $SIGNOFF_DI
 Files (ngspice `wrdata` with `set wr_vecnames` and `set wr_singlescale`: one header line of names, then one
 frequency column and one column per real vector, two (real, imaginary) per complex vector):
   noise.dat        frequency onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c   (noise1 plot, V/sqrt(Hz), C)
+  noise_dev.dat    every vector of the noise1 plot (`wrdata noise_dev.dat all`, before any `let`): each device's
+                   output noise onoise_<device> and its terms onoise_<device>_<term>, V/sqrt(Hz); for the
+                   split of F-1 by block (DR-15). Terms of the OSDI resistors carry spaces in their names
+                   ("nr1_body thermal noise"), so a name runs from one onoise_/inoise_/frequency word to the next.
   zin_dm_band.dat  frequency zin_dm zin_dm   Zin,dm = V(RFINP,RFINN) / Idm (1 A AC into RFINP, out of RFINN), ohms,
                                              2.40-2.48 GHz in steps of at most 10 MHz (S11)
   zin_dm.dat       frequency zin_dm zin_dm   the same from 10 MHz to 10 GHz, 50 or more points a decade
@@ -19,6 +23,7 @@ the 0.5 GHz where the check first began). The known-answer decks tests/cases/nf_
 zin_dm_rc.sp and zin_cm_rc.sp write them with the same lines as benches/noise.sp, s11.sp and cm.sp.
 """
 import os
+import re
 import sys
 
 for _var in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):   # one core is plenty
@@ -118,6 +123,125 @@ def nf_from_file(path, temp_c):
     return 10 * np.log10(f_nf)
 
 
+# ---------------------------------------------------------------- F-1 by block (DR-15)
+# Each device's output noise power over the source's at 290 K is its share of F-1 (the shares add up to
+# F-1). Devices are grouped by instance path, first match wins; a device that matches no block (for
+# example a device of an extracted core, whose names differ from the schematic's) counts in `other`, so
+# that the parts still add up to F-1. Paths are ngspice's, without the device-type letter: a device X of
+# subcircuit instance xdut.xcore is "xdut.xcore.X"; a kit MOS or rppd adds its own inner device
+# (xm1[1].nsg13_lv_nmos, xrsh.nr1), a MIM its series r1.
+SOURCE = r"rs[pn]"                                     # the 100 ohm source (benches/noise.sp), not a block
+BLOCKS = (
+    ("pair", (r"xdut\.xcore\.xm[12](\[\d+\])?\.",)),                       # input pair M1, M2
+    ("cascodes", (r"xdut\.xcore\.xm[34](\[\d+\])?\.",)),                   # M3, M4
+    ("followers", (r"xdut\.xbuf[pn]\.",)),                                  # sf_buffer, both sides
+    ("rsh", (r"xdut\.xpas\.xrsh\.",)),                                     # gain-setting shunt
+    ("lg", (r"xdut\.xlg[pn]\.",)),                                          # gate coils' series R
+    ("load_coils", (r"xdut\.xload\.",)),                                    # load transformer's R
+    ("deg_coils", (r"xdut\.xdeg\.",)),                                      # degeneration transformer's R
+    ("mixer", (r"rmix[pn]",)),                                              # the mixer model's 1 kohm loads
+    ("rb", (r"xdut\.xrfin\.xrb[pn]\.",)),                                  # gate bias resistors
+    ("mim", (r"xdut\.xrfin\.xcc[pn]\.", r"xdut\.xpas\.xct[pn]\.",           # MIM series R: DC blocks, tank,
+             r"xdut\.xpas\.xctail\.")),                                     # tail bypass
+    ("bias", (r"xdut\.xbias\.", r"xdut\.xdac\.", r"xdut\.xcmp\.",            # mirror, DAC, comparator,
+              r"xdut\.xcore\.(xm5|xmr\d+|xmpd\d+|xmi\d+)(\[\d+\])?\.",          # tail, replica, pull-downs,
+              r"xdut\.xpas\.xrdamp\.")),                                     # tail bypass damping
+)
+SPLIT_TOL = 1e-4              # relative: device totals must add up to the deck's total noise, parts to F-1
+
+
+def read_noise_devices(path):
+    """(frequency, {name: column}) of noise_dev.dat (every vector of the noise1 plot, see the file list)."""
+    if not os.path.isfile(path):
+        raise PostError(f"{path}: missing")
+    with open(path) as fh:
+        words = fh.readline().split()
+        try:
+            data = np.loadtxt(fh, ndmin=2)
+        except ValueError as exc:
+            raise PostError(f"{path}: unparsable ({exc})") from None
+    names = []
+    for w in words:
+        if w == "frequency" or w.startswith(("onoise_", "inoise_")):
+            names.append(w)
+        elif names:
+            names[-1] += " " + w
+        else:
+            raise PostError(f"{path}: header starts with {w!r}, not frequency")
+    if not names or names[0] != "frequency":
+        raise PostError(f"{path}: no wrdata header with a frequency column")
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise PostError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: non-finite values")
+    f = data[:, 0]
+    if np.any(np.diff(f) <= 0):
+        raise PostError(f"{path}: frequency not increasing")
+    cols = {}
+    for i, n in enumerate(names[1:], start=1):
+        cols.setdefault(n, data[:, i])      # some terms repeat a name (PSP's flicker): totals never do
+    return f, cols
+
+
+def device_path(name):
+    """Instance path of a device's total, from its noise vector's name (onoise_r.xdut.xdeg.r1 -> xdut.xdeg.r1)."""
+    p = name[len("onoise_"):]
+    return p[2:] if len(p) > 2 and p[1] == "." else p
+
+
+def block_of(path):
+    if re.fullmatch(SOURCE, path, flags=re.I):
+        return "source"
+    for block, patterns in BLOCKS:
+        if any(re.match(pat, path, flags=re.I) for pat in patterns):
+            return block
+    return "other"
+
+
+def noise_split(path, temp_c, f0=F_NF):
+    """Shares of F-1 by block at f0, the induced-gate noise, and the check that the parts add up.
+
+    Returns {figure: value}: fm1_<block> for every block and other, fm1_parts (their sum), fm1 (from the
+    devices: (N_total - N_src)/N_src0), fm1_igate and fm1_igate_pair (all _igig terms, the pair's),
+    igate_share (fm1_igate over fm1) and igate_share_pair (the pair's _igig over the pair's share).
+    """
+    f, cols = read_noise_devices(path)
+    names = set(cols)
+    if "onoise_spectrum" not in names:
+        raise PostError(f"{path}: no onoise_spectrum")
+    # a device's total is a name that no other name's "<name>_" begins; the rest are its terms
+    def is_term(n):
+        return any(n[:i] in names for i in range(len("onoise_") + 1, len(n)) if n[i] == "_")
+    devs = sorted(n for n in names if n.startswith("onoise_") and n != "onoise_spectrum" and not is_term(n))
+    power = {n: interp_at(f, cols[n] ** 2, f0, path) for n in devs}
+    n_total = interp_at(f, cols["onoise_spectrum"] ** 2, f0, path)
+    if abs(sum(power.values()) - n_total) > SPLIT_TOL * n_total:
+        raise PostError(f"{path}: the devices' noise adds to {sum(power.values()):.6g}, the total is {n_total:.6g} V^2/Hz")
+    groups = {n: block_of(device_path(n)) for n in devs}
+    n_src = sum(power[n] for n in devs if groups[n] == "source")
+    if sum(groups[n] == "source" for n in devs) != 2 or not n_src > 0:
+        raise PostError(f"{path}: the source resistors rsp and rsn are not both there")
+    n_src0 = n_src * T0_K / (temp_c + 273.15)
+    fig = {f"fm1_{b}": 0.0 for b, _ in BLOCKS}
+    fig["fm1_other"] = 0.0
+    igate = {"all": 0.0, "pair": 0.0}
+    for n in devs:
+        if groups[n] != "source":
+            fig[f"fm1_{groups[n]}"] += power[n] / n_src0
+        if n + "_igig" in names:
+            p = interp_at(f, cols[n + "_igig"] ** 2, f0, path) / n_src0
+            igate["all"] += p
+            if groups[n] == "pair":
+                igate["pair"] += p
+    fig["fm1_parts"] = sum(fig[f"fm1_{b}"] for b, _ in BLOCKS) + fig["fm1_other"]
+    fig["fm1"] = (n_total - n_src) / n_src0
+    fig["fm1_igate"] = igate["all"]
+    fig["fm1_igate_pair"] = igate["pair"]
+    fig["igate_share"] = igate["all"] / fig["fm1"]
+    fig["igate_share_pair"] = igate["pair"] / fig["fm1_pair"] if fig["fm1_pair"] > 0 else 0.0
+    return fig
+
+
 # ---------------------------------------------------------------- S11 and Re Zin
 def s11_from_zin(f, zin, z0=Z0_DM):
     """Complex S11 of a one-port of impedance zin(f) in a z0 system: S11 = (Zin - z0)/(Zin + z0)."""
@@ -178,7 +302,14 @@ def figures(mode, run_dir, env):
             temp_c = float(env["SIGNOFF_TEMP"])
         except ValueError:
             raise PostError(f"SIGNOFF_TEMP = {env['SIGNOFF_TEMP']!r}: not a number") from None
-        return {"nf_db": nf_from_file(os.path.join(run_dir, "noise.dat"), temp_c)}
+        nf_db = nf_from_file(os.path.join(run_dir, "noise.dat"), temp_c)
+        figs = {"nf_db": nf_db}
+        figs.update(noise_split(os.path.join(run_dir, "noise_dev.dat"), temp_c))
+        fm1_nf = 10 ** (nf_db / 10) - 1
+        figs["fm1_sum_err"] = abs(figs["fm1_parts"] - fm1_nf)
+        if figs["fm1_sum_err"] > SPLIT_TOL * fm1_nf:
+            raise PostError(f"the split adds to F-1 = {figs['fm1_parts']:.6g}, the NF gives {fm1_nf:.6g}")
+        return figs
     if mode == "s11":
         s11_max, re_min = s11_figures(os.path.join(run_dir, "zin_dm_band.dat"), os.path.join(run_dir, "zin_dm.dat"))
         return {"s11_max_db": s11_max, "re_zin_dm_min_ohm": re_min}

@@ -6,6 +6,8 @@ S11: a symmetric RC one-port, each pin to ground through Zh = r1 + (r2 || c1):
     Zin,dm = 2*Zh,  Zin,cm = Zh/2,  S11 = (Zin,dm - 100)/(Zin,dm + 100)
 Re Zin from 10 MHz (DR-13): a one-port Zh = r1 + (r2 || c1) + (r3 || l1) whose real part is negative only
 below 0.5 GHz.
+F-1 by block (DR-15): three resistors in series with the source at known instance paths (gate coil,
+shunt, an unnamed device of the core), share R/100 * T/290 each; the parts add up to F-1.
 The decks are in tests/cases/ and are run in a temporary folder, as the sign-off tool runs a bench.
 """
 import importlib.util
@@ -108,6 +110,52 @@ def test_nf_fails_without_temperature(tmp_path):
     run_deck(tmp_path, "nf_pad_3db_290k.sp", "nf_pad_netlist.sp", "noise.dat")
     res = post("noise", tmp_path, None)
     assert res.returncode != 0 and res.stdout == ""
+
+
+# ---------------------------------------------------------------- F-1 split by block
+@pytest.mark.parametrize("deck", ["noise_split_290k.sp", "noise_split_85c.sp"])
+def test_noise_split_of_known_resistors(tmp_path, deck):
+    v = deck_values(deck)
+    run_deck(tmp_path, deck, "noise_split_netlist.sp", "noise_dev.dat")
+    figs = figures(post("noise", tmp_path, v["temp"]))
+    k = (v["temp"] + 273.15) / 290
+    expected = {"fm1_lg": 0.10 * k, "fm1_rsh": 0.20 * k, "fm1_other": 0.05 * k}
+    for name, value in figs.items():
+        if name.startswith("fm1_") and name not in ("fm1_parts", "fm1_sum_err"):
+            assert value == pytest.approx(expected.get(name, 0.0), rel=1e-4, abs=1e-9), name
+    assert figs["fm1_parts"] == pytest.approx(0.35 * k, rel=1e-4)
+    assert figs["fm1"] == pytest.approx(figs["fm1_parts"], rel=1e-6)
+    assert figs["fm1_sum_err"] < 1e-6
+    assert figs["nf_db"] == pytest.approx(10 * math.log10(1 + 0.35 * k), abs=1e-3)
+    assert figs["igate_share"] == 0 and figs["igate_share_pair"] == 0
+    for block in ("pair", "cascodes", "followers", "load_coils", "deg_coils", "mixer", "rb", "mim", "bias"):
+        assert f"fm1_{block}" in figs
+
+
+def test_noise_split_fails_when_devices_miss(tmp_path):
+    """A device's columns dropped from noise_dev.dat: the parts no longer add to the total, so the post fails."""
+    run_deck(tmp_path, "noise_split_290k.sp", "noise_split_netlist.sp", "noise_dev.dat")
+    path = tmp_path / "noise_dev.dat"
+    lines = path.read_text().splitlines()
+    drop = {i for i, w in enumerate(lines[0].split()) if w.startswith("onoise_r.xdut.xlgp.r1")}
+    assert len(drop) == 3                                   # the device's total, thermal and 1/f terms
+    path.write_text("\n".join(" ".join(w for i, w in enumerate(line.split()) if i not in drop)
+                              for line in lines) + "\n")
+    res = post("noise", tmp_path, 16.85)
+    assert res.returncode != 0 and res.stdout == ""
+
+
+def test_block_of_paths():
+    """The schematic's instance paths land in their blocks; an extracted core's unknown names in other."""
+    cases = {"xdut.xcore.xm1[7].nsg13_lv_nmos": "pair", "xdut.xcore.xm4[2].nsg13_lv_nmos": "cascodes",
+             "xdut.xbufn.xmf.nsg13_lv_nmos": "followers", "xdut.xpas.xrsh.nr1": "rsh", "xdut.xlgn.r1": "lg",
+             "xdut.xload.r2": "load_coils", "xdut.xdeg.r1": "deg_coils", "rmixp": "mixer",
+             "xdut.xrfin.xrbp.nr1": "rb", "xdut.xrfin.xccn.r1": "mim", "xdut.xpas.xctail.r1": "mim",
+             "xdut.xcore.xm5[32].nsg13_lv_nmos": "bias", "xdut.xcore.xmr1[3].nsg13_lv_nmos": "bias",
+             "xdut.xdac.xmu5.nsg13_lv_pmos": "bias", "xdut.xpas.xrdamp.nr1": "bias", "rsp": "source",
+             "xdut.xcore.xm0.nsg13_lv_nmos": "other", "xdut.xcore.xsg13_lv_nmos_12.nsg13_lv_nmos": "other"}
+    for path, block in cases.items():
+        assert rfpost.block_of(path) == block, path
 
 
 # ---------------------------------------------------------------- S11 and Re Zin of an RC one-port

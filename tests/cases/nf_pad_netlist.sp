@@ -26,12 +26,13 @@ rload outp outn 100 noisy=0
 
 .control
 set num_threads=1
-* --- the noise bench's lines (from here to wrdata) ---
+* --- the noise bench's lines (from here to the last wrdata) ---
 noise v(outp,outn) vsrc lin 9 2.40e9 2.48e9 1
 setplot previous
-let temp_rsp_c = onoise_spectrum*0 + @rsp[temp]
-let temp_rsn_c = onoise_spectrum*0 + @rsn[temp]
 set wr_vecnames
 set wr_singlescale
+wrdata noise_dev.dat all
+let temp_rsp_c = onoise_spectrum*0 + @rsp[temp]
+let temp_rsn_c = onoise_spectrum*0 + @rsn[temp]
 wrdata noise.dat onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c
 .endc
