@@ -44,36 +44,36 @@ C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RT w=1u l=8u model=rppd body=VSS spicepr
 C {lab_pin.sym} 0 970 0 0 {name=l26 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 0 1030 0 0 {name=l27 sig_type=std_logic lab=VTAIL}
 T {~2.1 kohm: keeps the DAC's steps off the 37 tail gates (~7 pF); VTAIL = V(IDAC) at DC} 70 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MD l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MD l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l28 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} -20 1200 0 0 {name=l29 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 20 1230 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {the diode: one tail unit, 10u/2u as the core's 32 and the replica's 4, carries base + DAC = T after the trim} 70 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MX l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {the diode: one tail unit, 20u/1u as the core's 32 and the replica's 4, carries base + DAC = T after the trim} 70 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MX l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l32 sig_type=std_logic lab=VPX}
 C {lab_pin.sym} -20 1400 0 0 {name=l33 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 20 1430 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1400 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {one more tail unit: copies the trimmed unit current T for the VBG branch} 70 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPX l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPX l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l37 sig_type=std_logic lab=VPX}
 C {lab_pin.sym} 920 30 0 1 {name=l38 sig_type=std_logic lab=VPX}
 C {lab_pin.sym} 920 0 0 1 {name=l39 sig_type=std_logic lab=VDD}
-T {PMOS diode of T; 2 x MPG} 970 -40 0 0 0.2 0.2 {}
+T {PMOS diode of T; 2 x MPG; 32u/0.5u for a low Vdsat, as MPG} 970 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPXU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 200 0 0 {name=l41 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 230 0 1 {name=l42 sig_type=std_logic lab=VPX}
 C {lab_pin.sym} 920 200 0 1 {name=l43 sig_type=std_logic lab=VDD}
 T {pulls VPX to VDD when EN is low} 970 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPG l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPG l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 400 0 0 {name=l45 sig_type=std_logic lab=VPX}
 C {lab_pin.sym} 920 430 0 1 {name=l46 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 920 400 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {VBG branch: T/2, from the trimmed current, not the base, so the tail Vds does not follow the base's spread s} 970 360 0 0 0.2 0.2 {}
+T {VBG branch: T/2, from the trimmed current, not the base, so the tail Vds does not follow the base's spread s; 16u/0.5u: at 8u its vds - vdsat was 57 mV at ss_hot (DR-12)} 970 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MG l=0.13u w=12.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l48 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 880 600 0 0 {name=l49 sig_type=std_logic lab=VBG}
@@ -83,4 +83,4 @@ T {VBG diode: half a pair unit (2 of its 4 fingers of 6.25u) at T/2, the pair's 
 C {sg13g2_pr/rppd.sym} 900 800 0 0 {name=RG w=1u l=31u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 770 0 0 {name=l52 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 900 830 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {~8.5 kohm: tail Vds = (T/2) RG ~ 0.32 V at tt, over 50 mV above the tail's saturation edge at ss_hot (DR-9); VBG settles its 2 x 1.5 pF of Cc through Rb within the hold} 970 760 0 0 0.2 0.2 {}
+T {~8.5 kohm: tail Vds = (T/2) RG ~ 0.32 V at tt, the tail's vds - vdsat at least 50 mV at five corners (headroom bench, DR-9, DR-12); VBG settles its 2 x 1.5 pF of Cc through Rb within the hold} 970 760 0 0 0.2 0.2 {}

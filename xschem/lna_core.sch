@@ -46,13 +46,13 @@ C {lab_pin.sym} 620 230 0 1 {name=l28 sig_type=std_logic lab=XN}
 N 620 200 650 200 {lab=VSS}
 C {lab_pin.sym} 650 200 0 1 {name=l29 sig_type=std_logic lab=VSS}
 T {cascode N: as M3} 670 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M5[1:32] l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M5[1:32] l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l30 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 400 0 0 {name=l31 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 20 430 0 1 {name=l32 sig_type=std_logic lab=VSS}
 N 20 400 50 400 {lab=VSS}
 C {lab_pin.sym} 50 400 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {tail: 32 units of 10u/2u (WL 20 um2, Avt/sqrt(WL) ~ 0.9 mV), 75 uA a unit = 2.4 mA; mirrors the one-unit diode of bias_mirror} 70 360 0 0 0.2 0.2 {}
+T {tail: 32 units of 20u/1u, 4 fingers of 5u (WL 20 um2, Avt/sqrt(WL) ~ 0.9 mV), 75 uA a unit = 2.4 mA; mirrors the one-unit diode of bias_mirror. W/L 20 for a low Vdsat: vdss ~ 0.20 V at ss_hot, ~100 mV under the 0.30 V tail Vds (10u/2u had -8 mV there, DR-12)} 70 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MR1[1:4] l=0.13u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l34 sig_type=std_logic lab=RX}
 C {lab_pin.sym} -20 600 0 0 {name=l35 sig_type=std_logic lab=VBG}
@@ -67,13 +67,13 @@ C {lab_pin.sym} 620 630 0 1 {name=l40 sig_type=std_logic lab=RX}
 N 620 600 650 600 {lab=VSS}
 C {lab_pin.sym} 650 600 0 1 {name=l41 sig_type=std_logic lab=VSS}
 T {replica cascode: 2 units, as the core's 8 per 16, so the replica pair sees the pair's Vds} 670 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MR5[1:4] l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MR5[1:4] l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l42 sig_type=std_logic lab=RT}
 C {lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 20 830 0 1 {name=l44 sig_type=std_logic lab=VSS}
 N 20 800 50 800 {lab=VSS}
 C {lab_pin.sym} 50 800 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {replica tail: 4 tail units at the centroid of the tail array; same VTAIL and tail Vds} 70 760 0 0 0.2 0.2 {}
+T {replica tail: 4 tail units (20u/1u, as M5) at the centroid of the tail array; same VTAIL and tail Vds} 70 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l47 sig_type=std_logic lab=EN}
