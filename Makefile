@@ -16,6 +16,13 @@ CONFIG := signoff/esker_wake.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORNER ?= tt
 
+# A corner is checked before anything builds (DR-16): `make wake CORNER=nokit` stops here.
+ifneq ($(filter wake,$(MAKECMDGOALS)),)
+ifneq ($(words $(CORNER))$(filter $(CORNER),$(CORNERS)),1$(CORNER))
+$(error unknown corner '$(CORNER)'; the corners are: $(CORNERS))
+endif
+endif
+
 .PHONY: typ wake test netlist venv cosim
 netlist: $(NETLISTS)
 
@@ -39,7 +46,6 @@ typ: netlist venv cosim
 	@python3 benches/figures.py build/typ.log gain_db nf_db s11_max_db p_active_mw
 
 wake: netlist venv cosim
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; the corners are: $(CORNERS)"; exit 2;; esac
 	@signoff sim $(CONFIG) wake --corner $(CORNER) --out build/wake-$(CORNER) >build/wake-$(CORNER).log 2>&1 || { tail -30 build/wake-$(CORNER).log; exit 1; }
 	@python3 benches/figures.py build/wake-$(CORNER).log t_settle_us code done
 	@$(PY) benches/plot_wake.py build/wake-$(CORNER) build/wake-$(CORNER).png
@@ -48,5 +54,5 @@ test: netlist venv cosim
 	$(PY) -m pytest -q tests
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "--- signoff/pending (what is not met or not built yet)"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "(empty)"
-	signoff run $(CONFIG) -j $$(nproc) > build/signoff.log 2>&1; rc=$$?; cat build/signoff.log; \
+	set -o pipefail; signoff run $(CONFIG) -j $$(nproc) 2>&1 | tee build/signoff.log; rc=$$?; \
 	  tail -1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && [ $$rc = 0 ]

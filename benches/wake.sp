@@ -18,6 +18,14 @@ set wr_vecnames
 set wr_singlescale
 wrdata wake.dat icore v(en) v(done) v(half)
 let done = done1 * done2
+* each wake-up's own figures, for the plot of make wake (which marks the band and t_settle from these)
+let wake1_ten_us = ten1 * 1e6
+let wake2_ten_us = ten2 * 1e6
+let wake1_tset_us = tset1
+let wake2_tset_us = tset2
+let wake1_ifin_ma = ifin1 * 1e3
+let wake2_ifin_ma = ifin2 * 1e3
+print wake1_ten_us wake1_tset_us wake1_ifin_ma wake2_ten_us wake2_tset_us wake2_ifin_ma
 print t_settle_us code done
 .endc
 .end
