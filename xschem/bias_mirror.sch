@@ -18,10 +18,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 30 0 1 {name=l10 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
 T {reference diode: 125 units of 0.6u/4u (the DAC's unit), near weak inversion so Vsg ~ 0.61 V moves little; VPB from the base alone (DR-2)} 70 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB w=1u l=43u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB w=1u l=43.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l12 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 0 230 0 0 {name=l13 sig_type=std_logic lab=NB}
-T {Rb ~ 11 kohm rppd: base current (VDD - Vsg)/Rb ~ 53 uA at tt; ~6 pF of PMOS gates on VPB settle in < 0.15 us at this current (start within the hold, DR-3); s = 0.79 to 1.27 over the corners (rppd spread, VDD, Vth), no start-up loop} 70 160 0 0 0.2 0.2 {}
+T {Rb ~ 11 kohm rppd: base current (VDD - Vsg)/Rb ~ 53 uA at tt; ~6 pF of PMOS gates on VPB settle in < 0.15 us at this current (start within the hold, DR-3); s = 0.79 to 1.27 over the corners (rppd spread, VDD, Vth), no start-up loop; l = 43.8u centres the calibrated codes in the DAC's range with the 20u/1u tail units (6 at ff_hot to 56 at ss_cold without mismatch, headroom bench)} 70 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l14 sig_type=std_logic lab=NB}
 C {lab_pin.sym} -20 400 0 0 {name=l15 sig_type=std_logic lab=EN}
