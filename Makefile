@@ -1,8 +1,11 @@
 # esker-wake
 #   make typ                 gain, NF, S11 and power at the typical corner, on transistors
 #   make wake CORNER=NAME    enable pulse, calibration under d_cosim, settling of the core current (PNG in build/)
-#   make test                pytest, then the whole sign-off (signoff run), and the pending list
-#   make netlist | venv | cosim | rtl-bench
+#   make layout              draws the core (Magic), DRC, LVS and extraction of the core's sign-off, then gain,
+#                            NF and S11 at tt on the extracted core beside the schematic's; docs/lna_core.png
+#   make mc                  trim bench with 64 mismatch samples at tt and ss_cold, report in docs/mc.md
+#   make test                pytest, the core's sign-off, the whole sign-off (signoff run), the pending list
+#   make netlist | venv | cosim | rtl-bench | rtl-reset | layout-gds
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -13,6 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/esker_wake.toml
+CORE_CONFIG := signoff/lna_core.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORNER ?= tt
 
@@ -39,20 +43,42 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 -include rtl/rtl.mk
+-include layout/layout.mk
+
+# What every simulation of the LNA needs: the leaf netlists, the venv, the d_cosim library, and the
+# core's GDS (signoff/esker_wake.toml gives the core its layout, so each bench simulates it extracted).
+inputs: netlist venv cosim layout-gds
+.PHONY: inputs layout mc
 
 # The typical corner's four figures, each from its own bench (signoff sim), as `name = value`.
-typ: netlist venv cosim
+typ: inputs
 	@signoff sim $(CONFIG) ac noise s11 power --corner tt --samples 0 --out build/typ >build/typ.log 2>&1 || { tail -30 build/typ.log; exit 1; }
 	@python3 benches/figures.py build/typ.log gain_db nf_db s11_max_db p_active_mw
 
-wake: netlist venv cosim
+wake: inputs
 	@signoff sim $(CONFIG) wake --corner $(CORNER) --out build/wake-$(CORNER) >build/wake-$(CORNER).log 2>&1 || { tail -30 build/wake-$(CORNER).log; exit 1; }
 	@python3 benches/figures.py build/wake-$(CORNER).log t_settle_us code done
 	@$(PY) benches/plot_wake.py build/wake-$(CORNER) build/wake-$(CORNER).png
 
-test: netlist venv cosim
+# The core drawn and checked, then the typical corner's gain, NF and S11 on the extracted core beside
+# the schematic's (the same benches with --schematic).
+layout: inputs layout-check layout-png
+	@signoff sim $(CONFIG) ac noise s11 --corner tt --samples 0 --out build/layout-ext >build/layout-ext.log 2>&1 || { tail -30 build/layout-ext.log; exit 1; }
+	@signoff sim $(CONFIG) ac noise s11 --corner tt --samples 0 --schematic --out build/layout-sch >build/layout-sch.log 2>&1 || { tail -30 build/layout-sch.log; exit 1; }
+	@python3 benches/figures.py build/layout-ext.log gain_db nf_db s11_max_db >build/layout-ext.fig
+	@python3 benches/figures.py build/layout-sch.log gain_db nf_db s11_max_db >build/layout-sch.fig
+	@echo "at tt, extracted core | schematic core"; paste -d'|' build/layout-ext.fig build/layout-sch.fig | sed 's/|/  |  /'
+
+mc: inputs
+	python3 docs/mc.py
+
+# pytest, the pending list, the core's sign-off (must end SIGNOFF PASS), then the whole sign-off (PASS,
+# or OPEN with everything that failed on the pending list). Both stream their output as they run.
+test: inputs
 	$(PY) -m pytest -q tests
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "--- signoff/pending (what is not met or not built yet)"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "(empty)"
+	set -o pipefail; signoff run $(CORE_CONFIG) -j $$(nproc) 2>&1 | tee build/signoff-core.log; rc=$$?; \
+	  tail -1 build/signoff-core.log | grep -q '^SIGNOFF PASS' && [ $$rc = 0 ]
 	set -o pipefail; signoff run $(CONFIG) -j $$(nproc) 2>&1 | tee build/signoff.log; rc=$$?; \
 	  tail -1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' && [ $$rc = 0 ]

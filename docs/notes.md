@@ -38,6 +38,19 @@ tail unit and a PMOS mirror) into half a pair unit over RG, so the tail Vds is (
 mismatch (ac bench at the five corners), and the 8 samples at ss_hot trim to 1.5 % or better (trim
 bench at ss_hot).
 
+**The tail sat at the edge of saturation at 85 C (DR-12).** Measured with the headroom bench
+(`signoff sim signoff/esker_wake.toml headroom --corner C`, schematic netlists): with tail units of
+10u/2u, vds - vdss of a tail unit M5 and of the replica's MR5 was +35 mV at tt and -8 mV at ss_hot,
+and the VBG branch's PMOS MPG had +57 mV at ss_hot. Cause: a 10u/2u unit at 75 uA has vdss of about
+0.31 V at ss_hot, against a tail Vds of (T/2) RG = 0.30 V. Fix: a lower Vdsat rather than a higher
+Vds (the pair has no margin to give at ss_cold): tail units of 20u/1u, 4 fingers (same WL of 20 um2,
+vdss 0.20 V at ss_hot), the same unit for the replica tail, the mirror's diode MD and the VBG copy MX;
+MPX and MPG twice as wide. The least margin over the five corners is then 79 mV (MPG at ss_cold); the
+tail has 130 mV or more. The shorter tail units moved the calibrated codes (the diode's Vds is its
+Vgs, 0.28 to 0.44 V over the corners, against the tail's 0.31 V, and gds is higher at 1 um): 5 at
+ff_hot to 55 at ss_cold; Rb's length 43 -> 43.8 um re-centres them to 6 and 56 (headroom bench, which
+prints the code).
+
 ## Calibration
 
 **HALF added half an LSB in the wrong direction.** Cause: with the half-LSB unit on during the search and
@@ -83,3 +96,16 @@ vector, a constant 1. Fix: wrdata runs before the figure's vector is made.
 **d_cosim library name.** Cause: `ngspice vlnggen` names its library after the .sv file's module and
 reorders ports. Fix: the wrapper sar_cal_cosim has one input vector and one output vector, built from a
 file of the same name.
+
+## Tools
+
+**rppd prints "V(i1,c) voltage is greater than specified by vmax" at the ff corners (DR-16).** Read in
+the kit's r3_cmc source (libs.tech/verilog-a/r3_cmc/r3_cmc.va): the warning fires when the voltage of
+a resistor's end against its control (body) node exceeds the parameter vmax, whose default is
+9.9e9 V; the kit's rppd model sets no vmax. So it can only fire on a trial point of Newton's method
+far from any solution. In the run `signoff sim signoff/esker_wake.toml pd ac cm power --corner
+ff_cold,ff_hot` (and the trim bench at ff_hot, 8 samples) one log has it, the ac bench at ff_hot: two
+lines on Rref (the comparator's reference resistor, fed by IREF's 75 uA source), printed in the first
+operating-point iterations, before "Starting dynamic gmin stepping"; the converged point and every later
+analysis print none. The design review saw it also on the mirror's Rt and Rb in other logs, which were
+not read here. It bears on no figure that converged.
