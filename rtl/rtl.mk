@@ -2,6 +2,8 @@
 # Run from the project root. Nothing here reads HOME; Verilator builds with -j 2 and the
 # compiler's defaults (no -march=native).
 #   make rtl-bench   Verilator bench (rtl/tb/), prints `failures = N`
+#   make rtl-reset   Icarus (four-state) reset test of sar_cal (rtl/tb/tb_sar_cal_reset.sv), prints
+#                    `reset_failures = N` and last `unknown_outputs = N`
 #   make rtl-cosim   build/rtl/sar_cal_cosim.so for ngspice d_cosim (spice/sar_cal.sp); `cosim`
 #                    is the same
 #   make rtl-smoke   ngspice deck tests/cases/cosim_smoke.sp on that library
@@ -10,17 +12,24 @@
 RTL_SRC      := rtl/sar_cal.sv
 RTL_COSIM    := rtl/sar_cal_cosim.sv
 RTL_TB       := rtl/tb/tb_sar_cal.sv
+RTL_RESET_TB := rtl/tb/tb_sar_cal_reset.sv
 RTL_OUT      := build/rtl
 RTL_SO       := $(RTL_OUT)/sar_cal_cosim.so
 RTL_TB_BIN   := $(RTL_OUT)/tb/obj/tb_sar_cal
 RTL_VFLAGS   := -j 2
 # Runs of the bench: Verilator's default zero initialisation (what d_cosim gets), then random
-# register initialisation with three fixed seeds.
+# register initialisation with three fixed seeds after two CLK edges with EN low, then random
+# initialisation with four more fixed seeds and no CLK edge before EN rises (DR-14: EN low from
+# t = 0 gives no reset edge, so only the level of EN can clear the registers).
 RTL_TB_RUNS  := zero: rand1:+verilator+rand+reset+2,+verilator+seed+1,+clocked_start \
                 rand2:+verilator+rand+reset+2,+verilator+seed+2,+clocked_start \
-                rand3:+verilator+rand+reset+2,+verilator+seed+3,+clocked_start
+                rand3:+verilator+rand+reset+2,+verilator+seed+3,+clocked_start \
+                noclk4:+verilator+rand+reset+2,+verilator+seed+4 \
+                noclk5:+verilator+rand+reset+2,+verilator+seed+5 \
+                noclk6:+verilator+rand+reset+2,+verilator+seed+6 \
+                noclk7:+verilator+rand+reset+2,+verilator+seed+7
 
-.PHONY: rtl-bench rtl-cosim cosim rtl-smoke rtl-lint
+.PHONY: rtl-bench rtl-reset rtl-cosim cosim rtl-smoke rtl-lint
 
 rtl-lint:
 	verilator --lint-only -Wall $(RTL_SRC)
@@ -47,6 +56,28 @@ rtl-bench: $(RTL_TB_BIN)
 	  total=$$((total + n)); \
 	done; \
 	echo "failures = $$total"
+
+# The reset test (architecture "Benches and sign-off", row rtl_reset; DR-14): Icarus starts every
+# register at x. Compiled on every run (under a second), so that a changed source is never run
+# from an old build. The bench lists its figures last, `unknown_outputs = N` the last of them; a
+# missing Icarus, a failed compile, a run that does not finish or prints no such line makes the
+# rule fail. The tb comes first on the command line: sar_cal takes its timescale.
+RTL_RESET_OUT := $(RTL_OUT)/reset
+rtl-reset:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null \
+	  || { echo "rtl-reset: Icarus Verilog (iverilog and vvp) is not installed"; exit 1; }
+	@rm -rf $(RTL_RESET_OUT) && mkdir -p $(RTL_RESET_OUT)
+	@echo "rtl-reset: $$(iverilog -V 2>/dev/null | head -1)"
+	@iverilog -g2012 -Wall -Wno-timescale -o $(RTL_RESET_OUT)/tb_sar_cal_reset.vvp \
+	  $(RTL_RESET_TB) $(RTL_SRC) >$(RTL_RESET_OUT)/build.log 2>&1 \
+	  || { cat $(RTL_RESET_OUT)/build.log; echo "rtl-reset: iverilog failed"; exit 1; }
+	@vvp -n $(RTL_RESET_OUT)/tb_sar_cal_reset.vvp >$(RTL_RESET_OUT)/run.log 2>&1 \
+	  || { cat $(RTL_RESET_OUT)/run.log; echo "rtl-reset: the run did not finish"; exit 1; }
+	@grep -E '^(unknown output|reset failure) ' $(RTL_RESET_OUT)/run.log | head -20; \
+	  grep -E '^[a-z_0-9]+ = -?[0-9]+$$' $(RTL_RESET_OUT)/run.log >$(RTL_RESET_OUT)/figures.txt; \
+	  tail -1 $(RTL_RESET_OUT)/figures.txt | grep -q '^unknown_outputs = [0-9][0-9]*$$' \
+	  || { cat $(RTL_RESET_OUT)/run.log; echo "rtl-reset: the run printed no unknown_outputs line"; exit 1; }; \
+	  cat $(RTL_RESET_OUT)/figures.txt
 
 # d_cosim library. vlnggen names its output after the first argument that ends in .v, so it is
 # given a stub sar_cal_cosim.v that includes the two sources (parsed as SystemVerilog, -sv).

@@ -31,9 +31,10 @@
 // outputs while EN is low at every CLK edge and every 10 ns; a self-check that a comparator
 // evaluated 1 ns after CLK rising (the DR-1 fault) gives wrong codes in this model.
 //
-// Plusargs: +clocked_start starts with two CLK edges while EN is low (for runs with random
-// register initialisation, +verilator+rand+reset+2: a two-state simulator has no reset edge
-// at t = 0, and only a CLK edge with EN low or an EN falling edge clears the flops).
+// Plusargs: +clocked_start starts with two CLK edges while EN is low. The bench runs random
+// register initialisation (+verilator+rand+reset+2) with it and without it: a two-state
+// simulator has no reset edge at t = 0, so without it the flops hold random values from t = 0
+// through EN rising (case 1), and only the level of EN may stand for their clear (DR-14).
 // The last line printed is `failures = N`.
 `timescale 1ns / 1ps
 
