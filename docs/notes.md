@@ -81,6 +81,20 @@ metastable point with both inputs held high, and a transient never leaves it; th
 crowbar current. Fix: EN low clears the latch (a third input of its NOR), so CMP is 0 in power-down.
 The pd bench gives 0.09 uA at tt.
 
+**sar_cal missed its reset when EN started low (DR-14).** Failing case: EN low from t = 0 and no CLK
+edge before EN rises. In Icarus every register starts at x, and the EN-low clear of an
+`always_ff @(posedge clk or negedge en)` block runs only on an edge of EN or a CLK edge with EN low;
+the unknown state fell to `default: state <= S_DONE` and sar was never assigned: DONE = 1 with code x
+from the second CLK edge on (`make rtl-reset` on the old sar_cal: unknown_outputs = 1223,
+reset_failures = 273). With random initialisation and no CLK edge before EN, the Verilator bench
+failed checks in 3 of 4 seeds (`make rtl-bench`, runs noclk4 to noclk7: 7, 7, 0 and 114). Cause: the
+clear acted only on an edge in simulation, and the synchroniser's flops, unknown until clocked, gated
+the outputs. Fix: the synchroniser is also built as master and slave latches, each cleared while EN is
+low, so it is clear by level from t = 0; the release is the AND of the latches and the two flops (which
+keep the release timing in silicon, where a tool may fold a latch's clear into its gate, as read_slang
+does); until the release, and from any illegal state, the search registers return to the hold with
+the code and trial pointer reset. Both benches give 0 with the fix, DONE still on the 10th CLK edge.
+
 ## Benches
 
 **The SAR search on `op` lost its state.** Cause: every `op` makes a new plot, and vectors made with `let`
