@@ -51,11 +51,17 @@ C {lab_pin.sym} 20 1230 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {the diode: one tail unit, 20u/1u as the core's 32 and the replica's 4, carries base + DAC = T after the trim} 70 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MX l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l32 sig_type=std_logic lab=VPX}
+C {lab_pin.sym} 20 1370 0 1 {name=l32 sig_type=std_logic lab=VXD}
 C {lab_pin.sym} -20 1400 0 0 {name=l33 sig_type=std_logic lab=VTAIL}
 C {lab_pin.sym} 20 1430 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1400 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {one more tail unit: copies the trimmed unit current T for the VBG branch} 70 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MXS l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l56 sig_type=std_logic lab=VPX}
+C {lab_pin.sym} -20 1600 0 0 {name=l57 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 1630 0 1 {name=l58 sig_type=std_logic lab=VXD}
+C {lab_pin.sym} 20 1600 0 1 {name=l59 sig_type=std_logic lab=VSS}
+T {opens MX's drain when EN is low: with VPX pulled to VDD, the 20u/1u MX alone leaked 0.32 uA at ff_hot (pd bench); 16u/0.13u: drops ~35 mV at T at ss_cold (4u dropped 146 mV there, and MX, at L = 1u, lost 5 % of its current through its lower Vds)} 70 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPX l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l37 sig_type=std_logic lab=VPX}
