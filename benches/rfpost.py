@@ -8,11 +8,13 @@ runs from the project root after the deck, reads the deck's files in $SIGNOFF_DI
 
 Files (ngspice `wrdata` with `set wr_vecnames` and `set wr_singlescale`: one header line of names, then one
 frequency column and one column per real vector, two (real, imaginary) per complex vector):
-  noise.dat        frequency onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c   (noise1 plot, V/sqrt(Hz), C)
+  noise.dat        frequency onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c
+                                             (noise1 plot, V/sqrt(Hz), C)
   noise_dev.dat    every vector of the noise1 plot (`wrdata noise_dev.dat all`, before any `let`): each device's
                    output noise onoise_<device> and its terms onoise_<device>_<term>, V/sqrt(Hz); for the
                    split of F-1 by block (DR-15). Terms of the OSDI resistors carry spaces in their names
-                   ("nr1_body thermal noise"), so a name runs from one onoise_/inoise_/frequency word to the next.
+                   ("nr1_body thermal noise"), so a name runs from one onoise_/inoise_/frequency word
+                   to the next.
   zin_dm_band.dat  frequency zin_dm zin_dm   Zin,dm = V(RFINP,RFINN) / Idm (1 A AC into RFINP, out of RFINN), ohms,
                                              2.40-2.48 GHz in steps of at most 10 MHz (S11)
   zin_dm.dat       frequency zin_dm zin_dm   the same from 10 MHz to 10 GHz, 50 or more points a decade
@@ -139,7 +141,7 @@ BLOCKS = (
     ("lg", (r"xdut\.xlg[pn]\.",)),                                          # gate coils' series R
     ("load_coils", (r"xdut\.xload\.",)),                                    # load transformer's R
     ("deg_coils", (r"xdut\.xdeg\.",)),                                      # degeneration transformer's R
-    ("mixer", (r"rmix[pn]",)),                                              # the mixer model's 1 kohm loads
+    ("mixer", (r"rmix[pn]$",)),                                             # the mixer model's 1 kohm loads
     ("rb", (r"xdut\.xrfin\.xrb[pn]\.",)),                                  # gate bias resistors
     ("mim", (r"xdut\.xrfin\.xcc[pn]\.", r"xdut\.xpas\.xct[pn]\.",           # MIM series R: DC blocks, tank,
              r"xdut\.xpas\.xctail\.")),                                     # tail bypass
@@ -209,14 +211,16 @@ def noise_split(path, temp_c, f0=F_NF):
     names = set(cols)
     if "onoise_spectrum" not in names:
         raise PostError(f"{path}: no onoise_spectrum")
-    # a device's total is a name that no other name's "<name>_" begins; the rest are its terms
+    # a name is a term when a shorter name and "_" begin it (onoise_x_igig of onoise_x); the rest are
+    # the devices' totals
     def is_term(n):
         return any(n[:i] in names for i in range(len("onoise_") + 1, len(n)) if n[i] == "_")
     devs = sorted(n for n in names if n.startswith("onoise_") and n != "onoise_spectrum" and not is_term(n))
     power = {n: interp_at(f, cols[n] ** 2, f0, path) for n in devs}
     n_total = interp_at(f, cols["onoise_spectrum"] ** 2, f0, path)
     if abs(sum(power.values()) - n_total) > SPLIT_TOL * n_total:
-        raise PostError(f"{path}: the devices' noise adds to {sum(power.values()):.6g}, the total is {n_total:.6g} V^2/Hz")
+        raise PostError(f"{path}: the devices' noise adds to {sum(power.values()):.6g} V^2/Hz, "
+                        f"the total is {n_total:.6g}")
     groups = {n: block_of(device_path(n)) for n in devs}
     n_src = sum(power[n] for n in devs if groups[n] == "source")
     if sum(groups[n] == "source" for n in devs) != 2 or not n_src > 0:
@@ -311,7 +315,8 @@ def figures(mode, run_dir, env):
             raise PostError(f"the split adds to F-1 = {figs['fm1_parts']:.6g}, the NF gives {fm1_nf:.6g}")
         return figs
     if mode == "s11":
-        s11_max, re_min = s11_figures(os.path.join(run_dir, "zin_dm_band.dat"), os.path.join(run_dir, "zin_dm.dat"))
+        s11_max, re_min = s11_figures(os.path.join(run_dir, "zin_dm_band.dat"),
+                                      os.path.join(run_dir, "zin_dm.dat"))
         return {"s11_max_db": s11_max, "re_zin_dm_min_ohm": re_min}
     if mode == "zin_cm":
         return {"re_zin_cm_min_ohm": re_zin_cm_min(os.path.join(run_dir, "zin_cm.dat"))}

@@ -1,4 +1,4 @@
-* Re Zin,cm known answer below 0.5 GHz: Zin,cm of the one-port in dip_oneport.sp, written as benches/cm.sp writes it
+* Re Zin,cm known answer below 0.5 GHz: Zin,cm of the one-port in dip_oneport.sp, as benches/cm.sp writes it
 .param r1=-40 r2=100 c1=100e-12 r3=100 l1=53e-9
 .include dip_oneport.sp
 
