@@ -9,10 +9,10 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=DP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=DN}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=TAIL}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSH w=2e-6 l=4.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSH w=2e-6 l=5.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l5 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 0 30 0 0 {name=l6 sig_type=std_logic lab=DN}
-T {Rsh ~ 600 ohm differential (260 ohm/sq x 2.2 sq + heads): sets the gain with the load coils' loss (DR-4); loaded Q of the tank ~ 5} 70 -40 0 0 0.2 0.2 {}
+T {Rsh ~ 710 ohm differential (260 ohm/sq x 2.6 sq + heads; 640 to 780 over the corners): sets the gain with the load coils' loss (DR-4); loaded Q of the tank ~ 5. 600 ohm gave NF 2.83 dB at tt, over the 2.8 dB budget; 710 ohm gives 2.69 dB for 0.6-0.8 dB more gain (DR-15)} 70 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CTP model=cap_cmim w=38.9e-6 l=38.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 400 30 0 0 {name=l8 sig_type=std_logic lab=VSS}
