@@ -5,8 +5,8 @@ esker-wake cm: common-mode rejection, Re Zin,cm from 10 MHz to 10 GHz, and a com
 * rejection_db is the least Adm/Acm in dB over 2.40-2.48 GHz (5 MHz steps). Zin,cm = V,cm / (I(RFINP)+I(RFINN)),
 * 100 points a decade from 10 MHz to 10 GHz, goes to rfpost.py (the post), which prints its least real part
 * (DR-13: with 32 ohm of tail damping it was -27 ohm at 116 MHz, below the 0.5 GHz where the row began).
-* Below 10 MHz the DC blocks Cc isolate the gates: from 1 kHz to 10 MHz Re Zin,cm is the gate bias's
-* 10.7-13.7 kohm (ff_cold, tt, ss_hot) and the CM gain to the drains under 0.003.
+* Below 10 MHz the DC blocks Cc isolate the gates: from 1 kHz to 10 MHz Re Zin,cm is that of the gate
+* bias, 10.9 kohm or more (ff_cold, tt, ss_hot), and the CM gain to the drains under 0.003.
 * Last, a common-mode kick in two transients; each ratio is the peak-to-peak ringing late after the kick over
 * that early after it (a decaying kick is well below 1), and kick_ratio is the worse of the two:
 *   kick_ratio_r: the bench's source, 25 ohm in CM; a 0.3 ns, 50 mV pulse on vcm; the CM at the buffer
@@ -15,7 +15,7 @@ esker-wake cm: common-mode rejection, Re Zin,cm from 10 MHz to 10 GHz, and a com
 *     from each pin to ground (3 uH in CM, as a test fixture's bias-tee chokes or a board's shunt chokes
 *     give) and 100 ohm across the pins for the DM source. 3 uH resonates with the input's ~0.6 pF of CM
 *     capacitance near 115 MHz, where Re Zin,cm was least: the hardest case, since the ringing then decays
-*     only through Re Zin,cm (tau = 2L/Re Zin,cm), and it grows if Re Zin,cm < 0 there (kick_ratio_l 2.7 at
+*     only through Re Zin,cm (tau = 2L/Re Zin,cm), and it grows if Re Zin,cm < 0 there (kick_ratio_l 3.8 at
 *     ff_cold with the 32 ohm damping). A 1 ns, 10 uA current pulse into each pin (~30 mV at the pins); the
 *     period is ~9 ns, so the CM at the pins is compared 200-250 ns over 1-21 ns.
 .include fixture_ss.sp
