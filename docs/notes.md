@@ -51,6 +51,37 @@ Vgs, 0.28 to 0.44 V over the corners, against the tail's 0.31 V, and gds is high
 ff_hot to 55 at ss_cold; Rb's length 43 -> 43.8 um re-centres them to 6 and 56 (headroom bench, which
 prints the code).
 
+**Negative common-mode input resistance below 0.5 GHz (DR-13).** Measured: with the tail bypass of
+60 pF in series with about 32 ohm, Re Zin,cm was -27.5 ohm at 116 MHz at ff_cold (negative from 86 to
+233 MHz), while the cm bench swept only from 0.5 GHz and printed 12.4 ohm or more. With the 20u/1u tail
+units of DR-12 the same bypass gives -40.3 ohm at 102 MHz (negative from 76 to 224 MHz), and with a
+lossless 3 uH CM termination at the pins the CM kick grows 3.8 times in 250 ns (cm bench from 10 MHz,
+ff_cold, RDAMP set back to 32 ohm). Cause: below about 0.5 GHz the 60 pF outweighs its 32 ohm, so the CM
+degeneration turns capacitive again and the pair adds -(omega_T/omega) X to the gate's real part (DR-5's
+mechanism). There the gate bias (Rb and VBG, about 11 kohm in CM) shunts the gate, and the gate's own
+impedance, Re Zg ~ 2R - 2 omega_T/(omega^2 C) over |Zg| ~ (1/Cgs + 2/C + 2 R omega_T)/omega, turns the
+negative part into a conductance that does not fall with frequency; the damping R enters that
+denominator through 2 R omega_T, so the sign turns sharply with R: with an ideal R and 54 pF (the MIM at
+ff_cold) the edge is about 35 ohm, and the rppd's 29 ohm at ff_cold was under it. Fix: RDAMP about
+64 ohm (58 to 71 over the corners), the 60 pF kept. `signoff sim signoff/esker_wake.toml cm s11 ac noise
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot`: Re Zin,cm falls from 10.9 kohm or more at 10 MHz to its least
+near 2.8 GHz, 8.3 ohm (ss_cold), and stays 26 ohm or more below 0.5 GHz; Re Zin,dm 78.3 ohm or more; CM
+rejection 38.8 dB or more (was 34.2); kick_ratio 0.040 or less (ff_cold, the 3 uH termination; 0.0002
+with the bench's 25 ohm); wake bench 0.70 us at tt and 0.81 us at ff_cold, DONE 1. More R lowers the
+minimum near 3 GHz, where the tail's own capacitance makes the degeneration capacitive (7.6 ohm at 100
+ohm, ff_cold). Below 10 MHz no other window: the DC blocks Cc leave Re Zin,cm at the gate bias's 10.9 kohm
+or more down to 1 kHz, and the CM gain to the drains under 0.003. Both Re Zin rows now sweep 10 MHz to
+10 GHz, and the cm bench's kick also runs with the 3 uH termination.
+
+**NF 2.83 dB at tt, over the 2.8 dB budget.** Measured with the noise bench's split (DR-15) at tt:
+F-1 = 0.92, of which the followers 0.20, the cascodes 0.19, the pair 0.14, Rsh 0.13, Lg 0.10, the load
+coils 0.09, the mixer 0.04, induced gate noise 0.13 of it in all. Cause: the shunt and all behind it
+(followers, mixer) are referred to the input through the gain that Rsh sets. Fix: Rsh about 710 ohm
+(was 600): NF 2.70 dB at tt (followers 0.17, Rsh 0.11, mixer 0.03) and 3.43 dB worst (ff_hot, was
+3.58); gain 16.9 to 18.8 dB (was 16.2 to 18.0), S11 -15.7 dB worst (was -15.8), CM rejection 38.8 dB or
+more (same five-corner run as above). IIP3 is not measured yet (it comes with the model): the followers
+now see 0.6 to 0.8 dB more swing.
+
 ## Calibration
 
 **HALF added half an LSB in the wrong direction.** Cause: with the half-LSB unit on during the search and
@@ -110,6 +141,18 @@ vector, a constant 1. Fix: wrdata runs before the figure's vector is made.
 **d_cosim library name.** Cause: `ngspice vlnggen` names its library after the .sv file's module and
 reorders ports. Fix: the wrapper sar_cal_cosim has one input vector and one output vector, built from a
 file of the same name.
+
+**A second transient in one deck started from a wrong operating point.** In the cm bench, a `tran`
+(or `op`) run after an earlier `tran` converged to TAIL at -0.95 V and the pair's sources at 10 V,
+whatever was altered in between; the first transient's operating point was right. Cause not found.
+Fix: `reset` before the second transient, which also undoes every `alter`, so the bench sets the
+searched code again and checks the core current against the search's (within 1e-4) before the kick runs;
+without that match it prints no kick_ratio.
+
+**The noise bench said the models omit induced gate noise (DR-15).** Cause: the specification's sentence
+holds for other kits; the kit's PSP models set swigate = 1, and `.noise` prints each device's _igig term.
+Fix: the bench says so, adds no estimate on top, and prints the split of F-1 by block and the induced
+gate noise's share (13 to 15 % of F-1 over the five corners; 23 to 28 % of the pair's own share).
 
 ## Tools
 
