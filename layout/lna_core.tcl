@@ -1,0 +1,597 @@
+# lna_core: the drawn core of esker-wake (architecture, "Blocks and ports": lna_core).
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl
+# Writes build/layout/lna_core.gds. Devices come from the kit's generator (magic::gencell); everything
+# else is painted here. Units are um; every coordinate is on the 5 nm grid.
+#
+# Floorplan, bottom to top (x: the pair block spans 0 to 44.26, its centre line is x = 22.13):
+#   substrate ring (ptap, VSS) around everything
+#   tail array: 6 rows of 6 tail units (20u/1u, 4 fingers of 5u), the 4 replica-tail units at the centre
+#   channel D: a ptap stripe, the TAIL and VTAIL lines
+#   half B: outer channel (VDD, DP, DN), cascode row CN4 CR1 CP4, channel C, pair row N8 R2 P8
+#   channel B: gate and source buses GP GN SP SN, VBG, RT, the crossovers; pull-downs and EN inverter
+#              at its two ends
+#   half A: pair row P8 R2 N8, channel A, cascode row CP4 CR1 CN4, outer channel (VDD, DP, DN)
+# Half B is half A mirrored about channel B with P and N exchanged, so P (top left, bottom right), N (top
+# right, bottom left) and the replica (centre column) share one centroid: the pair units, the cascode
+# units and their replicas each form a common-centroid quad. P and N mirror each other about x = 22.13.
+
+set out_dir build/layout
+file mkdir $out_dir
+load lna_core -force
+cellname rename lna_core lna_core
+snap internal
+
+# ---------------------------------------------------------------- helpers
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+# paint a rectangle (global um)
+proc R {layer x1 y1 x2 y2} {
+    set a [g [expr {min($x1,$x2)}]]; set b [g [expr {min($y1,$y2)}]]
+    set c [g [expr {max($x1,$x2)}]]; set d [g [expr {max($y1,$y2)}]]
+    box values ${a}um ${b}um ${c}um ${d}um
+    paint $layer
+}
+# half transform: local y (yl) to global y
+set HY 0.0
+set HS 1
+proc Y {yl} { return [expr {$::HY + $::HS * $yl}] }
+proc HR {layer x1 y1 x2 y2} { R $layer $x1 [Y $y1] $x2 [Y $y2] }
+# metal below and above each via type
+array set VLO {via1 m1 via2 m2 via3 m3 via4 m4}
+array set VHI {via1 m2 via2 m3 via3 m4 via4 m5}
+# a via of area w x h centred on (x, y); both metals overlap it by 0.05 on every side
+proc V {type x y {w 0.2} {h 0.2}} {
+    set x1 [expr {$x - $w/2.0}]; set x2 [expr {$x + $w/2.0}]
+    set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
+    R $::VLO($type) [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
+    R $::VHI($type) [expr {$x1-0.05}] [expr {$y1-0.05}] [expr {$x2+0.05}] [expr {$y2+0.05}]
+    R $type $x1 $y1 $x2 $y2
+}
+# a stack of vias from metal lo to metal hi (1..5) at (x, y), with 0.3 x 0.5 pads (min. area 0.144)
+proc STACK {x y lo hi} {
+    for {set m $lo} {$m < $hi} {incr m} {
+        R m$m [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}]
+        R m[expr {$m+1}] [expr {$x-0.15}] [expr {$y-0.25}] [expr {$x+0.15}] [expr {$y+0.25}]
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        V via$m $x $y
+    }
+}
+# a vertical wire of metal m (width w) from y1 to y2 at x
+proc VW {m x y1 y2 {w 0.3}} { R m$m [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
+# one device from the kit's generator, lower left corner at (x, y)
+proc DEV {name type x y args} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    eval magic::gencell sg13g2::$type $name $args
+    select clear
+}
+proc label_at {name layer x y {port 0}} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
+    if {$port > 0} {
+        select area label
+        port make $port
+        port $name use signal
+        select clear
+    }
+}
+
+# ---------------------------------------------------------------- device rows (x)
+# Pitches of the kit's generator: a 0.13 um finger every 0.51 um, a 1 um finger every 1.38 um;
+# a device of nf fingers is 0.3 + nf * pitch wide, stripe k of it sits at 0.15 + k * pitch.
+set PP 0.51
+set TP 1.38
+# pair row: dummy, 8 units (32 fingers), replica 2 units (8 fingers), 8 units, dummy.
+# 0.5 um between a dummy and its row (one diffusion space and more); 1.5 um each side of the replica
+# so that the crossovers of channel B and the replica's spines have room in the centre column.
+set xDL 0.0
+set xL  1.82
+set xR  19.94
+set xN  25.82
+set xDR 42.94
+set XC  22.13
+# cascode row: 4 units over each 8-unit pair segment, 1 replica unit over the replica, each centred,
+# so that its stripes fall on the pair's stripe grid (offsets of 8 and 2 fingers) and the pair's drain
+# risers rise straight into the cascode's source strap
+set cL  5.90
+set cR  20.96
+set cN  29.90
+set cDL 4.08
+set cDR 38.86
+# vertical stack of one half (local y, away from channel B)
+set yC 9.0        ;# cascode row above the pair row, 2 um of channel A between them
+# outer channel tracks (M4): o0 VDD, o1 and o2 the cascode drains
+set o0 {16.7 17.5}
+set o1 {17.9 18.7}
+set o2 {19.1 19.9}
+
+# ---------------------------------------------------------------- global y
+set yRing0 0.0          ;# bottom ring
+set YT     3.0          ;# first tail row
+set TR     6.14         ;# tail row pitch: 5.74 rows, gate bars of neighbouring rows merged
+set NTR    6
+set yD     40.3         ;# channel D: ptap stripe, TAIL line
+set hyB    62.6         ;# channel B lower edge (half B's pair row top)
+set hyA    73.0         ;# channel B upper edge (half A's pair row bottom)
+# channel B tracks (M4), top to bottom; each 0.8 um on a 1.2 um pitch
+proc TK {i} { return [list [expr {$::hyA - 1.4 - 1.2*$i}] [expr {$::hyA - 0.6 - 1.2*$i}]] }
+set tG_A [TK 0]   ;# t1: half A's gate bus (GP left, GN right)
+set tS_A [TK 1]   ;# t2: half A's source bus (SP left, SN right)
+set tX1  [TK 2]   ;# x1: GN crossover
+set tVBG [TK 3]   ;# t3: VBG
+set tRT  [TK 4]   ;# t4: RT
+set tX2  [TK 5]   ;# x2: SN crossover
+set tS_B [TK 6]   ;# t5: half B's source bus (SN left, SP right)
+set tG_B [TK 7]   ;# t6: half B's gate bus (GN left, GP right)
+set yENB [list [expr {$hyA - 5.45}] [expr {$hyA - 5.15}]]  ;# ENB on M2 between t3 and t4
+set yRingT 93.5         ;# top ring outer edge
+set xRing0 -10.0
+set xRing1 54.26
+set RW 1.0              ;# ring width
+# side lines: DP spine (M5) left, DN spine (M5) right, VDD (M3) left, VTAIL (M3) right
+set xDP  -1.0
+set xDN  [expr {2*$XC + 1.0}]
+set xVDD -2.0
+set xVT  [expr {2*$XC + 2.0}]
+
+proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
+
+# ---------------------------------------------------------------- one pair segment
+# nf fingers at x0; stripes k even are sources, k odd drains (fewer drain stripes: less capacitance at
+# XP). Both ends of every gate finger are contacted (topc, botc) and tied by a metal1 bar each side.
+# Tracks (metal3, 0.3 wide, over the stripes): k = 0 mod 4 source risers to channel B, k = 2 mod 4 gate
+# links (near bar to far bar, then to channel B), k odd drain risers to channel A and the cascode.
+proc pair_seg {name x0 nf gTrack sTrack cx0 cnf} {
+    set w [expr {0.3 + $nf * $::PP}]
+    set x1 [expr {$x0 + $w}]
+    DEV $name sg13_lv_nmos $x0 [expr {min([Y 0], [Y 6.99])}] w 6.25 l 0.13 nf $nf topc 1 botc 1 \
+        guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
+    # gate bars widened outwards to 0.6 um for the via stacks (0.21 um from the stripes)
+    HR m1 [expr {$x0+0.15}] -0.37 [expr {$x1-0.15}] 0.23
+    HR m1 [expr {$x0+0.15}] 6.76 [expr {$x1-0.15}] 7.36
+    # straps (metal2): source strap near channel B, drain strap near the cascode
+    HR m2 [expr {$x0+0.02}] 1.0 [expr {$x1-0.02}] 1.8
+    HR m2 [expr {$x0+0.02}] 5.19 [expr {$x1-0.02}] 5.99
+    # channel A line (metal2): the pair's drain node (XP, RX or XN)
+    HR m2 [expr {$x0+0.02}] 7.6 [expr {$x1-0.02}] 8.4
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + 0.15 + $k * $::PP}]
+        if {$k % 2 == 0} {
+            V via1 $x [Y 1.4] 0.2 0.61
+        } else {
+            V via1 $x [Y 5.59] 0.2 0.61
+        }
+        switch [expr {$k % 4}] {
+            0 {
+                # source riser: strap to the channel-B source bus
+                V via2 $x [Y 1.4] 0.2 0.61
+                set yb [expr {$::HS > 0 ? [lindex $sTrack 0] : [lindex $sTrack 1]}]
+                VW 3 $x [Y 1.8] $yb
+                V via3 $x [mid $sTrack] 0.2 0.2
+            }
+            2 {
+                # gate link: far bar, near bar, channel-B gate bus
+                STACK $x [Y 7.06] 1 3
+                STACK $x [Y -0.07] 1 3
+                set yb [expr {$::HS > 0 ? [lindex $gTrack 0] : [lindex $gTrack 1]}]
+                VW 3 $x [Y 7.31] $yb
+                V via3 $x [mid $gTrack] 0.2 0.2
+            }
+            default {
+                # drain riser: drain strap, channel A line, and the cascode's source strap above it
+                V via2 $x [Y 5.59] 0.2 0.61
+                V via2 $x [Y 8.0] 0.2 0.4
+                set cx1 [expr {$cx0 + 0.3 + $cnf * $::PP}]
+                if {$x > $cx0 && $x < $cx1} {
+                    V via2 $x [Y [expr {$::yC + 1.4}]] 0.2 0.61
+                    VW 3 $x [Y 5.19] [Y [expr {$::yC + 1.8}]]
+                } else {
+                    VW 3 $x [Y 5.19] [Y 8.4]
+                }
+            }
+        }
+    }
+}
+
+# one cascode segment: nf fingers at x0 on row yC; stripes m even are sources (the pair's drain node),
+# m odd drains (fewer: less capacitance on the tank node). Gates (VDD) contacted both ends; gate links
+# on the tracks in gTracks; drain risers on odd m to the outer channel track dTrack (none: no risers).
+proc casc_seg {name x0 nf gmods dTrack} {
+    set w [expr {0.3 + $nf * $::PP}]
+    set x1 [expr {$x0 + $w}]
+    set y0 $::yC
+    DEV $name sg13_lv_nmos $x0 [expr {min([Y $y0], [Y [expr {$y0+6.99}]])}] w 6.25 l 0.13 nf $nf \
+        topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
+    HR m1 [expr {$x0+0.15}] [expr {$y0-0.37}] [expr {$x1-0.15}] [expr {$y0+0.23}]
+    HR m1 [expr {$x0+0.15}] [expr {$y0+6.76}] [expr {$x1-0.15}] [expr {$y0+7.36}]
+    HR m2 [expr {$x0+0.02}] [expr {$y0+1.0}] [expr {$x1-0.02}] [expr {$y0+1.8}]
+    HR m2 [expr {$x0+0.02}] [expr {$y0+5.19}] [expr {$x1-0.02}] [expr {$y0+5.99}]
+    for {set m 0} {$m <= $nf} {incr m} {
+        set x [expr {$x0 + 0.15 + $m * $::PP}]
+        if {$m % 2 == 0} {
+            V via1 $x [Y [expr {$y0+1.4}]] 0.2 0.61
+        } else {
+            V via1 $x [Y [expr {$y0+5.59}]] 0.2 0.61
+        }
+        if {[lsearch $gmods [expr {$m % 4}]] >= 0} {
+            # gate link: near bar, far bar, VDD bus o0
+            STACK $x [Y [expr {$y0-0.07}]] 1 3
+            STACK $x [Y [expr {$y0+7.06}]] 1 3
+            VW 3 $x [Y [expr {$y0-0.32}]] [Y [lindex $::o0 1]]
+            V via3 $x [Y [mid $::o0]] 0.2 0.2
+        } elseif {$m % 2 == 1 && $dTrack ne ""} {
+            # drain riser to the outer channel
+            V via2 $x [Y [expr {$y0+5.59}]] 0.2 0.61
+            VW 3 $x [Y [expr {$y0+5.19}]] [Y [lindex $dTrack 1]]
+            V via3 $x [Y [mid $dTrack]] 0.2 0.2
+        }
+    }
+}
+
+# a dummy of nf fingers (every terminal on VSS: a metal1 plate over it), tied to the ring by metal1
+proc dummy {name x0 nf yl0 toRing} {
+    set w [expr {0.3 + $nf * $::PP}]
+    DEV $name sg13_lv_nmos $x0 [expr {min([Y $yl0], [Y [expr {$yl0+6.99}]])}] w 6.25 l 0.13 nf $nf \
+        topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
+    HR m1 $x0 [expr {$yl0+0.07}] [expr {$x0+$w}] [expr {$yl0+6.92}]
+    HR m1 $toRing [expr {$yl0+0.07}] [expr {$x0+$w}] [expr {$yl0+6.92}]
+}
+
+# ---------------------------------------------------------------- the two halves
+# side: A (hs = +1, left segment P) or B (hs = -1, left segment N). Gate links of the pair go to the
+# half's own gate bus, source risers to its own source bus; the replica's to VBG and RT (shared).
+proc half {side} {
+    if {$side eq "A"} {
+        set ::HY $::hyA; set ::HS 1
+        set gT $::tG_A; set sT $::tS_A
+        set dL $::o1; set dR $::o1
+    } else {
+        set ::HY $::hyB; set ::HS -1
+        set gT $::tG_B; set sT $::tS_B
+        set dL $::o2; set dR $::o1
+    }
+    set xr0 [expr {$::xRing0 + $::RW/2.0}]
+    set xr1 [expr {$::xRing1 - $::RW/2.0}]
+    # pair row
+    dummy pd${side}L $::xDL 2 0.0 $xr0
+    dummy pd${side}R $::xDR 2 0.0 $xr1
+    pair_seg p${side}L $::xL 32 $gT $sT $::cL 16
+    pair_seg p${side}C $::xR 8 $::tVBG $::tRT $::cR 4
+    pair_seg p${side}R $::xN 32 $gT $sT $::cN 16
+    # cascode row
+    dummy cd${side}L $::cDL 2 $::yC $xr0
+    dummy cd${side}R $::cDR 2 $::yC $xr1
+    casc_seg c${side}L $::cL 16 {2} $dL
+    casc_seg c${side}C $::cR 4 {0} ""
+    casc_seg c${side}R $::cN 16 {2} $dR
+    # VDD bus (o0) from the VDD line (left) over every cascode gate link
+    HR m4 [expr {$::xVDD - 0.2}] [lindex $::o0 0] [expr {$::cN + 0.3 + 16*$::PP}] [lindex $::o0 1]
+    V via3 $::xVDD [Y [mid $::o0]] 0.2 0.2
+    # cascode drain lines: left segment to the left spine (DP) or, in half B, right to the DN spine
+    set cLx1 [expr {$::cL + 0.3 + 16*$::PP}]
+    set cNx1 [expr {$::cN + 0.3 + 16*$::PP}]
+    if {$side eq "A"} {
+        HR m4 [expr {$::xDP - 0.3}] [lindex $::o1 0] $cLx1 [lindex $::o1 1]
+        HR m4 $::cN [lindex $::o1 0] [expr {$::xDN + 0.3}] [lindex $::o1 1]
+        STACK $::xDP [Y [mid $::o1]] 4 5
+        STACK $::xDN [Y [mid $::o1]] 4 5
+    } else {
+        # half B: DP (right segment) on o1 from the left spine, DN (left segment) on o2 to the right
+        HR m4 [expr {$::xDP - 0.3}] [lindex $::o1 0] $cNx1 [lindex $::o1 1]
+        HR m4 $::cL [lindex $::o2 0] [expr {$::xDN + 0.3}] [lindex $::o2 1]
+        STACK $::xDP [Y [mid $::o1]] 4 5
+        STACK $::xDN [Y [mid $::o2]] 4 5
+    }
+    # REP: the replica cascode's drain strap, stacked up to the REP spine (metal5) on the centre line
+    STACK $::XC [Y [expr {$::yC + 5.59}]] 2 5
+}
+
+half A
+half B
+
+# ---------------------------------------------------------------- spines (metal5, vertical)
+set HY 0.0; set HS 1
+# DP: half A's o1 (left) to half B's o1; DN: half A's o1 (right) to half B's o2. 0.6 um wide.
+VW 5 $xDP [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
+VW 5 $xDN [expr {$hyB - [lindex $o2 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
+# REP: half A's replica cascode drain to half B's, on the centre line
+VW 5 $XC [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.4
+# VDD (metal3, left): half A's VDD bus to half B's, past the EN inverter
+VW 3 $xVDD [expr {$hyB - [lindex $o0 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
+
+# ---------------------------------------------------------------- channel B: buses and crossovers
+# Each half's pair gate links land on its own gate bus and its source risers on its own source bus, so
+# every riser is short: half A's on t1 and t2, half B's on t6 and t5, the replica's on VBG (t3) and RT
+# (t4). P sits top left and bottom right, so GP runs on t1 left of the centre and on t6 right of it,
+# GN the other way; the two cross in the centre column (metal5 jumps, GN over the spare track x1).
+# The sources cross the same way over x2. All buses are 0.8 um of metal4: 1.2 mA at most (a side's
+# source current), and narrow to keep GP and GN light.
+# metal5 verticals of the centre column, 0.3 wide on a 0.6 um pitch: the jumps, the RX link, the REP
+# spine (0.4 wide, on the centre line) and the RT spine
+set xb  18.70 ;# GN  t6 -> x1
+set xb2 19.30 ;# SN  t5 -> x2
+set xa  19.90 ;# GP  t1 -> t6
+set xa2 20.50 ;# SP  t2 -> t5
+set xRX 21.11 ;# RX  half A's channel A to half B's channel C (the replica's k = 2 track)
+set xRT 22.80 ;# RT spine (t4 down to the replica tail)
+set xc  23.40 ;# GN  x1 -> t1
+set xc2 24.00 ;# SN  x2 -> t2
+set xLe [expr {$xL + 0.3 + 32*$PP}]   ;# 18.44, end of the left pair segment
+set xNe [expr {$xN + 0.3 + 32*$PP}]   ;# 42.44
+set xRe [expr {$xR + 0.3 + 8*$PP}]    ;# 24.32
+# pull-down and inverter row at the two ends of channel B (see below)
+set yb 68.4
+set xMPD1 -8.0
+set xMPD2 [expr {2*$XC - $xMPD1 - 0.81}]  ;# mirror of MPD1 about the centre line: 51.45
+set xMPD3 49.8
+set xMPD4 48.15
+set xGPd [expr {$xMPD1 + 0.66}]           ;# MPD1 drain stripe (GP)
+set xGNd [expr {$xMPD2 + 0.15}]           ;# MPD2 drain stripe (GN), its mirror
+set xVBGd [expr {$xMPD3 + 0.15}]
+set xVTd [expr {$xMPD4 + 0.15}]
+proc TR4 {track x1 x2} { R m4 $x1 [lindex $track 0] $x2 [lindex $track 1] }
+TR4 $tG_A [expr {$xGPd - 0.2}] [expr {$xa + 0.3}]      ;# GP, half A (left)
+TR4 $tG_A [expr {$xc - 0.3}] [expr {$xGNd + 0.2}]      ;# GN, half A (right)
+TR4 $tG_B $xL [expr {$xb + 0.3}]                       ;# GN, half B (left)
+TR4 $tG_B [expr {$xa - 0.3}] $xNe                      ;# GP, half B (right)
+TR4 $tX1 [expr {$xb - 0.3}] [expr {$xc + 0.3}]         ;# GN crossover
+TR4 $tS_A $xL [expr {$xa2 + 0.3}]                      ;# SP, half A
+TR4 $tS_A [expr {$xc2 - 0.3}] $xNe                     ;# SN, half A
+TR4 $tS_B $xL [expr {$xb2 + 0.3}]                      ;# SN, half B
+TR4 $tS_B [expr {$xa2 - 0.3}] $xNe                     ;# SP, half B
+TR4 $tX2 [expr {$xb2 - 0.3}] [expr {$xc2 + 0.3}]       ;# SN crossover
+TR4 $tVBG $xR [expr {$xVBGd + 0.2}]                    ;# VBG, to its pull-down
+TR4 $tRT $xR $xRe                                      ;# RT
+# metal5 jumps
+proc JUMP {x tr1 tr2} {
+    STACK $x [mid $tr1] 4 5
+    STACK $x [mid $tr2] 4 5
+    VW 5 $x [mid $tr1] [mid $tr2] 0.3
+}
+JUMP $xa  $tG_A $tG_B
+JUMP $xb  $tG_B $tX1
+JUMP $xc  $tX1 $tG_A
+JUMP $xa2 $tS_A $tS_B
+JUMP $xb2 $tS_B $tX2
+JUMP $xc2 $tX2 $tS_A
+# RT spine (metal5): t4 down to the replica tail's strap (row 3 of the tail, below)
+STACK $xRT [mid $tRT] 4 5
+
+# ---------------------------------------------------------------- links between the halves
+# XP, XN and RX each appear in both halves (pair drains and cascode sources, joined locally by their
+# channel A or C line). The halves carry equal currents, so a link carries almost none: 0.3 um metal5
+# and metal4. XP: half A's left line, down (metal5 over the left pair segment), then across half B's
+# pair row's far gate bar (metal4, clear of RX's landing) to its right line. XN: half A's right line,
+# down over the right segment, across half B's cascode row (metal4) to the left cascode's source strap.
+# RX: straight down.
+set xXP [expr {$xL + 0.15 + 28*$PP}]       ;# 16.25: a k = 0 mod 4 track, free above the source strap
+set xXN [expr {2*$XC - $xXP}]              ;# 28.01: its mirror
+set yA [expr {$hyA + 8.0}]                 ;# half A's channel A
+set yCc [expr {$hyB - 8.0}]                ;# half B's channel C
+set yCx [expr {$hyB - 7.06}]               ;# over half B's far gate bar
+set yCs [expr {$hyB - $yC - 1.4}]          ;# half B's cascode source strap
+set xCLs [expr {$cL + 0.15 + 16*$PP}]      ;# 14.21, a free (m = 0 mod 4) track of the left cascode
+STACK $xXP $yA 2 5
+STACK $xXN $yA 2 5
+STACK $xRX $yA 2 5
+VW 5 $xXP $yCx $yA 0.3
+VW 5 $xXN $yCs $yA 0.3
+VW 5 $xRX $yCc $yA 0.3
+STACK $xXP $yCx 4 5
+STACK $xRX $yCc 2 5
+STACK $xXN $yCc 2 4
+R m4 $xXP [expr {$yCx - 0.15}] $xXN [expr {$yCx + 0.15}]
+VW 4 $xXN $yCc $yCx 0.3
+STACK $xXN $yCs 4 5
+STACK $xCLs $yCs 2 4
+R m4 $xCLs [expr {$yCs - 0.15}] $xXN [expr {$yCs + 0.15}]
+# ENB (metal2) across channel B from the inverter (left) to the four pull-down gates
+R m2 [expr {$xMPD1 + 0.2}] [lindex $yENB 0] [expr {$xMPD2 + 0.45}] [lindex $yENB 1]
+
+# ---------------------------------------------------------------- pull-downs and EN inverter
+# Left end: MPD1 (GP), MI2 and MI1 (the inverter, MI1 in its own n-well with its tap); right end:
+# MPD4 (VTAIL), MPD3 (VBG), MPD2 (GN). MPD1 and MPD2 mirror each other, so GP and GN carry the same
+# off-state drain junction (about 2 fF) and the same stub. Sources on metal2 rails to the ring; gates
+# to ENB (metal2) below the row; drains up or down in metal3 to their buses.
+DEV mpd1 sg13_lv_nmos $xMPD1 $yb w 1 l 0.13 nf 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+DEV mi2 sg13_lv_nmos -6.6 $yb w 0.5 l 0.13 nf 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+DEV mi1 sg13_lv_pmos -5.2 $yb w 1 l 0.13 nf 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+DEV mpd4 sg13_lv_nmos $xMPD4 $yb w 1 l 0.13 nf 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+DEV mpd3 sg13_lv_nmos $xMPD3 $yb w 1 l 0.13 nf 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+DEV mpd2 sg13_lv_nmos $xMPD2 $yb w 1 l 0.13 nf 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+set yV [expr {$yb + 0.87}]       ;# via height on a 1 um device's stripes
+set yV2 [expr {$yb + 0.62}]      ;# on MI2's 0.5 um stripes
+set yVSS [list [expr {$yb + 2.4}] [expr {$yb + 2.7}]]
+set yVDD [list [expr {$yb + 3.0}] [expr {$yb + 3.3}]]
+set yE [lindex $yENB 1]
+# gate of a pull-down (x0 = its left edge): bottom contact down to ENB
+proc pd_gate {x0} {
+    set xg [expr {$x0 + 0.405}]
+    R m1 [expr {$xg - 0.13}] [expr {$::yb - 0.35}] [expr {$xg + 0.13}] [expr {$::yb + 0.23}]
+    V via1 $xg [expr {$::yb - 0.15}]
+    R m2 [expr {$xg - 0.15}] [lindex $::yENB 0] [expr {$xg + 0.15}] [expr {$::yb - 0.05}]
+}
+# source of a pull-down (stripe at xs) up to the VSS rail
+proc pd_src {xs ys} {
+    V via1 $xs $ys
+    R m2 [expr {$xs - 0.15}] [expr {$ys - 0.15}] [expr {$xs + 0.15}] [lindex $::yVSS 1]
+}
+foreach x0 [list $xMPD1 $xMPD2 $xMPD3 $xMPD4] {
+    pd_gate $x0
+    # the unused top contact's metal1 grown to the minimum area (0.09 um2)
+    set xg [expr {$x0 + 0.405}]
+    R m1 [expr {$xg - 0.13}] [expr {$yb + 1.51}] [expr {$xg + 0.13}] [expr {$yb + 1.9}]
+}
+# the inverter's unused bottom gate contacts, likewise
+R m1 -6.325 [expr {$yb - 0.16}] -6.065 [expr {$yb + 0.23}]
+R m1 -4.615 [expr {$yb - 0.16}] -4.355 [expr {$yb + 0.23}]
+pd_src [expr {$xMPD1 + 0.15}] $yV
+pd_src -6.45 $yV2
+pd_src [expr {$xMPD2 + 0.66}] $yV
+pd_src [expr {$xMPD3 + 0.66}] $yV
+pd_src [expr {$xMPD4 + 0.66}] $yV
+R m2 [expr {$xRing0 + 0.5}] [lindex $yVSS 0] -6.3 [lindex $yVSS 1]
+R m2 [expr {$xMPD4 + 0.51}] [lindex $yVSS 0] [expr {$xRing1 - 0.5}] [lindex $yVSS 1]
+# drains: GP and GN up to t1, VBG down to t3, VTAIL across to its line (metal3 at xVT)
+STACK $xGPd $yV 1 3
+VW 3 $xGPd [expr {$yV - 0.25}] [lindex $tG_A 1]
+V via3 $xGPd [mid $tG_A]
+STACK $xGNd $yV 1 3
+VW 3 $xGNd [expr {$yV - 0.25}] [lindex $tG_A 1]
+V via3 $xGNd [mid $tG_A]
+STACK $xVBGd $yV 1 3
+VW 3 $xVBGd [lindex $tVBG 0] [expr {$yV + 0.25}]
+V via3 $xVBGd [mid $tVBG]
+STACK $xVTd $yV 1 3
+R m3 [expr {$xVT - 0.2}] [expr {$yV - 0.15}] $xVTd [expr {$yV + 0.15}]
+# inverter: EN on metal1 over both top gate contacts; drains (ENB) down to the ENB line;
+# MI1's source and n-well tap up to the VDD rail, which the VDD line (metal3) feeds
+R m1 -6.325 [expr {$yb + 1.01}] -6.065 [expr {$yb + 2.1}]
+R m1 -4.615 [expr {$yb + 1.51}] -4.355 [expr {$yb + 2.1}]
+R m1 -6.325 [expr {$yb + 1.85}] -4.355 [expr {$yb + 2.1}]
+V via1 -5.94 $yV2
+R m2 -6.09 $yE -5.79 [expr {$yV2 + 0.15}]
+V via1 -4.74 $yV
+R m2 -4.89 $yE -4.59 [expr {$yV + 0.15}]
+R m2 -6.09 [lindex $yENB 0] -4.59 $yE
+R nwell -5.2 [expr {$yb + 0.06}] -2.7 [expr {$yb + 1.68}]
+R nsd -3.55 [expr {$yb + 0.5}] -3.05 [expr {$yb + 1.0}]
+R nsc -3.45 [expr {$yb + 0.6}] -3.15 [expr {$yb + 0.9}]
+R m1 -3.5 [expr {$yb + 0.55}] -3.1 [expr {$yb + 0.95}]
+V via1 -4.23 $yV
+R m2 -4.38 [expr {$yV - 0.15}] -4.08 [lindex $yVDD 1]
+V via1 -3.3 [expr {$yb + 0.75}]
+R m2 -3.45 [expr {$yb + 0.6}] -3.15 [lindex $yVDD 1]
+R m2 -4.38 [lindex $yVDD 0] [expr {$xVDD + 0.2}] [lindex $yVDD 1]
+V via2 $xVDD [mid $yVDD]
+
+# ---------------------------------------------------------------- tail array
+# 6 rows of 24 fingers (6 units of 20u/1u, 4 fingers of 5u); stripes k even VSS, k odd drains. The
+# replica tail is the 2 x 2 block of units at the centre (rows 2, 3; units 2, 3): its centroid is the
+# core tail's. All gates are VTAIL and all sources VSS, so a row is one diffusion; neighbouring rows
+# share one gate bar. A dummy of 2 fingers (everything on VSS) closes each row.
+set TW [expr {0.3 + 24*$TP}]                  ;# 33.42
+set xT0 [expr {$XC - $TW/2.0}]                ;# 5.42
+set xTD0 [expr {$xT0 - 0.5 - (0.3 + 2*$TP)}]  ;# 1.86
+set xTD1 [expr {$xT0 + $TW + 0.5}]            ;# 39.34
+proc yt {r} { return [expr {$::YT + $::TR * $r}] }
+proc xt {k} { return [expr {$::xT0 + 0.15 + $k * $::TP}] }
+set yTL {40.3 41.1}     ;# TAIL line (metal4), channel D
+set yVTL {41.5 42.3}    ;# VTAIL line (metal4), channel D
+for {set r 0} {$r < $NTR} {incr r} {
+    set y0 [yt $r]
+    DEV tail$r sg13_lv_nmos $xT0 $y0 w 5 l 1 nf 24 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
+    foreach {dn dx} [list tdl$r $xTD0 tdr$r $xTD1] {
+        DEV $dn sg13_lv_nmos $dx $y0 w 5 l 1 nf 2 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
+        R m1 $dx [expr {$y0 + 0.07}] [expr {$dx + 0.3 + 2*$TP}] [expr {$y0 + 5.67}]
+        V via1 [expr {$dx + 0.15 + $TP}] [expr {$y0 + 1.0}] 0.2 0.61
+    }
+    # straps: VSS (to the ring on both sides), TAIL, and RT over the replica units
+    R m2 [expr {$xRing0 + 0.5}] [expr {$y0 + 0.6}] [expr {$xRing1 - 0.5}] [expr {$y0 + 1.4}]
+    R m2 [expr {$xT0 + 0.02}] [expr {$y0 + 3.44}] [expr {$xT0 + $TW - 0.02}] [expr {$y0 + 4.24}]
+    set rep [expr {$r == 2 || $r == 3}]
+    if {$rep} {
+        R m2 [expr {[xt 8] + 0.2}] [expr {$y0 + 2.02}] [expr {[xt 16] - 0.2}] [expr {$y0 + 2.82}]
+    }
+    for {set k 0} {$k <= 24} {incr k} {
+        set x [xt $k]
+        if {$k % 2 == 0} {
+            V via1 $x [expr {$y0 + 1.0}] 0.2 0.61
+        } elseif {$rep && $k > 8 && $k < 16} {
+            V via1 $x [expr {$y0 + 2.42}] 0.2 0.61
+        } else {
+            V via1 $x [expr {$y0 + 3.84}] 0.2 0.61
+        }
+    }
+    # gate bars: the bottom one of row 0 and the top one of row 5 widened outwards, the others merged
+    set bx0 [expr {$xT0 + 0.15}]
+    set bx1 [expr {$xT0 + 0.15 + 24*$TP}]
+    if {$r == 0} { R m1 $bx0 [expr {$y0 - 0.37}] $bx1 [expr {$y0 + 0.23}] }
+    if {$r < $NTR - 1} {
+        R m1 $bx0 [expr {$y0 + 5.51}] $bx1 [expr {$y0 + 6.37}]
+    } else {
+        R m1 $bx0 [expr {$y0 + 5.51}] $bx1 [expr {$y0 + 6.11}]
+    }
+}
+# metal3 in the tail: gate links on k = 2 mod 4 (every bar, up to VTAIL); TAIL risers on k = 1 mod 4
+# of the core units (every row's TAIL strap, up to TAIL); RT risers on the replica units (rows 2, 3)
+for {set u 0} {$u < 6} {incr u} {
+    set x [xt [expr {4*$u + 2}]]
+    STACK $x [expr {[yt 0] - 0.07}] 1 3
+    for {set r 0} {$r < $NTR - 1} {incr r} { STACK $x [expr {[yt $r] + 5.94}] 1 3 }
+    STACK $x [expr {[yt [expr {$NTR-1}]] + 5.81}] 1 3
+    VW 3 $x [expr {[yt 0] - 0.32}] [lindex $yVTL 1]
+    V via3 $x [mid $yVTL]
+    set x [xt [expr {4*$u + 1}]]
+    if {$u == 2 || $u == 3} {
+        V via2 $x [expr {[yt 2] + 2.42}] 0.2 0.61
+        V via2 $x [expr {[yt 3] + 2.42}] 0.2 0.61
+        VW 3 $x [expr {[yt 2] + 2.02}] [expr {[yt 3] + 2.82}]
+    } else {
+        for {set r 0} {$r < $NTR} {incr r} { V via2 $x [expr {[yt $r] + 3.84}] 0.2 0.61 }
+        VW 3 $x [expr {[yt 0] + 3.44}] [lindex $yTL 1]
+        V via3 $x [mid $yTL]
+    }
+}
+# RT spine lands on row 3's RT strap
+STACK $xRT [expr {[yt 3] + 2.42}] 2 5
+VW 5 $xRT [expr {[yt 3] + 2.42}] [mid $tRT] 0.4
+# channel D: TAIL and VTAIL lines (metal4); VTAIL on to the right side's metal3 line
+R m4 [expr {[xt 1] - 0.2}] [lindex $yTL 0] [expr {[xt 21] + 0.2}] [lindex $yTL 1]
+R m4 [expr {[xt 2] - 0.2}] [lindex $yVTL 0] [expr {$xVT + 0.2}] [lindex $yVTL 1]
+V via3 $xVT [mid $yVTL]
+VW 3 $xVT [lindex $yVTL 0] [expr {$yV + 0.15}] 0.4
+
+# ---------------------------------------------------------------- substrate ties (VSS)
+# A ptap ring around the core and a ptap stripe across channel D: every NMOS lies within 15 um of a
+# tie. The ring carries metal1 and metal2 (via1 along it), for the dummies and the VSS straps.
+proc ptap_rect {x1 y1 x2 y2} {
+    R psd $x1 $y1 $x2 $y2
+    R m1 $x1 $y1 $x2 $y2
+    R psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+ptap_rect $xRing0 $yRing0 $xRing1 [expr {$yRing0 + $RW}]
+ptap_rect $xRing0 [expr {$yRingT - $RW}] $xRing1 $yRingT
+ptap_rect $xRing0 [expr {$yRing0 + $RW - 0.3}] [expr {$xRing0 + $RW}] [expr {$yRingT - $RW + 0.3}]
+ptap_rect [expr {$xRing1 - $RW}] [expr {$yRing0 + $RW - 0.3}] $xRing1 [expr {$yRingT - $RW + 0.3}]
+ptap_rect [expr {$xRing0 + $RW - 0.3}] [lindex $yTL 0] [expr {$xRing1 - $RW + 0.3}] [expr {[lindex $yTL 0] + 1.0}]
+foreach xr [list [expr {$xRing0 + $RW/2.0}] [expr {$xRing1 - $RW/2.0}]] {
+    R m2 [expr {$xr - 0.5}] [expr {$yRing0 + 0.2}] [expr {$xr + 0.5}] [expr {$yRingT - 0.2}]
+    R via1 [expr {$xr - 0.1}] [expr {$yRing0 + 0.3}] [expr {$xr + 0.1}] [expr {$yRingT - 0.3}]
+}
+
+# ---------------------------------------------------------------- labels
+# Ports in the schematic's order, on metal in the top cell; and the inner nets XP, XN, RX, RT.
+set n 0
+foreach {name layer x y} [list \
+    GP   m4 [expr {$xGPd + 1.0}] [mid $tG_A] \
+    GN   m4 [expr {$xGNd - 1.0}] [mid $tG_A] \
+    SP   m4 [expr {$xL + 0.5}] [mid $tS_A] \
+    SN   m4 [expr {$xNe - 0.5}] [mid $tS_A] \
+    TAIL m4 [xt 1] [mid $yTL] \
+    DP   m4 [expr {$xDP + 1.0}] [expr {$hyA + [mid $o1]}] \
+    DN   m4 [expr {$xDN - 1.0}] [expr {$hyA + [mid $o1]}] \
+    VBG  m4 [expr {$xVBGd - 1.0}] [mid $tVBG] \
+    VTAIL m4 [expr {$xVT - 1.0}] [mid $yVTL] \
+    REP  m5 $XC [expr {$hyA + 3.0}] \
+    EN   m1 -5.2 [expr {$yb + 1.975}] \
+    VDD  m3 $xVDD [expr {$hyA + 3.0}] \
+    VSS  m2 [expr {$xRing0 + $RW/2.0}] [expr {$hyB - 3.0}]] {
+    incr n
+    label_at $name $layer $x $y $n
+}
+label_at XP m2 [expr {$xL + 1.0}] [expr {$hyA + 8.0}]
+label_at XN m2 [expr {$xNe - 1.0}] [expr {$hyA + 8.0}]
+label_at RX m2 [expr {$xR + 0.5}] [expr {$hyA + 8.0}]
+label_at RT m4 [expr {$xR + 0.5}] [mid $tRT]
+
+# ---------------------------------------------------------------- output
+select top cell
+puts "lna_core: [box values] (um)"
+drc euclidean on
+drc check
+drc catchup
+puts "lna_core: Magic DRC count [drc list count total]"
+gds write $out_dir/lna_core.gds
+puts "lna_core: wrote $out_dir/lna_core.gds"
+quit -noprompt
