@@ -82,14 +82,13 @@ print replica_err_signed_pct replica_err_pct
 alter @vgp[acmag] = 1
 ac lin 1 2.44e9 2.44e9
 let cgp = imag(-i(vgp)) / (2 * pi * 2.44e9) * 1e15
-let tmp = cgp[0]
-set cgpv = "$&tmp"
+set cgpv = "$&cgp"
 alter @vgp[acmag] = 0
 alter @vgn[acmag] = 1
 ac lin 1 2.44e9 2.44e9
 let cgn = imag(-i(vgn)) / (2 * pi * 2.44e9) * 1e15
 let cin_gp_ff = $cgpv
-let cin_gn_ff = cgn[0]
+let cin_gn_ff = cgn
 let cin_mismatch_ff = abs(cin_gp_ff - cin_gn_ff)
 print cin_gp_ff cin_gn_ff cin_mismatch_ff
 .endc

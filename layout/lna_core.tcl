@@ -98,6 +98,7 @@ set cR  20.96
 set cN  29.90
 set cDL 4.08
 set cDR 38.86
+set xREP [expr {$cR + 0.15 + 3*$PP}]   ;# 22.64, the REP spine
 # vertical stack of one half (local y, away from channel B)
 set yC 9.0        ;# cascode row above the pair row, 2 um of channel A between them
 # outer channel tracks (M4): o0 VDD, o1 and o2 the cascode drains
@@ -139,8 +140,10 @@ proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 # ---------------------------------------------------------------- one pair segment
 # nf fingers at x0; stripes k even are sources, k odd drains (fewer drain stripes: less capacitance at
 # XP). Both ends of every gate finger are contacted (topc, botc) and tied by a metal1 bar each side.
-# Tracks (metal3, 0.3 wide, over the stripes): k = 0 mod 4 source risers to channel B, k = 2 mod 4 gate
-# links (near bar to far bar, then to channel B), k odd drain risers to channel A and the cascode.
+# Tracks (metal3, 0.3 wide, over the stripes, one of each a unit): k = 0 mod 4 gate links (near bar to
+# far bar, then to channel B); k = 2 mod 4 the source riser below the source strap (to channel B) and
+# the drain riser above the drain strap (to channel A and the cascode); odd k empty, so that no gate
+# link runs beside a drain riser (gate-drain coupling is Miller-multiplied at the input).
 proc pair_seg {name x0 nf gTrack sTrack cx0 cnf} {
     set w [expr {0.3 + $nf * $::PP}]
     set x1 [expr {$x0 + $w}]
@@ -163,13 +166,6 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf} {
         }
         switch [expr {$k % 4}] {
             0 {
-                # source riser: strap to the channel-B source bus
-                V via2 $x [Y 1.4] 0.2 0.61
-                set yb [expr {$::HS > 0 ? [lindex $sTrack 0] : [lindex $sTrack 1]}]
-                VW 3 $x [Y 1.8] $yb
-                V via3 $x [mid $sTrack] 0.2 0.2
-            }
-            2 {
                 # gate link: far bar, near bar, channel-B gate bus
                 STACK $x [Y 7.06] 1 3
                 STACK $x [Y -0.07] 1 3
@@ -177,7 +173,12 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf} {
                 VW 3 $x [Y 7.31] $yb
                 V via3 $x [mid $gTrack] 0.2 0.2
             }
-            default {
+            2 {
+                # source riser: strap to the channel-B source bus
+                V via2 $x [Y 1.4] 0.2 0.61
+                set yb [expr {$::HS > 0 ? [lindex $sTrack 0] : [lindex $sTrack 1]}]
+                VW 3 $x [Y 1.8] $yb
+                V via3 $x [mid $sTrack] 0.2 0.2
                 # drain riser: drain strap, channel A line, and the cascode's source strap above it
                 V via2 $x [Y 5.59] 0.2 0.61
                 V via2 $x [Y 8.0] 0.2 0.4
@@ -195,8 +196,9 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf} {
 
 # one cascode segment: nf fingers at x0 on row yC; stripes m even are sources (the pair's drain node),
 # m odd drains (fewer: less capacitance on the tank node). Gates (VDD) contacted both ends; gate links
-# on the tracks in gTracks; drain risers on odd m to the outer channel track dTrack (none: no risers).
-proc casc_seg {name x0 nf gmods dTrack} {
+# on the tracks m mod 4 in gmods; drain risers on the tracks in dmods (the pair's drain risers arrive on
+# the same tracks from below) up to the outer channel track dTrack.
+proc casc_seg {name x0 nf gmods dmods dTrack} {
     set w [expr {0.3 + $nf * $::PP}]
     set x1 [expr {$x0 + $w}]
     set y0 $::yC
@@ -219,7 +221,7 @@ proc casc_seg {name x0 nf gmods dTrack} {
             STACK $x [Y [expr {$y0+7.06}]] 1 3
             VW 3 $x [Y [expr {$y0-0.32}]] [Y [lindex $::o0 1]]
             V via3 $x [Y [mid $::o0]] 0.2 0.2
-        } elseif {$m % 2 == 1 && $dTrack ne ""} {
+        } elseif {[lsearch $dmods [expr {$m % 4}]] >= 0 && $dTrack ne ""} {
             # drain riser to the outer channel
             V via2 $x [Y [expr {$y0+5.59}]] 0.2 0.61
             VW 3 $x [Y [expr {$y0+5.19}]] [Y [lindex $dTrack 1]]
@@ -261,9 +263,9 @@ proc half {side} {
     # cascode row
     dummy cd${side}L $::cDL 2 $::yC $xr0
     dummy cd${side}R $::cDR 2 $::yC $xr1
-    casc_seg c${side}L $::cL 16 {2} $dL
-    casc_seg c${side}C $::cR 4 {0} ""
-    casc_seg c${side}R $::cN 16 {2} $dR
+    casc_seg c${side}L $::cL 16 {0} {2} $dL
+    casc_seg c${side}C $::cR 4 {2} {} ""
+    casc_seg c${side}R $::cN 16 {0} {2} $dR
     # VDD bus (o0) from the VDD line (left) over every cascode gate link
     HR m4 [expr {$::xVDD - 0.2}] [lindex $::o0 0] [expr {$::cN + 0.3 + 16*$::PP}] [lindex $::o0 1]
     V via3 $::xVDD [Y [mid $::o0]] 0.2 0.2
@@ -282,8 +284,8 @@ proc half {side} {
         STACK $::xDP [Y [mid $::o1]] 4 5
         STACK $::xDN [Y [mid $::o2]] 4 5
     }
-    # REP: the replica cascode's drain strap, stacked up to the REP spine (metal5) on the centre line
-    STACK $::XC [Y [expr {$::yC + 5.59}]] 2 5
+    # REP: the replica cascode's drain strap, stacked up to the REP spine (metal5) on its m = 3 track
+    STACK $::xREP [Y [expr {$::yC + 5.59}]] 2 5
 }
 
 half A
@@ -294,8 +296,8 @@ set HY 0.0; set HS 1
 # DP: half A's o1 (left) to half B's o1; DN: half A's o1 (right) to half B's o2. 0.6 um wide.
 VW 5 $xDP [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
 VW 5 $xDN [expr {$hyB - [lindex $o2 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
-# REP: half A's replica cascode drain to half B's, on the centre line
-VW 5 $XC [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.4
+# REP: half A's replica cascode drain to half B's
+VW 5 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
 # VDD (metal3, left): half A's VDD bus to half B's, past the EN inverter
 VW 3 $xVDD [expr {$hyB - [lindex $o0 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 
@@ -306,16 +308,16 @@ VW 3 $xVDD [expr {$hyB - [lindex $o0 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 # GN the other way; the two cross in the centre column (metal5 jumps, GN over the spare track x1).
 # The sources cross the same way over x2. All buses are 0.8 um of metal4: 1.2 mA at most (a side's
 # source current), and narrow to keep GP and GN light.
-# metal5 verticals of the centre column, 0.3 wide on a 0.6 um pitch: the jumps, the RX link, the REP
-# spine (0.4 wide, on the centre line) and the RT spine
+# metal5 verticals of the centre column, 0.3 wide, at least 0.3 apart: the jumps, the RX link, the REP
+# spine and the RT spine
 set xb  18.70 ;# GN  t6 -> x1
 set xb2 19.30 ;# SN  t5 -> x2
 set xa  19.90 ;# GP  t1 -> t6
 set xa2 20.50 ;# SP  t2 -> t5
-set xRX 21.11 ;# RX  half A's channel A to half B's channel C (the replica's k = 2 track)
-set xRT 22.80 ;# RT spine (t4 down to the replica tail)
-set xc  23.40 ;# GN  x1 -> t1
-set xc2 24.00 ;# SN  x2 -> t2
+set xRX 21.62 ;# RX  half A's channel A to half B's channel C (the replica's empty k = 3 track)
+set xRT 23.24 ;# RT spine (t4 down to the replica tail)
+set xc  23.84 ;# GN  x1 -> t1
+set xc2 24.44 ;# SN  x2 -> t2
 set xLe [expr {$xL + 0.3 + 32*$PP}]   ;# 18.44, end of the left pair segment
 set xNe [expr {$xN + 0.3 + 32*$PP}]   ;# 42.44
 set xRe [expr {$xR + 0.3 + 8*$PP}]    ;# 24.32
@@ -364,13 +366,13 @@ STACK $xRT [mid $tRT] 4 5
 # pair row's far gate bar (metal4, clear of RX's landing) to its right line. XN: half A's right line,
 # down over the right segment, across half B's cascode row (metal4) to the left cascode's source strap.
 # RX: straight down.
-set xXP [expr {$xL + 0.15 + 28*$PP}]       ;# 16.25: a k = 0 mod 4 track, free above the source strap
+set xXP [expr {$xL + 0.15 + 28*$PP}]       ;# 16.25: a gate-link track, free above the far gate bar
 set xXN [expr {2*$XC - $xXP}]              ;# 28.01: its mirror
 set yA [expr {$hyA + 8.0}]                 ;# half A's channel A
 set yCc [expr {$hyB - 8.0}]                ;# half B's channel C
 set yCx [expr {$hyB - 7.06}]               ;# over half B's far gate bar
 set yCs [expr {$hyB - $yC - 1.4}]          ;# half B's cascode source strap
-set xCLs [expr {$cL + 0.15 + 16*$PP}]      ;# 14.21, a free (m = 0 mod 4) track of the left cascode
+set xCLs [expr {$cL + 0.15 + 15*$PP}]      ;# 13.70, an empty (odd) track of the left cascode
 STACK $xXP $yA 2 5
 STACK $xXN $yA 2 5
 STACK $xRX $yA 2 5
@@ -533,8 +535,8 @@ for {set u 0} {$u < 6} {incr u} {
         V via3 $x [mid $yTL]
     }
 }
-# RT spine lands on row 3's RT strap
-STACK $xRT [expr {[yt 3] + 2.42}] 2 5
+# RT spine lands on the replica tail's RT riser (k = 13, beside it: the metal3 pads merge)
+STACK $xRT [expr {[yt 3] + 2.42}] 3 5
 VW 5 $xRT [expr {[yt 3] + 2.42}] [mid $tRT] 0.4
 # channel D: TAIL and VTAIL lines (metal4); VTAIL on to the right side's metal3 line
 R m4 [expr {[xt 1] - 0.2}] [lindex $yTL 0] [expr {[xt 21] + 0.2}] [lindex $yTL 1]
@@ -573,7 +575,7 @@ foreach {name layer x y} [list \
     DN   m4 [expr {$xDN - 1.0}] [expr {$hyA + [mid $o1]}] \
     VBG  m4 [expr {$xVBGd - 1.0}] [mid $tVBG] \
     VTAIL m4 [expr {$xVT - 1.0}] [mid $yVTL] \
-    REP  m5 $XC [expr {$hyA + 3.0}] \
+    REP  m5 $xREP [expr {$hyA + 3.0}] \
     EN   m1 -5.2 [expr {$yb + 1.975}] \
     VDD  m3 $xVDD [expr {$hyA + 3.0}] \
     VSS  m2 [expr {$xRing0 + $RW/2.0}] [expr {$hyB - 3.0}]] {

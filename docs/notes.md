@@ -83,3 +83,49 @@ vector, a constant 1. Fix: wrdata runs before the figure's vector is made.
 **d_cosim library name.** Cause: `ngspice vlnggen` names its library after the .sv file's module and
 reorders ports. Fix: the wrapper sar_cal_cosim has one input vector and one output vector, built from a
 file of the same name.
+
+## Layout
+
+Figures from `signoff extract signoff/lna_core.toml lna_core` (build/extracted/lna_core.spice) and
+`signoff sim signoff/lna_core.toml core --corner tt`, unless another run is named.
+
+**LVS: 19 devices against 13 once parallel ones merge.** Cause: the two halves of the common-centroid
+quad each joined their pair drains to their cascode sources locally (channel A, channel C), but
+nothing joined half A's XP, XN and RX to half B's, so each of those nets came out twice. Fix: three
+0.3 um links (metal5 down over the pair segments, metal4 across); the halves carry equal currents, so
+the links carry almost none.
+
+**LVS: RX shorted to XP.** Cause: XP's metal4 link across half B's channel C ran under the RX link's
+landing stack, whose metal4 pad touched it. Fix: XP's metal4 runs over half B's far gate bar instead,
+clear of the landing.
+
+**DRC M1.d on the pull-downs and the inverter.** Cause: with topc and botc, the kit's generator gives a
+1 um (or 0.5 um) single-finger device two gate contacts whose metal1 pads are 0.26 x 0.16 um
+(0.042 um2); the one left unconnected is under the 0.09 um2 minimum. Fix: each unused pad is grown
+to 0.26 x 0.39 um.
+
+**DRC M3.b and V2.b at two landings.** Cause: the RX landing sat 10 nm off its track (0.20 um from a
+drain riser), and the RT spine's via2 sat 0.07 um from the replica-tail riser's via2. Fix: RX lands on
+the track; the RT spine lands by via3 on the riser's own metal3.
+
+**Gate-to-XP coupling of 26 fF a side.** Cause: each gate link (metal3) ran at minimum space beside two
+drain risers over 2 um; the extraction gave GP to XP 26.4 fF, Miller-multiplied at the input (Cin at
+GP 512 fF against 446 fF on the schematic). Fix: one gate link, one source riser and one drain riser a
+unit, the risers sharing the k = 2 mod 4 track (source below its strap, drain above its strap) and the
+odd tracks empty, so no gate link has a neighbour; the cascodes likewise. GP to XP fell to 15.6 fF and
+Cin to 499 fF.
+
+**The input capacitance still rises by 53 fF once extracted (not fixed here).** 446 fF on the schematic,
+499 fF extracted at tt (490 at ss_hot, 516 at ff_cold): GP's wiring is 58.6 fF, of which about 40 fF
+lies in the devices' own drawing in the kit's Magic extraction (poly to the contact stripes, the poly
+heads of the double gate contacts, the straps over the fingers). The input match (Lg 9.2 nH with Cc
+1.5 pF) has to be tuned against the extracted core.
+
+**A supply strap over one gate bus adds only about 2 fF.** Cause: metal5 over metal4 is 67 aF/um2 here,
+and a gate bus is 0.8 um wide; a first limit of 2 fF on |Cin(GP) - Cin(GN)| would have let a 3.3 um
+strap over GP's bus pass (2.0 fF). Fix: the drawn sides differ by 0.16 to 0.23 fF (the crossover of
+GP and GN), so the row's limit is 1 fF, and the planted strap fails it at all three corners.
+
+**Magic loaded a stale cell.** Cause: `load NAME -force` reads NAME.mag when one exists, and a saved
+.mag references generated device cells that were never saved; `gds write` then stopped with an I/O
+error and left an empty GDS. Fix: the script writes the GDS only, never a .mag.
