@@ -19,7 +19,6 @@
 set out_dir build/layout
 file mkdir $out_dir
 load lna_core -force
-cellname rename lna_core lna_core
 snap internal
 
 # ---------------------------------------------------------------- helpers
@@ -111,7 +110,6 @@ set yRing0 0.0          ;# bottom ring
 set YT     3.0          ;# first tail row
 set TR     6.14         ;# tail row pitch: 5.74 rows, gate bars of neighbouring rows merged
 set NTR    6
-set yD     40.3         ;# channel D: ptap stripe, TAIL line
 set hyB    62.6         ;# channel B lower edge (half B's pair row top)
 set hyA    73.0         ;# channel B upper edge (half A's pair row bottom)
 # channel B tracks (M4), top to bottom; each 0.8 um on a 1.2 um pitch
@@ -152,7 +150,8 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf} {
     # gate bars widened outwards to 0.6 um for the via stacks (0.21 um from the stripes)
     HR m1 [expr {$x0+0.15}] -0.37 [expr {$x1-0.15}] 0.23
     HR m1 [expr {$x0+0.15}] 6.76 [expr {$x1-0.15}] 7.36
-    # straps (metal2): source strap near channel B, drain strap near the cascode
+    # straps (metal2, 0.8 um: two via1 cuts on every stripe; 0.6 mA at most along a segment's strap):
+    # source strap near channel B, drain strap near the cascode
     HR m2 [expr {$x0+0.02}] 1.0 [expr {$x1-0.02}] 1.8
     HR m2 [expr {$x0+0.02}] 5.19 [expr {$x1-0.02}] 5.99
     # channel A line (metal2): the pair's drain node (XP, RX or XN)
@@ -293,12 +292,14 @@ half B
 
 # ---------------------------------------------------------------- spines (metal5, vertical)
 set HY 0.0; set HS 1
-# DP: half A's o1 (left) to half B's o1; DN: half A's o1 (right) to half B's o2. 0.6 um wide.
+# DP: half A's o1 (left) to half B's o1; DN: half A's o1 (right) to half B's o2. 0.6 um wide: each
+# carries half B's half of a side's current (0.6 mA) over 48 um from the ports on half A's lines.
 VW 5 $xDP [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
 VW 5 $xDN [expr {$hyB - [lindex $o2 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
 # REP: half A's replica cascode drain to half B's
 VW 5 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
-# VDD (metal3, left): half A's VDD bus to half B's, past the EN inverter
+# VDD (metal3, left, 0.4 um: it feeds only gates and the inverter): half A's VDD bus to half B's, past
+# the EN inverter
 VW 3 $xVDD [expr {$hyB - [lindex $o0 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 
 # ---------------------------------------------------------------- channel B: buses and crossovers
@@ -318,7 +319,6 @@ set xRX 21.62 ;# RX  half A's channel A to half B's channel C (the replica's emp
 set xRT 23.24 ;# RT spine (t4 down to the replica tail)
 set xc  23.84 ;# GN  x1 -> t1
 set xc2 24.44 ;# SN  x2 -> t2
-set xLe [expr {$xL + 0.3 + 32*$PP}]   ;# 18.44, end of the left pair segment
 set xNe [expr {$xN + 0.3 + 32*$PP}]   ;# 42.44
 set xRe [expr {$xR + 0.3 + 8*$PP}]    ;# 24.32
 # pull-down and inverter row at the two ends of channel B (see below)
@@ -588,12 +588,9 @@ label_at RX m2 [expr {$xR + 0.5}] [expr {$hyA + 8.0}]
 label_at RT m4 [expr {$xR + 0.5}] [mid $tRT]
 
 # ---------------------------------------------------------------- output
+# (DRC and LVS are signoff's: the kit's KLayout deck and netgen, on this GDS)
 select top cell
 puts "lna_core: [box values] (um)"
-drc euclidean on
-drc check
-drc catchup
-puts "lna_core: Magic DRC count [drc list count total]"
 gds write $out_dir/lna_core.gds
 puts "lna_core: wrote $out_dir/lna_core.gds"
 quit -noprompt
