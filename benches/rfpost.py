@@ -191,16 +191,50 @@ def device_path(name):
     return p[2:] if len(p) > 2 and p[1] == "." else p
 
 
-def block_of(path):
+def core_devices(cells_path):
+    """{device name: block} of an extracted core, read from the run's netlist (cells.spice).
+
+    An extracted lna_core renumbers its devices (X0, X1, ...), so they are placed by their nets, which
+    keep the schematic's names: a gate on GP or GN is the pair; a gate on VDD with a terminal on DP or DN
+    is a cascode; every other device of the core (tail, replica, pull-downs, EN inverter) is bias. A
+    missing file or a core written by xschem (devices XM1[1] ...) gives an empty map: the names serve.
+    """
+    if not os.path.isfile(cells_path):
+        return {}
+    out, inside = {}, False
+    with open(cells_path) as fh:
+        for line in fh:
+            w = line.split()
+            if not w:
+                continue
+            if w[0].lower() == ".subckt":
+                inside = len(w) > 1 and w[1].lower() == "lna_core"
+            elif w[0].lower() == ".ends":
+                inside = False
+            elif inside and w[0][0] in "xXmM" and len(w) >= 5 and "[" not in w[0]:
+                d, g, s = (n.lower() for n in w[1:4])
+                if g in ("gp", "gn"):
+                    out[w[0].lower()] = "pair"
+                elif g == "vdd" and {d, s} & {"dp", "dn"}:
+                    out[w[0].lower()] = "cascodes"
+                else:
+                    out[w[0].lower()] = "bias"
+    return out
+
+
+def block_of(path, core=None):
     if re.fullmatch(SOURCE, path, flags=re.I):
         return "source"
+    m = re.match(r"xdut\.xcore\.([^.]+)\.", path, flags=re.I)
+    if core and m and m[1].lower() in core:
+        return core[m[1].lower()]
     for block, patterns in BLOCKS:
         if any(re.match(pat, path, flags=re.I) for pat in patterns):
             return block
     return "other"
 
 
-def noise_split(path, temp_c, f0=F_NF):
+def noise_split(path, temp_c, f0=F_NF, core=None):
     """Shares of F-1 by block at f0, the induced-gate noise, and the check that the parts add up.
 
     Returns {figure: value}: fm1_<block> for every block and other, fm1_parts (their sum), fm1 (from the
@@ -221,7 +255,7 @@ def noise_split(path, temp_c, f0=F_NF):
     if abs(sum(power.values()) - n_total) > SPLIT_TOL * n_total:
         raise PostError(f"{path}: the devices' noise adds to {sum(power.values()):.6g} V^2/Hz, "
                         f"the total is {n_total:.6g}")
-    groups = {n: block_of(device_path(n)) for n in devs}
+    groups = {n: block_of(device_path(n), core) for n in devs}
     n_src = sum(power[n] for n in devs if groups[n] == "source")
     if sum(groups[n] == "source" for n in devs) != 2 or not n_src > 0:
         raise PostError(f"{path}: the source resistors rsp and rsn are not both there")
@@ -308,7 +342,8 @@ def figures(mode, run_dir, env):
             raise PostError(f"SIGNOFF_TEMP = {env['SIGNOFF_TEMP']!r}: not a number") from None
         nf_db = nf_from_file(os.path.join(run_dir, "noise.dat"), temp_c)
         figs = {"nf_db": nf_db}
-        figs.update(noise_split(os.path.join(run_dir, "noise_dev.dat"), temp_c))
+        figs.update(noise_split(os.path.join(run_dir, "noise_dev.dat"), temp_c,
+                                core=core_devices(os.path.join(run_dir, "cells.spice"))))
         fm1_nf = 10 ** (nf_db / 10) - 1
         figs["fm1_sum_err"] = abs(figs["fm1_parts"] - fm1_nf)
         if figs["fm1_sum_err"] > SPLIT_TOL * fm1_nf:

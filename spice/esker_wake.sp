@@ -13,15 +13,17 @@
 *        VDD VSS       1.2 V supply and ground
 *
 * Sizes of the passives that live here (see the architecture, budgets):
-*   Lg = 9.2 nH a side (Q 30): with Ls(1+k) it resonates Cc (1.5 pF) in series with the pair's input
-*     capacitance (~0.58 pF) at 2.44 GHz.
+*   Lg = 8.5 nH a side (Q 30): with Ls(1+k) it resonates Cc (1.5 pF) in series with the pair's input
+*     capacitance at 2.44 GHz. The extracted core adds ~50 fF a gate (wiring, contact heads, Cgd to the
+*     drain bus): with 9.2 nH, tuned on the schematic, the match moved to 2.35 GHz and S11 at tt rose
+*     from -21 to -14 dB in the band (s11 bench); 8.5 nH re-centres it on the extracted core.
 *   Degeneration transformer: 0.7 nH a coil, k = 0.5, so Ls(1+k) = 1.05 nH a side; with the pair's
 *     omega_T ~ 48e9 rad/s, Re Zin = omega_T*Ls(1+k) ~ 45-50 ohm a side.
 *   Load transformer: 1.0 nH a coil, k = 0.7, so 2L(1+k) = 3.4 nH differential with ~2.7 pF a side.
 .subckt esker_wake RFINP RFINN OUTP OUTN EN CLK IREF CMP CMP_EN HALF B5 B4 B3 B2 B1 B0 REP VDDLNA VDD VSS
 xrfin RFINP RFINN GP0 GN0 VBG VSS rf_input
-xlgp GP0 GP coil l=9.2n q=30
-xlgn GN0 GN coil l=9.2n q=30
+xlgp GP0 GP coil l=8.5n q=30
+xlgn GN0 GN coil l=8.5n q=30
 xcore GP GN SP SN TAIL DP DN VBG VTAIL REP EN VDD VSS lna_core
 xdeg SP TAIL SN xfmr l=0.7n k=0.5 q=10
 xload DP VDDLNA DN xfmr l=1.0n k=0.7 q=10
