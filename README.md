@@ -4,9 +4,11 @@ esker-wake is a duty-cycled 2.44 GHz differential low-noise amplifier in IHP SG1
 one 1.2 V supply) for radio SoCs. A cascode pair with transformer degeneration and a transformer load
 drives two source followers into the mixer; at every wake-up a SAR loop trims the core's bias against the
 SoC's 75 uA reference through a replica of the pair, so the core carries 2.4 mA at every corner, and the
-amplifier reaches full gain within 2 us of enable. With enable low it draws leakage only. This release
-is the first cut on transistors: every block is a schematic, the calibration logic is SystemVerilog run
-under ngspice's d_cosim, and the core is not drawn yet.
+amplifier reaches full gain within 2 us of enable. With enable low it draws leakage only. In this release
+the core (pair, cascodes, tail, replica, power-down switches) is drawn in Magic, DRC clean and LVS
+matched, and every bench simulates its extracted netlist (capacitance only); the other blocks are
+schematics, the coils and transformers lumped models, and the calibration logic is SystemVerilog run
+under ngspice's d_cosim.
 
 ## Block diagram
 
@@ -26,9 +28,16 @@ under ngspice's d_cosim, and the core is not drawn yet.
   sar_cal (SystemVerilog): CLK 10 MHz, EN, CMP ─► code[5:0], HALF, DONE, CMP_EN ─► idac6
 ```
 
-Leaf cells are xschem schematics in `xschem/` (netlisted by make into build/); the analog top and the
-coil and transformer models are hand-written SPICE in `spice/`; the logic is in `rtl/`; the benches are
-plain ngspice decks in `benches/`, with one Python module for NF and S11.
+Leaf cells are xschem schematics in `xschem/` (netlisted by make into build/); the core's layout is the
+Magic Tcl script `layout/lna_core.tcl` (drawn by make into build/layout/); the analog top and the coil
+and transformer models are hand-written SPICE in `spice/`; the logic is in `rtl/`; the benches are plain
+ngspice decks in `benches/`, with one Python module for NF (and its split by block), S11 and Re Zin.
+
+![the drawn core](docs/lna_core.png)
+
+The core as drawn (docs/lna_core.png, written by layout/render_png.py through `make layout`): the pair,
+its replica and the cascodes in common-centroid quads above the tail array, whose centre 2 x 2 units
+are the replica's tail, inside a substrate ring.
 
 ## Results
 
@@ -66,29 +75,41 @@ From the run `signoff run signoff/esker_wake.toml` (the CI run of .ci/run on a f
 
 Rows "from specification" are the specification's locked rows; rows "from project" are the project's
 own (each transistor row again at tt alone, the stability and calibration rows of the design review).
-What is not met yet, and what is not built yet (the model, the drawn core, the logic's flow, the
-datasheet), stands in `signoff/pending` with its reason; CI prints that list.
+What is not met yet, and what is not built yet (the model, the logic's flow, the datasheet), stands in
+`signoff/pending` with its reason; CI prints that list.
 
 ## Commands
 
     make typ      # gain_db, nf_db, s11_max_db and p_active_mw at the typical corner, on transistors
-    make test     # pytest, then the whole sign-off (signoff run signoff/esker_wake.toml), and the pending list
+    make layout   # the core drawn, its DRC, LVS and extraction, then gain, NF and S11 at tt extracted beside schematic
+    make mc       # the trim bench with 64 mismatch samples at tt and ss_cold (all cores), report in docs/mc.md
+    make test     # pytest, the core's sign-off, the whole sign-off (signoff run signoff/esker_wake.toml), the pending list
 
 `make wake CORNER=tt` runs the wake-up transient at one corner (tt, ss_cold, ss_hot, ff_cold, ff_hot),
-prints the settling time, the final code and DONE, and writes a PNG of the core current into build/.
+prints the settling time, the final code and DONE, and writes a PNG of the core current into build/,
+one panel a wake-up with its +-3 % band and t_settle; an unknown corner is refused before anything
+builds. The figure below is the one `make wake CORNER=ss_cold` wrote (docs/wake_ss_cold.png, copied from
+build/).
+
+![wake-up at ss_cold](docs/wake_ss_cold.png)
 Each target installs what it needs on first use: a Python venv under build/ (numpy, scipy, scikit-rf,
-matplotlib, pytest) and the d_cosim library of the calibration logic (Verilator through
-`ngspice vlnggen`). `.ci/run` is the CI entry: it installs the Debian packages that the build calls and
-runs `make test`.
+matplotlib, pytest), the d_cosim library of the calibration logic (Verilator through
+`ngspice vlnggen`) and the core's GDS (Magic). `make test` streams the sign-off's output as it runs.
+`.ci/run` is the CI entry: it installs the Debian packages that the build calls (python3-venv only where
+`python3 -m venv` fails), prints what apt installed, and runs `make test`.
 
 ## Tools this project needs
 
-ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, xschem, Verilator, Python 3.11, and `signoff`, the
-sign-off command of this machine. `signoff` judges the circuit against the specification's locked rows
+ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, xschem, Verilator, Icarus Verilog (the four-state
+reset test of the logic), Magic, Netgen and KLayout (the core's layout, through `signoff`), Python 3.11,
+and `signoff`, the sign-off command of this machine. `signoff` judges the circuit against the specification's locked rows
 at every corner; it is the project's sign-off, and only its last line SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list; this release ends there.
+SIGNOFF OPEN means that everything that failed is on the pending list; this release ends there. The
+core alone has its own configuration, `signoff/lna_core.toml` (DRC, LVS, extraction and the core's bench),
+which must end SIGNOFF PASS.
 
 ## Documents
 
-In docs/: the review table (the design review's findings, and the bench, row or test that guards each)
-and the design notes (each failure met while designing, with its cause and fix).
+In docs/: the review table (the design reviews' findings, and the bench, row or test that guards each),
+the design notes (each failure met while designing, with its cause and fix), and the mismatch report
+docs/mc.md (written by `make mc`).

@@ -166,6 +166,7 @@ lines on Rref (the comparator's reference resistor, fed by IREF's 75 uA source),
 operating-point iterations, before "Starting dynamic gmin stepping"; the converged point and every later
 analysis print none. The design review saw it also on the mirror's Rt and Rb in other logs, which were
 not read here. It bears on no figure that converged.
+
 ## Layout
 
 Figures from `signoff extract signoff/lna_core.toml lna_core` (build/extracted/lna_core.spice) and
@@ -197,11 +198,14 @@ unit, the risers sharing the k = 2 mod 4 track (source below its strap, drain ab
 odd tracks empty, so no gate link has a neighbour; the cascodes likewise. GP to XP fell to 15.6 fF and
 Cin to 499 fF.
 
-**The input capacitance still rises by 53 fF once extracted (not fixed here).** 446 fF on the schematic,
+**The input capacitance rises by 53 fF once extracted.** 446 fF on the schematic,
 499 fF extracted at tt (490 at ss_hot, 516 at ff_cold): GP's wiring is 58.6 fF, of which about 40 fF
 lies in the devices' own drawing in the kit's Magic extraction (poly to the contact stripes, the poly
-heads of the double gate contacts, the straps over the fingers). The input match (Lg 9.2 nH with Cc
-1.5 pF) has to be tuned against the extracted core.
+heads of the double gate contacts, the straps over the fingers). With Lg 9.2 nH and Cc
+1.5 pF, tuned on the schematic, the match moved to 2.35 GHz and S11 at tt rose from -21 to -14 or -15 dB in
+the band (`signoff sim signoff/esker_wake.toml s11 --corner tt`, extracted core). Fix: Lg 8.5 nH,
+S11 -18.1 dB at tt and -13.9 dB at worst (ff_hot) on the extracted core (`signoff sim
+signoff/esker_wake.toml ac noise s11 cm headroom --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`).
 
 **A supply strap over one gate bus adds only about 2 fF.** Cause: metal5 over metal4 is 67 aF/um2 here,
 and a gate bus is 0.8 um wide; a first limit of 2 fF on |Cin(GP) - Cin(GN)| would have let a 3.3 um

@@ -1,7 +1,8 @@
 # esker-wake: review table
 
-The findings of the design review of the plan (DR-1 to DR-11), each with the bench, row or test that
-guards it in this project and its status after the sign-off run named in the README's table of results.
+The findings of the design review of the plan (DR-1 to DR-11) and of the review of the first landing
+(DR-12 to DR-16), each with the bench, row or test that guards it in this project and its status after
+the sign-off run named in the README's table of results (every row on the extracted core).
 "Guarded" means the named row or test runs in that sign-off run and was met there; anything else is said.
 
 | finding | what it changed | guarded by | status |
@@ -9,11 +10,16 @@ guards it in this project and its status after the sign-off run named in the REA
 | DR-1 comparator decided on the previous trial code | cal_comparator evaluates on CLK falling (PHI = not CLK and CMP_EN and EN), resets while CLK is high | rows wake_time, bias_trimmed (trim bench, 5 corners, 8 samples) and rtl_failures (Verilator bench whose comparator model answers with latency) | guarded |
 | DR-2 DAC range and rounding | I = s T (0.72 + 0.0115 code); VPB from the base alone; half-LSB unit | row trim_code (2..61, every sample, 5 corners); row bias_untrimmed (reported) | guarded; the half-LSB unit is steered the other way round from the architecture's words (design notes, Calibration, "HALF added half an LSB in the wrong direction"), so that the result rounds to nearest |
 | DR-3 MSB decided before the bias was up | two cycles of hold; Rb Cc <= 40 ns (11 ns here); EN 5 ns before and after a CLK rising edge, worse kept | wake and trim benches (both EN phases); rows wake_time, bias_trimmed | guarded; VBG and VPB needed stronger branches to settle within the hold (design notes, RF path) |
-| DR-4 tank Q set the gain | differential rppd shunt across DP-DN, loaded Q about 5 | row gain (5 corners); row re_zin_dm (s11 bench, 0.5 to 10 GHz) | guarded; Rsh is about 600 ohm and the load coils 1.0 nH, not the budget's 170 ohm and 0.8 nH (design notes, RF path) |
-| DR-5 capacitive tail, negative CM input resistance | 60 pF tail bypass, R-C damped with about 32 ohm | rows re_zin_cm (5 corners), cm_kick (a CM kick in a transient decays) and cm_rejection | guarded |
+| DR-4 tank Q set the gain | differential rppd shunt across DP-DN, loaded Q about 5 | row gain (5 corners); row re_zin_dm (s11 bench, 10 MHz to 10 GHz) | guarded; Rsh is about 600 ohm and the load coils 1.0 nH, not the budget's 170 ohm and 0.8 nH (design notes, RF path) |
+| DR-5 capacitive tail, negative CM input resistance | 60 pF tail bypass, R-C damped (about 64 ohm since DR-13) | rows re_zin_cm (5 corners), cm_kick (a CM kick in a transient decays) and cm_rejection | guarded |
 | DR-6 IREF without a DC path in power-down | Rrep, Rref plain rppd to VDD; IREF flows exactly while EN is high in every bench | wake, trim, power and pd benches start with EN low; rows wake_done, pd_current, pd_current_tt | guarded |
 | DR-7 follower and comparator clock on in power-down | sf_buffer drain switch; comparator clock gated by CMP_EN and EN; comparator latch cleared by EN | rows pd_current (stretch, 85 C corners) and pd_current_tt | guarded |
 | DR-8 two-state simulator never applied the reset code | sar_cal outputs gated by the EN level and its synchronised copy | rtl bench (EN low from t = 0 without CLK, CLK 1 us after EN, EN falling mid-search); row wake_done | guarded |
 | DR-9 trim error understated | replica 4 + 4 units; Rref = 4 Rrep; tail Vds about 0.3 V; rounding by HALF | row bias_trimmed, 8 samples at each of five corners; row cmp_offset (stretch, reported) | guarded: met at every corner and sample, worst 1.75 % (esker-wake, Results); the comparator's offset (row cmp_offset, reported: sigma 2.0 mV, largest 3.8 mV over 8 samples at tt) is over its 1.25 mV budget and is the largest term |
 | DR-10 buffer's noise share | follower sized for the gm it gets | row nf (5 corners) | guarded for the transistors; the model's noise split is not built (model pending) |
-| DR-11 stability nowhere measured | minimum Re Zin, DM and CM, 0.5 to 10 GHz | rows re_zin_dm, re_zin_cm (5 corners); the wake PNG of make wake | guarded |
+| DR-11 stability nowhere measured | minimum Re Zin, DM and CM, 10 MHz to 10 GHz (DR-13) | rows re_zin_dm, re_zin_cm (5 corners); the wake PNG of make wake | guarded |
+| DR-12 tail and replica tail at the saturation edge at 85 C | tail, replica-tail, diode and VBG-copy units 20u/1u (were 10u/2u); VBG branch PMOS twice as wide; Rb re-centres the codes; an EN switch in the VBG copy's drain (its leakage) | row headroom (headroom bench, 5 corners: least vds - vdss of pair, cascodes, tail, replica, mirror and DAC sources, VBG branch, followers; the core's units through probes at its node voltages) | guarded |
+| DR-13 negative CM input resistance at 86-233 MHz | tail bypass damping about 64 ohm (was 32); Re Zin rows from 10 MHz | rows re_zin_cm and re_zin_dm (10 MHz to 10 GHz, 5 corners); row cm_kick, the worse of a resistive and an inductive (3 uH CM choke, resonant near 115 MHz) termination | guarded |
+| DR-14 sar_cal missed its reset in a four-state or randomly initialised simulation | synchroniser also as level-cleared latches beside the flops; states outside the legal ones return to the hold | rows rtl_reset and rtl_reset_failures (Icarus reset test, bench rtl_reset); row rtl_failures (Verilator bench, random initialisation also without +clocked_start); planted fault sar_reset_dropped | guarded; the architecture's "two-flop synchroniser" now has a latch copy beside it (design notes, Calibration) |
+| DR-15 noise bench's premise on induced gate noise | the noise bench says .noise includes PSP's induced gate noise; F-1 split by block and the induced-gate share printed | noise bench figures fm1_* and igate_share (printed, no row; the model's noise terms against them come with the model); rows nf and nf_tt | split printed; the comparison with the model is pending with the model |
+| DR-16 the user's view | make test streams the sign-off; a bad CORNER refused before any build; the wake PNG marks each wake-up's +-3 % band and t_settle and names the wake-up of the printed figure; .ci/run installs python3-venv only where venv fails and prints what apt installed; the rppd vmax warning read in the model's source (design notes, Tools) | by reading the output of each command on a fresh clone (closing note of this issue) | read on a fresh clone |
