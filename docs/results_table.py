@@ -121,8 +121,14 @@ def main(run, readme, label):
         commit, dirty = "unknown", ""
     source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
     which = f" ({label})" if label else ""
+    own = tomllib.load(open("signoff/esker_wake.toml", "rb"))
+    drawn = [c["name"] for c in own.get("cell", []) if c.get("layout")]
+    kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
+    nets = (f"{', '.join(drawn)} extracted from its layout "
+            f"({', '.join(kinds[c.get('parasitics', 'c')] for c in own['cell'] if c.get('layout'))}), "
+            f"the other cells schematic netlists") if drawn else "schematic netlists"
     head = (f"From the run `signoff run signoff/esker_wake.toml`{which} that wrote its report at {stamp}, "
-            f"schematic netlists (verdict: {verdict}); table written at {source}. The tt column gives every "
+            f"{nets} (verdict: {verdict}); table written at {source}. The tt column gives every "
             f"sample's range where a row draws mismatch samples; worst is over every corner and sample of the row.")
     block = "\n".join([BEGIN, head, "", *lines, END])
     text = open(readme).read()

@@ -82,6 +82,17 @@ coils 0.09, the mixer 0.04, induced gate noise 0.13 of it in all. Cause: the shu
 more (same five-corner run as above). IIP3 is not measured yet (it comes with the model): the followers
 now see 0.6 to 0.8 dB more swing.
 
+**Power-down current over 2 uA at ff_hot after the wider tail.** Measured with the pd bench at ff_hot
+(`signoff sim signoff/esker_wake.toml pd --corner ff_hot`): 2.28 uA with the 20u/1u tail units of
+DR-12, against 1.55 uA with 10u/2u (the stretch row's limit is 2 uA at 85 C). Cause, read from each
+device's current at the power-down operating point: the core's stack (cascode on, pair and tail off)
+leaks 1.51 uA from VDDLNA against 0.92 uA before, since the stronger tail holds TAIL at 13 mV and the
+pair's Vgs near zero; and the VBG copy MX, 20u/1u with VPX pulled to VDD, leaked 0.32 uA by itself.
+Fix: an EN switch in MX's drain (16u/0.13u: a 4u switch dropped 146 mV at ss_cold and cost MX 5 % of
+its current, moving the code by 2), and the followers' drain switches 32u/0.2u in place of 20u/0.13u
+(a third of their leakage at the same on-resistance): 1.92 uA at ff_hot on the extracted core. The
+core's stack is left as it is: cutting it would take the cascode gates off VDD in power-down.
+
 ## Calibration
 
 **HALF added half an LSB in the wrong direction.** Cause: with the half-LSB unit on during the search and
