@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """Write the README's table of results from one sign-off run.
 
-    python3 docs/results_table.py [--label TEXT] [RUN_FOLDER] [README]
+    python3 docs/results_table.py [--label TEXT] [RUN_FOLDER] [README] [CORE_RUN_FOLDER]
 
 RUN_FOLDER is the folder that `signoff run signoff/esker_wake.toml` fills (default
 build/signoff/esker_wake): its report.json (verdict, rows) and spec/values.csv (every figure at every
 corner and sample). The rows and their limits come from signoff/esker_wake.limits.toml (the locked
 rows) and signoff/esker_wake.toml (the project's own rows); a row listed in signoff/pending is shown as
-pending. Each row's status is the one signoff gave it in report.json. The table replaces what stands between the README's two results markers. TEXT says which
+pending. Each row's status is the one signoff gave it in report.json. Below the table: the run's planted
+faults, and the core's own sign-off from CORE_RUN_FOLDER (default build/signoff/lna_core, the folder of
+`signoff run signoff/lna_core.toml`): DRC, LVS, extraction, its rows and its fault. The table replaces what stands between the README's two results markers. TEXT says which
 run it was (for example "the CI run of .ci/run on a fresh clone").
 """
 import csv
@@ -68,7 +70,27 @@ def fmt(x):
     return f"{x:.4g}"
 
 
-def main(run, readme, label):
+def item_lines(report, check):
+    return [f"{i['name']}: {i['text']}" for i in report["checks"].get(check, {}).get("items", [])]
+
+
+def faults_and_core(report, core_run):
+    """The planted faults of the whole run, and the core's own sign-off (DRC, LVS, extraction, rows)."""
+    out = ["Planted faults of that run (each a patch under tests/faults/ that says it is a deliberate test bug):", ""]
+    out += [f"- {t}" for t in item_lines(report, "faults")] or ["- (none run)"]
+    path = os.path.join(core_run, "report.json")
+    if not os.path.isfile(path):
+        sys.exit(f"{path}: missing; the core's sign-off (signoff run signoff/lna_core.toml) belongs to the same run")
+    core = json.load(open(path))
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(path)))
+    out += ["", f"The core alone, `signoff run signoff/lna_core.toml` in the same run (report at {stamp}, verdict: "
+                f"SIGNOFF {core['verdict']}):", ""]
+    for check in ("drc", "lvs", "pex", "spec", "faults"):
+        out += [f"- {check}: {t}" for t in item_lines(core, check)]
+    return out
+
+
+def main(run, readme, label, core_run="build/signoff/lna_core"):
     report = json.load(open(os.path.join(run, "report.json")))
     values = {}
     with open(os.path.join(run, "spec", "values.csv")) as fh:
@@ -130,7 +152,7 @@ def main(run, readme, label):
     head = (f"From the run `signoff run signoff/esker_wake.toml`{which} that wrote its report at {stamp}, "
             f"{nets} (verdict: {verdict}); table written at {source}. The tt column gives every "
             f"sample's range where a row draws mismatch samples; worst is over every corner and sample of the row.")
-    block = "\n".join([BEGIN, head, "", *lines, END])
+    block = "\n".join([BEGIN, head, "", *lines, "", *faults_and_core(report, core_run), END])
     text = open(readme).read()
     if BEGIN not in text or END not in text:
         sys.exit(f"{readme} has no results markers")
@@ -147,6 +169,7 @@ if __name__ == "__main__":
         if len(args) < 2:
             sys.exit(__doc__)
         label, args = args[1], args[2:]
-    if len(args) > 2:
+    if len(args) > 3:
         sys.exit(__doc__)
-    main(args[0] if args else "build/signoff/esker_wake", args[1] if len(args) > 1 else "README.md", label)
+    main(args[0] if args else "build/signoff/esker_wake", args[1] if len(args) > 1 else "README.md", label,
+         args[2] if len(args) > 2 else "build/signoff/lna_core")
