@@ -49,16 +49,21 @@ class PostError(Exception):
     """A figure that cannot be computed: the post fails, never prints a default."""
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file by name: {name: array}, complex where a name is repeated."""
+def load_table(path):
+    """(header words, data rows) of a wrdata file: its first line split, the numbers below it."""
     if not os.path.isfile(path):
         raise PostError(f"{path}: missing")
     with open(path) as fh:
-        names = fh.readline().split()
+        words = fh.readline().split()
         try:
-            data = np.loadtxt(fh, ndmin=2)
+            return words, np.loadtxt(fh, ndmin=2)
         except ValueError as exc:
             raise PostError(f"{path}: unparsable ({exc})") from None
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file by name: {name: array}, complex where a name is repeated."""
+    names, data = load_table(path)
     if not names or names[0] != "frequency":
         raise PostError(f"{path}: no wrdata header with a frequency column (set wr_vecnames, wr_singlescale)")
     if data.shape[0] < 2 or data.shape[1] != len(names):
@@ -154,14 +159,7 @@ SPLIT_TOL = 1e-4              # relative: device totals must add up to the deck'
 
 def read_noise_devices(path):
     """(frequency, {name: column}) of noise_dev.dat (every vector of the noise1 plot, see the file list)."""
-    if not os.path.isfile(path):
-        raise PostError(f"{path}: missing")
-    with open(path) as fh:
-        words = fh.readline().split()
-        try:
-            data = np.loadtxt(fh, ndmin=2)
-        except ValueError as exc:
-            raise PostError(f"{path}: unparsable ({exc})") from None
+    words, data = load_table(path)
     names = []
     for w in words:
         if w == "frequency" or w.startswith(("onoise_", "inoise_")):
