@@ -45,8 +45,9 @@ and the VBG branch's PMOS MPG had +57 mV at ss_hot. Cause: a 10u/2u unit at 75 u
 0.31 V at ss_hot, against a tail Vds of (T/2) RG = 0.30 V. Fix: a lower Vdsat rather than a higher
 Vds (the pair has no margin to give at ss_cold): tail units of 20u/1u, 4 fingers (same WL of 20 um2,
 vdss 0.20 V at ss_hot), the same unit for the replica tail, the mirror's diode MD and the VBG copy MX;
-MPX and MPG twice as wide. The least margin over the five corners is then 79 mV (MPG at ss_cold); the
-tail has 130 mV or more. The shorter tail units moved the calibrated codes (the diode's Vds is its
+MPX and MPG twice as wide. The least margin over the five corners was then 79 mV (MPG at ss_cold); the
+tail has 130 mV or more. With the EN switch in MX's drain (below) and the core extracted, the least is
+84.8 mV (the replica's cascode at ff_hot; row headroom in the CI run of 78cb1c0). The shorter tail units moved the calibrated codes (the diode's Vds is its
 Vgs, 0.28 to 0.44 V over the corners, against the tail's 0.31 V, and gds is higher at 1 um): 5 at
 ff_hot to 55 at ss_cold; Rb's length 43 -> 43.8 um re-centres them to 6 and 56 (headroom bench, which
 prints the code).
