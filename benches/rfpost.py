@@ -61,15 +61,21 @@ def load_table(path):
             raise PostError(f"{path}: unparsable ({exc})") from None
 
 
+def check_data(path, data, names):
+    """At least two rows, one column per name, every number finite."""
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        header = names if len(names) <= 8 else f"of {len(names)} names"
+        raise PostError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for header {header}")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: non-finite values")
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file by name: {name: array}, complex where a name is repeated."""
     names, data = load_table(path)
     if not names or names[0] != "frequency":
         raise PostError(f"{path}: no wrdata header with a frequency column (set wr_vecnames, wr_singlescale)")
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise PostError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for header {names}")
-    if not np.all(np.isfinite(data)):
-        raise PostError(f"{path}: non-finite values")
+    check_data(path, data, names)
     cols, i = {"frequency": data[:, 0]}, 1
     while i < len(names):
         if i + 1 < len(names) and names[i + 1] == names[i]:      # complex vector: real, imaginary
@@ -170,10 +176,7 @@ def read_noise_devices(path):
             raise PostError(f"{path}: header starts with {w!r}, not frequency")
     if not names or names[0] != "frequency":
         raise PostError(f"{path}: no wrdata header with a frequency column")
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise PostError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise PostError(f"{path}: non-finite values")
+    check_data(path, data, names)
     f = data[:, 0]
     if np.any(np.diff(f) <= 0):
         raise PostError(f"{path}: frequency not increasing")
