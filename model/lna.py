@@ -1,0 +1,318 @@
+"""esker-wake: the LNA's equations, one function a block (differential-mode half circuit).
+
+Source throughout: J. J. Zhou, "CMOS Low Noise Amplifier Design Utilizing Monolithic Transformers"
+(PhD thesis, Oregon State University, 1998), cited as Zhou with its section:
+  2.4  the gate's distributed resistance, R/(12 N^2) with both ends of each finger contacted
+  2.6, 2.7  induced gate noise, gg = w^2 Cgs^2 / (5 gm), its correlation with the channel noise
+  3.1.2  nonlinearity: a1, a3 of the power series, IIP3 amplitude sqrt(4/3 |a1/a3|), 1 dB point
+  3.2.2, 3.2.3  the LC-tuned and the inductively degenerated stage, Re Zin = wT Ls
+  3.3.1  its noise factor
+  5.4  the monolithic transformer: (1+k)L in differential mode, (1-k)L in common mode
+
+The LNA is symmetric and driven differentially, so one half is solved, with every centre point (the
+tail, VBG, the load's centre tap VDDLNA) at AC ground. A half sees the half of each differential
+quantity: 50 ohm of the 100 ohm source, half of the shunt Rsh. The half circuit's nodes are
+
+    PIN --[Cc]-- GP0 --[Lg]-- G ==[ core: G S D ]== D --+-- load: coil, tank, Rsh/2, follower
+                  |                 |                   |
+                 Rb                [Zs] degeneration   (OUT = follower's output, mixer model)
+
+and every block is an admittance between them. The core (the pair with its cascode, drawn and
+extracted) is carried as its own three-port admittance matrix, measured by its block bench at the
+code's tail current (model/fit.py says why); every other block is the equation of its elements.
+Units are SI throughout (ohm, F, H, S, A, V, Hz, K).
+"""
+import numpy as np
+
+K_B = 1.380649e-23          # J/K
+T0 = 290.0                  # K, the noise figure's reference temperature
+F_Q = 2.4e9                 # Hz: the coils' Q is stated at this frequency (spice/coil.sp, xfmr.sp)
+R_SRC_HALF = 50.0           # ohm: half of the 100 ohm differential source
+PIN, GP0, G, S, D = range(5)  # node indices of the half circuit
+N_NODES = 5
+
+
+# ---------------------------------------------------------------- passive blocks (equations)
+def coil_z(w, l, q):
+    """Series coil, Zhou 3.2.2 (an inductance Lg with its series loss RL): Z = RL + jwL, where the
+    loss is set by Q at 2.4 GHz, RL = 2 pi 2.4 GHz L / Q (the project's coil model)."""
+    return 2 * np.pi * F_Q * l / q + 1j * w * l
+
+
+def xfmr_dm_z(w, l, k, q):
+    """One side of a transformer driven differentially (Zhou 5.4): the two coils' fluxes add, so a
+    side sees (1+k)L with one coil's loss: Z = RL + jw(1+k)L."""
+    return 2 * np.pi * F_Q * l / q + 1j * w * (1 + k) * l
+
+
+def xfmr_cm_z(w, l, k, q):
+    """One side of the same transformer in common mode (Zhou 5.4): the fluxes cancel, (1-k)L."""
+    return 2 * np.pi * F_Q * l / q + 1j * w * (1 - k) * l
+
+
+def rf_input_y(w, p):
+    """The pin's DC block and the gate bias (rf_input), a pi of its elements (fitted by .ac):
+    a series Cc with its series resistance between PIN and GP0, the pin's shunt capacitance to
+    ground, and at GP0 the bias resistor Rb (to VBG, AC ground) with its capacitance.
+    Returns (y_series, y_shunt_pin, y_shunt_gp0)."""
+    y_series = 1.0 / (p["cc_esr_ohm"] + 1.0 / (1j * w * p["cc_f"]))
+    y_pin = 1j * w * p["c_pin_f"]
+    y_gp0 = 1.0 / p["rb_ohm"] + 1j * w * p["c_rb_f"]
+    return y_series, y_pin, y_gp0
+
+
+def tank_y(w, p):
+    """The load a side (the load transformer's coil, Zhou 5.4, with the tank's MIM capacitor and
+    half the shunt Rsh of core_passives): Y = 1/(RL + jw(1+k)L) + 2/Rsh + jw Ct."""
+    z_coil = xfmr_dm_z(w, p["load_l_h"], p["load_k"], p["load_q"])
+    return 1.0 / z_coil + 2.0 / p["rsh_ohm"] + 1j * w * p["c_tank_f"]
+
+
+def follower_y(w, p):
+    """The source follower's input (sf_buffer into the mixer model, fitted by .ac): a capacitance
+    with the follower's (negative) input conductance, Y = Gin + jw Cin."""
+    return p["buf_g_in_s"] + 1j * w * p["buf_c_in_f"]
+
+
+def load_y(w, p):
+    """All that hangs on the drain D of a half: the tank and the follower's input."""
+    return tank_y(w, p) + follower_y(w, p)
+
+
+# ---------------------------------------------------------------- the DAC and the mirror
+def tail_current(code, p):
+    """Code -> tail current. idac6 and the base current feed the mirror's diode MD (its current
+    I_MD(code) is read by op at each of the 64 codes); the tail, 32 units beside the one-unit diode,
+    carries I_T = 32 I_MD m, where m < 1 is the mirror's ratio error (the tail sits at a lower Vds
+    than the diode), fitted against I_MD on the core's bench."""
+    i_md = np.interp(code, p["codes"], p["i_md_a"])
+    m = np.polyval(p["mirror_m_poly"], i_md)
+    return 32.0 * i_md * m
+
+
+# ---------------------------------------------------------------- the core
+def core_y(w, i_t, p):
+    """The pair with its cascode, seen at G, S and D of a half in differential mode: the 3 x 3
+    admittance matrix (currents into the core per volt), measured by the core's bench at nine tail
+    currents and three frequencies in the band, interpolated in frequency (linear, within the
+    band) and in the tail current (cubic). Its readable parameters (gm, gmb, gds, Cgs, Cgd, wT, the
+    cascode's current gain) are drawn from it in core_params()."""
+    f = w / (2 * np.pi)
+    fs = p["core_f_hz"]
+    if not (fs[0] - 1.0 <= f <= fs[-1] + 1.0):
+        raise ValueError(f"core_y: {f:.4g} Hz lies outside the core's measured band {fs[0]:.4g}-{fs[-1]:.4g} Hz")
+    ys = p["core_y"]                     # [tail current, frequency, row, column]
+    k = min(max(int(np.searchsorted(fs, f)) - 1, 0), len(fs) - 2)
+    t = (f - fs[k]) / (fs[k + 1] - fs[k])
+    y_at_f = (1 - t) * ys[:, k] + t * ys[:, k + 1]
+    out = np.empty((3, 3), complex)
+    for i in range(3):
+        for j in range(3):
+            out[i, j] = _cubic(p["core_it_a"], y_at_f[:, i, j].real, i_t) + 1j * _cubic(p["core_it_a"], y_at_f[:, i, j].imag, i_t)
+    return out
+
+
+def _cubic(x, y, x0):
+    """Cubic interpolation through the four measured points nearest x0 (beyond 2 % outside them: refused)."""
+    if not (x[0] * 0.98 <= x0 <= x[-1] * 1.02):   # within 2 % of the measured range
+        raise ValueError(f"tail current {x0:.4g} A lies outside the core's measured range {x[0]:.4g}-{x[-1]:.4g} A")
+    k = int(np.clip(np.searchsorted(x, x0) - 2, 0, len(x) - 4))
+    xs, ys = x[k:k + 4], y[k:k + 4]
+    return float(np.polyval(np.polyfit(xs - x0, ys, 3), 0.0))
+
+
+def core_params(y_lo, y_rf, w_lo, w_rf):
+    """Readable parameters of the core from its admittances (quasi-static hybrid-pi at 100 MHz):
+    gm = Re Y_DG, gmb + gds = -Re Y_DS - gm, Cgs from the gate's current when the source is driven
+    (-Im Y_GS / w), the whole gate capacitance C_GG = Im Y_GG / w, wT = gm / C_GG; the cascode's
+    current gain at the band, alpha = Y_DG(rf) / Y_DG(lo) (Zhou 3.2.3: the cascode isolates the
+    load; alpha falls as the pair's drain capacitance shunts the cascode's source)."""
+    gm = y_lo[2, 0].real
+    cgs = -y_lo[0, 1].imag / w_lo
+    cgg = y_lo[0, 0].imag / w_lo
+    cgd = -y_lo[0, 2].imag / w_lo
+    return {
+        "gm_s": gm,
+        "gmb_plus_gds_s": -y_lo[2, 1].real - gm,
+        "gout_s": y_lo[2, 2].real,
+        "cgs_f": cgs,
+        "cgd_f": cgd,
+        "cgg_f": cgg,
+        "wt_rad_s": gm / cgg,
+        "cascode_alpha_mag": abs(y_rf[2, 0] / y_lo[2, 0]),
+        "gate_g_rf_s": y_rf[0, 0].real,
+    }
+
+
+# ---------------------------------------------------------------- the half circuit
+def half_circuit_y(w, i_t, p, rs=R_SRC_HALF):
+    """The nodal admittance matrix of the half circuit (nodes PIN GP0 G S D) at the tail current i_t,
+    with the source resistance rs at PIN (None: no source)."""
+    yy = np.zeros((N_NODES, N_NODES), complex)
+
+    def branch(a, b, y):
+        yy[a, a] += y
+        yy[b, b] += y
+        yy[a, b] -= y
+        yy[b, a] -= y
+
+    y_series, y_pin, y_gp0 = rf_input_y(w, p)
+    branch(PIN, GP0, y_series)
+    yy[PIN, PIN] += y_pin
+    yy[GP0, GP0] += y_gp0
+    branch(GP0, G, 1.0 / coil_z(w, p["lg_h"], p["lg_q"]))
+    yy[S, S] += 1.0 / xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"])
+    yy[D, D] += load_y(w, p)
+    yc = core_y(w, i_t, p)
+    for a, na in enumerate((G, S, D)):
+        for b, nb in enumerate((G, S, D)):
+            yy[na, nb] += yc[a, b]
+    if rs is not None:
+        yy[PIN, PIN] += 1.0 / rs
+    return yy
+
+
+def solve(yy, inject):
+    """Node voltages for current injections (dict node -> A) into the nodal matrix yy."""
+    i = np.zeros(yy.shape[0], complex)
+    for n, val in inject.items():
+        i[n] += val
+    return np.linalg.solve(yy, i)
+
+
+def gain_pins_to_d(w, i_t, p):
+    """Voltage gain from the pins to the buffer input, V(DP,DN)/V(RFINP,RFINN) = v_D/v_PIN of a half
+    (the ac bench's figure): PIN driven by a source of any resistance, the ratio does not depend on it."""
+    v = solve(half_circuit_y(w, i_t, p), {PIN: 1.0 / R_SRC_HALF})
+    return v[D] / v[PIN]
+
+
+def zin_half(w, i_t, p):
+    """Input impedance of a half at PIN (no source): v/i for 1 A into PIN. Zin,dm = 2 Zin,half."""
+    v = solve(half_circuit_y(w, i_t, p, rs=None), {PIN: 1.0})
+    return v[PIN]
+
+
+def s11_db(w, i_t, p):
+    """S11 of the differential input to 100 ohm: (Zdm - 100)/(Zdm + 100), Zdm = 2 Zin,half."""
+    z = 2 * zin_half(w, i_t, p)
+    return 20 * np.log10(abs((z - 2 * R_SRC_HALF) / (z + 2 * R_SRC_HALF)))
+
+
+def re_zin_degenerated(gm, cgs, ls_eff):
+    """Zhou 3.2.3: the inductively degenerated stage's input resistance, Re Zin = gm Ls / Cgs =
+    wT Ls (with Ls the degeneration a side sees, here (1+k)Ls of the transformer, Zhou 5.4)."""
+    return gm * ls_eff / cgs
+
+
+def gate_resistance(rsh_gate, w_total, l_gate, n_fingers):
+    """Zhou 2.4: a gate of total width W split into N fingers, each contacted at both ends, has the
+    distributed resistance R/(12 N^2), with R = Rsh W / L the resistance of the whole width as one strip."""
+    return rsh_gate * w_total / l_gate / (12.0 * n_fingers ** 2)
+
+
+# ---------------------------------------------------------------- noise
+def noise_factor(yy, out_node, src_node, rs, sources, out_gain=1.0, out_noise_v2=0.0):
+    """Noise factor from a nodal matrix (Zhou 3.1.1, 3.3.1): F = 1 + sum of each source's output noise
+    over the source resistance's at T0. Each source is (name, {node: coefficient}, S in A^2/Hz): a
+    current injected at the nodes with the given weights (+1 into a node, -1 out of one). out_gain
+    takes the node's voltage on to the output (the follower), out_noise_v2 adds the output's own
+    noise (V^2/Hz). Returns F and the split {name: share of F - 1}."""
+    z_out = np.linalg.solve(yy.T, np.eye(yy.shape[0])[out_node])   # transfer from each node's current to v_out
+    n_src = abs(z_out[src_node] * out_gain) ** 2 * 4 * K_B * T0 / rs
+    split = {}
+    for name, weights, psd in sources:
+        h = sum(z_out[n] * c for n, c in weights.items()) * out_gain
+        split[name] = split.get(name, 0.0) + abs(h) ** 2 * psd / n_src
+    if out_noise_v2:
+        split["followers_mixer"] = split.get("followers_mixer", 0.0) + out_noise_v2 / n_src
+    return 1.0 + sum(split.values()), split
+
+
+def induced_gate_noise(w, gm, cgs, gamma, temp_k):
+    """Zhou 2.6, 2.7: the channel's induced gate noise, i_g^2 = 4 k T delta gg with gg = w^2 Cgs^2 /
+    (5 gm) and delta = 2 gamma (4/3 for gamma = 2/3); correlated with the channel noise by c = 0.395 j."""
+    gg = w ** 2 * cgs ** 2 / (5.0 * gm)
+    return 4 * K_B * temp_k * 2.0 * gamma * gg
+
+
+C_CORR = 0.395j  # Zhou 2.6: correlation coefficient of induced gate noise and channel noise (long channel)
+
+
+def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
+    """Noise factor of the LNA at the buffered output, as the noise bench measures it (Zhou 3.3.1 with
+    the blocks' own losses). Sources, each a current at the half circuit's nodes:
+      source     the 50 ohm half source at T0 (the reference),
+      rb         Rb at GP0; lg: the gate coil's loss (a Norton current across the coil);
+      deg_coil   the degeneration coil's loss; load: the load coil's loss, Rsh/2;
+      pair       the channel noise 4 k T gamma gm between the pair's drain and S, reaching D through
+                 the cascode's current gain alpha (the part that does not reach D returns to ground);
+      igate      the induced gate noise between G and S, correlated with the channel noise (c = 0.395 j);
+      cascodes   what the core's drain noise has above alpha^2 times the pair's;
+      followers_mixer  the followers' and the mixer resistor's noise at the output;
+      gate_r     (with_gate_r) the gate's distributed resistance R/(12 N^2) in series with G, which the
+                 kit's PSP leaves out at rfmode = 0 (Zhou 2.4).
+    Returns F and the split of F - 1."""
+    yy = half_circuit_y(w, i_t, p)
+    kt = 4 * K_B * temp_k
+    cp = p["core_params_at"](i_t)
+    gm, cgs = cp["gm_s"], cp["cgs_f"]
+    alpha = cp["alpha"]
+    gamma = p["gamma_at"](i_t)
+    s_id = kt * gamma * gm
+    z_lg = coil_z(w, p["lg_h"], p["lg_q"])
+    z_deg = xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"])
+    z_load = xfmr_dm_z(w, p["load_l_h"], p["load_k"], p["load_q"])
+    srcs = [
+        ("rb", {GP0: 1}, kt / p["rb_ohm"]),
+        ("lg", {GP0: 1, G: -1}, kt * z_lg.real / abs(z_lg) ** 2),
+        ("deg_coil", {S: 1}, kt * z_deg.real / abs(z_deg) ** 2),
+        ("load_coil", {D: 1}, kt * z_load.real / abs(z_load) ** 2),
+        ("rsh", {D: 1}, kt * 2.0 / p["rsh_ohm"]),
+        ("cascodes", {D: 1}, max(p["drain_noise_at"](i_t) - abs(alpha) ** 2 * s_id, 0.0)),
+    ]
+    # channel and induced gate noise, correlated: i_g = c' i_d + uncorrelated part
+    s_ig = induced_gate_noise(w, gm, cgs, gamma, temp_k)
+    z_out = np.linalg.solve(yy.T, np.eye(N_NODES)[D])
+    h_d = alpha * z_out[D] - z_out[S]           # channel current: out of S, alpha of it into D
+    h_g = z_out[G] - z_out[S]                   # gate current: into G, out of S
+    # correlation: E[i_g i_d*] = c sqrt(S_ig S_id); the sum's power
+    cross = 2 * np.real(h_g * np.conj(h_d) * C_CORR * np.sqrt(s_ig * s_id))
+    p_pair = abs(h_d) ** 2 * s_id
+    p_gate = abs(h_g) ** 2 * s_ig + cross
+    a_f = p["buf_gain"]
+    f_val, split = noise_factor(yy, D, PIN, R_SRC_HALF, srcs, out_gain=a_f,
+                                out_noise_v2=p["buf_noise_v2"])
+    n_src = abs(z_out[PIN] * a_f) ** 2 * 4 * K_B * T0 / R_SRC_HALF
+    split["pair"] = p_pair * abs(a_f) ** 2 / n_src
+    split["igate"] = p_gate * abs(a_f) ** 2 / n_src
+    if with_gate_r:
+        rg = p["gate_r_ohm"]
+        # a series resistance at G: its noise voltage as a Norton current across the coil-to-gate
+        # branch is not exact; take it as a voltage source in series with the coil: i = v / Z_lg
+        split["gate_r"] = abs((z_out[GP0] - z_out[G]) / z_lg * a_f) ** 2 * kt * rg / n_src
+    return 1.0 + sum(split.values()), split
+
+
+# ---------------------------------------------------------------- linearity
+def iip3_dbm(w, i_t, p):
+    """IIP3 at the pins, from the pair's third-order transconductance with the degeneration's feedback
+    (Zhou 3.1.2). The pair's current a half is i = g1 v + g3 v^3 in its gate-source voltage v; for two
+    tones of amplitude A_gs at G-S, the IM3 current is (3/4) g3 A_gs^3. The linear network (with the
+    degeneration) sets A_gs = |H_gs| e per source EMF e, and takes both the fundamental (H_D) and the
+    IM3 current (Z_t, injected like the channel current) to D. IIP3 is where they are equal:
+        e^2 = (4/3) |H_D| / (|g3| |H_gs|^3 |Z_t|)
+    and its power is the available power of the 100 ohm differential source, e^2 / 200 (peak EMF e a side).
+    Returns (IIP3 dBm, input 1 dB compression dBm by Zhou (3.5): IIP3 - 9.6 dB, first order)."""
+    yy = half_circuit_y(w, i_t, p)
+    v = solve(yy, {PIN: 1.0 / R_SRC_HALF})      # 1 V EMF behind 50 ohm
+    h_gs = v[G] - v[S]
+    h_d = v[D]
+    alpha = p["core_params_at"](i_t)["alpha"]
+    z_out = np.linalg.solve(yy.T, np.eye(N_NODES)[D])
+    z_t = alpha * z_out[D] - z_out[S]
+    g3 = abs(p["g3_at"](i_t))
+    e2 = 4.0 / 3.0 * abs(h_d) / (g3 * abs(h_gs) ** 3 * abs(z_t))
+    p_w = e2 / 200.0
+    iip3 = 10 * np.log10(p_w / 1e-3)
+    return iip3, iip3 - 9.64
