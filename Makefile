@@ -3,6 +3,9 @@
 #   make wake CORNER=NAME    enable pulse, calibration under d_cosim, settling of the core current (PNG in build/)
 #   make layout              draws the core (Magic), DRC, LVS and extraction of the core's sign-off, then gain,
 #                            NF and S11 at tt on the extracted core beside the schematic's; docs/lna_core.png
+#   make model CORNER=NAME   the model fitted from its block benches at the corner: its parameters, gain, NF,
+#                            S11 and IIP3 (NF and S11 beside the noise and s11 benches'), and its agreement
+#                            with the transistors at codes 0, 16, 32, 48, 63 and the worst code
 #   make mc                  trim bench with 64 mismatch samples at tt and ss_cold, report in docs/mc.md
 #   make test                pytest, the core's sign-off, the whole sign-off (signoff run), the pending list
 #   make netlist | venv | cosim | rtl-bench | rtl-reset | layout-gds
@@ -20,14 +23,15 @@ CORE_CONFIG := signoff/lna_core.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CORNER ?= tt
 
-# A corner is checked before anything builds (DR-16): `make wake CORNER=nokit` stops here.
-ifneq ($(filter wake,$(MAKECMDGOALS)),)
+# A corner is checked before anything builds (DR-16): `make wake CORNER=nokit` stops here, and so
+# does `make model CORNER=nokit`.
+ifneq ($(filter wake model,$(MAKECMDGOALS)),)
 ifneq ($(words $(CORNER))$(filter $(CORNER),$(CORNERS)),1$(CORNER))
 $(error unknown corner '$(CORNER)'; the corners are: $(CORNERS))
 endif
 endif
 
-.PHONY: typ wake test netlist venv cosim
+.PHONY: typ wake model test netlist venv cosim
 netlist: $(NETLISTS)
 
 # xschem needs a ~/.xschem folder (an empty HOME has none) and undo in memory when many start at once.
@@ -59,6 +63,13 @@ wake: inputs
 	@signoff sim $(CONFIG) wake --corner $(CORNER) --out build/wake-$(CORNER) >build/wake-$(CORNER).log 2>&1 || { tail -30 build/wake-$(CORNER).log; exit 1; }
 	@python3 benches/figures.py build/wake-$(CORNER).log t_settle_us code done
 	@$(PY) benches/plot_wake.py build/wake-$(CORNER) build/wake-$(CORNER).png
+
+# The model and, beside its NF and S11, the noise and s11 benches at the same corner (signoff sim runs
+# the three at once); then the report from the model's model.json and the benches' figures.
+model: inputs
+	@echo "make model: fitting the model at $(CORNER) (block benches, then the whole LNA at 64 codes; about 3 minutes)"
+	@signoff sim $(CONFIG) model noise s11 --corner $(CORNER) --samples 0 --out build/model-$(CORNER) >build/model-$(CORNER).log 2>&1 || { tail -30 build/model-$(CORNER).log; exit 1; }
+	@$(PY) model/bench.py --report build/model-$(CORNER)
 
 # The core drawn and checked, then the typical corner's gain, NF and S11 on the extracted core beside
 # the schematic's (the same benches with --schematic).

@@ -228,7 +228,7 @@ def report(run_root):
           f"tank {p['c_tank_f']*1e12:.3f} pF a side")
     print(f"  follower       Cin {p['buf_c_in_f']*1e15:.1f} fF, Gin {p['buf_g_in_s']*1e3:+.3f} mS, |gain| {p['buf_gain_mag']:.3f}, "
           f"output noise {p['buf_noise_nv_rthz']:.2f} nV/rtHz")
-    print(f"  pair gate      {p['pair_fingers']} fingers, W {p['pair_w_m']*1e6:.0f} um a side, rshg {p['gate_rsh_ohm_sq']} ohm/sq: "
+    print(f"  pair gate      {p['pair_fingers']:.0f} fingers, W {p['pair_w_m']*1e6:.0f} um a side, rshg {p['gate_rsh_ohm_sq']} ohm/sq: "
           f"R/(12N^2) = {p['gate_r_ohm']:.3f} ohm")
     print("  core over its tail current (a half, 100 MHz):")
     print("    code  I_T mA   gm mS   Cgs fF  C_GG fF  wT Grad/s  |alpha| 2.44G  gamma   g3 mS/V^2  mirror m")

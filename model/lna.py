@@ -118,7 +118,8 @@ def _cubic(x, y, x0):
         raise ValueError(f"tail current {x0:.4g} A lies outside the core's measured range {x[0]:.4g}-{x[-1]:.4g} A")
     k = int(np.clip(np.searchsorted(x, x0) - 2, 0, len(x) - 4))
     xs, ys = x[k:k + 4], y[k:k + 4]
-    return float(np.polyval(np.polyfit(xs - x0, ys, 3), 0.0))
+    # Lagrange's form of the cubic through the four points
+    return float(sum(ys[i] * np.prod([(x0 - xs[j]) / (xs[i] - xs[j]) for j in range(4) if j != i]) for i in range(4)))
 
 
 def core_params(y_lo, y_rf, w_lo, w_rf):
