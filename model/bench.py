@@ -169,7 +169,7 @@ def bench():
     prepare(run_dir, header, netlist)
     logs = {deck: run_deck(run_dir, deck) for deck in DECKS}
     p = {}
-    p.update(fit.coils_from_top(os.path.join(ROOT, "spice", "esker_wake.sp")))
+    p.update(lna.DESIGN_COILS)
     p.update(fit.fit_passives(logs["passives"]))
     p.update(fit.fit_bias(logs["bias"]))
     p.update(fit.fit_core(logs["core"], temp_k))

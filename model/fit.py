@@ -197,30 +197,7 @@ def fit_core(text, temp_k):
     return p
 
 
-# ---------------------------------------------------------------- the coils, from the top's netlist
-def coils_from_top(path):
-    """The coils' and transformers' l, k and q as the top (spice/esker_wake.sp) instantiates them."""
-    want = {"xlgp": ("lg", "coil"), "xdeg": ("deg", "xfmr"), "xload": ("load", "xfmr")}
-    p = {}
-    for line in open(path):
-        words = line.split()
-        if not words or words[0].lower() not in want:
-            continue
-        key, kind = want[words[0].lower()]
-        kv = dict(w.split("=", 1) for w in words if "=" in w)
-        if words[len(words) - len(kv) - 1].lower() != kind:
-            raise FitError(f"{path}: {words[0]} is not a {kind}")
-        p[key + "_l_h"] = spice_number(kv["l"])
-        p[key + "_q"] = spice_number(kv["q"])
-        if kind == "xfmr":
-            p[key + "_k"] = spice_number(kv["k"])
-    for key in ("lg_l_h", "deg_l_h", "deg_k", "load_l_h", "load_k"):
-        if key not in p:
-            raise FitError(f"{path}: no value for {key}")
-    p["lg_h"] = p.pop("lg_l_h")
-    return p
-
-
+# ---------------------------------------------------------------- SPICE numbers and the pair's gate
 def spice_number(text):
     """A SPICE number with its scale suffix (8.5n, 0.7n, 30)."""
     m = re.match(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())

@@ -31,6 +31,17 @@ R_SRC_HALF = 50.0           # ohm: half of the 100 ohm differential source
 PIN, GP0, G, S, D = range(5)  # node indices of the half circuit
 N_NODES = 5
 
+# The coils as designed: lumped models outside the drawn core (the top's header, "Sizes of the passives
+# that live here"; the architecture's coil and xfmr blocks). The model carries the design's values, not
+# the netlist's: its comparison with the transistors (row model_gain) is what checks that the top
+# instantiates them as designed (a coil's value or a transformer's winding sense changed there moves
+# the transistors' gain away from the model's).
+DESIGN_COILS = {
+    "lg_h": 8.5e-9, "lg_q": 30.0,                        # gate coil a side, Q 30
+    "deg_l_h": 0.7e-9, "deg_k": 0.5, "deg_q": 10.0,      # degeneration transformer: (1+k)L = 1.05 nH a side
+    "load_l_h": 1.0e-9, "load_k": 0.7, "load_q": 10.0,   # load transformer: 2(1+k)L = 3.4 nH differential
+}
+
 
 # ---------------------------------------------------------------- passive blocks (equations)
 def coil_z(w, l, q):
