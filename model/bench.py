@@ -74,7 +74,30 @@ def prepare(run_dir, header, netlist):
     with open(os.path.join(run_dir, "codes.inc"), "w") as fh:
         fh.write("* the core's bias points (written by model/bench.py)\n")
         fh.write("set codes = ( " + " ".join(str(c) for c in CORE_CODES) + " )\n")
+    with open(os.path.join(run_dir, "core_x.spice"), "w") as fh:
+        fh.write(core_with_inner_ports(open(os.path.join(run_dir, "cells.spice")).read()))
     shutil.copyfile(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), os.path.join(run_dir, ".spiceinit"))
+
+
+def core_with_inner_ports(cells_text):
+    """lna_core with its inner nets XP and XN as two more ports (lna_core_x), for the core's bench: a copy
+    of the run's own subcircuit (extracted or schematic), renamed, with the two nets appended to its
+    port list. Fails if the core or the nets are not there."""
+    lines = cells_text.splitlines()
+    start = next((i for i, ln in enumerate(lines) if ln.lower().split()[:2] == [".subckt", "lna_core"]), None)
+    if start is None:
+        raise BenchError("the run's netlist has no .subckt lna_core")
+    end = next((i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None or (start + 1 < len(lines) and lines[start + 1].startswith("+")):
+        raise BenchError("lna_core's subcircuit: no .ends, or a continued port line")
+    body = lines[start + 1:end]
+    nets = {w.lower() for ln in body for w in ln.split()[1:5]}
+    if not {"xp", "xn"} <= nets:
+        raise BenchError("lna_core has no nets XP and XN")
+    head = lines[start].split()
+    head[1] = "lna_core_x"
+    return "\n".join(["* lna_core with XP and XN as ports (written by model/bench.py from the run's netlist)",
+                      " ".join(head + ["xp", "xn"])] + body + [".ends lna_core_x", ""])
 
 
 def run_deck(run_dir, deck):
@@ -153,7 +176,8 @@ def params_for_json(p):
     out["core_cgd_f"] = [float(q["cgd_f"]) for q in p["core_params"]]
     out["core_gout_s"] = [float(q["gout_s"]) for q in p["core_params"]]
     out["core_wt_grad_s"] = [float(q["wt_rad_s"] / 1e9) for q in p["core_params"]]
-    out["core_alpha_mag"] = [float(abs(a)) for a in p["core_alpha"]]
+    out["core_t_d_mag"] = [float(x) for x in p["core_t_d_mag"]]
+    out["core_s_casc_a2hz"] = [float(x) for x in p["core_s_casc"]]
     out["core_gamma"] = [float(x) for x in p["core_gamma"]]
     out["core_g1_s"] = [float(x) for x in p["core_g1_s"]]
     out["core_g3_s_v2"] = [float(x) for x in p["core_g3_s_v2"]]
@@ -231,10 +255,10 @@ def report(run_root):
     print(f"  pair gate      {p['pair_fingers']:.0f} fingers, W {p['pair_w_m']*1e6:.0f} um a side, rshg {p['gate_rsh_ohm_sq']} ohm/sq: "
           f"R/(12N^2) = {p['gate_r_ohm']:.3f} ohm")
     print("  core over its tail current (a half, 100 MHz):")
-    print("    code  I_T mA   gm mS   Cgs fF  C_GG fF  wT Grad/s  |alpha| 2.44G  gamma   g3 mS/V^2  mirror m")
+    print("    code  I_T mA   gm mS   Cgs fF  C_GG fF  wT Grad/s  |T_D| 2.44G  gamma   g3 mS/V^2  mirror m")
     for k, c in enumerate(p["core_codes"]):
         print(f"    {c:4d}  {p['core_itail_a'][k]*1e3:6.3f}  {p['core_gm_s'][k]*1e3:6.2f}  {p['core_cgs_f'][k]*1e15:6.1f}  "
-              f"{p['core_cgg_f'][k]*1e15:7.1f}  {p['core_wt_grad_s'][k]:9.1f}  {p['core_alpha_mag'][k]:12.3f}  "
+              f"{p['core_cgg_f'][k]*1e15:7.1f}  {p['core_wt_grad_s'][k]:9.1f}  {p['core_t_d_mag'][k]:11.3f}  "
               f"{p['core_gamma'][k]:6.3f}  {p['core_g3_s_v2'][k]*1e3:9.1f}  {p['mirror_m'][k]:.4f}")
     print(f"model at its calibrated code {res['model_code']} (I_T {res['model_itail_ma']:.3f} mA, nearest 32 x IREF):")
     print(f"  gain {res['model_gain_db']:.2f} dB at 2.44 GHz")

@@ -11,7 +11,9 @@ missed the reverse entries by 60 to 100 % and gave Cgd about equal to Cgs: PSP's
 capacitances non-reciprocal (the gate's current when the source moves is not the source's when the
 gate moves), and the cascode's node adds a pole. So the model keeps the core's 3 x 3 admittance
 matrix at the band (what an RF designer keeps for a device: its Y-parameters), and reads its
-hybrid-pi parameters (gm, Cgs, wT, the cascode's alpha) from it for the equations that use them.
+hybrid-pi parameters (gm, Cgs, wT) from it for the equations that use them. Currents that flow inside
+the core (the pair's channel noise and third-order current, the cascodes' noise) enter through the
+Norton transfer T of a current injected at the pair's drain XP (lna.core_t).
 """
 import re
 
@@ -140,6 +142,20 @@ def fit_core(text, temp_k):
     missing = [(c, pt, b) for c in codes for pt in ("vgd", "vsd", "vdd_d") for b in ("lo", "rf") if (c, pt, b) not in seen]
     if missing:
         raise FitError(f"core_y: missing {missing[:4]}")
+    # the Norton transfer of a current injected at XP to the shorted ports: T_k = current out of the core
+    # at port k per ampere into XP (so T_G + T_S + T_D is 1 less what the bulk takes)
+    t_lo = {}
+    t_rf = {}
+    for r in tagged(text, "core_x"):
+        code, band = int(r[0]), r[1]
+        nf = 1 if band == "lo" else 3
+        cols = -complex_cols(numbers(r, 6 * nf, f"core_x {code} {band}"), nf)      # [g s d, f]
+        if band == "lo":
+            t_lo[code] = cols[:, 0]
+        else:
+            t_rf[code] = cols.T
+    if set(t_lo) != set(codes) or set(t_rf) != set(codes):
+        raise FitError("core_x: not one lo and one rf line for every bias point")
     noise = {int(r[0]): numbers(r, 2, "core_noise") for r in tagged(text, "core_noise")}
     dc = {int(r[0]): numbers(r, 41, "core_dc") for r in tagged(text, "core_dc")}
     if set(noise) != set(codes) or set(dc) != set(codes):
@@ -150,11 +166,19 @@ def fit_core(text, temp_k):
         raise FitError("core_op: tail current does not rise with the code")
     w_lo, w_rf = 2 * np.pi * F_LO, 2 * np.pi * F_BAND[I_244]
     params = [lna.core_params(y_lo[c], y_rf[c][I_244], w_lo, w_rf) for c in codes]
-    alpha = np.array([y_rf[c][I_244][2, 0] / y_lo[c][2, 0] for c in codes])
+    alpha = np.array([y_rf[c][I_244][2, 0] / y_lo[c][2, 0] for c in codes])   # the cascode's current gain, as the gate sees it
     gm = np.array([q["gm_s"] for q in params])
-    # channel noise: the differential drain noise is twice a side's; at 0.5 GHz the cascodes add little
+    # channel noise: the differential drain noise is twice a side's. At 0.5 GHz the pair's channel noise
+    # reaches the shorted drain through T_D (about 1) and the cascodes' stays inside them (1 - T_D is
+    # about 0): the pair's noise is S_D(0.5 GHz) / |T_D|^2, with gamma = S / (4 k T gm). At 2.44 GHz, what the
+    # drain has above |T_D|^2 times the pair's is the cascodes' (their channel and induced gate noise
+    # together), as a current between D and XP: S_c = (S_D - |T_D|^2 S_pair) / |1 - T_D|^2.
     s_side = np.array([noise[c] for c in codes]) ** 2 / 2.0          # [bias, (0.5 GHz, 2.44 GHz)]
-    gamma = s_side[:, 0] / (4 * lna.K_B * temp_k * gm)
+    t_d_lo = np.array([t_lo[c][2] for c in codes])
+    t_d_rf = np.array([t_rf[c][I_244][2] for c in codes])
+    s_pair = s_side[:, 0] / np.abs(t_d_lo) ** 2
+    gamma = s_pair / (4 * lna.K_B * temp_k * gm)
+    s_casc = np.maximum(s_side[:, 1] - np.abs(t_d_rf) ** 2 * s_pair, 0.0) / np.abs(1 - t_d_rf) ** 2
     # g1, g3 of a half from the differential DC transfer: i_diff = G1 v + G3 v^3 + G5 v^5 in v = vid;
     # a half sees v/2 and carries i/2, so g1 = G1 and g3 = 4 G3
     vid = np.linspace(-V_DC_SPAN, V_DC_SPAN, 41)
@@ -169,12 +193,15 @@ def fit_core(text, temp_k):
         "core_it_a": it,
         "core_f_hz": F_BAND,
         "core_y": np.array([y_rf[c] for c in codes]),
+        "core_t": np.array([t_rf[c] for c in codes]),             # [bias, frequency, port]
         "core_vbg_v": np.array([ops[c][2] for c in codes]),
         "core_vtail_v": np.array([ops[c][3] for c in codes]),
         "core_params": params,
         "core_alpha": alpha,
         "core_gamma": gamma,
         "core_s_drain": s_side[:, 1],
+        "core_s_casc": s_casc,
+        "core_t_d_mag": np.abs(t_d_rf),
         "core_g1_s": np.array(g1),
         "core_g3_s_v2": np.array(g3),
         "mirror_m": m,
@@ -185,7 +212,7 @@ def fit_core(text, temp_k):
         return lambda i: lna._cubic(it, np.asarray(values, float), i)
 
     p["gamma_at"] = at(gamma)
-    p["drain_noise_at"] = at(s_side[:, 1])
+    p["casc_noise_at"] = at(s_casc)
     p["g3_at"] = at(g3)
 
     def core_params_at(i):

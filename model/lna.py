@@ -108,19 +108,33 @@ def core_y(w, i_t, p):
     currents and three frequencies in the band, interpolated in frequency (linear, within the
     band) and in the tail current (cubic). Its readable parameters (gm, gmb, gds, Cgs, Cgd, wT, the
     cascode's current gain) are drawn from it in core_params()."""
+    return _core_at(p["core_y"], w, i_t, p)
+
+
+def core_t(w, i_t, p):
+    """Where a current inside the core goes: for 1 A injected at the pair's drain XP (the cascode's
+    source) with the ports shorted, the currents T_G, T_S, T_D that leave the core at G, S and D,
+    measured by the core's bench like its admittances. By superposition a current i between XP and a
+    port is, seen from outside, the currents T i at the ports (its Norton equivalent): this is how the
+    pair's channel noise and its third-order current, which flow from XP to S, and the cascodes'
+    noise, from D to XP, enter the half circuit."""
+    return _core_at(p["core_t"], w, i_t, p)
+
+
+def _core_at(data, w, i_t, p):
+    """A core quantity [bias, frequency, ...] at w (linear in frequency, within the band) and at the
+    tail current i_t (cubic)."""
     f = w / (2 * np.pi)
     fs = p["core_f_hz"]
     if not (fs[0] - 1.0 <= f <= fs[-1] + 1.0):
-        raise ValueError(f"core_y: {f:.4g} Hz lies outside the core's measured band {fs[0]:.4g}-{fs[-1]:.4g} Hz")
-    ys = p["core_y"]                     # [tail current, frequency, row, column]
+        raise ValueError(f"core: {f:.4g} Hz lies outside the core's measured band {fs[0]:.4g}-{fs[-1]:.4g} Hz")
     k = min(max(int(np.searchsorted(fs, f)) - 1, 0), len(fs) - 2)
     t = (f - fs[k]) / (fs[k + 1] - fs[k])
-    y_at_f = (1 - t) * ys[:, k] + t * ys[:, k + 1]
-    out = np.empty((3, 3), complex)
-    for i in range(3):
-        for j in range(3):
-            out[i, j] = _cubic(p["core_it_a"], y_at_f[:, i, j].real, i_t) + 1j * _cubic(p["core_it_a"], y_at_f[:, i, j].imag, i_t)
-    return out
+    at_f = (1 - t) * data[:, k] + t * data[:, k + 1]
+    flat = at_f.reshape(at_f.shape[0], -1)
+    out = np.array([_cubic(p["core_it_a"], flat[:, n].real, i_t) + 1j * _cubic(p["core_it_a"], flat[:, n].imag, i_t)
+                    for n in range(flat.shape[1])])
+    return out.reshape(at_f.shape[1:])
 
 
 def _cubic(x, y, x0):
@@ -253,25 +267,26 @@ C_CORR = 0.395j  # Zhou 2.6: correlation coefficient of induced gate noise and c
 
 def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
     """Noise factor of the LNA at the buffered output, as the noise bench measures it (Zhou 3.3.1 with
-    the blocks' own losses). Sources, each a current at the half circuit's nodes:
-      source     the 50 ohm half source at T0 (the reference),
+    the blocks' own losses). Sources, each a current into the half circuit's nodes:
       rb         Rb at GP0; lg: the gate coil's loss (a Norton current across the coil);
-      deg_coil   the degeneration coil's loss; load: the load coil's loss, Rsh/2;
-      pair       the channel noise 4 k T gamma gm between the pair's drain and S, reaching D through
-                 the cascode's current gain alpha (the part that does not reach D returns to ground);
-      igate      the induced gate noise between G and S, correlated with the channel noise (c = 0.395 j);
-      cascodes   what the core's drain noise has above alpha^2 times the pair's;
+      deg_coil   the degeneration coil's loss; load_coil: the load coil's loss; rsh: Rsh/2;
+      pair       the channel noise 4 k T gamma gm, from XP to S inside the core: T at the ports, -1 at S;
+      igate      the induced gate noise (Zhou 2.6) from S to G, correlated with the channel noise
+                 (c = 0.395 j), estimated from the channel-noise model: PSP computes its own in .noise;
+      cascodes   the cascodes' noise (channel and induced gate), from D to XP: +1 at D, -T at the ports;
       followers_mixer  the followers' and the mixer resistor's noise at the output;
       gate_r     (with_gate_r) the gate's distributed resistance R/(12 N^2) in series with G, which the
                  kit's PSP leaves out at rfmode = 0 (Zhou 2.4).
+    The source is the 50 ohm half source at T0; every other resistor and device sits at temp_k.
     Returns F and the split of F - 1."""
     yy = half_circuit_y(w, i_t, p)
     kt = 4 * K_B * temp_k
     cp = p["core_params_at"](i_t)
     gm, cgs = cp["gm_s"], cp["cgs_f"]
-    alpha = cp["alpha"]
     gamma = p["gamma_at"](i_t)
     s_id = kt * gamma * gm
+    t_g, t_s, t_d = core_t(w, i_t, p)
+    pair_w = {G: t_g, S: t_s - 1.0, D: t_d}
     z_lg = coil_z(w, p["lg_h"], p["lg_q"])
     z_deg = xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"])
     z_load = xfmr_dm_z(w, p["load_l_h"], p["load_k"], p["load_q"])
@@ -281,28 +296,22 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
         ("deg_coil", {S: 1}, kt * z_deg.real / abs(z_deg) ** 2),
         ("load_coil", {D: 1}, kt * z_load.real / abs(z_load) ** 2),
         ("rsh", {D: 1}, kt * 2.0 / p["rsh_ohm"]),
-        ("cascodes", {D: 1}, max(p["drain_noise_at"](i_t) - abs(alpha) ** 2 * s_id, 0.0)),
+        ("pair", pair_w, s_id),
+        ("cascodes", {G: -t_g, S: -t_s, D: 1.0 - t_d}, p["casc_noise_at"](i_t)),
     ]
-    # channel and induced gate noise, correlated: i_g = c' i_d + uncorrelated part
-    s_ig = induced_gate_noise(w, gm, cgs, gamma, temp_k)
-    z_out = np.linalg.solve(yy.T, np.eye(N_NODES)[D])
-    h_d = alpha * z_out[D] - z_out[S]           # channel current: out of S, alpha of it into D
-    h_g = z_out[G] - z_out[S]                   # gate current: into G, out of S
-    # correlation: E[i_g i_d*] = c sqrt(S_ig S_id); the sum's power
-    cross = 2 * np.real(h_g * np.conj(h_d) * C_CORR * np.sqrt(s_ig * s_id))
-    p_pair = abs(h_d) ** 2 * s_id
-    p_gate = abs(h_g) ** 2 * s_ig + cross
     a_f = p["buf_gain"]
-    f_val, split = noise_factor(yy, D, PIN, R_SRC_HALF, srcs, out_gain=a_f,
-                                out_noise_v2=p["buf_noise_v2"])
+    f_val, split = noise_factor(yy, D, PIN, R_SRC_HALF, srcs, out_gain=a_f, out_noise_v2=p["buf_noise_v2"])
+    # the induced gate noise, with its correlation to the channel noise: E[i_g i_d*] = c sqrt(S_g S_d)
+    z_out = np.linalg.solve(yy.T, np.eye(N_NODES)[D])
+    h_d = sum(z_out[n] * c for n, c in pair_w.items())
+    h_g = z_out[G] - z_out[S]
+    s_ig = induced_gate_noise(w, gm, cgs, gamma, temp_k)
+    cross = 2 * np.real(h_g * np.conj(h_d) * C_CORR * np.sqrt(s_ig * s_id))
     n_src = abs(z_out[PIN] * a_f) ** 2 * 4 * K_B * T0 / R_SRC_HALF
-    split["pair"] = p_pair * abs(a_f) ** 2 / n_src
-    split["igate"] = p_gate * abs(a_f) ** 2 / n_src
+    split["igate"] = (abs(h_g) ** 2 * s_ig + cross) * abs(a_f) ** 2 / n_src
     if with_gate_r:
-        rg = p["gate_r_ohm"]
-        # a series resistance at G: its noise voltage as a Norton current across the coil-to-gate
-        # branch is not exact; take it as a voltage source in series with the coil: i = v / Z_lg
-        split["gate_r"] = abs((z_out[GP0] - z_out[G]) / z_lg * a_f) ** 2 * kt * rg / n_src
+        # the gate resistance's noise voltage in series with the coil: a current v / Z_lg across it
+        split["gate_r"] = abs((z_out[GP0] - z_out[G]) / z_lg * a_f) ** 2 * kt * p["gate_r_ohm"] / n_src
     return 1.0 + sum(split.values()), split
 
 
@@ -320,9 +329,9 @@ def iip3_dbm(w, i_t, p):
     v = solve(yy, {PIN: 1.0 / R_SRC_HALF})      # 1 V EMF behind 50 ohm
     h_gs = v[G] - v[S]
     h_d = v[D]
-    alpha = p["core_params_at"](i_t)["alpha"]
+    t_g, t_s, t_d = core_t(w, i_t, p)
     z_out = np.linalg.solve(yy.T, np.eye(N_NODES)[D])
-    z_t = alpha * z_out[D] - z_out[S]
+    z_t = t_g * z_out[G] + (t_s - 1.0) * z_out[S] + t_d * z_out[D]    # the IM3 current, XP to S, to v_D
     g3 = abs(p["g3_at"](i_t))
     e2 = 4.0 / 3.0 * abs(h_d) / (g3 * abs(h_gs) ** 3 * abs(z_t))
     p_w = e2 / 200.0

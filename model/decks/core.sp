@@ -15,6 +15,8 @@ esker-wake model, block bench: the drawn core alone (extracted) over its tail cu
 *   core_dc   the differential drain current against the differential gate voltage, -40..40 mV, for
 *             the pair's third-order transconductance (with its tail free, as in the LNA at the
 *             tones' difference frequency)
+*   core_x    the P-side currents into the core at G, S and D (ports AC-shorted) for 1 A injected into XP
+*             (and drawn from XN), at 100 MHz and in the band, as core_y
 *   core_noise  the differential drain noise current (A/sqrt(Hz)) with every port AC-shorted, at
 *             0.5 GHz and 2.44 GHz: the channel noise of the pair and the cascodes (model/fit.py)
 .include header.spice
@@ -30,7 +32,14 @@ vb0 b0 0 0
 vhalf half 0 0
 xbias idac vtail vbg vpb en vdd 0 bias_mirror
 xdac b5 b4 b3 b2 b1 b0 half vpb idac en vdd 0 idac6
-xcore gp gn sp sn tail dp dn vbg vtail rep en vdd 0 lna_core
+* lna_core_x is lna_core with its inner nets XP and XN (the pair's drains, the cascodes' sources) brought
+* out as two more ports (core_x.spice, written by model/bench.py from the run's netlist); they carry no DC
+xcore gp gn sp sn tail dp dn vbg vtail rep en vdd 0 xp xn lna_core_x
+.include core_x.spice
+* an AC current into XP and out of XN (no DC): the Norton transfer of a current inside the core, between
+* the pair and its cascode, to the shorted ports
+ixp 0 xp dc 0 ac 0
+ixn 0 xn dc 0 ac 0 180
 * the replica's drain at VDD (in the LNA it sits below VDD by its Rrep drop; it does not touch the pair)
 vrep rep vdd 0
 * port drives (noiseless) and current probes
@@ -106,6 +115,32 @@ foreach code $codes
     echo "core_y $code $port rf $&igr $&igi $&isr $&isi $&idr $&idi"
     alter $port acmag = 0
   end
+  alter ixp acmag = 1
+  alter ixn acmag = 1
+  ac lin 1 100e6 100e6
+  let ig = i(vgpm)
+  let is = i(vspm)
+  let id = i(vdpm)
+  let igr = real(ig)
+  let igi = imag(ig)
+  let isr = real(is)
+  let isi = imag(is)
+  let idr = real(id)
+  let idi = imag(id)
+  echo "core_x $code lo $&igr $&igi $&isr $&isi $&idr $&idi"
+  ac lin 3 2.40e9 2.48e9
+  let ig = i(vgpm)
+  let is = i(vspm)
+  let id = i(vdpm)
+  let igr = real(ig)
+  let igi = imag(ig)
+  let isr = real(is)
+  let isi = imag(is)
+  let idr = real(id)
+  let idi = imag(id)
+  echo "core_x $code rf $&igr $&igi $&isr $&isi $&idr $&idi"
+  alter ixp acmag = 0
+  alter ixn acmag = 0
   noise v(ndp,ndn) vgd lin 2 0.5e9 2.44e9 1
   setplot previous
   let sn = onoise_spectrum
