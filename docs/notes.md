@@ -227,3 +227,34 @@ GP and GN), so the row's limit is 1 fF, and the planted strap fails it at all th
 **Magic loaded a stale cell.** Cause: `load NAME -force` reads NAME.mag when one exists, and a saved
 .mag references generated device cells that were never saved; `gds write` then stopped with an I/O
 error and left an empty GDS. Fix: the script writes the GDS only, never a .mag.
+
+## Model
+
+Figures from `make model CORNER=NAME` (`signoff sim signoff/esker_wake.toml model noise s11 --corner NAME
+--samples 0`, extracted core), unless another run is named.
+
+**A hybrid-pi fitted to the core put Cgd level with Cgs.** Cause: the first model of the core was a
+hybrid-pi with reciprocal capacitances, gm, gmb, gds and the cascode's inner node (eleven elements,
+least squares over the core's admittances at 100 MHz, 1.27 and 2.44 GHz). The core's admittances are
+not reciprocal: at 100 MHz the gate's current when the source is driven gives 527 fF, the source's
+current when the gate is driven 240 fF (PSP's charge partition), so the fit found Cgs 240 fF and Cgd
+230 fF and missed the reverse entries by 60 to 100 % (ss_cold, the core bench's first run). Fix: the
+core stays its measured 3 x 3 admittance matrix in the band, interpolated over the tail current; its
+hybrid-pi figures (gm, Cgs, C_GG, wT) are read from it for the equations that use them. The gain then
+agreed within 0.03 dB at every code (ss_cold).
+
+**The model's noise split gave the pair three times the noise bench's share and the cascodes a
+quarter.** Cause: the pair's channel noise was taken to reach the drain through a fixed cascode gain
+alpha = Y_DG(2.44 GHz)/Y_DG(100 MHz) measured with the ports shorted. In the LNA the gate's resonant
+network loads the pair's drain through Cgd, so the share of a current at XP that reaches D depends on
+what hangs on the ports (ss_cold: pair 0.244 of F-1 against the bench's 0.096, cascodes 0.040 against
+0.165). Fix: the core's bench brings XP and XN out as ports of a copy of the run's own core
+(lna_core_x), injects a current there, and reads where it leaves at G, S and D with the ports shorted
+(its Norton transfer T); the pair's noise, its third-order current and the cascodes' noise enter the
+half circuit through T. At ss_cold the split became pair 0.095, cascodes 0.144 (bench 0.096, 0.165).
+
+**The model's induced gate noise is eight times PSP's.** Zhou's long-channel estimate (delta = 2
+gamma, gg = w^2 Cgs^2/(5 gm), correlation 0.395 j, sections 2.6 and 2.7) gives 0.18 of F-1 at ss_cold;
+the noise bench measures the pair's induced gate noise (its _igig terms) at 0.021. Not fixed: the
+model keeps the thesis's estimate, as the specification asks, and its NF is higher than the bench's
+by about this term (2.65 against 2.30 dB at ss_cold). The datasheet gives both.
