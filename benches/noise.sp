@@ -28,5 +28,13 @@ wrdata noise_dev.dat all
 let temp_rsp_c = onoise_spectrum*0 + @rsp[temp]
 let temp_rsn_c = onoise_spectrum*0 + @rsn[temp]
 wrdata noise.dat onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c
+* wide: a second .noise, 1.44 to 3.44 GHz in 50 MHz steps (41 points, 2.44 GHz on the grid), written to
+* noise_wide.dat with the columns of noise.dat, for the datasheet's NF curve (the post reads neither it
+* nor this run: every printed figure comes from the band's run above)
+noise v(outp,outn) vsrc lin 41 1.44e9 3.44e9 1
+setplot previous
+let temp_rsp_c = onoise_spectrum*0 + @rsp[temp]
+let temp_rsn_c = onoise_spectrum*0 + @rsn[temp]
+wrdata noise_wide.dat onoise_spectrum onoise_rsp onoise_rsn temp_rsp_c temp_rsn_c
 .endc
 .end
