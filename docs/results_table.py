@@ -90,12 +90,18 @@ def faults_and_core(report, core_run):
     return out
 
 
-def main(run, readme, label, core_run="build/signoff/lna_core"):
-    report = json.load(open(os.path.join(run, "report.json")))
+def read_values(run):
+    """{row: [(where, value), ...]} of the run's spec/values.csv."""
     values = {}
     with open(os.path.join(run, "spec", "values.csv")) as fh:
         for r in csv.DictReader(fh):
             values.setdefault(r["row"], []).append((r["where"], float(r["value"])))
+    return values
+
+
+def table_lines(run, report):
+    """The table of rows (markdown lines): limit, tt, worst with its corner, status of every row."""
+    values = read_values(run)
     pend = pending_keys()
     judged = verdicts(report)
     lines = ["| row | from | limit | unit | tt | worst | at | status |", "|---|---|---|---|---|---|---|---|"]
@@ -130,10 +136,21 @@ def main(run, readme, label, core_run="build/signoff/lna_core"):
             tt_text = "(not at tt)"
         lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | {tt_text} | {fmt(worst[1])} | "
                      f"{worst[0]} | {status} |")
+    return lines
+
+
+def verdict_text(report):
     verdict = str(report.get("verdict", "?"))
-    if not verdict.startswith("SIGNOFF"):
-        verdict = f"SIGNOFF {verdict}"
-    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(os.path.join(run, "report.json"))))
+    return verdict if verdict.startswith("SIGNOFF") else f"SIGNOFF {verdict}"
+
+
+def report_stamp(run):
+    """When the run wrote its report.json (UTC)."""
+    return time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(os.path.join(run, "report.json"))))
+
+
+def source_text():
+    """The commit of the working tree, with a note if it has uncommitted changes."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -141,16 +158,25 @@ def main(run, readme, label, core_run="build/signoff/lna_core"):
                                text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
-    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    which = f" ({label})" if label else ""
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def netlists_text():
+    """Which cells the run simulated extracted from their layout, and which as schematic netlists."""
     own = tomllib.load(open("signoff/esker_wake.toml", "rb"))
     drawn = [c["name"] for c in own.get("cell", []) if c.get("layout")]
     kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
-    nets = (f"{', '.join(drawn)} extracted from its layout "
+    return (f"{', '.join(drawn)} extracted from its layout "
             f"({', '.join(kinds[c.get('parasitics', 'c')] for c in own['cell'] if c.get('layout'))}), "
             f"the other cells schematic netlists") if drawn else "schematic netlists"
-    head = (f"From the run `signoff run signoff/esker_wake.toml`{which} that wrote its report at {stamp}, "
-            f"{nets} (verdict: {verdict}); table written at {source}. The tt column gives every "
+
+
+def main(run, readme, label, core_run="build/signoff/lna_core"):
+    report = json.load(open(os.path.join(run, "report.json")))
+    lines = table_lines(run, report)
+    which = f" ({label})" if label else ""
+    head = (f"From the run `signoff run signoff/esker_wake.toml`{which} that wrote its report at {report_stamp(run)}, "
+            f"{netlists_text()} (verdict: {verdict_text(report)}); table written at {source_text()}. The tt column gives every "
             f"sample's range where a row draws mismatch samples; worst is over every corner and sample of the row.")
     block = "\n".join([BEGIN, head, "", *lines, "", *faults_and_core(report, core_run), END])
     text = open(readme).read()
