@@ -11,6 +11,7 @@ time (wakek_tset_us) and its final current (wakek_ifin_ma); the plot draws those
 wake-up gave the printed t_settle_us (the worse of the two).
 """
 import glob
+import os
 import re
 import sys
 
@@ -40,15 +41,20 @@ def main(folder, png):
     files = sorted(glob.glob(f"{folder}/spec/wake/*/wake.dat"))
     if len(files) != 1:
         sys.exit(f"expected one wake.dat under {folder}/spec/wake/, found {len(files)}")
-    corner = files[0].split("/")[-2]
-    fig_ = printed(files[0].replace("wake.dat", "run.log"))
-    with open(files[0]) as fh:
+    plot(files[0], png)
+
+
+def plot(dat, png, note=None, size=(9, 4.8), dpi=80):
+    """Draw one run's wake.dat (its run.log beside it) into png; note, if given, is printed below the plot."""
+    corner = os.path.basename(os.path.dirname(os.path.abspath(dat)))
+    fig_ = printed(os.path.join(os.path.dirname(dat), "run.log"))
+    with open(dat) as fh:
         names = fh.readline().split()
         data = np.loadtxt(fh, ndmin=2)
     col = {name: data[:, i] for i, name in enumerate(names)}
     t = col[names[0]] * 1e6
     worse = 1 if fig_["wake1_tset_us"] >= fig_["wake2_tset_us"] else 2
-    fig, axes = plt.subplots(2, 2, sharex="col", figsize=(9, 4.8), gridspec_kw={"height_ratios": [3, 1]})
+    fig, axes = plt.subplots(2, 2, sharex="col", figsize=size, gridspec_kw={"height_ratios": [3, 1]})
     for k in (1, 2):
         ten, tset, ifin = (fig_[f"wake{k}_{n}"] for n in ("ten_us", "tset_us", "ifin_ma"))
         sel = (t >= ten - 0.1) & (t <= ten + 2.2)
@@ -72,8 +78,12 @@ def main(folder, png):
     axes[0][0].set_ylabel("core current (mA)")
     fig.suptitle(f"esker-wake wake-up and calibration, corner {corner}: t_settle_us = {fig_['t_settle_us']:.3f} "
                  f"(wake bench; plot by benches/plot_wake.py)", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    if note:
+        fig.text(0.5, 0.005, note, ha="center", va="bottom", fontsize=7, color="dimgrey")
+        fig.tight_layout(rect=(0, 0.035, 1, 1))
+    else:
+        fig.tight_layout()
+    fig.savefig(png, dpi=dpi, metadata={"Description": note} if note else None)
     print(f"wrote {png}")
 
 
