@@ -63,7 +63,7 @@ def plot(dat, png, note=None, size=(9, 4.8), dpi=80):
         ax.axhspan(ifin * 0.97, ifin * 1.03, color="tab:green", alpha=0.2, label=f"final {ifin:.3f} mA +-3 %")
         ax.axhline(2.4, color="grey", ls=":", lw=0.8, label="target 32 x IREF = 2.4 mA")
         ax.axvline(tset, color="tab:red", lw=1, label=f"t_settle = {tset:.3f} us")
-        ax.set_ylim(0, max(3.2, ifin * 1.3))
+        ax.set_ylim(0, max(3.2, ifin * 1.3, 1.05 * np.max(col["icore"][sel]) * 1e3))   # the untrimmed peak too
         title = f"wake-up {k}: {PHASE[k]}"
         if k == worse:
             title += "\n(the worse: printed t_settle_us)"
@@ -80,7 +80,7 @@ def plot(dat, png, note=None, size=(9, 4.8), dpi=80):
                  f"(wake bench; plot by benches/plot_wake.py)", fontsize=10)
     if note:
         fig.text(0.5, 0.005, note, ha="center", va="bottom", fontsize=7, color="dimgrey")
-        fig.tight_layout(rect=(0, 0.035, 1, 1))
+        fig.tight_layout(rect=(0, 0.01 + 0.03 * (note.count("\n") + 1), 1, 1))
     else:
         fig.tight_layout()
     fig.savefig(png, dpi=dpi, metadata={"Description": note} if note else None)

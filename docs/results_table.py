@@ -99,12 +99,12 @@ def read_values(run):
     return values
 
 
-def table_lines(run, report):
-    """The table of rows (markdown lines): limit, tt, worst with its corner, status of every row."""
+def table_rows(run, report):
+    """Every row as a dict: name, origin, limit, unit, tt, worst, at (text; empty where not measured), status."""
     values = read_values(run)
     pend = pending_keys()
     judged = verdicts(report)
-    lines = ["| row | from | limit | unit | tt | worst | at | status |", "|---|---|---|---|---|---|---|---|"]
+    out = []
     for s in rows():
         name = s["name"]
         vals = values.get(name, [])
@@ -116,8 +116,10 @@ def table_lines(run, report):
             status = "not measured"
         if key in pend and not status.startswith("met"):
             status = f"pending ({status})"
+        row = {"name": name, "origin": s["origin"], "limit": limit_text(s), "unit": s["unit"], "tt": "",
+               "worst": "", "at": "", "status": status}
+        out.append(row)
         if not vals:
-            lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | | | | {status} |")
             continue
         if "min" in s and "max" not in s:
             worst = min(vals, key=lambda v: v[1])
@@ -129,13 +131,24 @@ def table_lines(run, report):
             worst = max(vals, key=lambda v: abs(v[1]))
         tt = [v for w, v in vals if w == "tt" or w.startswith("tt sample")]
         if len(tt) > 1:
-            tt_text = f"{fmt(min(tt))} to {fmt(max(tt))}"
+            row["tt"] = f"{fmt(min(tt))} to {fmt(max(tt))}"
         elif tt:
-            tt_text = fmt(tt[0])
+            row["tt"] = fmt(tt[0])
         else:
-            tt_text = "(not at tt)"
-        lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | {tt_text} | {fmt(worst[1])} | "
-                     f"{worst[0]} | {status} |")
+            row["tt"] = "(not at tt)"
+        row["worst"], row["at"] = fmt(worst[1]), worst[0]
+    return out
+
+
+def table_lines(run, report):
+    """The table of rows (markdown lines): limit, tt, worst with its corner, status of every row."""
+    lines = ["| row | from | limit | unit | tt | worst | at | status |", "|---|---|---|---|---|---|---|---|"]
+    for r in table_rows(run, report):
+        if r["worst"]:
+            lines.append(f"| {r['name']} | {r['origin']} | {r['limit']} | {r['unit']} | {r['tt']} | {r['worst']} | "
+                         f"{r['at']} | {r['status']} |")
+        else:
+            lines.append(f"| {r['name']} | {r['origin']} | {r['limit']} | {r['unit']} | | | | {r['status']} |")
     return lines
 
 
