@@ -4,6 +4,7 @@
 #   make layout              draws the core (Magic), DRC, LVS and extraction of the core's sign-off, then gain,
 #                            NF and S11 at tt on the extracted core beside the schematic's; docs/lna_core.png
 #   make mc                  trim bench with 64 mismatch samples at tt and ss_cold, report in docs/mc.md
+#   make datasheet           docs/datasheet.md and its PNGs from the last sign-off run (RUN=FOLDER for another)
 #   make test                pytest, the core's sign-off, the whole sign-off (signoff run), the pending list
 #   make netlist | venv | cosim | rtl-bench | rtl-reset | layout-gds
 SHELL := /bin/bash
@@ -44,6 +45,7 @@ $(VENV)/.done: requirements.txt
 
 -include rtl/rtl.mk
 -include layout/layout.mk
+-include docs/docs.mk
 
 # What every simulation of the LNA needs: the leaf netlists, the venv, the d_cosim library, and the
 # core's GDS (signoff/esker_wake.toml gives the core its layout, so each bench simulates it extracted).

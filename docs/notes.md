@@ -166,6 +166,12 @@ holds for other kits; the kit's PSP models set swigate = 1, and `.noise` prints 
 Fix: the bench says so, adds no estimate on top, and prints the split of F-1 by block and the induced
 gate noise's share (13 to 15 % of F-1 over the five corners; 23 to 28 % of the pair's own share).
 
+**The wake plot cut off the untrimmed current at the ff corners.** Cause: benches/plot_wake.py fixed its
+axis at 3.2 mA (or 1.3 times the final current), while the core current before trim reaches 3.35 mA
+and peaks at 3.61 mA at ff_cold (wake bench, `signoff sim signoff/esker_wake.toml ac noise wake
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`). Fix: the axis also covers 1.05 times the
+largest current in each panel; at tt and ss_cold the plot is byte for byte as before.
+
 ## Tools
 
 **rppd prints "V(i1,c) voltage is greater than specified by vmax" at the ff corners (DR-16).** Read in
@@ -178,6 +184,11 @@ lines on Rref (the comparator's reference resistor, fed by IREF's 75 uA source),
 operating-point iterations, before "Starting dynamic gmin stepping"; the converged point and every later
 analysis print none. The design review saw it also on the mirror's Rt and Rb in other logs, which were
 not read here. It bears on no figure that converged.
+
+**A plot of the datasheet came out at 111 kB.** Cause: matplotlib writes full-colour PNGs, and the
+frequency plot's antialiased curves of five corners in three panels took 111 kB at 800 x 500 px, over
+the 100 kB a committed plot may have. Fix: docs/datasheet.py rewrites each plot as a 256-colour PNG
+(Pillow, which matplotlib already needs): 23 to 39 kB each; the generator stops on a plot over 100 kB.
 
 ## Layout
 
