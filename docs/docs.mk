@@ -13,20 +13,29 @@
 DATASHEET_RUN := $(if $(RUN),$(RUN),build/signoff/esker_wake)
 DATASHEET_CORE_RUN := $(if $(CORE_RUN),$(CORE_RUN),build/signoff/lna_core)
 
-.PHONY: datasheet
-datasheet: venv
-	@if [ -z "$(RUN)" ] && [ ! -f build/signoff/esker_wake/report.json ]; then \
-	  echo "datasheet: build/signoff/esker_wake/report.json is missing, so the whole sign-off runs first:"; \
-	  echo "  signoff run $(CONFIG) (about 25 minutes; its output streams here and goes to build/signoff.log)"; \
-	  $(MAKE) -s inputs || exit 1; \
-	  signoff run $(CONFIG) -j $$(nproc) 2>&1 | tee build/signoff.log; \
-	  test -f build/signoff/esker_wake/report.json || { echo "datasheet: the sign-off wrote no report.json"; exit 1; }; \
-	fi
-	@if [ -z "$(CORE_RUN)" ] && [ ! -f build/signoff/lna_core/report.json ]; then \
-	  echo "datasheet: build/signoff/lna_core/report.json is missing, so the core's sign-off runs first:"; \
-	  echo "  signoff run $(CORE_CONFIG) (about a minute; its output streams here and goes to build/signoff-core.log)"; \
-	  $(MAKE) -s inputs || exit 1; \
-	  signoff run $(CORE_CONFIG) -j $$(nproc) 2>&1 | tee build/signoff-core.log; \
-	  test -f build/signoff/lna_core/report.json || { echo "datasheet: the core's sign-off wrote no report.json"; exit 1; }; \
-	fi
+# The runs to make first, decided when make reads this file (no recursive make in a recipe, so that
+# make -n datasheet starts no sign-off).
+DATASHEET_FIRST :=
+ifeq ($(RUN)$(wildcard build/signoff/esker_wake/report.json),)
+DATASHEET_FIRST += datasheet-signoff
+endif
+ifeq ($(RUN)$(CORE_RUN)$(wildcard build/signoff/lna_core/report.json),)
+DATASHEET_FIRST += datasheet-core-signoff
+endif
+
+.PHONY: datasheet datasheet-signoff datasheet-core-signoff
+datasheet: venv $(DATASHEET_FIRST)
 	$(PY) docs/datasheet.py $(if $(LABEL),--label "$(LABEL)") $(DATASHEET_RUN) $(DATASHEET_CORE_RUN)
+
+datasheet-signoff: inputs
+	@echo "datasheet: build/signoff/esker_wake/report.json is missing, so the whole sign-off runs first:"
+	@echo "  signoff run $(CONFIG) (about 25 minutes; its output streams here and goes to build/signoff.log)"
+	signoff run $(CONFIG) -j $$(nproc) 2>&1 | tee build/signoff.log
+	@test -f build/signoff/esker_wake/report.json || { echo "datasheet: the sign-off wrote no report.json"; exit 1; }
+
+# after the whole sign-off where both run, never beside it
+datasheet-core-signoff: inputs $(filter datasheet-signoff,$(DATASHEET_FIRST))
+	@echo "datasheet: build/signoff/lna_core/report.json is missing, so the core's sign-off runs first:"
+	@echo "  signoff run $(CORE_CONFIG) (about a minute; its output streams here and goes to build/signoff-core.log)"
+	signoff run $(CORE_CONFIG) -j $$(nproc) 2>&1 | tee build/signoff-core.log
+	@test -f build/signoff/lna_core/report.json || { echo "datasheet: the core's sign-off wrote no report.json"; exit 1; }
