@@ -190,6 +190,12 @@ frequency plot's antialiased curves of five corners in three panels took 111 kB 
 the 100 kB a committed plot may have. Fix: docs/datasheet.py rewrites each plot as a 256-colour PNG
 (Pillow, which matplotlib already needs): 23 to 39 kB each; the generator stops on a plot over 100 kB.
 
+**`make -n datasheet` started the whole sign-off.** Cause: the first docs/docs.mk ran `$(MAKE) -s inputs`
+and then `signoff run` in one recipe line when the run had no report.json; make runs every recipe line
+that holds `$(MAKE)` even under -n, so the dry run started `signoff run` (stopped after 3 minutes). Fix:
+the sign-off runs are prerequisites (datasheet-signoff, datasheet-core-signoff), chosen when make reads
+docs.mk, and no recipe calls make; `make -n datasheet` now only prints.
+
 ## Layout
 
 Figures from `signoff extract signoff/lna_core.toml lna_core` (build/extracted/lna_core.spice) and
