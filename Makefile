@@ -7,6 +7,7 @@
 #                            S11 and IIP3 (NF and S11 beside the noise and s11 benches'), and its agreement
 #                            with the transistors at codes 0, 16, 32, 48, 63 and the worst code
 #   make mc                  trim bench with 64 mismatch samples at tt and ss_cold, report in docs/mc.md
+#   make datasheet           docs/datasheet.md and its PNGs from the last sign-off run (RUN=FOLDER for another)
 #   make test                pytest, the core's sign-off, the whole sign-off (signoff run), the pending list
 #   make netlist | venv | cosim | rtl-bench | rtl-reset | layout-gds
 SHELL := /bin/bash
@@ -48,6 +49,7 @@ $(VENV)/.done: requirements.txt
 
 -include rtl/rtl.mk
 -include layout/layout.mk
+-include docs/docs.mk
 
 # What every simulation of the LNA needs: the leaf netlists, the venv, the d_cosim library, and the
 # core's GDS (signoff/esker_wake.toml gives the core its layout, so each bench simulates it extracted).

@@ -90,15 +90,21 @@ def faults_and_core(report, core_run):
     return out
 
 
-def main(run, readme, label, core_run="build/signoff/lna_core"):
-    report = json.load(open(os.path.join(run, "report.json")))
+def read_values(run):
+    """{row: [(where, value), ...]} of the run's spec/values.csv."""
     values = {}
     with open(os.path.join(run, "spec", "values.csv")) as fh:
         for r in csv.DictReader(fh):
             values.setdefault(r["row"], []).append((r["where"], float(r["value"])))
+    return values
+
+
+def table_rows(run, report):
+    """Every row as a dict: name, origin, limit, unit, tt, worst, at (text; empty where not measured), status."""
+    values = read_values(run)
     pend = pending_keys()
     judged = verdicts(report)
-    lines = ["| row | from | limit | unit | tt | worst | at | status |", "|---|---|---|---|---|---|---|---|"]
+    out = []
     for s in rows():
         name = s["name"]
         vals = values.get(name, [])
@@ -110,8 +116,10 @@ def main(run, readme, label, core_run="build/signoff/lna_core"):
             status = "not measured"
         if key in pend and not status.startswith("met"):
             status = f"pending ({status})"
+        row = {"name": name, "origin": s["origin"], "limit": limit_text(s), "unit": s["unit"], "tt": "",
+               "worst": "", "at": "", "status": status}
+        out.append(row)
         if not vals:
-            lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | | | | {status} |")
             continue
         if "min" in s and "max" not in s:
             worst = min(vals, key=lambda v: v[1])
@@ -123,17 +131,39 @@ def main(run, readme, label, core_run="build/signoff/lna_core"):
             worst = max(vals, key=lambda v: abs(v[1]))
         tt = [v for w, v in vals if w == "tt" or w.startswith("tt sample")]
         if len(tt) > 1:
-            tt_text = f"{fmt(min(tt))} to {fmt(max(tt))}"
+            row["tt"] = f"{fmt(min(tt))} to {fmt(max(tt))}"
         elif tt:
-            tt_text = fmt(tt[0])
+            row["tt"] = fmt(tt[0])
         else:
-            tt_text = "(not at tt)"
-        lines.append(f"| {name} | {s['origin']} | {limit_text(s)} | {s['unit']} | {tt_text} | {fmt(worst[1])} | "
-                     f"{worst[0]} | {status} |")
+            row["tt"] = "(not at tt)"
+        row["worst"], row["at"] = fmt(worst[1]), worst[0]
+    return out
+
+
+def table_lines(run, report):
+    """The table of rows (markdown lines): limit, tt, worst with its corner, status of every row."""
+    lines = ["| row | from | limit | unit | tt | worst | at | status |", "|---|---|---|---|---|---|---|---|"]
+    for r in table_rows(run, report):
+        if r["worst"]:
+            lines.append(f"| {r['name']} | {r['origin']} | {r['limit']} | {r['unit']} | {r['tt']} | {r['worst']} | "
+                         f"{r['at']} | {r['status']} |")
+        else:
+            lines.append(f"| {r['name']} | {r['origin']} | {r['limit']} | {r['unit']} | | | | {r['status']} |")
+    return lines
+
+
+def verdict_text(report):
     verdict = str(report.get("verdict", "?"))
-    if not verdict.startswith("SIGNOFF"):
-        verdict = f"SIGNOFF {verdict}"
-    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(os.path.join(run, "report.json"))))
+    return verdict if verdict.startswith("SIGNOFF") else f"SIGNOFF {verdict}"
+
+
+def report_stamp(run):
+    """When the run wrote its report.json (UTC)."""
+    return time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(os.path.join(run, "report.json"))))
+
+
+def source_text():
+    """The commit of the working tree, with a note if it has uncommitted changes."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
@@ -141,16 +171,25 @@ def main(run, readme, label, core_run="build/signoff/lna_core"):
                                text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
-    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    which = f" ({label})" if label else ""
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def netlists_text():
+    """Which cells the run simulated extracted from their layout, and which as schematic netlists."""
     own = tomllib.load(open("signoff/esker_wake.toml", "rb"))
     drawn = [c["name"] for c in own.get("cell", []) if c.get("layout")]
     kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
-    nets = (f"{', '.join(drawn)} extracted from its layout "
+    return (f"{', '.join(drawn)} extracted from its layout "
             f"({', '.join(kinds[c.get('parasitics', 'c')] for c in own['cell'] if c.get('layout'))}), "
             f"the other cells schematic netlists") if drawn else "schematic netlists"
-    head = (f"From the run `signoff run signoff/esker_wake.toml`{which} that wrote its report at {stamp}, "
-            f"{nets} (verdict: {verdict}); table written at {source}. The tt column gives every "
+
+
+def main(run, readme, label, core_run="build/signoff/lna_core"):
+    report = json.load(open(os.path.join(run, "report.json")))
+    lines = table_lines(run, report)
+    which = f" ({label})" if label else ""
+    head = (f"From the run `signoff run signoff/esker_wake.toml`{which} that wrote its report at {report_stamp(run)}, "
+            f"{netlists_text()} (verdict: {verdict_text(report)}); table written at {source_text()}. The tt column gives every "
             f"sample's range where a row draws mismatch samples; worst is over every corner and sample of the row.")
     block = "\n".join([BEGIN, head, "", *lines, "", *faults_and_core(report, core_run), END])
     text = open(readme).read()
