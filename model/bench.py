@@ -167,6 +167,12 @@ def params_for_json(p):
     out = {k: float(p[k]) for k in keys}
     out["buf_gain_mag"] = float(abs(p["buf_gain"]))
     out["buf_noise_nv_rthz"] = float(np.sqrt(p["buf_noise_v2"]) * 1e9)
+    return out
+
+
+def core_table_for_json(p):
+    """The core's figures at its nine bias points (lists, one entry a bias point)."""
+    out = {}
     out["mirror_m"] = [float(x) for x in p["mirror_m"]]
     out["core_codes"] = [int(c) for c in p["core_codes"]]
     out["core_itail_a"] = [float(x) for x in p["core_it_a"]]
@@ -204,6 +210,7 @@ def bench():
     res["temp_k"] = temp_k
     res["generator"] = "model/bench.py"
     res["params"] = params_for_json(p)
+    res["core_table"] = core_table_for_json(p)
     res["nf_bench_db"] = None
     res["s11_bench_db"] = None
     res["igate_psp_fm1"] = None
@@ -241,7 +248,7 @@ def report(run_root):
     for need in ("nf", "s11"):
         if need not in vals:
             raise BenchError(f"{run_root}/spec/values.csv: no row {need} at {corner}")
-    p = res["params"]
+    p = dict(res["params"], **res["core_table"])
     print(f"esker-wake model at {corner} ({res['temp_k'] - 273.15:.0f} C), from {found[0]}")
     print("fitted parameters (block benches at this corner):")
     print(f"  rf_input       Cc {p['cc_f']*1e12:.3f} pF (ESR {p['cc_esr_ohm']:.2f} ohm), pin shunt {p['c_pin_f']*1e15:.1f} fF, "
