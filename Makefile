@@ -44,6 +44,7 @@ $(VENV)/.done: requirements.txt
 
 -include rtl/rtl.mk
 -include layout/layout.mk
+-include flow/flow.mk
 
 # What every simulation of the LNA needs: the leaf netlists, the venv, the d_cosim library, and the
 # core's GDS (signoff/esker_wake.toml gives the core its layout, so each bench simulates it extracted).
