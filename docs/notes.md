@@ -227,3 +227,42 @@ GP and GN), so the row's limit is 1 fF, and the planted strap fails it at all th
 **Magic loaded a stale cell.** Cause: `load NAME -force` reads NAME.mag when one exists, and a saved
 .mag references generated device cells that were never saved; `gds write` then stopped with an I/O
 error and left an empty GDS. Fix: the script writes the GDS only, never a .mag.
+
+## OpenROAD flow of sar_cal
+
+Figures from `make flow` (flow/flow.sh: the kit's stock ORFS flow, platform ihp-sg13g2, two cores),
+unless another run is named.
+
+**The latch copy of the synchroniser lost its clear under read_slang.** Cause: yosys' read_slang turns
+each of the five always_latch blocks (cleared while EN is low, DR-14) into a latch without a clear whose
+gate and data carry EN as logic, and the platform's latch map (cells_latch.v) has only latches without
+a reset pin, so EN would have reached the latches' gates. Fix: the flow reads the RTL with yosys' own
+SystemVerilog reader (SYNTH_HDL_FRONTEND left empty), which infers four of the latches with an
+active-low clear; the map leaves them, and the flow's dfflibmap step puts them on sg13g2_dlhrq_1 and
+sg13g2_dllrq_1 with EN on RESET_B (1_2_yosys.v). A latch map of the project's own with those two
+latches gave the same netlist, so the flow keeps the platform's; it needed `override`, since the
+platform's config.mk sets LATCH_MAP_FILE with '=' after the design's configuration is read. The fifth
+latch, en_m1, whose data is the constant 1, is still inferred without a clear: sg13g2_dllrq_1 with
+RESET_B tied high, GATE_N = EN AND CLK and D = EN. That clears it while EN is low. Where EN rises while
+CLK is high, the latch may take the 1 at once instead of on CLK falling, and the latch copy then
+releases a cycle early; the release is the AND with the flops' copy, which still sets it, as the RTL's
+header says. The RTL is unchanged.
+
+**The timing query read two slow Liberty files.** Cause: the first script found the corner's Liberty
+by the pattern sg13g2_stdcell_slow_*.lib, which matches the 1.08 V and the 1.35 V files, and
+read_liberty stopped. Fix: the script asks the flow for SLOW_LIB_FILES and FAST_LIB_FILES
+(`make print-VAR`), so the query loads exactly the Liberty that the flow repaired against.
+
+**The flow wrote into HOME.** Cause: yosys keeps a command history (~/.local/state/yosys) and KLayout
+a settings folder (~/.klayout), and OpenROAD's offscreen report images need a Qt runtime folder
+(XDG_RUNTIME_DIR, else /tmp/runtime-root). Fix: the script points HOME and XDG_RUNTIME_DIR under
+build/flow, so a run with an empty (or unset) HOME writes nothing outside build/flow; $FLOW_HOME and
+$PDK_ROOT are unchanged after a run.
+
+**Routing tracks on the cells' grid slowed the detailed router.** Tried: tracks of 0.48 um in x and
+0.42 um in y on Metal1 to Metal5 (the tech LEF's pitches; the platform puts 0.42 on the vertical
+layers and 0.48 on the horizontal ones) with a global-routing layer adjustment of 0.3. The detailed
+router then spent 2.5 minutes on two Metal3 spacing violations ("stubborn tiles" passes of about 30 s
+each) before it cleared them; the flow took 196 s, and 215 s with the tracks alone, against about
+100 s with the platform's tracks and adjustment (adjustment alone 112 s). Fix: the platform's tracks
+and adjustment are kept; routing ends with no violation in about 40 s.
