@@ -39,6 +39,10 @@ set_propagated_clock [all_clocks]
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
+# OpenSTA times with the extracted parasitics only once they are read back as SPEF.
+write_spef $::env(FIG_SPEF)
+read_spef $::env(FIG_SPEF)
+report_parasitic_annotation
 set kind $::env(FIG_KIND)
 puts "figure $kind [sta::format_time [sta::worst_slack_cmd $kind] 4]"
 report_checks -path_delay $kind -format full_clock_expanded -digits 3
@@ -51,7 +55,7 @@ for corner in slow:max fast:min; do
   lib=$(orfs_var "$(echo "$name" | tr a-z A-Z)_LIB_FILES")
   [ -f "$lib" ] || { fail "no single $name Liberty file in the flow's configuration: '$lib'"; continue; }
   (cd "$work" && FIG_ODB=$results/6_final.odb FIG_SDC=$root/flow/sar_cal.sdc FIG_LIB=$lib \
-     FIG_KIND=$kind openroad -no_init -no_splash -exit -threads "$cores" figures.tcl) \
+     FIG_KIND=$kind FIG_SPEF=$work/sta_$name.spef openroad -no_init -no_splash -exit -threads "$cores" figures.tcl) \
      >"$work/sta_$name.log" 2>&1 || fail "the $name-corner query failed (build/flow/sta_$name.log)"
 done
 

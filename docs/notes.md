@@ -253,6 +253,13 @@ by the pattern sg13g2_stdcell_slow_*.lib, which matches the 1.08 V and the 1.35 
 read_liberty stopped. Fix: the script asks the flow for SLOW_LIB_FILES and FAST_LIB_FILES
 (`make print-VAR`), so the query loads exactly the Liberty that the flow repaired against.
 
+**The timing query timed the routed block without its wires.** Cause: extract_parasitics alone
+leaves OpenSTA without the extracted parasitics; the first query gave a setup slack of 8.535 ns at the
+slow corner, 0.24 ns more than the flow's own final report (8.29 ns), with the clock buffers' and the
+flops' delays 6 to 50 % short. Fix: the query writes the extraction as SPEF and reads it back, as the
+flow's final report does, and logs report_parasitic_annotation (every driver annotated but the three
+clock-tree dummy loads, which drive nothing); setup slack 8.29 ns, as the flow reports.
+
 **The flow wrote into HOME.** Cause: yosys keeps a command history (~/.local/state/yosys) and KLayout
 a settings folder (~/.klayout), and OpenROAD's offscreen report images need a Qt runtime folder
 (XDG_RUNTIME_DIR, else /tmp/runtime-root). Fix: the script points HOME and XDG_RUNTIME_DIR under
