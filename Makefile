@@ -6,6 +6,7 @@
 #   make model CORNER=NAME   the model fitted from its block benches at the corner: its parameters, gain, NF,
 #                            S11 and IIP3 (NF and S11 beside the noise and s11 benches'), and its agreement
 #                            with the transistors at codes 0, 16, 32, 48, 63 and the worst code
+#   make flow                the kit's stock OpenROAD flow on the calibration logic sar_cal (slack, DRC, antenna)
 #   make mc                  trim bench with 64 mismatch samples at tt and ss_cold, report in docs/mc.md
 #   make datasheet           docs/datasheet.md and its PNGs from the last sign-off run (RUN=FOLDER for another)
 #   make test                pytest, the core's sign-off, the whole sign-off (signoff run), the pending list

@@ -100,6 +100,8 @@ What is not met yet, and what is not built yet (the model, the logic's flow, the
 
     make typ      # gain_db, nf_db, s11_max_db and p_active_mw at the typical corner, on transistors
     make layout   # the core drawn, its DRC, LVS and extraction, then gain, NF and S11 at tt extracted beside schematic
+    make model CORNER=tt  # the model fitted at a corner: parameters, gain, NF, S11, IIP3, agreement with the transistors
+    make flow     # the kit's stock OpenROAD flow on sar_cal: setup and hold slack, routed DRC and antenna violations
     make mc       # the trim bench with 64 mismatch samples at tt and ss_cold (all cores), report in docs/mc.md
     make datasheet  # docs/datasheet.md and its PNG plots from the last sign-off run (RUN=FOLDER for another run's folder)
     make test     # pytest, the core's sign-off, the whole sign-off (signoff run signoff/esker_wake.toml), the pending list
