@@ -6,6 +6,7 @@ esker-wake power: active power from every supply after calibration
 .include fixture_tran.sp
 .control
 set num_threads=1
+set tran_step = 0.5n
 .include wake_tran.inc
 let isup = -i(vdd) - i(vddl)
 meas tran td1 when v(done)=$&vth rise=1 from=$&ten1 to=$&w1b

@@ -7,6 +7,12 @@ esker-wake trim: core bias after calibration against its target, 32 x IREF = 2.4
 .include fixture_tran.sp
 .control
 set num_threads=1
+* The trim figures are currents averaged over 0.2 us and the code, so this bench runs its transient with a
+* 2 ns step and reltol 1e-3 (the other transients: 0.5 ns and 1e-4). At tt, mismatch sample 1 both give
+* ibias_err_pct 1.816125, ibias_untrimmed_pct 6.8256 and 6.8254, code 28; the run took 75 s instead of
+* 199 s (ngspice alone on one core).
+option reltol=1e-3
+set tran_step = 2n
 .include wake_tran.inc
 let itarget = 32 * 75u
 let e1 = abs(ifin1 - itarget) / itarget * 100

@@ -5,6 +5,7 @@ esker-wake wake: enable to core current within 3 % of its final value, calibrati
 .include fixture_tran.sp
 .control
 set num_threads=1
+set tran_step = 0.5n
 .include wake_tran.inc
 * time from EN rising to DONE rising at each wake-up, for t_done_us (printed last); measured before the
 * vector `done` below hides the node, and only where DONE rose in both wake-ups (else wake_done fails)

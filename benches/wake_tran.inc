@@ -1,9 +1,10 @@
-* The transient of the wake, trim and power benches and the figures of each wake-up k = 1, 2:
+* The transient of the wake, trim and power benches and the figures of each wake-up k = 1, 2 (the
+* including deck sets tran_step, the transient's step and so its largest step):
 *   ifin_k    core current, mean over the last 0.2 us of the window of 2.2 us after EN rises
 *   tset_k    last time the core current is 3 % or more away from ifin_k, less the EN time (us)
 *   iun_k     core current at the end of the hold (2 ns before HALF first rises): the untrimmed bias
 *   done_k, code_k   DONE and the code at the end of the window
-tran 0.5n $&tstop
+tran $tran_step $&tstop
 let icore = -i(vddl)
 let vth = v(vdd)[0] / 2
 let w1a = ten1 + 2.0u

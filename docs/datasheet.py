@@ -631,11 +631,30 @@ def write(d, out, label):
     worst_opt = max(names, key=lambda n: model[n]["nf_optimism_db"])
     L += ["", f"So the NF of the rows is optimistic by up to {fmt(model[worst_opt]['nf_optimism_db'], 3)} dB "
           f"({worst_opt}), by the model's count of the terms that .noise leaves out (NF with them minus NF "
-          "without). The model's own split of F-1 at tt beside the bench's:", ""]
-    fm = model["tt"]["fm1_model"]
-    L += table(["block", "bench, tt", "model, tt"],
-               [[b, fmt(nz["tt"].get(f"fm1_{b}", float("nan")), 3) if f"fm1_{b}" in nz["tt"] else "(not a bench block)",
-                 fmt(fm[b], 3) if b in fm else "(not in the model)"] for b in blocks + [b for b in fm if b not in blocks]])
+          "without). The model's own split of F-1 beside the bench's, bench / model at each corner. The "
+          "bench's pair holds the pair's channel and induced gate noise; here they stand apart. The model "
+          "takes the induced gate noise from the thesis's estimate, so its NF is higher than the bench's by "
+          "about the difference in that row:", ""]
+    def both(n, bench_val, key):
+        fm = model[n]["fm1_model"]
+        if key not in fm:
+            raise Missing(f"model.json at {n}: no fm1_model.{key}")
+        return f"{fmt(bench_val, 3)} / {fmt(fm[key], 3)}"
+    split_rows = [
+        ("pair, channel noise", lambda n: nz[n]["fm1_pair"] - nz[n]["fm1_igate_pair"], "pair"),
+        ("pair, induced gate noise", lambda n: nz[n]["fm1_igate_pair"], "igate"),
+        ("cascodes", lambda n: nz[n]["fm1_cascodes"], "cascodes"),
+        ("followers and mixer", lambda n: nz[n]["fm1_followers"] + nz[n]["fm1_mixer"], "followers_mixer"),
+        ("rsh", lambda n: nz[n]["fm1_rsh"], "rsh"),
+        ("lg", lambda n: nz[n]["fm1_lg"], "lg"),
+        ("load_coils", lambda n: nz[n]["fm1_load_coils"], "load_coils"),
+        ("deg_coils", lambda n: nz[n]["fm1_deg_coils"], "deg_coils"),
+        ("rb", lambda n: nz[n]["fm1_rb"], "rb"),
+    ]
+    L += table(["block"] + names,
+               [[label] + [both(n, get(n), key) for n in names] for label, get, key in split_rows] +
+               [["mim, bias (not in the model)"] + [f"{fmt(nz[n]['fm1_mim'] + nz[n]['fm1_bias'], 3)} / -" for n in names],
+                ["NF (dB)"] + [f"{fmt(nz[n]['nf_db'])} / {fmt(model[n]['nf_model_db'])}" for n in names]])
 
     L += ["", "## Linearity (from the model)", "",
           "IIP3 and input-referred 1 dB compression come from the Python model, not from a transistor "

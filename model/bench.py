@@ -101,16 +101,18 @@ def core_with_inner_ports(cells_text):
 
 
 def run_deck(run_dir, deck):
-    """One deck in ngspice (batch, one thread); its log text. A non-zero exit or an error line fails."""
+    """One deck in ngspice (batch, one thread); the text of its standard output, where the echo lines go.
+    Its messages (standard error) go to their own file, so that a note cannot run into an echo line.
+    A non-zero exit or an error line in either fails."""
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     log = os.path.join(run_dir, deck + ".log")
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", deck + ".sp"], cwd=run_dir, env=env, stdout=fh,
-                            stderr=subprocess.STDOUT).returncode
+    err = os.path.join(run_dir, deck + ".err")
+    with open(log, "w") as fh, open(err, "w") as fe:
+        rc = subprocess.run(["ngspice", "-b", deck + ".sp"], cwd=run_dir, env=env, stdout=fh, stderr=fe).returncode
     text = open(log).read()
-    bad = [ln for ln in text.splitlines() if ln.lstrip().lower().startswith("error")]
+    bad = [ln for ln in (text + open(err).read()).splitlines() if ln.lstrip().lower().startswith("error")]
     if rc != 0 or bad:
-        raise BenchError(f"ngspice {deck}.sp exited {rc}: {bad[:3]} (see {log})")
+        raise BenchError(f"ngspice {deck}.sp exited {rc}: {bad[:3]} (see {log} and {err})")
     return text
 
 

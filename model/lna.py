@@ -269,7 +269,7 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
     """Noise factor of the LNA at the buffered output, as the noise bench measures it (Zhou 3.3.1 with
     the blocks' own losses). Sources, each a current into the half circuit's nodes:
       rb         Rb at GP0; lg: the gate coil's loss (a Norton current across the coil);
-      deg_coil   the degeneration coil's loss; load_coil: the load coil's loss; rsh: Rsh/2;
+      deg_coils  the degeneration coil's loss; load_coils: the load coil's loss; rsh: Rsh/2;
       pair       the channel noise 4 k T gamma gm, from XP to S inside the core: T at the ports, -1 at S;
       igate      the induced gate noise (Zhou 2.6) from S to G, correlated with the channel noise
                  (c = 0.395 j), estimated from the channel-noise model: PSP computes its own in .noise;
@@ -293,8 +293,8 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
     srcs = [
         ("rb", {GP0: 1}, kt / p["rb_ohm"]),
         ("lg", {GP0: 1, G: -1}, kt * z_lg.real / abs(z_lg) ** 2),
-        ("deg_coil", {S: 1}, kt * z_deg.real / abs(z_deg) ** 2),
-        ("load_coil", {D: 1}, kt * z_load.real / abs(z_load) ** 2),
+        ("deg_coils", {S: 1}, kt * z_deg.real / abs(z_deg) ** 2),
+        ("load_coils", {D: 1}, kt * z_load.real / abs(z_load) ** 2),
         ("rsh", {D: 1}, kt * 2.0 / p["rsh_ohm"]),
         ("pair", pair_w, s_id),
         ("cascodes", {G: -t_g, S: -t_s, D: 1.0 - t_d}, p["casc_noise_at"](i_t)),

@@ -16,10 +16,10 @@ the sign-off run named in the README's table of results (every row on the extrac
 | DR-7 follower and comparator clock on in power-down | sf_buffer drain switch; comparator clock gated by CMP_EN and EN; comparator latch cleared by EN | rows pd_current (stretch, 85 C corners) and pd_current_tt | guarded |
 | DR-8 two-state simulator never applied the reset code | sar_cal outputs gated by the EN level and its synchronised copy | rtl bench (EN low from t = 0 without CLK, CLK 1 us after EN, EN falling mid-search); row wake_done | guarded |
 | DR-9 trim error understated | replica 4 + 4 units; Rref = 4 Rrep; tail Vds about 0.3 V; rounding by HALF | row bias_trimmed, 8 samples at each of five corners; row cmp_offset (stretch, reported) | guarded: met at every corner and sample, worst 1.75 % (esker-wake, Results); the comparator's offset (row cmp_offset, reported: sigma 2.0 mV, largest 3.8 mV over 8 samples at tt) is over its 1.25 mV budget and is the largest term |
-| DR-10 buffer's noise share | follower sized for the gm it gets | row nf (5 corners) | guarded for the transistors; the model's noise split is not built (model pending) |
+| DR-10 buffer's noise share | follower sized for the gm it gets | row nf (5 corners); the model bench prints its own F-1 split (fm1_model_*) beside the noise bench's fm1_* at each corner | guarded for the transistors; the model's split is printed at five corners (the datasheet's noise section puts the two side by side) |
 | DR-11 stability nowhere measured | minimum Re Zin, DM and CM, 10 MHz to 10 GHz (DR-13) | rows re_zin_dm, re_zin_cm (5 corners); the wake PNG of make wake | guarded |
 | DR-12 tail and replica tail at the saturation edge at 85 C | tail, replica-tail, diode and VBG-copy units 20u/1u (were 10u/2u); VBG branch PMOS twice as wide; Rb re-centres the codes; an EN switch in the VBG copy's drain (its leakage) | row headroom (headroom bench, 5 corners: least vds - vdss of pair, cascodes, tail, replica, mirror and DAC sources, VBG branch, followers; the core's units through probes at its node voltages) | guarded |
 | DR-13 negative CM input resistance at 86-233 MHz | tail bypass damping about 64 ohm (was 32); Re Zin rows from 10 MHz | rows re_zin_cm and re_zin_dm (10 MHz to 10 GHz, 5 corners); row cm_kick, the worse of a resistive and an inductive (3 uH CM choke, resonant near 115 MHz) termination | guarded |
 | DR-14 sar_cal missed its reset in a four-state or randomly initialised simulation | synchroniser also as level-cleared latches beside the flops; states outside the legal ones return to the hold | rows rtl_reset and rtl_reset_failures (Icarus reset test, bench rtl_reset); row rtl_failures (Verilator bench, random initialisation also without +clocked_start); planted fault sar_reset_dropped | guarded; the architecture's "two-flop synchroniser" now has a latch copy beside it (design notes, Calibration) |
-| DR-15 noise bench's premise on induced gate noise | the noise bench says .noise includes PSP's induced gate noise; F-1 split by block and the induced-gate share printed | noise bench figures fm1_* and igate_share (printed, no row; the model's noise terms against them come with the model); rows nf and nf_tt | split printed; the comparison with the model is pending with the model |
+| DR-15 noise bench's premise on induced gate noise | the noise bench says .noise includes PSP's induced gate noise; F-1 split by block and the induced-gate share printed; the model estimates the gate-noise term from the channel-noise model (Zhou, sections 2.6 and 2.7) as a check, never added to the bench's NF | noise bench figures fm1_* and igate_share (printed, no row); model bench figures igate_est_fm1, rg_fm1 and nf_optimism_db (printed, no row); rows nf and nf_tt | split and check printed; the thesis's estimate is about eight times PSP's for the pair (design notes, Model) |
 | DR-16 the user's view | make test streams the sign-off; a bad CORNER refused before any build; the wake PNG marks each wake-up's +-3 % band and t_settle and names the wake-up of the printed figure; .ci/run installs python3-venv only where venv fails and prints what apt installed; the rppd vmax warning read in the model's source (design notes, Tools) | by reading the output of each command on a fresh clone (closing note of this issue) | read on a fresh clone |
