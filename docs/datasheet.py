@@ -64,9 +64,9 @@ AGREE_OHM = 0.01
 F0 = rfpost.F_NF                       # 2.44 GHz
 N_CODES = 64
 MODEL_KEYS = ("corner", "codes", "gain_transistors_db", "gain_model_db", "gain_err_db", "worst_code", "iip3_dbm",
-              "p1db_dbm", "nf_model_db", "s11_model_db", "nf_bench_db", "s11_bench_db", "fm1_model",
-              "igate_est_fm1", "igate_psp_fm1", "rg_fm1", "nf_optimism_db", "params")
-MODEL_NULLABLE = ("p1db_dbm", "nf_bench_db", "s11_bench_db", "igate_psp_fm1")
+              "p1db_dbm", "nf_model_db", "s11_model_db", "fm1_model", "igate_est_fm1", "rg_fm1",
+              "nf_optimism_db", "model_code", "core_at_model_code", "params")
+MODEL_NULLABLE = ("p1db_dbm",)
 # The pins' kinds; the names and their meaning come from the header of spice/esker_wake.sp.
 PIN_KIND = {"RFINP": "analog in", "RFINN": "analog in", "OUTP": "analog out", "OUTN": "analog out",
             "EN": "digital in", "CLK": "digital in", "IREF": "current reference", "CMP": "digital out",
@@ -202,7 +202,7 @@ def read_model(run, corner):
             raise Missing(f"{path}: {k} has {len(m[k])} values, not {N_CODES}")
         m[k] = np.array([number(x, f"{path}: {k}") for x in m[k]])
     for k in MODEL_KEYS[4:]:
-        if k in ("fm1_model", "params"):
+        if k in ("fm1_model", "params", "core_at_model_code"):
             if not isinstance(m[k], dict) or not m[k]:
                 raise Missing(f"{path}: {k} is not a table of numbers")
             m[k] = {n: number(v, f"{path}: {k}.{n}") for n, v in m[k].items()}
@@ -565,11 +565,14 @@ def write(d, out, label):
           f"The specification asks for agreement within {lim['model_gain'].get('max')} dB at every code (row "
           "model_gain).", ""]
     L += table(["corner", "calibrated code", "core current (mA)", "largest model-transistor difference (dB)", "at code",
-                "NF model / transistors (dB)", "S11 model / transistors (dB)"],
+                "NF model / noise bench (dB)", "S11 model / s11 bench (dB)"],
                [[n, f"{int(d['ac'][n]['code'])}", fmt(d["ac"][n]["icore_ma"]), fmt(model[n]["gain_err_db"]),
                  f"{int(model[n]['worst_code'])}",
-                 f"{fmt(model[n]['nf_model_db'])} / {bench_text(model[n]['nf_bench_db'])}",
-                 f"{fmt(model[n]['s11_model_db'])} / {bench_text(model[n]['s11_bench_db'])}"] for n in names])
+                 f"{fmt(model[n]['nf_model_db'])} / {fmt(rows['nf'][n])}",
+                 f"{fmt(model[n]['s11_model_db'])} / {fmt(rows['s11'][n])}"] for n in names])
+    L += ["", "The model's NF and S11 are at its own calibrated code (the code whose tail current is nearest "
+          "32 x IREF by its DAC and mirror chain), the benches' at their SAR search's code. The model's NF is "
+          "higher mainly by the induced gate noise, which it takes from the thesis's estimate (see Noise)."]
     unjudged = [r for r, got in d["model_judged"].items() if set(got) != set(names)]
     if unjudged:
         L += ["", f"**Note:** this run's rows {' and '.join(unjudged)} do not hold a value at every corner, so "
@@ -578,8 +581,19 @@ def write(d, out, label):
     pnames = list(model[names[0]]["params"])
     if any(list(model[n]["params"]) != pnames for n in names):
         raise Missing("model.json: params differ in their names between corners")
-    L += ["", "The model's parameters at each corner:", ""]
+    L += ["", "The model's parameters at each corner (SI units, as named; the coils as designed, the rest "
+          "fitted by the model bench's block benches at the corner):", ""]
     L += table(["parameter"] + names, [[p] + [fmt(model[n]["params"][p]) for n in names] for p in pnames])
+    core_keys = [("gm_s", "gm a side (S)"), ("cgs_f", "Cgs (F)"), ("cgg_f", "gate capacitance C_GG (F)"),
+                 ("wt_rad_s", "wT = gm / C_GG (rad/s)"), ("gout_s", "output conductance (S)")]
+    for n in names:
+        for k, _ in core_keys:
+            if k not in model[n]["core_at_model_code"]:
+                raise Missing(f"model.json at {n}: no core_at_model_code.{k}")
+    L += ["", "The core a half at the model's calibrated code, read from its measured admittances at 100 MHz:", ""]
+    L += table(["quantity"] + names,
+               [["calibrated code"] + [f"{int(model[n]['model_code'])}" for n in names]] +
+               [[label] + [fmt(model[n]["core_at_model_code"][k]) for n in names] for k, label in core_keys])
 
     L += ["", "## Wake-up", "",
           f"![wake-up at {wc}]({rel(png['wake'])})", "",
@@ -631,7 +645,11 @@ def write(d, out, label):
     worst_opt = max(names, key=lambda n: model[n]["nf_optimism_db"])
     L += ["", f"So the NF of the rows is optimistic by up to {fmt(model[worst_opt]['nf_optimism_db'], 3)} dB "
           f"({worst_opt}), by the model's count of the terms that .noise leaves out (NF with them minus NF "
-          "without). The model's own split of F-1 beside the bench's, bench / model at each corner. The "
+          "without). With the thesis's estimate of the pair's induced gate noise in place of PSP's, the rows' "
+          "NF would read " + ", ".join(
+              f"{fmt(10 * np.log10(1 + nz[n]['fm1'] - nz[n]['fm1_igate_pair'] + model[n]['igate_est_fm1']))} dB at {n}"
+              for n in names) + " (the noise bench's F-1 with the pair's _igig terms exchanged for the model's "
+          "igate_est_fm1): PSP's short-channel gate noise is the smaller, and the rows keep it. The model's own split of F-1 beside the bench's, bench / model at each corner. The "
           "bench's pair holds the pair's channel and induced gate noise; here they stand apart. The model "
           "takes the induced gate noise from the thesis's estimate, so its NF is higher than the bench's by "
           "about the difference in that row:", ""]

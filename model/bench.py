@@ -157,8 +157,7 @@ def evaluate(p, temp_k, t_gains):
         "rg_fm1": float(split_rg["gate_r"]),
         "re_zin_dm_model_ohm": float(zin.real),
         "re_zin_wt_ls_dm_ohm": float(2 * lna.re_zin_degenerated(cp["gm_s"], cp["cgg_f"], ls_eff)),
-        "core_at_model_code": {k: (float(v) if np.isreal(v) else [float(np.real(v)), float(np.imag(v))])
-                               for k, v in cp.items()},
+        "core_at_model_code": {k: float(v) for k, v in cp.items() if k != "alpha"},
     }
 
 
@@ -213,9 +212,6 @@ def bench():
     res["generator"] = "model/bench.py"
     res["params"] = params_for_json(p)
     res["core_table"] = core_table_for_json(p)
-    res["nf_bench_db"] = None
-    res["s11_bench_db"] = None
-    res["igate_psp_fm1"] = None
     with open(os.path.join(run_dir, "model.json"), "w") as fh:
         json.dump(res, fh, indent=1)
     figures = [("gain_err_db", res["gain_err_db"]), ("worst_code", res["worst_code"]),

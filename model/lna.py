@@ -23,6 +23,7 @@ code's tail current (model/fit.py says why); every other block is the equation o
 Units are SI throughout (ohm, F, H, S, A, V, Hz, K).
 """
 import numpy as np
+import skrf
 
 K_B = 1.380649e-23          # J/K
 T0 = 290.0                  # K, the noise figure's reference temperature
@@ -220,9 +221,11 @@ def zin_half(w, i_t, p):
 
 
 def s11_db(w, i_t, p):
-    """S11 of the differential input to 100 ohm: (Zdm - 100)/(Zdm + 100), Zdm = 2 Zin,half."""
+    """S11 of the differential input to 100 ohm, (Zdm - 100)/(Zdm + 100) with Zdm = 2 Zin,half, through
+    scikit-rf's impedance-to-scattering conversion (as the s11 bench's post computes it)."""
     z = 2 * zin_half(w, i_t, p)
-    return 20 * np.log10(abs((z - 2 * R_SRC_HALF) / (z + 2 * R_SRC_HALF)))
+    s11 = skrf.network.z2s(np.array([[[z]]]), z0=2 * R_SRC_HALF)[0, 0, 0]
+    return 20 * np.log10(abs(s11))
 
 
 def re_zin_degenerated(gm, cgs, ls_eff):

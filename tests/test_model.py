@@ -82,3 +82,10 @@ def test_gate_resistance_r_over_12n2():
     r = lna.gate_resistance(3.0, 400e-6, 0.13e-6, 64)
     assert r == pytest.approx(3.0 * 400 / 0.13 / (12 * 64 ** 2), rel=1e-12)
     assert lna.gate_resistance(3.0, 400e-6, 0.13e-6, 32) == pytest.approx(4 * r)
+
+
+def test_s11_of_a_matched_and_a_known_input():
+    gm, cgs, ls, k = 20e-3, 0.5e-12, 0.7e-9, 0.5
+    p = ideal_stage(gm, cgs, ls, k)
+    z = 2 * lna.zin_half(W0, 2.5e-3, p)
+    assert lna.s11_db(W0, 2.5e-3, p) == pytest.approx(20 * np.log10(abs((z - 100) / (z + 100))), abs=1e-9)

@@ -93,8 +93,8 @@ The core alone, `signoff run signoff/lna_core.toml` in the same run (report at 2
 
 Rows "from specification" are the specification's locked rows; rows "from project" are the project's
 own (each transistor row again at tt alone, the stability and calibration rows of the design review).
-What is not met yet, and what is not built yet (the model, the logic's flow, the datasheet), stands in
-`signoff/pending` with its reason; CI prints that list.
+What is not met yet, or not built yet, stands in `signoff/pending` with its reason; CI prints that list
+(empty in this release).
 
 ## Commands
 
@@ -122,15 +122,24 @@ matplotlib, pytest), the d_cosim library of the calibration logic (Verilator thr
 ## Tools this project needs
 
 ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, xschem, Verilator, Icarus Verilog (the four-state
-reset test of the logic), Magic, Netgen and KLayout (the core's layout, through `signoff`), Python 3.11,
+reset test of the logic), Magic, Netgen and KLayout (the core's layout, through `signoff`), Yosys and
+OpenROAD with the OpenROAD flow scripts in $FLOW_HOME (the logic's flow, `make flow`), Python 3.11,
 and `signoff`, the sign-off command of this machine. `signoff` judges the circuit against the specification's locked rows
 at every corner; it is the project's sign-off, and only its last line SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list; this release ends there. The
+SIGNOFF OPEN means that everything that failed is on the pending list. The
 core alone has its own configuration, `signoff/lna_core.toml` (DRC, LVS, extraction and the core's bench),
 which must end SIGNOFF PASS.
 
 ## Documents
 
-In docs/: the review table (the design reviews' findings, and the bench, row or test that guards each),
-the design notes (each failure met while designing, with its cause and fix), and the mismatch report
-docs/mc.md (written by `make mc`).
+In docs/: the datasheet docs/datasheet.md with its plots (written by `make datasheet` from a sign-off
+run, which it names), the review table (the design reviews' findings, and the bench, row or test that
+guards each), the design notes (each failure met while designing, with its cause and fix), and the
+mismatch report docs/mc.md (written by `make mc`).
+
+The model (`model/`, Python with numpy and scikit-rf) follows Zhou, "CMOS Low Noise Amplifier Design
+Utilizing Monolithic Transformers" (sections 2.4 to 2.7, 3.1.2, 3.2.3, 3.3.1 and 5.4): one function a
+block of the differential half circuit, its parameters fitted at each corner by its own block benches
+(model/decks/) in the command bench `model`, which also runs the whole LNA at all 64 codes and prints the
+largest gain difference (row model_gain) and the model's IIP3 (row iip3). The logic's flow (`flow/`) runs
+the kit's stock OpenROAD flow on sar_cal and prints its slack and routed violations (bench `flow`).

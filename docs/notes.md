@@ -172,6 +172,16 @@ and peaks at 3.61 mA at ff_cold (wake bench, `signoff sim signoff/esker_wake.tom
 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`). Fix: the axis also covers 1.05 times the
 largest current in each panel; at tt and ss_cold the plot is byte for byte as before.
 
+**A fourth planted fault took CI to 37 minutes.** Cause: signoff runs the faults side by side and gives
+each a share of the cores (`-j 2` with three faults, `-j 4` with two), so the fault on the trim bench's
+eight mismatch samples (cmp_inputs_swapped) ran in four waves of 170 s; with the model bench at five
+corners the spec took 1453 s and the faults 721 s (`make test` in the work tree at commit f521143 and the
+next two, 37 min 3 s). The trim transient was the bulk of the CPU time. Fix: the trim bench runs its
+transient with a 2 ns step and reltol 1e-3 (the wake and power benches keep 0.5 ns and 1e-4): at tt, mismatch
+sample 1, the figures are the same (ibias_err_pct 1.816125, code 28) and one run takes 75 s instead of
+199 s (ngspice alone on one core); `signoff sim signoff/esker_wake.toml trim --corner tt` gave the CI run's
+eight values again (0.1569 to 1.816 %, codes 25 to 28).
+
 ## Tools
 
 **rppd prints "V(i1,c) voltage is greater than specified by vmax" at the ff corners (DR-16).** Read in
