@@ -2,12 +2,14 @@
 
     $PYTHON_EXE flow/render_png.py build/flow/results/ihp-sg13g2/sar_cal/base/6_final.gds docs/sar_cal_routed.png
 
-The image carries its own caption, naming this script as its generator.
+The drawing is layout/render_png.py's render(), with the layers of a routed standard-cell block. The image
+carries its own caption, naming this script as its generator.
 """
+import os
 import sys
 
-import klayout.db as db
-import klayout.lay as lay
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
+from render_png import render  # noqa: E402
 
 # GDS layer (layer, datatype) -> (colour, dither pattern index, name). IHP SG13G2 numbers; the power
 # ring and straps on TopMetal1/2 are drawn as outlines so that the cells and signal wires stay visible.
@@ -25,36 +27,9 @@ LAYERS = [
 
 
 def main(gds, png, width=600):
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "2.5")
-    view.load_layout(gds, True)
-    view.clear_layers()
-    for (ln, dt), colour, dither, name in LAYERS:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{ln}/{dt}@1"
-        props.name = name
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = dither
-        props.transparent = False
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    cv = view.active_cellview()
-    box = cv.cell.dbbox()
-    caption = f"sar_cal routed, {box.width():.0f} x {box.height():.0f} um (flow/render_png.py)"
-    text_layer = cv.layout().layer(63, 0)
-    cv.cell.shapes(text_layer).insert(db.DText(caption, db.DTrans(box.left, box.top + 2.0)))
-    props = lay.LayerPropertiesNode()
-    props.source = "63/0@1"
-    props.name = "caption"
-    props.fill_color = 0x000000
-    props.frame_color = 0x000000
-    view.insert_layer(view.end_layers(), props)
-    view.zoom_box(db.DBox(box.left - 2.0, box.bottom - 2.0, box.right + 2.0, box.top + 8.0))
-    view.save_image(png, width, int(width * (box.height() + 10.0) / (box.width() + 4.0)))
+    render(gds, png, width, LAYERS,
+           lambda box: f"sar_cal routed, {box.width():.0f} x {box.height():.0f} um (flow/render_png.py)",
+           text_size=2.5, margin=2.0, top_room=8.0)
 
 
 if __name__ == "__main__":

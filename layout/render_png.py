@@ -2,7 +2,8 @@
 
     $PYTHON_EXE layout/render_png.py build/layout/lna_core.gds docs/lna_core.png
 
-The image carries its own caption, naming this script as its generator.
+The image carries its own caption, naming this script as its generator. render() also draws the routed
+logic (flow/render_png.py).
 """
 import sys
 
@@ -24,15 +25,18 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1000):
+def render(gds, png, width, layers, caption, text_size, margin, top_room):
+    """Draw the top cell of gds with the given layers into png, width pixels wide, with a caption
+    (caption(box) gives its text) margin um above the cell; the view has margin um of room on the
+    left, right and bottom and top_room um above the cell for the caption."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "1.2")
+    view.set_config("default-text-size", str(text_size))
     view.load_layout(gds, True)
     view.clear_layers()
-    for (ln, dt), colour, dither, name in LAYERS:
+    for (ln, dt), colour, dither, name in layers:
         props = lay.LayerPropertiesNode()
         props.source = f"{ln}/{dt}@1"
         props.name = name
@@ -42,25 +46,25 @@ def main(gds, png, width=1000):
         props.transparent = False
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
     cv = view.active_cellview()
     box = cv.cell.dbbox()
-    height = int(width * box.height() / box.width()) + 1
     # caption: what the picture is and what drew it
-    top = cv.cell
-    lyt = cv.layout()
-    text_layer = lyt.layer(63, 0)
-    caption = (f"lna_core ({box.width():.1f} x {box.height():.1f} um), "
-               f"rendered by layout/render_png.py")
-    top.shapes(text_layer).insert(db.DText(caption, db.DTrans(box.left, box.top + 1.0)))
+    text_layer = cv.layout().layer(63, 0)
+    cv.cell.shapes(text_layer).insert(db.DText(caption(box), db.DTrans(box.left, box.top + margin)))
     props = lay.LayerPropertiesNode()
     props.source = "63/0@1"
     props.name = "caption"
     props.fill_color = 0x000000
     props.frame_color = 0x000000
     view.insert_layer(view.end_layers(), props)
-    view.zoom_box(db.DBox(box.left - 1.0, box.bottom - 1.0, box.right + 1.0, box.top + 4.0))
-    view.save_image(png, width, int(width * (box.height() + 5.0) / (box.width() + 2.0)))
+    view.zoom_box(db.DBox(box.left - margin, box.bottom - margin, box.right + margin, box.top + top_room))
+    view.save_image(png, width, int(width * (box.height() + margin + top_room) / (box.width() + 2 * margin)))
+
+
+def main(gds, png, width=1000):
+    render(gds, png, width, LAYERS,
+           lambda box: f"lna_core ({box.width():.1f} x {box.height():.1f} um), rendered by layout/render_png.py",
+           text_size=1.2, margin=1.0, top_room=4.0)
 
 
 if __name__ == "__main__":
