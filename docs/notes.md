@@ -180,7 +180,9 @@ next two, 37 min 3 s). The trim transient was the bulk of the CPU time. Fix: the
 transient with a 2 ns step and reltol 1e-3 (the wake and power benches keep 0.5 ns and 1e-4): at tt, mismatch
 sample 1, the figures are the same (ibias_err_pct 1.816125, code 28) and one run takes 75 s instead of
 199 s (ngspice alone on one core); `signoff sim signoff/esker_wake.toml trim --corner tt` gave the CI run's
-eight values again (0.1569 to 1.816 %, codes 25 to 28).
+eight values again (0.1569 to 1.816 %, codes 25 to 28). The CI run on a fresh clone of commit 8518ff1
+then took 19 min 1 s (spec 815 s, faults 250 s), and its trim rows equal the earlier CI run's (worst
+2.742 % at ss_cold sample 1, codes 4 to 59).
 
 ## Tools
 
