@@ -157,7 +157,7 @@ def evaluate(p, temp_k, t_gains):
         "rg_fm1": float(split_rg["gate_r"]),
         "re_zin_dm_model_ohm": float(zin.real),
         "re_zin_wt_ls_dm_ohm": float(2 * lna.re_zin_degenerated(cp["gm_s"], cp["cgg_f"], ls_eff)),
-        "core_at_model_code": {k: float(v) for k, v in cp.items() if k != "alpha"},
+        "core_at_model_code": {k: float(v) for k, v in cp.items()},
     }
 
 

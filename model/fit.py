@@ -164,9 +164,7 @@ def fit_core(text, temp_k):
     i_md = np.array([ops[c][1] for c in codes])
     if np.any(np.diff(it) <= 0):
         raise FitError("core_op: tail current does not rise with the code")
-    w_lo, w_rf = 2 * np.pi * F_LO, 2 * np.pi * F_BAND[I_244]
-    params = [lna.core_params(y_lo[c], y_rf[c][I_244], w_lo, w_rf) for c in codes]
-    alpha = np.array([y_rf[c][I_244][2, 0] / y_lo[c][2, 0] for c in codes])   # the cascode's current gain, as the gate sees it
+    params = [lna.core_params(y_lo[c], y_rf[c][I_244], 2 * np.pi * F_LO) for c in codes]
     gm = np.array([q["gm_s"] for q in params])
     # channel noise: the differential drain noise is twice a side's. At 0.5 GHz the pair's channel noise
     # reaches the shorted drain through T_D (about 1) and the cascodes' stays inside them (1 - T_D is
@@ -197,7 +195,6 @@ def fit_core(text, temp_k):
         "core_vbg_v": np.array([ops[c][2] for c in codes]),
         "core_vtail_v": np.array([ops[c][3] for c in codes]),
         "core_params": params,
-        "core_alpha": alpha,
         "core_gamma": gamma,
         "core_s_drain": s_side[:, 1],
         "core_s_casc": s_casc,
@@ -216,9 +213,7 @@ def fit_core(text, temp_k):
     p["g3_at"] = at(g3)
 
     def core_params_at(i):
-        out = {k: lna._cubic(it, np.array([q[k] for q in params]), i) for k in params[0]}
-        out["alpha"] = lna._cubic(it, alpha.real, i) + 1j * lna._cubic(it, alpha.imag, i)
-        return out
+        return {k: lna._cubic(it, np.array([q[k] for q in params]), i) for k in params[0]}
 
     p["core_params_at"] = core_params_at
     return p

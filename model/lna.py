@@ -148,7 +148,7 @@ def _cubic(x, y, x0):
     return float(sum(ys[i] * np.prod([(x0 - xs[j]) / (xs[i] - xs[j]) for j in range(4) if j != i]) for i in range(4)))
 
 
-def core_params(y_lo, y_rf, w_lo, w_rf):
+def core_params(y_lo, y_rf, w_lo):
     """Readable parameters of the core from its admittances (quasi-static hybrid-pi at 100 MHz):
     gm = Re Y_DG, gmb + gds = -Re Y_DS - gm, Cgs from the gate's current when the source is driven
     (-Im Y_GS / w), the whole gate capacitance C_GG = Im Y_GG / w, wT = gm / C_GG; the cascode's
@@ -240,6 +240,23 @@ def gate_resistance(rsh_gate, w_total, l_gate, n_fingers):
     return rsh_gate * w_total / l_gate / (12.0 * n_fingers ** 2)
 
 
+def transfer_to(yy, node):
+    """The transfer from a current into each node to the voltage of one node (a row of yy's inverse)."""
+    return np.linalg.solve(yy.T, np.eye(yy.shape[0])[node])
+
+
+def inner_current(t):
+    """The weights at the ports of a current that flows inside the core from XP to S (the pair's
+    channel current, its noise and its third-order current): T at the ports, less the current at S."""
+    t_g, t_s, t_d = t
+    return {G: t_g, S: t_s - 1.0, D: t_d}
+
+
+def through(z_out, weights):
+    """The voltage at z_out's node for a current injected at the nodes with the given weights."""
+    return sum(z_out[n] * c for n, c in weights.items())
+
+
 # ---------------------------------------------------------------- noise
 def noise_factor(yy, out_node, src_node, rs, sources, out_gain=1.0, out_noise_v2=0.0):
     """Noise factor from a nodal matrix (Zhou 3.1.1, 3.3.1): F = 1 + sum of each source's output noise
@@ -247,12 +264,20 @@ def noise_factor(yy, out_node, src_node, rs, sources, out_gain=1.0, out_noise_v2
     current injected at the nodes with the given weights (+1 into a node, -1 out of one). out_gain
     takes the node's voltage on to the output (the follower), out_noise_v2 adds the output's own
     noise (V^2/Hz). Returns F and the split {name: share of F - 1}."""
-    z_out = np.linalg.solve(yy.T, np.eye(yy.shape[0])[out_node])   # transfer from each node's current to v_out
-    n_src = abs(z_out[src_node] * out_gain) ** 2 * 4 * K_B * T0 / rs
+    return noise_split(transfer_to(yy, out_node), src_node, rs, sources, out_gain, out_noise_v2)
+
+
+def source_noise(z_out, src_node, rs, out_gain=1.0):
+    """The output noise of the source resistance rs at src_node, at T0 (V^2/Hz)."""
+    return abs(z_out[src_node] * out_gain) ** 2 * 4 * K_B * T0 / rs
+
+
+def noise_split(z_out, src_node, rs, sources, out_gain=1.0, out_noise_v2=0.0):
+    """noise_factor from the transfer z_out to the output node (transfer_to)."""
+    n_src = source_noise(z_out, src_node, rs, out_gain)
     split = {}
     for name, weights, psd in sources:
-        h = sum(z_out[n] * c for n, c in weights.items()) * out_gain
-        split[name] = split.get(name, 0.0) + abs(h) ** 2 * psd / n_src
+        split[name] = split.get(name, 0.0) + abs(through(z_out, weights) * out_gain) ** 2 * psd / n_src
     if out_noise_v2:
         split["followers_mixer"] = split.get("followers_mixer", 0.0) + out_noise_v2 / n_src
     return 1.0 + sum(split.values()), split
@@ -289,7 +314,7 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
     gamma = p["gamma_at"](i_t)
     s_id = kt * gamma * gm
     t_g, t_s, t_d = core_t(w, i_t, p)
-    pair_w = {G: t_g, S: t_s - 1.0, D: t_d}
+    pair_w = inner_current((t_g, t_s, t_d))
     z_lg = coil_z(w, p["lg_h"], p["lg_q"])
     z_deg = xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"])
     z_load = xfmr_dm_z(w, p["load_l_h"], p["load_k"], p["load_q"])
@@ -303,14 +328,14 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
         ("cascodes", {G: -t_g, S: -t_s, D: 1.0 - t_d}, p["casc_noise_at"](i_t)),
     ]
     a_f = p["buf_gain"]
-    f_val, split = noise_factor(yy, D, PIN, R_SRC_HALF, srcs, out_gain=a_f, out_noise_v2=p["buf_noise_v2"])
+    z_out = transfer_to(yy, D)
+    _, split = noise_split(z_out, PIN, R_SRC_HALF, srcs, out_gain=a_f, out_noise_v2=p["buf_noise_v2"])
     # the induced gate noise, with its correlation to the channel noise: E[i_g i_d*] = c sqrt(S_g S_d)
-    z_out = np.linalg.solve(yy.T, np.eye(N_NODES)[D])
-    h_d = sum(z_out[n] * c for n, c in pair_w.items())
+    h_d = through(z_out, pair_w)
     h_g = z_out[G] - z_out[S]
     s_ig = induced_gate_noise(w, gm, cgs, gamma, temp_k)
     cross = 2 * np.real(h_g * np.conj(h_d) * C_CORR * np.sqrt(s_ig * s_id))
-    n_src = abs(z_out[PIN] * a_f) ** 2 * 4 * K_B * T0 / R_SRC_HALF
+    n_src = source_noise(z_out, PIN, R_SRC_HALF, a_f)
     split["igate"] = (abs(h_g) ** 2 * s_ig + cross) * abs(a_f) ** 2 / n_src
     if with_gate_r:
         # the gate resistance's noise voltage in series with the coil: a current v / Z_lg across it
@@ -332,9 +357,7 @@ def iip3_dbm(w, i_t, p):
     v = solve(yy, {PIN: 1.0 / R_SRC_HALF})      # 1 V EMF behind 50 ohm
     h_gs = v[G] - v[S]
     h_d = v[D]
-    t_g, t_s, t_d = core_t(w, i_t, p)
-    z_out = np.linalg.solve(yy.T, np.eye(N_NODES)[D])
-    z_t = t_g * z_out[G] + (t_s - 1.0) * z_out[S] + t_d * z_out[D]    # the IM3 current, XP to S, to v_D
+    z_t = through(transfer_to(yy, D), inner_current(core_t(w, i_t, p)))   # the IM3 current, XP to S, to v_D
     g3 = abs(p["g3_at"](i_t))
     e2 = 4.0 / 3.0 * abs(h_d) / (g3 * abs(h_gs) ** 3 * abs(z_t))
     p_w = e2 / 200.0
