@@ -5,6 +5,9 @@
 #   hold_slack_ns       worst hold slack, fast Liberty alone, 5 % derate, extracted parasitics
 #   drc_violations      detailed route's final count of DRC violations
 #   antenna_violations  nets that break the antenna rule (check_antennas on 6_final.odb)
+#   leakage_uw          leakage power of the routed block from the slow Liberty (1.08 V, 125 C), the
+#                       hottest of the kit's standard-cell Liberty files; leakage_typ_uw from the
+#                       typical one (1.20 V, 25 C), run as a third query
 # Everything is written under build/flow (run from a clean one on every call). A missing report or a
 # number that can't be read prints no figure and exits non-zero.
 set -euo pipefail
@@ -47,12 +50,17 @@ set kind $::env(FIG_KIND)
 puts "figure $kind [sta::format_time [sta::worst_slack_cmd $kind] 4]"
 report_checks -path_delay $kind -format full_clock_expanded -digits 3
 if { $kind == "max" } { puts "figure antenna [check_antennas]" }
+# Leakage power of the whole block from this corner's Liberty (its cells' leakage_power, averaged over
+# their states as OpenSTA does with no activity file): the power-down estimate of the logic (DR-24).
+puts "figure power_report"
+report_power -digits 6
 TCL
 # The corners' Liberty as the flow's configuration names them.
 orfs_var() { (cd "$work" && "${orfs[@]}" -s "print-$1") | sed -n "s/^$1: *//p" | xargs; }
-for corner in slow:max fast:min; do
+for corner in slow:max fast:min typ:max; do
   name=${corner%%:*} kind=${corner#*:}
-  lib=$(orfs_var "$(echo "$name" | tr a-z A-Z)_LIB_FILES")
+  if [ "$name" = typ ]; then lib=$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+  else lib=$(orfs_var "$(echo "$name" | tr a-z A-Z)_LIB_FILES"); fi
   [ -f "$lib" ] || { fail "no single $name Liberty file in the flow's configuration: '$lib'"; continue; }
   (cd "$work" && FIG_ODB=$results/6_final.odb FIG_SDC=$root/flow/sar_cal.sdc FIG_LIB=$lib \
      FIG_KIND=$kind FIG_SPEF=$work/sta_$name.spef openroad -no_init -no_splash -exit -threads "$cores" figures.tcl) \
@@ -73,6 +81,17 @@ elif [ "$(grep -c '^ *violation type' "$drc_rpt")" != "${drc:-x}" ]; then
 [[ $hold =~ $num ]] && echo "hold_slack_ns = $hold" || fail "no hold slack in build/flow/sta_fast.log"
 [[ $drc =~ $num ]] && echo "drc_violations = $drc" || fail "no final DRC count in the detailed route's log"
 [[ $ant =~ $num ]] && echo "antenna_violations = $ant" || fail "no antenna count in build/flow/sta_slow.log"
+# Leakage in uW (OpenSTA gives watts, e.g. 1.23e-07); named with its Liberty's supply and temperature.
+for c in slow:leakage_uw:1.08:125 typ:leakage_typ_uw:1.20:25; do
+  IFS=: read -r name fig v t <<<"$c"
+  # the Total row of report_power (after its marker line): Internal Switching Leakage Total, in watts
+  w=$(sed -n '/^figure power_report/,$p' "$work/sta_$name.log" | awk '$1 == "Total" && NF >= 5 { print $4; exit }')
+  if [[ $w =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]]; then
+    uw=$(python3 -c "print(f'{float(\"$w\")*1e6:.6g}')")
+    echo "$fig = $uw"
+    echo "flow: $fig from sg13g2_stdcell_${name} Liberty at $v V and $t C: $uw uW, $(python3 -c "print(f'{float(\"$w\")/$v*1e6:.4g}')") uA at $v V"
+  else fail "no leakage power in build/flow/sta_$name.log"; fi
+done
 for c in slow:setup fast:hold; do
   path=$(awk '/^Startpoint:/ { s = $2 } /^Endpoint:/ { print s " -> " $2; exit }' "$work/sta_${c%%:*}.log")
   echo "flow: worst ${c#*:} path at the ${c%%:*} corner: ${path:-none reported}"
