@@ -1,16 +1,23 @@
-"""The drawn core's DRC error count, LVS result and extracted wiring capacitance, from signoff's report.
+"""The drawn core's DRC error count, LVS result, extracted wiring capacitance and the drawn bench's
+figures, from signoff's report.
 
     python3 layout/check_report.py build/signoff/lna_core/report.json
 
 Also prints the wiring capacitance of the RF nets, summed from the extracted netlist that the report
-names. Exits 1 when the report, a check or the figure is missing, or DRC or LVS did not pass.
+names, and what the `drawn` bench (layout/drawn.py) printed in the same run: the wiring resistance of
+the RF nets (effective, tied and worst terminal), the tie distance and the largest P/N coupling
+difference with its nets, each beside its row's verdict. Exits 1 when the report, a check, a figure or
+the drawn bench's log is missing, or DRC or LVS did not pass.
 """
 import collections
+import glob
 import json
+import os
 import re
 import sys
 
 CELL = "lna_core"
+DRAWN_ROWS = ["r_gate", "r_source", "r_drain", "r_tail", "tie_distance", "pn_coupling"]
 RF_NETS = ["GP", "GN", "SP", "SN", "XP", "XN", "DP", "DN", "TAIL"]
 
 
@@ -25,6 +32,32 @@ def net_caps(path):
                 total[parts[1].upper()] += value
                 total[parts[2].upper()] += value
     return total
+
+
+def drawn_figures(path, report):
+    """Print the drawn bench's lines from its log in the report's run folder, and its rows' verdicts."""
+    logs = sorted(glob.glob(os.path.join(os.path.dirname(path), "spec", "drawn", "*", "command.log")))
+    if not logs:
+        print("layout-check: the drawn bench did not run (no spec/drawn/*/command.log)")
+        return False
+    with open(logs[0]) as f:
+        lines = [ln.rstrip() for ln in f if re.match(r"^(r_\w+|tie_distance\w*|pn_coupling\w*)[: ]", ln)]
+    if not any(ln.startswith("pn_coupling_net:") for ln in lines):
+        print(f"layout-check: the drawn bench printed no figures ({logs[0]})")
+        return False
+    print("drawn bench (layout/drawn.py, " + os.path.relpath(logs[0]) + "):")
+    for line in lines:
+        if ":" in line:
+            print("  " + line)
+    figures = [ln for ln in lines if " = " in ln]
+    print("  " + ", ".join(ln.replace(" = ", " ") for ln in figures))
+    rows = {i["name"]: i for i in report.get("checks", {}).get("spec", {}).get("items", [])}
+    verdicts = []
+    for name in DRAWN_ROWS:
+        item = rows.get(name)
+        verdicts.append(f"{name} {item['status'] if item else 'missing'}")
+    print("  rows: " + ", ".join(verdicts))
+    return True
 
 
 def main(path):
@@ -75,6 +108,7 @@ def main(path):
         if found:
             caps = net_caps(found.group(1))
             print("  on " + ", ".join(f"{n} {caps[n] * 1e15:.1f}" for n in RF_NETS) + " (fF)")
+    ok = drawn_figures(path, report) and ok
     print(f"verdict: {report.get('verdict')}")
     return 0 if ok else 1
 

@@ -1,7 +1,9 @@
 # The drawn core, lna_core (included by the Makefile; also runs alone as make -f layout/layout.mk).
 #   make layout-gds     build/layout/lna_core.gds from layout/lna_core.tcl (Magic in batch, the kit's tech)
-#   make layout-check   signoff run signoff/lna_core.toml (DRC, LVS, extraction, the core's bench and its
-#                       fault), then the DRC error count, the LVS result and the extracted wiring capacitance
+#   make layout-check   signoff run signoff/lna_core.toml (DRC, LVS, extraction, the core's bench, the drawn
+#                       bench and the fault), then the DRC error count, the LVS result, the extracted wiring
+#                       capacitance and the drawn bench's figures (wiring resistance, tie distance, P/N
+#                       coupling; layout/drawn.py, run in the venv)
 #   make layout-png     docs/lna_core.png, the layout drawn by KLayout's Python module
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3

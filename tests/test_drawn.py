@@ -1,0 +1,301 @@
+"""Known answers for layout/drawn.py (the drawn bench): wiring resistance, tie distance, P/N coupling.
+
+Each layout is drawn here with KLayout's Python module at run time (no GDS is committed), on the kit's
+layer numbers. Wiring: a line of width W and length L is Rs x L/W; a contact that takes the current
+evenly over its length d adds Rs x d/(3W) (the current falls linearly across it), and a contact tied to
+the other terminals adds nothing past its near edge; the port is the labelled metal within 0.5 um of the
+label, so a line starts 0.5 um past a label at its end. A right-angle bend of a line of one width counts
+0.559 squares for its corner square (the conformal-map result for an L of equal arms). A via cut of
+area A is 9 ohm x 0.0361/A (the kit's typical ITF). Two arms from a port in the middle, with R1 and R2:
+all terminals tied R1 R2/(R1 + R2), equal shares (R1 + R2)/4, worst single terminal max(R1, R2).
+"""
+import importlib.util
+import os
+import re
+from pathlib import Path
+
+for _var in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):   # stay on one core
+    os.environ.setdefault(_var, "1")
+
+import klayout.db as kdb  # noqa: E402
+import pytest  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+_spec = importlib.util.spec_from_file_location("drawn", ROOT / "layout" / "drawn.py")
+drawn = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(drawn)
+
+RS1, RS2 = 0.110, 0.088
+TOL = 0.01          # relative: the raster's cells are at most 0.2 um, every drawn edge on a grid line
+
+
+class Sketch:
+    """A layout in um on the kit's layers."""
+
+    def __init__(self):
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("lna_core")
+
+    def box(self, layer, x0, y0, x1, y1):
+        li = self.layout.layer(*layer)
+        self.cell.shapes(li).insert(kdb.DBox(x0, y0, x1, y1))
+
+    def label(self, layer, text, x, y):
+        li = self.layout.layer(layer[0], 25)
+        self.cell.shapes(li).insert(kdb.DText(text, x, y))
+
+    def gate_contact(self, x0, y0, x1, y1):
+        """A contact on a poly head, the poly running down across an active area (one channel)."""
+        self.box(drawn.CONT, x0, y0, x1, y1)
+        self.box(drawn.GATPOLY, x0 - 0.07, y0 - 3.0, x1 + 0.07, y1 + 0.07)
+        self.box(drawn.ACTIV, x0 - 1.0, y0 - 2.5, x1 + 1.0, y0 - 1.5)
+
+    def diff_contact(self, x0, y0, x1, y1, fingers=1):
+        """A contact on a source/drain strip bordered by `fingers` (1 or 2) gates across its active."""
+        self.box(drawn.CONT, x0, y0, x1, y1)
+        self.box(drawn.ACTIV, x0 - 0.5, y0 - 0.3, x1 + 0.5, y1 + 0.3)
+        self.box(drawn.GATPOLY, x1 + 0.1, y0 - 0.5, x1 + 0.23, y1 + 0.5)
+        if fingers == 2:
+            self.box(drawn.GATPOLY, x0 - 0.23, y0 - 0.5, x0 - 0.1, y1 + 0.5)
+
+    def drawn(self):
+        return drawn.Drawn(self.layout)
+
+
+def near(value, expected, tol=TOL):
+    return abs(value - expected) <= tol * abs(expected)
+
+
+# ---- wiring resistance ------------------------------------------------------------------------------
+
+def test_straight_bar():
+    """Metal1, 0.2 um wide, 20 um from the label to the end; the contact is the last 0.2 um."""
+    w, length, d = 0.2, 20.0, 0.2
+    s = Sketch()
+    s.box(drawn.METALS[0][1], 0, 0, length, w)
+    s.label(drawn.METALS[0][1], "GP", 0, w / 2)
+    s.gate_contact(length - d, 0, length, w)
+    r = drawn.net_resistance(s.drawn(), "GP", "gate")
+    line = RS1 * (length - 0.5 - d) / w
+    assert near(r["tied"], line)
+    assert near(r["eff"], line + RS1 * d / (3 * w))
+    assert near(r["max"], r["eff"])
+    assert r["terminals"] == 1 and r["fingers"] == 1
+
+
+def test_two_layers_one_via():
+    """Metal2 10 um from the label, one 0.2 um via cut, Metal1 10 um on to the contact."""
+    w, d = 0.2, 0.2
+    s = Sketch()
+    s.box(drawn.METALS[1][1], 0, 0, 10.2, w)
+    s.label(drawn.METALS[1][1], "SP", 0, w / 2)
+    s.box(drawn.VIAS[0][1], 10.0, 0, 10.2, w)
+    s.box(drawn.METALS[0][1], 10.0, 0, 20.2, w)
+    s.diff_contact(20.2 - d, 0, 20.2, w)
+    r = drawn.net_resistance(s.drawn(), "SP", "diff")
+    via = 9.0 * 0.0361 / (w * w)
+    # the via's middle is where the current changes layer
+    expected = RS2 * (10.1 - 0.5) / w + via + RS1 * (20.2 - d - 10.1) / w
+    assert near(r["tied"], expected)
+    assert near(r["eff"], expected + RS1 * d / (3 * w))
+
+
+def test_via_stack():
+    """One cut of every via from TopMetal2 down to Metal1, stacked: the sum of the ITF's via resistances."""
+    s = Sketch()
+    cuts = [(0.19, 0.19)] * 4 + [(0.42, 0.42), (0.9, 0.9)]
+    for (vname, vlayer, lower, rpv, area), (cw, ch) in zip(drawn.VIAS, cuts):
+        s.box(vlayer, -cw / 2, -ch / 2, cw / 2, ch / 2)
+        s.box(drawn.METALS[lower][1], -cw / 2, -ch / 2, cw / 2, ch / 2)
+        s.box(drawn.METALS[lower + 1][1], -cw / 2, -ch / 2, cw / 2, ch / 2)
+    s.label(drawn.METALS[6][1], "TAIL", 0, 0)
+    s.diff_contact(-0.08, -0.08, 0.08, 0.08)
+    r = drawn.net_resistance(s.drawn(), "TAIL", "diff")
+    expected = 4 * 9.0 + 2.2 + 1.1
+    assert near(r["tied"], expected, 0.005)
+    assert set(r["parts"]) >= {v[0] for v in drawn.VIAS}
+
+
+def test_l_shape():
+    """A 1 um wide Metal1 L, arms 10 um (outer lengths), the contact across the end of the second arm."""
+    w, a, b, d = 1.0, 10.0, 10.0, 0.2
+    s = Sketch()
+    s.box(drawn.METALS[0][1], 0, 0, a, w)
+    s.box(drawn.METALS[0][1], a - w, 0, a, b)
+    s.label(drawn.METALS[0][1], "GN", 0, w / 2)
+    s.gate_contact(a - w, b - d, a, b)
+    r = drawn.net_resistance(s.drawn(), "GN", "gate")
+    squares = (a - w - 0.5) / w + 0.559 + (b - w - d) / w
+    assert near(r["tied"], RS1 * squares, 0.005)
+    # one square more for the corner would be 5 % off: the test tells the bend from a naive count
+    assert not near(r["tied"], RS1 * (squares + 0.441), 0.005)
+
+
+def test_two_terminals_in_parallel():
+    """The port in the middle of a 0.2 um line, a contact at each end, arms of 6 and 12 um."""
+    w, d, l1, l2 = 0.2, 0.2, 6.0, 12.0
+    s = Sketch()
+    s.box(drawn.METALS[0][1], -l1, 0, l2, w)
+    s.label(drawn.METALS[0][1], "DP", 0, w / 2)
+    s.diff_contact(-l1, 0, -l1 + d, w)
+    s.diff_contact(l2 - d, 0, l2, w)
+    r = drawn.net_resistance(s.drawn(), "DP", "diff")
+    r1t, r2t = (RS1 * (lg - 0.5 - d) / w for lg in (l1, l2))
+    r1, r2 = (rt + RS1 * d / (3 * w) for rt in (r1t, r2t))
+    assert near(r["tied"], r1t * r2t / (r1t + r2t))
+    assert near(r["eff"], (r1 + r2) / 4)
+    assert near(r["max"], max(r1, r2))
+    assert r["tied"] <= r["eff"] <= r["max"]
+
+
+def test_shared_strip_takes_two_shares():
+    """As above, but the far contact's strip is shared by two fingers: 2/3 of the current goes there."""
+    w, d, l1, l2 = 0.2, 0.2, 6.0, 12.0
+    s = Sketch()
+    s.box(drawn.METALS[0][1], -l1, 0, l2, w)
+    s.label(drawn.METALS[0][1], "DN", 0, w / 2)
+    s.diff_contact(-l1, 0, -l1 + d, w, fingers=1)
+    s.diff_contact(l2 - d, 0, l2, w, fingers=2)
+    r = drawn.net_resistance(s.drawn(), "DN", "diff")
+    r1, r2 = (RS1 * (lg - 0.5 - d + d / 3) / w for lg in (l1, l2))
+    assert r["fingers"] == 3
+    assert near(r["eff"], r1 / 9 + r2 * 4 / 9)
+
+
+def test_missing_label_and_terminal_fail():
+    s = Sketch()
+    s.box(drawn.METALS[0][1], 0, 0, 5, 0.2)
+    s.label(drawn.METALS[0][1], "GP", 0, 0.1)
+    with pytest.raises(drawn.DrawnError, match="no label GN"):
+        drawn.net_resistance(s.drawn(), "GN", "gate")
+    with pytest.raises(drawn.DrawnError, match="reaches no device"):
+        drawn.net_resistance(s.drawn(), "GP", "gate")
+
+
+def test_unreached_terminal_fails():
+    """A contact on a piece of Metal1 that no metal joins to the port: the net has no terminal."""
+    s = Sketch()
+    s.box(drawn.METALS[0][1], 0, 0, 5, 0.2)
+    s.label(drawn.METALS[0][1], "GP", 0, 0.1)
+    s.box(drawn.METALS[0][1], 6, 0, 8, 0.2)
+    s.gate_contact(7.8, 0, 8, 0.2)
+    with pytest.raises(drawn.DrawnError, match="reaches no device"):
+        drawn.net_resistance(s.drawn(), "GP", "gate")
+
+
+# ---- tie distance -----------------------------------------------------------------------------------
+
+def tie_sketch(gap, contacted=True):
+    """A 1 x 1 um p+ tie at x 0..1, an NMOS active at x 1+gap .. 11+gap (y 0..1), a PMOS active in an
+    NWell further out (not NMOS)."""
+    s = Sketch()
+    s.box(drawn.ACTIV, 0, 0, 1, 1)
+    s.box(drawn.PSD, -0.2, -0.2, 1.2, 1.2)
+    if contacted:
+        s.box(drawn.CONT, 0.42, 0.42, 0.58, 0.58)
+    s.box(drawn.ACTIV, 1 + gap, 0, 11 + gap, 1)
+    s.box(drawn.GATPOLY, 5 + gap, -0.5, 5.13 + gap, 1.5)
+    s.box(drawn.CONT, 2 + gap, 0.42, 2.16 + gap, 0.58)        # the NMOS's source contact
+    s.box(drawn.NWELL, 14 + gap, -2, 30 + gap, 3)
+    s.box(drawn.ACTIV, 16 + gap, 0, 28 + gap, 1)
+    s.box(drawn.PSD, 15.8 + gap, -0.2, 28.2 + gap, 1.2)
+    return s
+
+
+def test_tie_distance():
+    dist, beyond = drawn.tie_distance(tie_sketch(4.0).drawn())
+    assert abs(dist - 14.0) <= 0.1                  # the active's far end, x = 15, from the tie's edge
+    assert abs(beyond[10] - 4.0) <= 0.15            # x 11..15, 1 um tall
+    assert beyond[15] == 0
+
+
+def test_uncontacted_tie_is_no_tie():
+    with pytest.raises(drawn.DrawnError, match="no contacted p\\+ tie"):
+        drawn.tie_distance(tie_sketch(4.0, contacted=False).drawn())
+
+
+# ---- P/N coupling ---------------------------------------------------------------------------------
+
+NETLIST = (ROOT / "tests" / "cases" / "drawn" / "pn_caps.spice").read_text()   # hand-written, known answers
+
+
+def test_pn_coupling(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(NETLIST)
+    caps = drawn.read_caps(path)
+    assert near(caps[frozenset(("DN", "VTAIL"))] * 1e15, 5.0)        # two capacitors add up
+    assert near(caps[frozenset(("GN", "VSS"))] * 1e15, 9.7)          # the substrate is ground
+    assert frozenset(("A", "B")) not in caps                         # another subcircuit's
+    value, text = drawn.pn_coupling(caps)
+    assert near(value, 6.5)                                         # DP-VDD 15.9 against DN-VDD 9.4
+    assert text.startswith("DP-VDD 15.900 fF against DN-VDD 9.400 fF")
+    # without the supply's difference, the next is VTAIL's, then GP-SP against GN-SN (mirrored: 0.8)
+    caps[frozenset(("DN", "VDD"))] = caps[frozenset(("DP", "VDD"))]
+    value, text = drawn.pn_coupling(caps)
+    assert near(value, 4.97) and "DN-VTAIL" in text
+    caps[frozenset(("DP", "VTAIL"))] = caps[frozenset(("DN", "VTAIL"))]
+    value, text = drawn.pn_coupling(caps)
+    assert near(value, 0.8) and "GP-SP" in text and "GN-SN" in text
+
+
+def test_pn_coupling_missing_net_fails(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text(NETLIST.replace("xn", "yn"))
+    with pytest.raises(drawn.DrawnError, match="net XN"):
+        drawn.pn_coupling(drawn.read_caps(path))
+
+
+# ---- the command ----------------------------------------------------------------------------------
+
+def test_command_fails_without_layers(tmp_path, capsys):
+    s = Sketch()
+    s.box(drawn.METALS[0][1], 0, 0, 5, 0.2)
+    gds = tmp_path / "core.gds"
+    s.layout.write(str(gds))
+    net = tmp_path / "core.spice"
+    net.write_text(NETLIST)
+    assert drawn.main(["drawn.py", str(gds), str(net)]) == 1
+    assert "absent" in capsys.readouterr().out
+    assert drawn.main(["drawn.py", str(tmp_path / "none.gds"), str(net)]) == 1
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    """A mirrored core of straight Metal1 lines, one per port: each row is the line's known value."""
+    s = Sketch()
+    w, d = 0.2, 0.2
+    lengths = {"GP": 8.0, "GN": 8.0, "SP": 6.0, "SN": 6.5, "DP": 10.0, "DN": 10.0, "TAIL": 4.0}
+    kinds = {"GP": "gate", "GN": "gate"}
+    for k, (name, length) in enumerate(lengths.items()):
+        y = 10.0 * k
+        s.box(drawn.METALS[0][1], 0, y, length, y + w)
+        s.label(drawn.METALS[0][1], name, 0, y + w / 2)
+        if kinds.get(name) == "gate":
+            s.gate_contact(length - d, y, length, y + w)
+        else:
+            s.diff_contact(length - d, y, length, y + w)
+    s.box(drawn.METALS[1][1], 0, -10, 1, -9)          # Metal2 and Via1 must exist in a core
+    s.box(drawn.VIAS[0][1], 0.4, -9.6, 0.6, -9.4)
+    s.box(drawn.METALS[0][1], 0, -10, 1, -9)
+    s.box(drawn.ACTIV, -3, 0, -2, 1)                  # a tie 2 um left of the lines' actives
+    s.box(drawn.PSD, -3.2, -0.2, -1.8, 1.2)
+    s.box(drawn.CONT, -2.58, 0.42, -2.42, 0.58)
+    gds = tmp_path / "core.gds"
+    s.layout.write(str(gds))
+    net = tmp_path / "core.spice"
+    net.write_text(NETLIST)
+    assert drawn.main(["drawn.py", str(gds), str(net)]) == 0
+    out = capsys.readouterr().out
+    figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+    eff = {n: RS1 * (lg - 0.5 - d + d / 3) / w for n, lg in lengths.items()}
+    assert near(figures["r_gate_ohm"], eff["GP"])
+    assert near(figures["r_source_ohm"], eff["SN"])           # the worse side
+    assert near(figures["r_drain_ohm"], eff["DP"])
+    assert near(figures["r_tail_ohm"], eff["TAIL"])
+    assert near(figures["pn_coupling_ff"], 6.5)
+    assert "pn_coupling_net: DP-VDD" in out
+    assert figures["tie_distance_um"] > 10
+    # every line with " = " is a figure: the names of nets stand on lines without one
+    for line in out.splitlines():
+        if " = " in line:
+            assert re.match(r"^\w+ = [-+0-9.e]+$", line), line
