@@ -6,12 +6,15 @@
 #
 # Floorplan, bottom to top (x: the pair block spans 0 to 44.26, its centre line is x = 22.13):
 #   substrate ring (ptap, VSS) around everything
-#   tail array: 6 rows of 6 tail units (20u/1u, 4 fingers of 5u), the 4 replica-tail units at the centre
+#   tail array: 6 rows of 6 tail units (20u/1u, 4 fingers of 5u), the 4 replica-tail units at the centre,
+#              ptap stripes after rows 1 and 3
 #   channel D: a ptap stripe, the TAIL and VTAIL lines
-#   half B: outer channel (VDD, DP, DN), cascode row CN4 CR1 CP4, channel C, pair row N8 R2 P8
-#   channel B: gate and source buses GP GN SP SN, VBG, RT, the crossovers; pull-downs and EN inverter
-#              at its two ends
-#   half A: pair row P8 R2 N8, channel A, cascode row CP4 CR1 CN4, outer channel (VDD, DP, DN)
+#   half B: outer channel (DP, VDD, DN), cascode row CN4 CR1 CP4, channel C (a ptap stripe and the
+#           pair's drain lines), pair row N8 R2 P8 under its source sheets
+#   channel B: the gate strips of both halves, the GN crossover, VBG, RT; pull-downs and EN inverter at
+#              its two ends; over its centre column the source links (SP TopMetal1, SN TopMetal2)
+#   half A: pair row P8 R2 N8, channel A (ptap stripe, drain lines), cascode row CP4 CR1 CN4, outer
+#           channel (VDD, DP, DN)
 # Half B is half A mirrored about channel B with P and N exchanged, so P (top left, bottom right), N (top
 # right, bottom left) and the replica (centre column) share one centroid: the pair units, the cascode
 # units and their replicas each form a common-centroid quad. P and N mirror each other about x = 22.13.
@@ -100,7 +103,8 @@ set cDR 38.86
 set xREP [expr {$cR + 0.15 + 3*$PP}]   ;# 22.64, the REP spine
 # vertical stack of one half (local y, away from channel B)
 set yC 9.0        ;# cascode row above the pair row, 2 um of channel A between them
-# outer channel tracks (M4): o0 VDD, o1 and o2 the cascode drains
+# outer channel tracks (M4): half A: o0 VDD, o1 DP (left) and DN (right); half B: o0 DP, o1 VDD, o2 DN,
+# so that in each half DP and DN each run beside the VDD bus over their whole length
 set o0 {16.7 17.5}
 set o1 {17.9 18.7}
 set o2 {19.1 19.9}
@@ -110,28 +114,33 @@ set yRing0 0.0          ;# bottom ring
 set YT     3.0          ;# first tail row
 set TR     6.14         ;# tail row pitch: 5.74 rows, gate bars of neighbouring rows merged
 set NTR    6
-set hyB    62.6         ;# channel B lower edge (half B's pair row top)
-set hyA    73.0         ;# channel B upper edge (half A's pair row bottom)
+# two ptap stripes in the tail array (after rows 1 and 3) each add TS to its height and move everything
+# above it up
+set TS     1.62
+# and half B stands DG higher above channel D than before, so that its outer channel's DN line (o2) is
+# 2.4 um from the VTAIL line, not 0.4 um (DN saw 4.9 fF of VTAIL, DP none: design review, DR-22)
+set DG     2.0
+set hyB    [expr {62.6 + 2*$TS + $DG}]   ;# channel B lower edge (half B's pair row top)
+set hyA    [expr {73.0 + 2*$TS + $DG}]   ;# channel B upper edge (half A's pair row bottom)
 # channel B tracks (M4), top to bottom; each 0.8 um on a 1.2 um pitch
 proc TK {i} { return [list [expr {$::hyA - 1.4 - 1.2*$i}] [expr {$::hyA - 0.6 - 1.2*$i}]] }
-set tG_A [TK 0]   ;# t1: half A's gate bus (GP left, GN right)
-set tS_A [TK 1]   ;# t2: half A's source bus (SP left, SN right)
-set tX1  [TK 2]   ;# x1: GN crossover
-set tVBG [TK 3]   ;# t3: VBG
-set tRT  [TK 4]   ;# t4: RT
-set tX2  [TK 5]   ;# x2: SN crossover
-set tS_B [TK 6]   ;# t5: half B's source bus (SN left, SP right)
-set tG_B [TK 7]   ;# t6: half B's gate bus (GN left, GP right)
+# Channel B holds each half's gate strips (metal1 to metal5, 2.83 um from the pair's near edge: local
+# -2.6 to 0.23) and, between them (5.2 um), the GN crossover x1 (metal4, 2 um), VBG and RT (metal4,
+# 0.8 um); tG_A is where the pull-downs' GP and GN feeders (metal4) join half A's strips.
+set tG_A [TK 0]
+set tX1  [list [expr {$hyA - 4.9}] [expr {$hyA - 2.9}]]
+set tVBG [list [expr {$hyA - 6.0}] [expr {$hyA - 5.2}]]
+set tRT  [list [expr {$hyA - 7.1}] [expr {$hyA - 6.3}]]
 set yENB [list [expr {$hyA - 5.45}] [expr {$hyA - 5.15}]]  ;# ENB on M2 between t3 and t4
-set yRingT 93.5         ;# top ring outer edge
+set yRingT [expr {93.5 + 2*$TS + $DG}]   ;# top ring outer edge
 set xRing0 -10.0
 set xRing1 54.26
 set RW 1.0              ;# ring width
 # side lines: DP spine (M5) left, DN spine (M5) right, VDD (M3) left, VTAIL (M3) right
 set xDP  -1.0
 set xDN  [expr {2*$XC + 1.0}]
-set xVDD -2.0
-set xVT  [expr {2*$XC + 2.0}]
+set xVDD -3.4
+set xVT  [expr {2*$XC - $xVDD}]   ;# 47.66: VDD and VTAIL 2.4 um from the spines, mirrored
 
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 
@@ -142,13 +151,17 @@ proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 # far bar, then to channel B); k = 2 mod 4 the source riser below the source strap (to channel B) and
 # the drain riser above the drain strap (to channel A and the cascode); odd k empty, so that no gate
 # link runs beside a drain riser (gate-drain coupling is Miller-multiplied at the input).
-proc pair_seg {name x0 nf gTrack sTrack cx0 cnf} {
+proc pair_seg {name x0 nf gTrack sTrack cx0 cnf {rf 0}} {
     set w [expr {0.3 + $nf * $::PP}]
     set x1 [expr {$x0 + $w}]
     DEV $name sg13_lv_nmos $x0 [expr {min([Y 0], [Y 6.99])}] w 6.25 l 0.13 nf $nf topc 1 botc 1 \
         guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
     # gate bars widened outwards to 0.6 um for the via stacks (0.21 um from the stripes)
     HR m1 [expr {$x0+0.15}] -0.37 [expr {$x1-0.15}] 0.23
+    if {$rf} {
+        pair_rf $x0 $nf $cx0 $cnf
+        return
+    }
     HR m1 [expr {$x0+0.15}] 6.76 [expr {$x1-0.15}] 7.36
     # straps (metal2, 0.8 um: two via1 cuts on every stripe; 0.6 mA at most along a segment's strap):
     # source strap near channel B, drain strap near the cascode
@@ -193,6 +206,72 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf} {
     }
 }
 
+# The RF wiring of a pair segment (the core's pairs; the replica keeps pair_seg's risers to VBG and RT).
+# Gate: the near gate bar (metal1) grown into channel B to 2.83 um, and a strip of metal2 to metal5 over
+# it (local -2.6 to 0.23; metal4 and metal5 stop at -0.6, 1.15 um from the source sheet, to keep the
+# gate-source coupling down), via arrays between every two layers along the whole segment; the far bar's
+# links (metal3, k = 0 mod 4) come down into the strip. Source: a sheet of metal2 (local 0.55 to 4.75,
+# over two thirds of the fingers), a via1 column on every source stripe (ten cuts), metal3 between the
+# gate links, metal4 and metal5 over it all, via arrays between them; the sheet's metal5 takes the
+# top-metal source link (see "source links"). Drain: as pair_seg (strap, channel A line, risers).
+proc pair_rf {x0 nf cx0 cnf} {
+    set w [expr {0.3 + $nf * $::PP}]
+    set x1 [expr {$x0 + $w}]
+    # gate strip
+    HR m1 [expr {$x0+0.15}] -2.6 [expr {$x1-0.15}] 0.23
+    foreach m {m2 m3} { HR $m [expr {$x0+0.02}] -2.6 [expr {$x1-0.02}] 0.23 }
+    foreach m {m4 m5} { HR $m [expr {$x0+0.02}] -2.6 [expr {$x1-0.02}] -0.6 }
+    HR via1 [expr {$x0+0.2}] -2.55 [expr {$x1-0.2}] 0.18
+    HR via2 [expr {$x0+0.1}] -2.55 [expr {$x1-0.1}] 0.18
+    foreach v {via3 via4} { HR $v [expr {$x0+0.1}] -2.55 [expr {$x1-0.1}] -0.65 }
+    # source sheet
+    foreach m {m2 m4 m5} { HR $m [expr {$x0+0.02}] 0.55 [expr {$x1-0.02}] 4.75 }
+    HR via4 [expr {$x0+0.1}] 0.6 [expr {$x1-0.1}] 4.7
+    # drain strap and channel A line, as pair_seg
+    HR m2 [expr {$x0+0.02}] 5.19 [expr {$x1-0.02}] 5.99
+    HR m2 [expr {$x0+0.02}] 7.6 [expr {$x1-0.02}] 8.4
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + 0.15 + $k * $::PP}]
+        if {$k % 2 == 0} {
+            HR via1 [expr {$x-0.1}] 0.6 [expr {$x+0.1}] 4.7
+        } else {
+            V via1 $x [Y 5.59] 0.2 0.61
+        }
+        if {$k % 4 == 0} {
+            # gate link: far bar down into the strip (three cuts of via1 and of via2 on the far bar)
+            # (two at the segment's ends, kept inside it)
+            set pl [expr {$k == 0 ? 0.15 : 0.555}]
+            set pr [expr {$k == $nf ? 0.15 : 0.555}]
+            if {$k == 0} { set pr 0.56 }
+            if {$k == $nf} { set pl 0.56 }
+            foreach m {m1 m2 m3} { HR $m [expr {$x-$pl}] 6.81 [expr {$x+$pr}] 7.31 }
+            foreach v {via1 via2} { HR $v [expr {$x-$pl+0.05}] 6.96 [expr {$x+$pr-0.05}] 7.16 }
+            STACK $x [Y -0.07] 1 3
+            VW 3 $x [Y 7.31] [Y 0.0]
+            # metal3 of the source sheet between this link and the next
+            if {$k < $nf} {
+                set p0 [expr {$x + 0.4}]
+                set p1 [expr {$x + 4*$::PP - 0.4}]
+                HR m3 $p0 0.55 $p1 4.75
+                HR via2 [expr {$p0+0.05}] 0.6 [expr {$p1-0.05}] 4.7
+                HR via3 [expr {$p0+0.05}] 0.6 [expr {$p1-0.05}] 4.7
+            }
+        }
+        if {$k % 4 == 2} {
+            # drain riser: drain strap, channel A line, and the cascode's source strap above it
+            V via2 $x [Y 5.59] 0.2 0.61
+            V via2 $x [Y 8.0] 0.2 0.4
+            set cx1 [expr {$cx0 + 0.3 + $cnf * $::PP}]
+            if {$x > $cx0 && $x < $cx1} {
+                V via2 $x [Y [expr {$::yC + 1.4}]] 0.2 0.61
+                VW 3 $x [Y 5.19] [Y [expr {$::yC + 1.8}]]
+            } else {
+                VW 3 $x [Y 5.19] [Y 8.4]
+            }
+        }
+    }
+}
+
 # one cascode segment: nf fingers at x0 on row yC; stripes m even are sources (the pair's drain node),
 # m odd drains (fewer: less capacitance on the tank node). Gates (VDD) contacted both ends; gate links
 # on the tracks m mod 4 in gmods; drain risers on the tracks in dmods (the pair's drain risers arrive on
@@ -218,8 +297,8 @@ proc casc_seg {name x0 nf gmods dmods dTrack} {
             # gate link: near bar, far bar, VDD bus o0
             STACK $x [Y [expr {$y0-0.07}]] 1 3
             STACK $x [Y [expr {$y0+7.06}]] 1 3
-            VW 3 $x [Y [expr {$y0-0.32}]] [Y [lindex $::o0 1]]
-            V via3 $x [Y [mid $::o0]] 0.2 0.2
+            VW 3 $x [Y [expr {$y0-0.32}]] [Y [lindex $::oV 1]]
+            V via3 $x [Y [mid $::oV]] 0.2 0.2
         } elseif {[lsearch $dmods [expr {$m % 4}]] >= 0 && $dTrack ne ""} {
             # drain riser to the outer channel
             V via2 $x [Y [expr {$y0+5.59}]] 0.2 0.61
@@ -244,21 +323,21 @@ proc dummy {name x0 nf yl0 toRing} {
 proc half {side} {
     if {$side eq "A"} {
         set ::HY $::hyA; set ::HS 1
-        set gT $::tG_A; set sT $::tS_A
-        set dL $::o1; set dR $::o1
+        set gT {}; set sT {}
+        set dL $::o1; set dR $::o1; set ::oV $::o0
     } else {
         set ::HY $::hyB; set ::HS -1
-        set gT $::tG_B; set sT $::tS_B
-        set dL $::o2; set dR $::o1
+        set gT {}; set sT {}
+        set dL $::o2; set dR $::o0; set ::oV $::o1
     }
     set xr0 [expr {$::xRing0 + $::RW/2.0}]
     set xr1 [expr {$::xRing1 - $::RW/2.0}]
     # pair row
     dummy pd${side}L $::xDL 2 0.0 $xr0
     dummy pd${side}R $::xDR 2 0.0 $xr1
-    pair_seg p${side}L $::xL 32 $gT $sT $::cL 16
+    pair_seg p${side}L $::xL 32 {} {} $::cL 16 1
     pair_seg p${side}C $::xR 8 $::tVBG $::tRT $::cR 4
-    pair_seg p${side}R $::xN 32 $gT $sT $::cN 16
+    pair_seg p${side}R $::xN 32 {} {} $::cN 16 1
     # cascode row
     dummy cd${side}L $::cDL 2 $::yC $xr0
     dummy cd${side}R $::cDR 2 $::yC $xr1
@@ -266,8 +345,9 @@ proc half {side} {
     casc_seg c${side}C $::cR 4 {2} {} ""
     casc_seg c${side}R $::cN 16 {0} {2} $dR
     # VDD bus (o0) from the VDD line (left) over every cascode gate link
-    HR m4 [expr {$::xVDD - 0.2}] [lindex $::o0 0] [expr {$::cN + 0.3 + 16*$::PP}] [lindex $::o0 1]
-    V via3 $::xVDD [Y [mid $::o0]] 0.2 0.2
+    # (on past the DN spine as far as past the DP spine, so that DP and DN run beside it equally long)
+    HR m4 [expr {$::xVDD - 0.2}] [lindex $::oV 0] [expr {2*$::XC - $::xVDD + 0.2}] [lindex $::oV 1]
+    V via3 $::xVDD [Y [mid $::oV]] 0.2 0.2
     # cascode drain lines: left segment to the left spine (DP) or, in half B, right to the DN spine
     set cLx1 [expr {$::cL + 0.3 + 16*$::PP}]
     set cNx1 [expr {$::cN + 0.3 + 16*$::PP}]
@@ -277,10 +357,11 @@ proc half {side} {
         STACK $::xDP [Y [mid $::o1]] 4 5
         STACK $::xDN [Y [mid $::o1]] 4 5
     } else {
-        # half B: DP (right segment) on o1 from the left spine, DN (left segment) on o2 to the right
-        HR m4 [expr {$::xDP - 0.3}] [lindex $::o1 0] $cNx1 [lindex $::o1 1]
+        # half B: DP (right segment) on o0 from the left spine, DN (left segment) on o2 to the right,
+        # the VDD bus (o1) between them
+        HR m4 [expr {$::xDP - 0.3}] [lindex $::o0 0] $cNx1 [lindex $::o0 1]
         HR m4 $::cL [lindex $::o2 0] [expr {$::xDN + 0.3}] [lindex $::o2 1]
-        STACK $::xDP [Y [mid $::o1]] 4 5
+        STACK $::xDP [Y [mid $::o0]] 4 5
         STACK $::xDN [Y [mid $::o2]] 4 5
     }
     # REP: the replica cascode's drain strap, stacked up to the REP spine (metal5) on its m = 3 track
@@ -294,35 +375,29 @@ half B
 set HY 0.0; set HS 1
 # DP: half A's o1 (left) to half B's o1; DN: half A's o1 (right) to half B's o2. 0.6 um wide: each
 # carries half B's half of a side's current (0.6 mA) over 48 um from the ports on half A's lines.
-VW 5 $xDP [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
+VW 5 $xDP [expr {$hyB - [lindex $o0 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
 VW 5 $xDN [expr {$hyB - [lindex $o2 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
 # REP: half A's replica cascode drain to half B's
 VW 5 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
 # VDD (metal3, left, 0.4 um: it feeds only gates and the inverter): half A's VDD bus to half B's, past
 # the EN inverter
-VW 3 $xVDD [expr {$hyB - [lindex $o0 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
+VW 3 $xVDD [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 
-# ---------------------------------------------------------------- channel B: buses and crossovers
-# Each half's pair gate links land on its own gate bus and its source risers on its own source bus, so
-# every riser is short: half A's on t1 and t2, half B's on t6 and t5, the replica's on VBG (t3) and RT
-# (t4). P sits top left and bottom right, so GP runs on t1 left of the centre and on t6 right of it,
-# GN the other way; the two cross in the centre column (metal5 jumps, GN over the spare track x1).
-# The sources cross the same way over x2. All buses are 0.8 um of metal4: 1.2 mA at most (a side's
-# source current), and narrow to keep GP and GN light.
-# metal5 verticals of the centre column, 0.3 wide, at least 0.3 apart: the jumps, the RX link, the REP
-# spine and the RT spine
-set xb  18.70 ;# GN  t6 -> x1
-set xb2 19.30 ;# SN  t5 -> x2
-set xa  19.90 ;# GP  t1 -> t6
-set xa2 20.50 ;# SP  t2 -> t5
+# ---------------------------------------------------------------- channel B: gate links and crossover
+# P sits top left and bottom right, N top right and bottom left, so the gates cross in the centre
+# column. GP: half A's left strip runs on in metal4 and metal5 to x = 20.9, a 2 um metal5 jump takes it
+# down to half B's strip level, where a 2 um metal4 piece (via4 array under the jump) joins half B's
+# right strip. GN: half A's right strip runs on in metal5 to x = 23.65, a 3 um metal5 jump comes down to
+# the crossover x1 (metal4, 2 um, under GP's jump; via4 arrays at both ends), and a second jump goes
+# down into half B's left strip. The ports GP and GN sit at the middle of their links.
+# metal5 verticals of the centre column: the RX link, the REP spine and the RT spine (0.3 um)
 set xRX 21.62 ;# RX  half A's channel A to half B's channel C (the replica's empty k = 3 track)
-set xRT 23.24 ;# RT spine (t4 down to the replica tail)
-set xc  23.84 ;# GN  x1 -> t1
-set xc2 24.44 ;# SN  x2 -> t2
+set xRT 23.24 ;# RT spine (RT track down to the replica tail)
 set xNe [expr {$xN + 0.3 + 32*$PP}]   ;# 42.44
 set xRe [expr {$xR + 0.3 + 8*$PP}]    ;# 24.32
+set xLe [expr {$xL + 0.3 + 32*$PP}]   ;# 18.44
 # pull-down and inverter row at the two ends of channel B (see below)
-set yb 68.4
+set yb [expr {68.4 + 2*$TS + $DG}]
 set xMPD1 -8.0
 set xMPD2 [expr {2*$XC - $xMPD1 - 0.81}]  ;# mirror of MPD1 about the centre line: 51.45
 set xMPD3 49.8
@@ -332,59 +407,99 @@ set xGNd [expr {$xMPD2 + 0.15}]           ;# MPD2 drain stripe (GN), its mirror
 set xVBGd [expr {$xMPD3 + 0.15}]
 set xVTd [expr {$xMPD4 + 0.15}]
 proc TR4 {track x1 x2} { R m4 $x1 [lindex $track 0] $x2 [lindex $track 1] }
-TR4 $tG_A [expr {$xGPd - 0.2}] [expr {$xa + 0.3}]      ;# GP, half A (left)
-TR4 $tG_A [expr {$xc - 0.3}] [expr {$xGNd + 0.2}]      ;# GN, half A (right)
-TR4 $tG_B $xL [expr {$xb + 0.3}]                       ;# GN, half B (left)
-TR4 $tG_B [expr {$xa - 0.3}] $xNe                      ;# GP, half B (right)
-TR4 $tX1 [expr {$xb - 0.3}] [expr {$xc + 0.3}]         ;# GN crossover
-TR4 $tS_A $xL [expr {$xa2 + 0.3}]                      ;# SP, half A
-TR4 $tS_A [expr {$xc2 - 0.3}] $xNe                     ;# SN, half A
-TR4 $tS_B $xL [expr {$xb2 + 0.3}]                      ;# SN, half B
-TR4 $tS_B [expr {$xa2 - 0.3}] $xNe                     ;# SP, half B
-TR4 $tX2 [expr {$xb2 - 0.3}] [expr {$xc2 + 0.3}]       ;# SN crossover
+set yGA [list [expr {$hyA - 2.6}] [expr {$hyA - 0.6}]]    ;# half A's gate strips (metal4, metal5)
+set yGB [list [expr {$hyB + 0.6}] [expr {$hyB + 2.6}]]    ;# half B's gate strips (metal4, metal5)
+# feeders from the pull-downs: GP (left) into half A's left strip, GN (right) into half A's right one
+TR4 $tG_A [expr {$xGPd - 0.2}] [expr {$xL + 0.5}]
+TR4 $tG_A [expr {$xNe - 0.5}] [expr {$xGNd + 0.2}]
+# GP
+set xa0 18.9
+set xa1 20.9
+R m4 [expr {$xLe - 0.1}] [lindex $yGA 0] $xa1 [lindex $yGA 1]
+R m5 [expr {$xLe - 0.1}] [lindex $yGA 0] $xa1 [lindex $yGA 1]
+R via4 [expr {$xLe - 0.3}] [expr {[lindex $yGA 0] + 0.05}] [expr {$xa1 - 0.05}] [expr {[lindex $yGA 1] - 0.05}]
+R m5 $xa0 [lindex $yGB 0] $xa1 [lindex $yGA 1]
+R m4 $xa0 [lindex $yGB 0] [expr {$xN + 0.5}] [lindex $yGB 1]
+R via4 [expr {$xa0 + 0.05}] [expr {[lindex $yGB 0] + 0.05}] [expr {$xa1 - 0.05}] [expr {[lindex $yGB 1] - 0.05}]
+# GN
+set xc0 23.65
+set xc1 26.65
+set xb0 15.4
+set xb1 18.4
+R m5 $xc0 [lindex $tX1 0] [expr {$xN + 0.1}] [lindex $yGA 1]
+R m4 $xb0 [lindex $tX1 0] $xc1 [lindex $tX1 1]
+R via4 [expr {$xc0 + 0.05}] [expr {[lindex $tX1 0] + 0.05}] [expr {$xc1 - 0.05}] [expr {[lindex $tX1 1] - 0.05}]
+R m5 $xb0 [lindex $yGB 0] $xb1 [lindex $tX1 1]
+R via4 [expr {$xb0 + 0.05}] [expr {[lindex $tX1 0] + 0.05}] [expr {$xb1 - 0.05}] [expr {[lindex $tX1 1] - 0.05}]
+# the replica's VBG and RT tracks
 TR4 $tVBG $xR [expr {$xVBGd + 0.2}]                    ;# VBG, to its pull-down
 TR4 $tRT $xR $xRe                                      ;# RT
-# metal5 jumps
-proc JUMP {x tr1 tr2} {
-    STACK $x [mid $tr1] 4 5
-    STACK $x [mid $tr2] 4 5
-    VW 5 $x [mid $tr1] [mid $tr2] 0.3
-}
-JUMP $xa  $tG_A $tG_B
-JUMP $xb  $tG_B $tX1
-JUMP $xc  $tX1 $tG_A
-JUMP $xa2 $tS_A $tS_B
-JUMP $xb2 $tS_B $tX2
-JUMP $xc2 $tX2 $tS_A
-# RT spine (metal5): t4 down to the replica tail's strap (row 3 of the tail, below)
+# RT spine (metal5): the RT track down to the replica tail's strap (row 3 of the tail, below)
 STACK $xRT [mid $tRT] 4 5
+
+# ---------------------------------------------------------------- source links (top metals)
+# The source sheets' metal5 is the landing of the top metals. SP: TopMetal1 over half A's left sheet
+# (TopVia1 array), down the centre column (2 um) and over half B's right sheet (TopVia1 array). SN is
+# its mirror about the centre line in TopMetal2, over TopMetal1 pads on its two sheets (TopVia2 and
+# TopVia1 arrays). The two cross once, in the centre column, TopMetal2 over TopMetal1. The ports SP and
+# SN sit at the middle of their links.
+set ySA [list [expr {$hyA + 0.55}] [expr {$hyA + 4.75}]]   ;# half A's source sheets
+set ySB [list [expr {$hyB - 4.75}] [expr {$hyB - 0.55}]]   ;# half B's source sheets
+set xs0 19.0
+set xs1 21.0
+set xn0 [expr {2*$XC - $xs1}]   ;# 23.26
+set xn1 [expr {2*$XC - $xs0}]   ;# 25.26
+# TopVia1 array over a sheet: the via area 0.32 inside TopMetal1 (TopMetal1 encloses the cuts by 0.42)
+proc tv1 {x0 x1 yl} {
+    R via5 [expr {$x0 + 0.34}] [expr {[lindex $yl 0] + 0.32}] [expr {$x1 - 0.34}] [expr {[lindex $yl 1] - 0.32}]
+}
+# SP
+R m6 [expr {$xL + 0.02}] [lindex $ySA 0] $xs1 [lindex $ySA 1]
+R m6 $xs0 [lindex $ySB 0] $xs1 [lindex $ySA 1]
+R m6 $xs0 [lindex $ySB 0] [expr {$xNe - 0.02}] [lindex $ySB 1]
+tv1 [expr {$xL + 0.02}] [expr {$xLe - 0.02}] $ySA
+tv1 [expr {$xN + 0.02}] [expr {$xNe - 0.02}] $ySB
+# SN
+R m7 $xn0 [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
+R m7 $xn0 [lindex $ySB 0] $xn1 [lindex $ySA 1]
+R m7 [expr {$xL + 0.02}] [lindex $ySB 0] $xn1 [lindex $ySB 1]
+set xpB1 [expr {$xs0 - 1.64}]   ;# SN's pad on half B's left sheet stops 1.64 um short of SP
+R m6 [expr {$xN + 0.02}] [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
+R m6 [expr {$xL + 0.02}] [lindex $ySB 0] $xpB1 [lindex $ySB 1]
+tv1 [expr {$xN + 0.02}] [expr {$xNe - 0.02}] $ySA
+tv1 [expr {$xL + 0.02}] $xpB1 $ySB
+R via6 [expr {$xN + 0.02}] [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
+R via6 [expr {$xL + 0.02}] [lindex $ySB 0] $xpB1 [lindex $ySB 1]
 
 # ---------------------------------------------------------------- links between the halves
 # XP, XN and RX each appear in both halves (pair drains and cascode sources, joined locally by their
-# channel A or C line). The halves carry equal currents, so a link carries almost none: 0.3 um metal5
-# and metal4. XP: half A's left line, down (metal5 over the left pair segment), then across half B's
-# pair row's far gate bar (metal4, clear of RX's landing) to its right line. XN: half A's right line,
-# down over the right segment, across half B's cascode row (metal4) to the left cascode's source strap.
-# RX: straight down.
-set xXP [expr {$xL + 0.15 + 28*$PP}]       ;# 16.25: a gate-link track, free above the far gate bar
-set xXN [expr {2*$XC - $xXP}]              ;# 28.01: its mirror
+# channel A or C line). The halves carry equal currents, so a link carries almost none: 0.3 um metal3
+# and metal4, in the gaps beside the replica. XP: half A's left line runs on to x = 19.19, down in
+# metal3 to half B's far gate bar, across it in metal4 to a track of the right segment, down to its
+# line. XN: half A's right line runs on to x = 25.07, down in metal3 to half B's cascode source strap,
+# across it in metal4 to the left cascode. RX: straight down in metal5.
+set xXP 19.19
+set xXN 25.07
+set xXPl [expr {$xN + 0.15 + 4*$PP}]       ;# 28.01: a gate-link track of B's right segment, free there
 set yA [expr {$hyA + 8.0}]                 ;# half A's channel A
 set yCc [expr {$hyB - 8.0}]                ;# half B's channel C
 set yCx [expr {$hyB - 7.06}]               ;# over half B's far gate bar
 set yCs [expr {$hyB - $yC - 1.4}]          ;# half B's cascode source strap
 set xCLs [expr {$cL + 0.15 + 15*$PP}]      ;# 13.70, an empty (odd) track of the left cascode
-STACK $xXP $yA 2 5
-STACK $xXN $yA 2 5
+R m2 [expr {$xLe - 0.1}] [expr {$yA - 0.4}] [expr {$xXP + 0.15}] [expr {$yA + 0.4}]
+R m2 [expr {$xXN - 0.15}] [expr {$yA - 0.4}] [expr {$xN + 0.1}] [expr {$yA + 0.4}]
+STACK $xXP $yA 2 3
+STACK $xXN $yA 2 3
 STACK $xRX $yA 2 5
-VW 5 $xXP $yCx $yA 0.3
-VW 5 $xXN $yCs $yA 0.3
+VW 3 $xXP $yCx $yA 0.3
+VW 3 $xXN $yCs $yA 0.3
 VW 5 $xRX $yCc $yA 0.3
-STACK $xXP $yCx 4 5
+STACK $xXP $yCx 3 4
 STACK $xRX $yCc 2 5
-STACK $xXN $yCc 2 4
-R m4 $xXP [expr {$yCx - 0.15}] $xXN [expr {$yCx + 0.15}]
-VW 4 $xXN $yCc $yCx 0.3
-STACK $xXN $yCs 4 5
+STACK $xXPl $yCc 2 4
+R m4 $xXP [expr {$yCx - 0.15}] $xXPl [expr {$yCx + 0.15}]
+VW 4 $xXPl $yCc $yCx 0.3
+STACK $xXN $yCs 3 4
 STACK $xCLs $yCs 2 4
 R m4 $xCLs [expr {$yCs - 0.15}] $xXN [expr {$yCs + 0.15}]
 # ENB (metal2) across channel B from the inverter (left) to the four pull-down gates
@@ -476,10 +591,12 @@ set TW [expr {0.3 + 24*$TP}]                  ;# 33.42
 set xT0 [expr {$XC - $TW/2.0}]                ;# 5.42
 set xTD0 [expr {$xT0 - 0.5 - (0.3 + 2*$TP)}]  ;# 1.86
 set xTD1 [expr {$xT0 + $TW + 0.5}]            ;# 39.34
-proc yt {r} { return [expr {$::YT + $::TR * $r}] }
+proc yt {r} { return [expr {$::YT + $::TR * $r + $::TS * (($r >= 2) + ($r >= 4))}] }
+# rows followed by a ptap stripe (their top gate bars stand alone, as do the next rows' bottom ones)
+proc tstripe {r} { return [expr {$r == 1 || $r == 3}] }
 proc xt {k} { return [expr {$::xT0 + 0.15 + $k * $::TP}] }
-set yTL {40.3 41.1}     ;# TAIL line (metal4), channel D
-set yVTL {41.5 42.3}    ;# VTAIL line (metal4), channel D
+set yTL [list [expr {40.3 + 2*$TS}] [expr {41.1 + 2*$TS}]]    ;# TAIL line (metal4), channel D
+set yVTL [list [expr {41.5 + 2*$TS}] [expr {42.3 + 2*$TS}]]   ;# VTAIL line (metal4), channel D
 for {set r 0} {$r < $NTR} {incr r} {
     set y0 [yt $r]
     DEV tail$r sg13_lv_nmos $xT0 $y0 w 5 l 1 nf 24 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
@@ -508,8 +625,8 @@ for {set r 0} {$r < $NTR} {incr r} {
     # gate bars: the bottom one of row 0 and the top one of row 5 widened outwards, the others merged
     set bx0 [expr {$xT0 + 0.15}]
     set bx1 [expr {$xT0 + 0.15 + 24*$TP}]
-    if {$r == 0} { R m1 $bx0 [expr {$y0 - 0.37}] $bx1 [expr {$y0 + 0.23}] }
-    if {$r < $NTR - 1} {
+    if {$r == 0 || [tstripe [expr {$r - 1}]]} { R m1 $bx0 [expr {$y0 - 0.37}] $bx1 [expr {$y0 + 0.23}] }
+    if {$r < $NTR - 1 && ![tstripe $r]} {
         R m1 $bx0 [expr {$y0 + 5.51}] $bx1 [expr {$y0 + 6.37}]
     } else {
         R m1 $bx0 [expr {$y0 + 5.51}] $bx1 [expr {$y0 + 6.11}]
@@ -519,9 +636,14 @@ for {set r 0} {$r < $NTR} {incr r} {
 # of the core units (every row's TAIL strap, up to TAIL); RT risers on the replica units (rows 2, 3)
 for {set u 0} {$u < 6} {incr u} {
     set x [xt [expr {4*$u + 2}]]
-    STACK $x [expr {[yt 0] - 0.07}] 1 3
-    for {set r 0} {$r < $NTR - 1} {incr r} { STACK $x [expr {[yt $r] + 5.94}] 1 3 }
-    STACK $x [expr {[yt [expr {$NTR-1}]] + 5.81}] 1 3
+    for {set r 0} {$r < $NTR} {incr r} {
+        if {$r == 0 || [tstripe [expr {$r - 1}]]} { STACK $x [expr {[yt $r] - 0.07}] 1 3 }
+        if {$r < $NTR - 1 && ![tstripe $r]} {
+            STACK $x [expr {[yt $r] + 5.94}] 1 3
+        } else {
+            STACK $x [expr {[yt $r] + 5.81}] 1 3
+        }
+    }
     VW 3 $x [expr {[yt 0] - 0.32}] [lindex $yVTL 1]
     V via3 $x [mid $yVTL]
     set x [xt [expr {4*$u + 1}]]
@@ -545,8 +667,12 @@ V via3 $xVT [mid $yVTL]
 VW 3 $xVT [lindex $yVTL 0] [expr {$yV + 0.15}] 0.4
 
 # ---------------------------------------------------------------- substrate ties (VSS)
-# A ptap ring around the core and a ptap stripe across channel D: every NMOS lies within 15 um of a
-# tie. The ring carries metal1 and metal2 (via1 along it), for the dummies and the VSS straps.
+# A ptap ring around the core (1 um), and 0.6 um ptap stripes from ring side to ring side: across channel
+# D (under the TAIL line), in channel A of half A and channel C of half B (between the pair row and the
+# cascode row, 0.34 um from either row's gate bar), and in the tail array after rows 1 and 3. Each device
+# row thus has a tie along one of its long sides at most 0.5 um from its active, and none of its active
+# is more than about 8 um from a tie. The ring carries metal1 and metal2 (via1 along it), for the dummies
+# and the VSS straps; the stripes carry metal1.
 proc ptap_rect {x1 y1 x2 y2} {
     R psd $x1 $y1 $x2 $y2
     R m1 $x1 $y1 $x2 $y2
@@ -557,6 +683,11 @@ ptap_rect $xRing0 [expr {$yRingT - $RW}] $xRing1 $yRingT
 ptap_rect $xRing0 [expr {$yRing0 + $RW - 0.3}] [expr {$xRing0 + $RW}] [expr {$yRingT - $RW + 0.3}]
 ptap_rect [expr {$xRing1 - $RW}] [expr {$yRing0 + $RW - 0.3}] $xRing1 [expr {$yRingT - $RW + 0.3}]
 ptap_rect [expr {$xRing0 + $RW - 0.3}] [lindex $yTL 0] [expr {$xRing1 - $RW + 0.3}] [expr {[lindex $yTL 0] + 1.0}]
+set xt0 [expr {$xRing0 + $RW - 0.3}]
+set xt1 [expr {$xRing1 - $RW + 0.3}]
+ptap_rect $xt0 [expr {$hyA + 7.7}] $xt1 [expr {$hyA + 8.3}]
+ptap_rect $xt0 [expr {$hyB - 8.3}] $xt1 [expr {$hyB - 7.7}]
+foreach r {1 3} { ptap_rect $xt0 [expr {[yt $r] + 6.45}] $xt1 [expr {[yt $r] + 7.05}] }
 foreach xr [list [expr {$xRing0 + $RW/2.0}] [expr {$xRing1 - $RW/2.0}]] {
     R m2 [expr {$xr - 0.5}] [expr {$yRing0 + 0.2}] [expr {$xr + 0.5}] [expr {$yRingT - 0.2}]
     R via1 [expr {$xr - 0.1}] [expr {$yRing0 + 0.3}] [expr {$xr + 0.1}] [expr {$yRingT - 0.3}]
@@ -566,10 +697,10 @@ foreach xr [list [expr {$xRing0 + $RW/2.0}] [expr {$xRing1 - $RW/2.0}]] {
 # Ports in the schematic's order, on metal in the top cell; and the inner nets XP, XN, RX, RT.
 set n 0
 foreach {name layer x y} [list \
-    GP   m4 [expr {$xGPd + 1.0}] [mid $tG_A] \
-    GN   m4 [expr {$xGNd - 1.0}] [mid $tG_A] \
-    SP   m4 [expr {$xL + 0.5}] [mid $tS_A] \
-    SN   m4 [expr {$xNe - 0.5}] [mid $tS_A] \
+    GP   m5 [expr {($xa0 + $xa1) / 2.0}] [expr {$hyA - 5.2}] \
+    GN   m4 $XC [mid $tX1] \
+    SP   m6 [expr {($xs0 + $xs1) / 2.0}] [expr {$hyA - 5.2}] \
+    SN   m7 [expr {($xn0 + $xn1) / 2.0}] [expr {$hyA - 5.2}] \
     TAIL m4 [xt 1] [mid $yTL] \
     DP   m4 [expr {$xDP + 1.0}] [expr {$hyA + [mid $o1]}] \
     DN   m4 [expr {$xDN - 1.0}] [expr {$hyA + [mid $o1]}] \

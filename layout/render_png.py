@@ -23,9 +23,26 @@ LAYERS = [
     ((50, 0), 0xe08020, 7, "Metal4"),
     ((67, 0), 0x808080, 8, "Metal5"),
 ]
+# the core's top metals (the source links), drawn over the rest
+CORE_LAYERS = LAYERS + [
+    ((126, 0), 0x006000, 12, "TopMetal1"),
+    ((134, 0), 0xa00000, 13, "TopMetal2"),
+]
+# the core's blocks, named on the picture (text, x, y in um; the layout script's floorplan)
+CORE_NOTES = [
+    ("cascodes", -9.3, 90.5),
+    ("pair", -9.3, 81.5),
+    ("replica", 20.5, 85.2),
+    ("buses", -9.3, 74.6),
+    ("pair", -9.3, 64.8),
+    ("cascodes", -9.3, 55.5),
+    ("ties", -9.3, 47.2),
+    ("tail", -9.3, 24.0),
+    ("ties", -9.3, 0.2),
+]
 
 
-def render(gds, png, width, layers, caption, text_size, margin, top_room):
+def render(gds, png, width, layers, caption, text_size, margin, top_room, notes=()):
     """Draw the top cell of gds with the given layers into png, width pixels wide, with a caption
     (caption(box) gives its text) margin um above the cell; the view has margin um of room on the
     left, right and bottom and top_room um above the cell for the caption."""
@@ -51,6 +68,8 @@ def render(gds, png, width, layers, caption, text_size, margin, top_room):
     # caption: what the picture is and what drew it
     text_layer = cv.layout().layer(63, 0)
     cv.cell.shapes(text_layer).insert(db.DText(caption(box), db.DTrans(box.left, box.top + margin)))
+    for text, x, y in notes:
+        cv.cell.shapes(text_layer).insert(db.DText(text, db.DTrans(x, y)))
     props = lay.LayerPropertiesNode()
     props.source = "63/0@1"
     props.name = "caption"
@@ -62,9 +81,9 @@ def render(gds, png, width, layers, caption, text_size, margin, top_room):
 
 
 def main(gds, png, width=1000):
-    render(gds, png, width, LAYERS,
-           lambda box: f"lna_core ({box.width():.1f} x {box.height():.1f} um), rendered by layout/render_png.py",
-           text_size=1.2, margin=1.0, top_room=4.0)
+    render(gds, png, width, CORE_LAYERS,
+           lambda box: f"lna_core {box.width():.1f} x {box.height():.1f} um: make layout-png",
+           text_size=1.2, margin=1.0, top_room=4.0, notes=CORE_NOTES)
 
 
 if __name__ == "__main__":
