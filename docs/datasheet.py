@@ -64,7 +64,7 @@ AGREE_OHM = 0.01
 F0 = rfpost.F_NF                       # 2.44 GHz
 N_CODES = 64
 MODEL_KEYS = ("corner", "codes", "gain_transistors_db", "gain_model_db", "gain_err_db", "worst_code", "iip3_dbm",
-              "p1db_dbm", "nf_model_db", "s11_model_db", "fm1_model", "igate_est_fm1", "rg_fm1",
+              "p1db_dbm", "nf_model_db", "s11_model_db", "fm1_model", "igate_est_fm1", "rg_fm1", "wiring_fm1",
               "nf_optimism_db", "model_code", "core_at_model_code", "params")
 MODEL_NULLABLE = ("p1db_dbm",)
 # The pins' kinds; the names and their meaning come from the header of spice/esker_wake.sp.
@@ -320,6 +320,7 @@ def collect(run, core_run):
     if not d["pd"]:
         raise Missing("spec/values.csv: row pd_current has no value")
     d["pd_tt"] = row_values(v, "pd_current_tt", ["tt"])["tt"]
+    d["logic_leakage"] = row_values(v, "logic_leakage", ["tt"])["tt"]
     d["faults"] = faults(d["report"], d["core"])
     d["pending"] = pending()
     return d
@@ -615,13 +616,21 @@ def write(d, out, label):
           f"Power-down current, EN low and IREF off, every supply (pd bench; stretch row pd_current at 85 C, "
           f"limit {lim['pd_current'].get('max')} uA):", ""]
     L += table(["corner", "current (uA)"], pd_rows)
+    L += ["", f"The pd bench runs sar_cal under d_cosim, so the logic's leakage is in none of these figures. "
+          f"Its estimate from the routed block's Liberty (flow bench, row logic_leakage, OpenSTA's report_power "
+          f"with no activity): {fmt(d['logic_leakage'])} uW from the slow Liberty at 1.08 V and 125 C, "
+          f"{fmt(d['logic_leakage'] / 1.08)} uA at 1.08 V; the kit has no fast hot Liberty of its standard "
+          "cells, so this is an estimate at another process and temperature than the pd bench's ff_hot."]
 
     L += ["", "## Noise", "",
           "The NF comes from .noise. The kit's PSP models set swigate = 1, so .noise includes each MOS's "
           "induced gate noise beside its channel noise; the noise bench measures its share (igate_share, of "
           "F-1) and adds no estimate on top. .noise leaves out the distributed gate resistance R/(12N^2), "
-          "since with rfmode = 0 the simulated gate is ideal, and substrate noise; the model carries the "
-          "first (rg_fm1). F-1 by block at 2.44 GHz (noise bench, each block's output noise over the source's "
+          "since with rfmode = 0 the simulated gate is ideal, the drawn core's RF wiring resistance from its "
+          "ports to the devices (the benches simulate the core extracted with capacitance only; the core's "
+          "drawn bench gives the resistances, rows r_gate, r_source, r_drain and r_tail), and substrate "
+          "noise; the model carries the first two (rg_fm1, and wiring_fm1 for the gate and source wiring; the "
+          "drain wiring sits in series with the cascodes' drains, a current source, and is left out). F-1 by block at 2.44 GHz (noise bench, each block's output noise over the source's "
           "at 290 K; the parts add up to F-1):", ""]
     blocks = [b for b, _ in rfpost.BLOCKS] + ["other"]
     nz = d["noise"]
@@ -638,9 +647,11 @@ def write(d, out, label):
           "pair's _igig terms, and fm1_igate, every device's), and the terms that .noise leaves out, from the "
           "model:", ""]
     L += table(["corner", "gate noise, model estimate (F-1)", "PSP, pair (F-1)", "PSP, all devices (F-1)",
-                "gate resistance R/(12N^2) (F-1)", "NF bench (dB)", "NF optimism (dB)", "NF with the omitted terms (dB)"],
+                "gate resistance R/(12N^2) (F-1)", "RF wiring, gate and source (F-1)", "NF bench (dB)",
+                "NF optimism (dB)", "NF with the omitted terms (dB)"],
                [[n, fmt(model[n]["igate_est_fm1"], 3), fmt(nz[n]["fm1_igate_pair"], 3), fmt(nz[n]["fm1_igate"], 3),
-                 fmt(model[n]["rg_fm1"], 3), fmt(nz[n]["nf_db"]), fmt(model[n]["nf_optimism_db"], 3),
+                 fmt(model[n]["rg_fm1"], 3), fmt(model[n]["wiring_fm1"], 3), fmt(nz[n]["nf_db"]),
+                 fmt(model[n]["nf_optimism_db"], 3),
                  fmt(nz[n]["nf_db"] + model[n]["nf_optimism_db"])] for n in names])
     worst_opt = max(names, key=lambda n: model[n]["nf_optimism_db"])
     L += ["", f"So the NF of the rows is optimistic by up to {fmt(model[worst_opt]['nf_optimism_db'], 3)} dB "

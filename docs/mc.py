@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Mismatch run of the bias trim with more samples than CI draws, and its report docs/mc.md.
 
-    python3 docs/mc.py [--samples N] [--corners tt,ss_cold] [--out build/mc] [--report docs/mc.md]
+    python3 docs/mc.py [--samples N] [--corners tt,ss_cold] [--out build/mc] [--report docs/mc.md] [--cores N]
 
-Runs `signoff sim signoff/esker_wake.toml trim --corner CORNERS --samples N -j CORES` (the trim bench:
+Runs `signoff sim signoff/esker_wake.toml trim --corner CORNERS --samples N -j CORES` (CORES: --cores, all by default) (the trim bench:
 sar_cal under d_cosim, both EN phases, the worse wake-up printed; signoff draws each sample's mismatch
 with its fixed seeds), then writes the report from the run's spec/values.csv: for each corner the worst
 and the sigma of the trim error, the codes reached, the untrimmed spread, and every sample whose trim
@@ -26,7 +26,7 @@ ROWS = {"bias_trimmed": "err", "bias_untrimmed": "untrimmed", "trim_code": "code
 
 def run(args):
     cmd = ["signoff", "sim", "signoff/esker_wake.toml", "trim", "--corner", args.corners,
-           "--samples", str(args.samples), "-j", str(os.cpu_count() or 1), "--out", args.out]
+           "--samples", str(args.samples), "-j", str(args.cores), "--out", args.out]
     print("running:", " ".join(cmd), flush=True)
     log = args.out + ".log"
     with open(log, "w") as fh:
@@ -104,6 +104,8 @@ def main():
     ap.add_argument("--corners", default="tt,ss_cold")
     ap.add_argument("--out", default="build/mc")
     ap.add_argument("--report", default="docs/mc.md")
+    ap.add_argument("--cores", type=int, default=os.cpu_count() or 1,
+                    help="cores for signoff sim (-j); all of them unless told, 2 while others share the machine")
     args = ap.parse_args()
     cmd = run(args)
     corners = args.corners.split(",")

@@ -155,6 +155,8 @@ def evaluate(p, temp_k, t_gains):
         "fm1_model": {k: float(v) for k, v in split.items()},
         "igate_est_fm1": float(split["igate"]),
         "rg_fm1": float(split_rg["gate_r"]),
+        "wiring_fm1": float(split_rg["wiring_gate"] + split_rg["wiring_source"]),
+        "wiring_split_fm1": {k: float(split_rg[k]) for k in ("wiring_gate", "wiring_source")},
         "re_zin_dm_model_ohm": float(zin.real),
         "re_zin_wt_ls_dm_ohm": float(2 * lna.re_zin_degenerated(cp["gm_s"], cp["cgg_f"], ls_eff)),
         "core_at_model_code": {k: float(v) for k, v in cp.items()},
@@ -164,7 +166,8 @@ def evaluate(p, temp_k, t_gains):
 def params_for_json(p):
     keys = ["cc_f", "cc_esr_ohm", "c_pin_f", "rb_ohm", "c_rb_f", "rsh_ohm", "c_tank_f", "buf_g_in_s",
             "buf_c_in_f", "lg_h", "lg_q", "deg_l_h", "deg_k", "deg_q", "load_l_h", "load_k", "load_q",
-            "gate_rsh_ohm_sq", "pair_w_m", "pair_fingers", "pair_l_m", "gate_r_ohm"]
+            "gate_rsh_ohm_sq", "pair_w_m", "pair_fingers", "pair_l_m", "gate_r_ohm",
+            "wiring_gate_ohm", "wiring_source_ohm", "wiring_drain_ohm"]
     out = {k: float(p[k]) for k in keys}
     out["buf_gain_mag"] = float(abs(p["buf_gain"]))
     out["buf_noise_nv_rthz"] = float(np.sqrt(p["buf_noise_v2"]) * 1e9)
@@ -206,6 +209,7 @@ def bench():
     p.update(fit.fit_core(logs["core"], temp_k))
     p.update(fit.pair_gate(os.path.join(ROOT, "build", "netlist", "lna_core.spice"),
                            os.path.join(KIT, "libs.tech", "ngspice", "models", "sg13g2_moslv_parm.lib")))
+    p.update(fit.wiring(os.path.join(ROOT, "build", "layout", "lna_core.gds")))
     res = evaluate(p, temp_k, fit.transistor_gains(logs["lna"]))
     res["corner"] = corner
     res["temp_k"] = temp_k
@@ -219,7 +223,7 @@ def bench():
                ("model_code", res["model_code"]), ("model_gain_db", res["model_gain_db"]),
                ("nf_model_db", res["nf_model_db"]), ("s11_model_db", res["s11_model_db"]),
                ("nf_optimism_db", res["nf_optimism_db"]), ("rg_fm1", res["rg_fm1"]),
-               ("igate_est_fm1", res["igate_est_fm1"])]
+               ("wiring_fm1", res["wiring_fm1"]), ("igate_est_fm1", res["igate_est_fm1"])]
     figures += [(f"fm1_model_{k}", v) for k, v in sorted(res["fm1_model"].items())]
     for name, val in figures:
         if not np.isfinite(val):
@@ -272,7 +276,10 @@ def report(run_root):
     print(f"  Re Zin,dm {res['re_zin_dm_model_ohm']:.1f} ohm (model) against wT (1+k)Ls x 2 = {res['re_zin_wt_ls_dm_ohm']:.1f} ohm (Zhou 3.2.3)")
     print(f"  IIP3 {res['iip3_dbm']:.1f} dBm, input 1 dB compression {res['p1db_dbm']:.1f} dBm (first order, Zhou 3.1.2)")
     print(f"  F-1 split: " + ", ".join(f"{k} {v:.3f}" for k, v in sorted(res['fm1_model'].items(), key=lambda kv: -kv[1])))
-    print(f"  left out of .noise: the gate's R/(12N^2), F-1 {res['rg_fm1']:.4f}, NF {res['nf_optimism_db']:+.3f} dB; substrate not modelled")
+    print(f"  left out of .noise: the gate's R/(12N^2), F-1 {res['rg_fm1']:.4f}, and the drawn RF wiring "
+          f"(gate {p['wiring_gate_ohm']:.3f}, source {p['wiring_source_ohm']:.3f} ohm a side; the drain's "
+          f"{p['wiring_drain_ohm']:.3f} ohm sits in series with a current source and is left out), "
+          f"F-1 {res['wiring_fm1']:.4f}: NF {res['nf_optimism_db']:+.3f} dB together; substrate not modelled")
     print("agreement with the transistors, gain at 2.44 GHz, code forced, HALF off:")
     print("    code  model dB  transistors dB  error dB")
     for c in list(REPORT_CODES) + [res["worst_code"]]:

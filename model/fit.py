@@ -15,6 +15,7 @@ hybrid-pi parameters (gm, Cgs, wT) from it for the equations that use them. Curr
 the core (the pair's channel noise and third-order current, the cascodes' noise) enter through the
 Norton transfer T of a current injected at the pair's drain XP (lna.core_t).
 """
+import os
 import re
 
 import numpy as np
@@ -251,6 +252,31 @@ def pair_gate(core_schematic, kit_parm):
     rsh = float(m.group(1))
     return {"gate_rsh_ohm_sq": rsh, "pair_w_m": w_total, "pair_fingers": fingers, "pair_l_m": l_gate,
             "gate_r_ohm": lna.gate_resistance(rsh, w_total, l_gate, fingers)}
+
+
+def wiring(gds):
+    """The drawn core's RF wiring resistance a side, port to the devices' terminals, the worse of P and N:
+    the drawn bench's effective figure (layout/drawn.py: current leaving in equal shares at every
+    finger), computed from the drawn metal and vias of the GDS. The model carries it; no bench does."""
+    import sys
+    here = os.path.dirname(os.path.abspath(__file__))
+    sys.path.insert(0, os.path.join(here, "..", "layout"))
+    try:
+        import drawn
+    finally:
+        sys.path.pop(0)
+    if not os.path.exists(gds):
+        raise FitError(f"{gds}: no drawn core (make layout-gds)")
+    try:
+        d = drawn.Drawn.read(gds)
+        out = {}
+        for key, nets, kind in (("wiring_gate_ohm", ("GP", "GN"), "gate"),
+                                ("wiring_source_ohm", ("SP", "SN"), "diff"),
+                                ("wiring_drain_ohm", ("DP", "DN"), "diff")):
+            out[key] = max(drawn.net_resistance(d, n, kind)["eff"] for n in nets)
+    except drawn.DrawnError as exc:
+        raise FitError(f"{gds}: {exc}") from None
+    return out
 
 
 # ---------------------------------------------------------------- the transistors' gains

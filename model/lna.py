@@ -304,7 +304,13 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
       cascodes   the cascodes' noise (channel and induced gate), from D to XP: +1 at D, -T at the ports;
       followers_mixer  the followers' and the mixer resistor's noise at the output;
       gate_r     (with_gate_r) the gate's distributed resistance R/(12 N^2) in series with G, which the
-                 kit's PSP leaves out at rfmode = 0 (Zhou 2.4).
+                 kit's PSP leaves out at rfmode = 0 (Zhou 2.4);
+      wiring_gate, wiring_source  (with_gate_r) the drawn core's RF wiring resistance from its ports to
+                 the devices (the drawn bench's effective figures), in series with G and with S: the
+                 benches' capacitance-only netlist leaves it out. Each is a noise voltage in series with
+                 the coil at that node, so a current v / Z across the coil. The drain wiring lies in series
+                 with the cascodes' drains, a current source: its noise reaches D only through their
+                 output conductance and drain capacitance, and the model leaves it out.
     The source is the 50 ohm half source at T0; every other resistor and device sits at temp_k.
     Returns F and the split of F - 1."""
     yy = half_circuit_y(w, i_t, p)
@@ -340,6 +346,8 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
     if with_gate_r:
         # the gate resistance's noise voltage in series with the coil: a current v / Z_lg across it
         split["gate_r"] = abs((z_out[GP0] - z_out[G]) / z_lg * a_f) ** 2 * kt * p["gate_r_ohm"] / n_src
+        split["wiring_gate"] = abs((z_out[GP0] - z_out[G]) / z_lg * a_f) ** 2 * kt * p["wiring_gate_ohm"] / n_src
+        split["wiring_source"] = abs(z_out[S] / z_deg * a_f) ** 2 * kt * p["wiring_source_ohm"] / n_src
     return 1.0 + sum(split.values()), split
 
 

@@ -21,10 +21,10 @@ C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CTN model=cap_cmim w=38.9e-6 l=38.9
 C {lab_pin.sym} 400 170 0 0 {name=l9 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 400 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {as CTP} 470 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RDAMP w=12e-6 l=2.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RDAMP w=12e-6 l=3.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l20 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 800 30 0 0 {name=l21 sig_type=std_logic lab=CB}
-T {R-C damping of the tail bypass, ~64 ohm (58 to 71 over the corners): keeps the CM degeneration resistive at RF (DR-5) and, below 0.5 GHz where the 60 pF turns capacitive, keeps the pair's -(wT/w)X under the gate bias's shunt, so Re Zin,cm > 0 from 10 MHz (DR-13). 32 ohm gave -27 to -40 ohm near 110 MHz (ff_cold), the edge is ~35 ohm; more R lowers the minimum near 3 GHz (the tail's own capacitance; 8.3 ohm at ss_cold)} 870 -40 0 0 0.2 0.2 {}
+T {R-C damping of the tail bypass, ~80 ohm (l 3.4u; 64 ohm, l 2.7u, left the CM kick into a 3 uH choke at 0.120 at ff_cold on the redrawn core, 80 ohm gives 0.045, cm bench): keeps the CM degeneration resistive at RF (DR-5) and, below 0.5 GHz where the 60 pF turns capacitive, keeps the pair's -(wT/w)X under the gate bias's shunt, so Re Zin,cm > 0 from 10 MHz (DR-13). 32 ohm gave -27 to -40 ohm near 110 MHz (ff_cold), the edge is ~35 ohm; more R lowers the minimum near 3 GHz (the tail's own capacitance; 8.3 ohm at ss_cold)} 870 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CTAIL model=cap_cmim w=81e-6 l=81e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l22 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 800 230 0 0 {name=l23 sig_type=std_logic lab=VSS}

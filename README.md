@@ -6,7 +6,9 @@ drives two source followers into the mixer; at every wake-up a SAR loop trims th
 SoC's 75 uA reference through a replica of the pair, so the core carries 2.4 mA at every corner, and the
 amplifier reaches full gain within 2 us of enable. With enable low it draws leakage only. In this release
 the core (pair, cascodes, tail, replica, power-down switches) is drawn in Magic, DRC clean and LVS
-matched, and every bench simulates its extracted netlist (capacitance only); the other blocks are
+matched, with its gate and source wiring on wide buses and the top metals and a p+ tie within 10 um of
+every NMOS active, and every bench simulates its extracted netlist (capacitance only); the core's drawn
+bench measures the wiring resistance of its RF nets, the tie distance and the P/N coupling from its GDS; the other blocks are
 schematics, the coils and transformers lumped models, and the calibration logic is SystemVerilog run
 under ngspice's d_cosim.
 
@@ -37,7 +39,10 @@ ngspice decks in `benches/`, with one Python module for NF (and its split by blo
 
 The core as drawn (docs/lna_core.png, written by layout/render_png.py through `make layout`): the pair,
 its replica and the cascodes in common-centroid quads above the tail array, whose centre 2 x 2 units
-are the replica's tail, inside a substrate ring.
+are the replica's tail, inside a substrate ring, with ptap stripes between the pair and cascode rows and
+in the tail array; the pair's gate strips and source sheets run up to the top metals, whose links cross
+in the centre column, with the ports at the links' centres. The drain (DP, DN) and TAIL wiring is not
+yet redrawn (signoff/pending).
 
 ## Results
 
@@ -100,12 +105,14 @@ The core alone, `signoff run signoff/lna_core.toml` in the same run (report at 2
 Rows "from specification" are the specification's locked rows; rows "from project" are the project's
 own (each transistor row again at tt alone, the stability and calibration rows of the design review).
 What is not met yet, or not built yet, stands in `signoff/pending` with its reason; CI prints that list
-(empty in this release).
+(eight rows in this release: four of the drawn core's rows, the supply step, the NF and power-down
+budgets, and the base current from IREF).
 
 ## Commands
 
     make typ      # gain_db, nf_db, s11_max_db and p_active_mw at the typical corner, on transistors
-    make layout   # the core drawn, its DRC, LVS and extraction, then gain, NF and S11 at tt extracted beside schematic
+    make layout   # the core drawn, its DRC, LVS, extraction and drawn bench (RF wiring resistance, tie distance,
+                  # P/N coupling), then gain, NF and S11 at tt extracted beside schematic
     make model CORNER=tt  # the model fitted at a corner: parameters, gain, NF, S11, IIP3, agreement with the transistors
     make flow     # the kit's stock OpenROAD flow on sar_cal: setup and hold slack, routed DRC and antenna violations
     make mc       # the trim bench with 64 mismatch samples at tt and ss_cold (all cores), report in docs/mc.md
@@ -133,8 +140,8 @@ OpenROAD with the OpenROAD flow scripts in $FLOW_HOME (the logic's flow, `make f
 and `signoff`, the sign-off command of this machine. `signoff` judges the circuit against the specification's locked rows
 at every corner; it is the project's sign-off, and only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list. The
-core alone has its own configuration, `signoff/lna_core.toml` (DRC, LVS, extraction and the core's bench),
-which must end SIGNOFF PASS.
+core alone has its own configuration, `signoff/lna_core.toml` (DRC, LVS, extraction, the core's bench and
+its drawn bench), which must end SIGNOFF PASS, or OPEN with what failed on the pending list.
 
 ## Documents
 

@@ -138,6 +138,65 @@ keep the release timing in silicon, where a tool may fold a latch's clear into i
 does); until the release, and from any illegal state, the search registers return to the hold with
 the code and trial pointer reset. Both benches give 0 with the fix, DONE still on the 10th CLK edge.
 
+**The trimmed current follows VDD after DONE (DR-18).** The supply_step bench (`signoff sim
+signoff/esker_wake.toml supply_step --corner tt --schematic --samples 0`) on the release's bias: code
+27, the core current 2.401 mA before the ramp, 2.624 mA 2 us after a +60 mV ramp and 2.181 mA after a
+-60 mV one: i_step_pct 9.29 %. Cause: the base current is (VDD - Vsg)/Rb of a PMOS diode over an rppd,
+so it moves with VDD while the code holds. Not fixed in this issue (signoff/pending): see attempt 1.
+
+**The base current from IREF, attempt 1 (not kept).** An OTA (NMOS pair 2u/8u, PMOS loads 32u/1u, a
+1u/10u tail at Vgs = EN) holds a node X at V(IREF) across Rb, three of Rref's rppd units from VDD, so
+the base is (2/3) IREF whatever VDD; a PMOS common-source second stage (40u/1u) feeds an NMOS diode
+(20u/4u) whose copies sink the current of Rb from X (the pass device) and the VPB diode's current; a
+0.6 pF MIM at the OTA's output is the dominant pole; idac6 re-set to I = u (175 + code + 1/2) with u
+about 0.37 uA (LSB 0.5 % of T). On the schematic, with the nominal devices: i_step_pct 0.79 to 1.29 %
+at five corners (codes 21 to 42 by the SAR search on op), no overshoot on a 1 % step of IREF, within 1 %
+of its final value 140 to 175 ns after EN. Three failures ended it:
+- The OTA first drove an NMOS pass gate directly; its output sits near VDD - 0.3 V, so the output
+  device went into triode and X missed V(IREF) by 39 mV at ff_hot. Fix: the PMOS second stage, whose
+  input range is referred to VDD like the OTA's output.
+- The pd bench at ff_hot rose from 1.92 to 2.22 uA, over the locked 2 uA: the kit's long NMOS has a low
+  threshold (20u/4u leaks 136 to 145 nA at Vgs = 0 and 1.26 V on its drain at ff_hot), and both the
+  pass device and its copy sit under VDD in power-down. A pull-down of their gates alone did not help
+  (the leakage came back through the diode). A source switch (4u/0.5u, gate EN) under the pass device
+  and its copy gave 1.963 uA.
+- With that switch the trim failed: 8 mismatch samples at tt and ss_cold (`signoff sim
+  signoff/esker_wake.toml trim --corner tt,ss_cold --samples 8 --schematic`) gave trimmed errors of 4.2
+  to 8.3 % (11 of 16 over 5 %) and codes 44 to 63, and the nominal wake transient ended at codes 31 to
+  54 where the search on op gave 21 to 42. Read in the wake transient at tt (code 45, 2.561 mA): the
+  core current swings from 2.537 to 2.408 to 2.551 mA between 0.4 and 0.6 us while VPB and VTAIL hold
+  still, and X sits 8.4 mV above V(IREF) (the OTA's systematic offset, 3.4 % of the 250 mV across Rb);
+  at the first trial the comparator kept bit 5 with REP 12.7 mV below IREF. The cause is not found:
+  the VBG branch's settling under the new base, and the source switch, are the suspects.
+The release's bias stays in the design; the supply_step row and the rest of the section stay on the
+pending list.
+
+## Power-down
+
+**Where the 1.92 uA at ff_hot goes (DR-24).** The pd bench's deck at ff_hot (`signoff sim
+signoff/esker_wake.toml pd --corner ff_hot`, the release's extracted core) rerun with a 0 V source in
+each block's VDD pin: VDDLNA 1.508 uA, cal_comparator 0.301 uA, bias_mirror 0.052 uA, each sf_buffer
+0.024 uA, idac6 0.011 uA, the core's own VDD pin 0.002 uA. VDDLNA's current runs through the cascodes
+(gates at VDD), the pair (gates pulled to 0 V) and the tail (VTAIL pulled to 0 V): TAIL settles at 13
+mV, where a tail finger (5u/1u) carries 11.6 nA (PSP's ids), 1.5 uA over the 128 core fingers; the
+pair, at min. length with VDD on its drains, leaks that much at Vgs = -13 mV. The comparator's share is
+the replica's stack fed through Rrep.
+
+**Cascode gates off in power-down: 0.74 uA (not drawn yet).** With the cascodes' and the replica
+cascode's gates on a node VCG, switched to VDD by a PMOS (20u/0.13u, gate ENB) and to VSS by an NMOS
+(1u/0.13u, gate ENB), the stack is three devices off and the pd bench gives 0.743 uA at ff_hot (the
+schematic core: the netlist edited in the run folder of `signoff sim ... pd --corner ff_hot
+--schematic`). VCG is a virtual ground for the differential signal (the two cascodes' gate currents
+cancel), so gain (18.76 dB) and NF (2.718 dB) at tt did not move on the schematic core, and CM
+rejection went from 42.0 to 41.3 dB (ac, noise, cm benches, the same netlist edit). It needs the core's
+schematic and layout changed (the switches beside the EN inverter, VCG in place of VDD on the
+cascode gate buses); not done in this issue (signoff/pending).
+
+**The logic's leakage.** The flow bench's report_power on the routed sar_cal: 0.116 uW from the slow
+Liberty (1.08 V, 125 C), 0.108 uA at 1.08 V; 0.027 uW from the typical one (1.20 V, 25 C). The kit has
+no fast hot Liberty of its standard cells, so the figure beside the pd bench's is the slow one at 125 C
+(`make flow`).
+
 ## Benches
 
 **The SAR search on `op` lost its state.** Cause: every `op` makes a new plot, and vectors made with `let`
@@ -257,6 +316,93 @@ GP and GN), so the row's limit is 1 fF, and the planted strap fails it at all th
 .mag references generated device cells that were never saved; `gds write` then stopped with an I/O
 error and left an empty GDS. Fix: the script writes the GDS only, never a .mag.
 
+### The RF-grade redraw (review DR-17, DR-19, DR-22, DR-26)
+
+Figures from `build/venv/bin/python layout/drawn.py build/layout/lna_core.gds
+build/extracted/lna_core.spice` (the drawn bench) on the GDS named, the release's GDS (commit 0a6fa1d)
+against this redraw, and the noise bench at tt (`signoff sim signoff/esker_wake.toml noise ac s11
+--corner tt --samples 0`) with the extracted core.
+
+**The release's RF wiring was 8 to 13 ohm, far above the review's lower bound.** The review counted 3.6
+ohm (gate) and 2.6 ohm (source) with every device terminal tied; the drawn bench's tied bound gives 3.40
+and 2.49 ohm, and its effective figure (current leaving in equal shares at every finger) 12.9 ohm
+(gate) and 11.8 ohm (source). Cause: single via4 cuts at the metal5 jumps of the crossovers carry half a
+side's current (4.5 ohm of GP's effective figure, 9.0 of GN's), and 0.8 um metal4 buses with the port at
+one end. Fix: each pair segment has a gate strip of metal1 to metal5 along its near edge with via
+arrays at every layer, three-cut stacks on the far gate bar, source sheets of metal2 to metal5 over the
+fingers with a ten-cut via1 column on every source stripe, the source links on TopMetal1 (SP) and
+TopMetal2 (SN) with TopVia arrays, 2 to 3 um metal5 jumps with via4 arrays, and the ports at the links'
+centres: r_gate 0.615 ohm (GN; GP 0.557), r_source 0.164 ohm (SN; SP 0.143).
+
+**r_gate still misses 0.5 ohm.** Doubling the gate strip's via1 rows left 0.13 ohm in via1, since the
+far bar's single-cut links carry part of the current; three-cut stacks there took GP from 0.684 to 0.557
+ohm. What is left on GN is the crossover: its via4 arrays (0.23 ohm) and metal4 and metal5 (about 0.18
+ohm). Not fixed in this issue (signoff/pending).
+
+**r_drain (9.6 ohm) and r_tail (4.2 ohm) were not redrawn.** The drawn bench's split of DP: via4 4.50
+ohm (one cut where each cascode drain line meets the metal5 spine), metal5 1.69 (the 0.6 um spine over
+48 um), via3 1.13 (one cut a riser), metal4 1.18; of TAIL: via3 2.31 and metal3 0.97 (single-cut
+risers). The fix is the gate's and source's: via arrays at the spine junctions and on the risers, and the
+spines on a top metal. Not done in this issue (signoff/pending).
+
+**Gate-to-source wiring capacitance doubled with the source sheets.** A source sheet over the fingers
+0.32 um from the gate strip raised GP-SP from 23 to 53 fF, and GP's total wiring capacitance from 58.6
+to 103.2 fF. Pulling the strip's metal4 and metal5 back by 1.15 um gave 52.7 fF only: most of it is the
+metal3 gate links 0.25 um from the sheet's metal3. S11 at tt moved from -18.1 to -15.6 dB (still met);
+wider slots in the sheets are the next step.
+
+**XP grew instead of shrinking (DR-26).** The long metal5 link between the halves became short
+metal3 and metal4 in the gaps beside the replica, but XP's wiring went from 123.9 to 136.7 fF (XN 124.0
+to 136.9): XP-SP rose from 63 to 70 fF, since the source sheets' metal2 crosses the drain stripes, and
+XP-GP from 15.7 to 18.8 fF. The cascodes' share of F-1 at tt stayed at 0.236 (0.23 before), and NF at tt
+rose from 2.912 to 2.994 dB with the larger input and XP capacitance, so the row nf_budget (2.8 dB)
+is missed (signoff/pending). The wiring resistance that the redraw removed is not in that figure (the
+benches keep capacitance only); the model counts it.
+
+**DN-VTAIL 4.9 fF against DP-VTAIL 0.03 fF.** Cause: DN's line in half B ran 0.36 um above the VTAIL
+line in channel D (moving the VTAIL vertical changed 0.1 fF). Fix: half B 2 um higher; 0.91 fF.
+
+**DP-VDD 15.9 fF against DN-VDD 9.4 fF.** Cause: DP ran beside the VDD bus across half B while DN sat a
+track further away, and the bus stopped short of DN's spine. Fix: half B's outer channel reordered to
+DP, VDD, DN and the bus run equally far past both spines. The largest P/N difference is now SN-VSS 7.90
+fF against SP-VSS 6.00 fF (pn_coupling 1.90 fF, limit 1), its cause not found in this issue
+(signoff/pending).
+
+**Ties 21 um away (DR-19).** Cause: the release had a ring and one stripe in channel D only. Fix: 0.6 um
+ptap stripes from ring to ring in channel A (half A), channel C (half B) and after tail rows 1 and 3;
+tie_distance 7.35 um (was 20.95; 558 um2 of active lay beyond 15 um, now none beyond 10 um).
+
+**A port label landed on space.** Cause: the label loop read `xs0`, which the ties section had reused
+under the same name. Fix: the ties use `xt0` and `xt1`.
+
+**The planted supply strap no longer shows.** A VSS strap of TopMetal2 over half A's gate strip adds
+0.49 fF to GP-VSS and 0.83 fF to SP-VSS over the new buses, inside the P/N difference the core already
+has. Fix: the planted layout fault is now a ptap stripe left out (tests/faults/tie_stripe_dropped.patch):
+tie_distance 18.8 um with it, caught by the row tie_distance.
+
+**The CM kick into a choke rang longer on the redrawn core.** The sign-off run before the fix (`signoff
+run signoff/esker_wake.toml`, this issue) gave cm_kick 0.120 at ff_cold (limit 0.1; the release had
+0.082 there): the ringing left 200 to 250 ns after a CM kick with the 3 uH CM termination. Cause: the
+redraw's wiring capacitance at GP, SP and XP moved the CM network, which was already within 20 % of the
+row. Fix: the tail bypass's damping resistor from about 64 to about 80 ohm (rppd l 2.7 to 3.4 um):
+cm_kick 0.045 at ff_cold, 0.013 to 0.029 elsewhere, Re Zin,cm at least 6.4 ohm (ss_cold, was 7.5) and CM
+rejection at least 37.9 dB (`signoff sim signoff/esker_wake.toml cm --corner
+ff_cold,ss_cold,tt,ff_hot,ss_hot --samples 0`).
+
+### The drawn bench (layout/drawn.py)
+
+**Cell centres as equipotential ends.** The first network put the port's and the tied terminals'
+potential at their cells' centres, adding half a cell at each end: 7.48 squares for a 7.30-square test
+line (+2.5 %). The known-answer tests caught it; fix: those nodes' potential sits at their edges.
+
+**One grid for every layer was too slow.** A grid shared by all layers gave 300k nodes on the stacked
+buses: 99 s and 3.1 GB. Fix: a grid a layer, linked at the vias: 7 s and 0.4 GB, the same figures
+within 0.1 %.
+
+**gate_cap_mismatch missed the asymmetry (DR-22).** It passed at 0.17 fF while DP-VDD and DN-VDD
+differed by 6.44 fF and GP-SP and GN-SN by 1.09 fF. Cause: it compared only the two gates' input
+capacitance. Fix: the row pn_coupling over every P/N pair and every other net.
+
 ## Model
 
 Figures from `make model CORNER=NAME` (`signoff sim signoff/esker_wake.toml model noise s11 --corner NAME
@@ -287,6 +433,15 @@ gamma, gg = w^2 Cgs^2/(5 gm), correlation 0.395 j, sections 2.6 and 2.7) gives 0
 the noise bench measures the pair's induced gate noise (its _igig terms) at 0.021. Not fixed: the
 model keeps the thesis's estimate, as the specification asks, and its NF is higher than the bench's
 by about this term (2.65 against 2.30 dB at ss_cold). The datasheet gives both.
+
+**The drain wiring counted as noise in series with the load.** The model's first count of the drawn
+core's wiring put the drain's 9.6 ohm in series with the load coil: wiring_fm1 0.46 to 0.90 and the
+"NF optimism" 1.0 to 1.3 dB at the five corners (model bench in the sign-off run of this issue). Cause:
+the drain wiring lies between the cascodes' drains, a current source, and the port DP; a noise voltage
+in series with a current source changes no current, so it reaches DP only through the cascodes' output
+conductance and drain capacitance. Fix: the model counts the gate and the source wiring (a noise voltage
+in series with the gate coil and with the degeneration coil) and leaves the drain's out: wiring_fm1
+0.0144 and NF optimism 0.036 dB at tt (`signoff sim signoff/esker_wake.toml model --corner tt --samples 0`).
 
 ## OpenROAD flow of sar_cal
 

@@ -23,3 +23,27 @@ the sign-off run named in the README's table of results (every row on the extrac
 | DR-14 sar_cal missed its reset in a four-state or randomly initialised simulation | synchroniser also as level-cleared latches beside the flops; states outside the legal ones return to the hold | rows rtl_reset and rtl_reset_failures (Icarus reset test, bench rtl_reset); row rtl_failures (Verilator bench, random initialisation also without +clocked_start); planted fault sar_reset_dropped | guarded; the architecture's "two-flop synchroniser" now has a latch copy beside it (design notes, Calibration) |
 | DR-15 noise bench's premise on induced gate noise | the noise bench says .noise includes PSP's induced gate noise; F-1 split by block and the induced-gate share printed; the model estimates the gate-noise term from the channel-noise model (Zhou, sections 2.6 and 2.7) as a check, never added to the bench's NF | noise bench figures fm1_* and igate_share (printed, no row); model bench figures igate_est_fm1, rg_fm1 and nf_optimism_db (printed, no row); rows nf and nf_tt | split and check printed; the thesis's estimate is about eight times PSP's for the pair (design notes, Model) |
 | DR-16 the user's view | make test streams the sign-off; a bad CORNER refused before any build; the wake PNG marks each wake-up's +-3 % band and t_settle and names the wake-up of the printed figure; .ci/run installs python3-venv only where venv fails and prints what apt installed; the rppd vmax warning read in the model's source (design notes, Tools) | by reading the output of each command on a fresh clone (closing note of this issue) | read on a fresh clone |
+
+## Review of the release (DR-17 to DR-25) and of the plan (DR-26 to DR-30)
+
+Each finding with what this project changed for it, the row or test that guards it, and its status
+after the sign-off runs named in the README's table of results (both configurations, `signoff run
+signoff/lna_core.toml` and `signoff run signoff/esker_wake.toml`). "Pending" means the row runs in those
+runs, is not met, and stands in signoff/pending with its figure and reason.
+
+| finding | what it changed | guarded by | status |
+|---|---|---|---|
+| DR-17 the drawn core's RF wiring resistance in no figure | gate strips and source sheets with via arrays up to TopMetal1/TopMetal2, ports at the links' centres; the model counts the wiring (wiring_fm1) and the datasheet's list of what .noise leaves out names it | drawn bench (layout/drawn.py, known-answer tests in tests/test_drawn.py): rows r_gate, r_source, r_drain, r_tail on the core alone; model bench figure wiring_fm1 | r_source met; r_gate, r_drain, r_tail pending (the drain and TAIL wiring not redrawn yet) |
+| DR-18 the trimmed bias holds only at the supply where it was trimmed | a base current from IREF was tried and not kept (it broke the calibration; design notes, Calibration) | bench supply_step, row supply_step (five corners) | pending: 9.29 % at tt with the release's bias |
+| DR-19 much of the pair far from a substrate tie | ptap stripes in channels A and C and in the tail array; the script's comments say what is drawn | drawn bench, row tie_distance (<= 10 um); planted layout fault tie_stripe_dropped (a stripe left out), caught by tie_distance | guarded |
+| DR-20 the datasheet's linearity is the pair's, not the outputs' | not in this issue: the followers' bias belongs to the issue that draws them, the two-tone bench to the modes' issue | none yet | open (later issues) |
+| DR-21 the model counts the pair's induced gate noise twice | not in this issue (the modes' issue) | none yet | open (later issue) |
+| DR-22 the symmetry row's limit chosen to catch the planted slip | VTAIL line and the outer channel's VDD bus re-routed so DP and DN see the same neighbours; gate_cap_mismatch replaced; the planted fault is now one that a row a designer cares about catches (DR-19's) | drawn bench, row pn_coupling (<= 1 fF, limit argued in signoff/lna_core.toml from the CM-to-DM conversion) | pending: 1.90 fF (SN-VSS against SP-VSS) |
+| DR-23 the trim range nearly used up at ss_cold | comes with DR-18's base current: not built | row trim_code (2..61, unchanged); make mc | pending with DR-18 (signoff/pending, bias_from_iref) |
+| DR-24 the power-down row's margin and the logic left out | leakage found device by device (design notes, Power-down); the logic's leakage from its Liberty printed by the flow bench and given in the datasheet beside the pd figure | rows pd_current (stretch), pd_budget (<= 1 uA at ff_hot), logic_leakage (reported) | pd_budget pending (1.92 uA); the fix (cascode gates off in power-down, 0.74 uA on the schematic) not drawn yet |
+| DR-25 a new user's small frictions | not in this issue (the issue that draws the calibration path) | none yet | open (later issue) |
+| DR-26 the NF budget could not be met by its split | row nf_budget at tt; what each layout change moved is in the design notes | row nf_budget (<= 2.8 dB, tt) | pending: 2.994 dB (XP and input wiring capacitance rose with the wide buses) |
+| DR-27 the cold-start budget tighter than the design | the cold start stays as signed off | rows wake_time, wake_time_tt, wake_done (both EN phases) | guarded |
+| DR-28 a base current from IREF collides with the comparator and the range bench | the tried base copy held IREF's node at VDD - IREF Rref (an OTA input only on it); the RANGE bench belongs to the modes' issue | rows bias_trimmed and trim_code with the release's bias | guarded for the release's bias; the IREF copy is pending with DR-18 |
+| DR-29 one tracking decision cannot give +-1 LSB in 0.3 us | not in this issue (the modes' issue) | none yet | open (later issue) |
+| DR-30 the warm start had no defined reset | not in this issue (the modes' issue) | none yet | open (later issue) |
