@@ -334,6 +334,15 @@ fingers with a ten-cut via1 column on every source stripe, the source links on T
 TopMetal2 (SN) with TopVia arrays, 2 to 3 um metal5 jumps with via4 arrays, and the ports at the links'
 centres: r_gate 0.615 ohm (GN; GP 0.557), r_source 0.164 ohm (SN; SP 0.143).
 
+**The wiring's cost in NF, as the review measured it.** The noise bench with the drawn bench's effective
+figures put into the top as lumped resistors (0.615 ohm between each gate coil and GP/GN, 0.164 ohm
+between SP/SN and the degeneration transformer; the deck of `signoff sim signoff/esker_wake.toml noise
+--corner tt,ss_hot --samples 0` edited in its run folder, commit 60e204b's core): NF 3.053 dB at tt
+against 2.991 dB capacitance-only, 3.893 dB at ss_hot against 3.826 dB (+0.06 and +0.07 dB). The release's
+lower bounds (3.6 and 2.6 ohm) had moved them from 2.91 to 3.34 dB and from 3.73 to 4.21 dB. The model's
+count (wiring_fm1, gate and source) gives +0.03 dB with the gate's R/(12N^2): it sees only the
+resistors' own noise, while the lumped resistors in the bench also load the input match.
+
 **r_gate still misses 0.5 ohm.** Doubling the gate strip's via1 rows left 0.13 ohm in via1, since the
 far bar's single-cut links carry part of the current; three-cut stacks there took GP from 0.684 to 0.557
 ohm. What is left on GN is the crossover: its via4 arrays (0.23 ohm) and metal4 and metal5 (about 0.18
