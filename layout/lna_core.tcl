@@ -144,6 +144,20 @@ set xVT  [expr {2*$XC - $xVDD}]   ;# 47.66: VDD and VTAIL 2.4 um from the spines
 
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 
+# a pair's drain riser on stripe x: drain strap, channel A line, and the source strap of the cascode
+# segment above it (cx0, cnf fingers) where the stripe lies under that segment
+proc drain_riser {x cx0 cnf} {
+    V via2 $x [Y 5.59] 0.2 0.61
+    V via2 $x [Y 8.0] 0.2 0.4
+    set cx1 [expr {$cx0 + 0.3 + $cnf * $::PP}]
+    if {$x > $cx0 && $x < $cx1} {
+        V via2 $x [Y [expr {$::yC + 1.4}]] 0.2 0.61
+        VW 3 $x [Y 5.19] [Y [expr {$::yC + 1.8}]]
+    } else {
+        VW 3 $x [Y 5.19] [Y 8.4]
+    }
+}
+
 # ---------------------------------------------------------------- one pair segment
 # nf fingers at x0; stripes k even are sources, k odd drains (fewer drain stripes: less capacitance at
 # XP). Both ends of every gate finger are contacted (topc, botc) and tied by a metal1 bar each side.
@@ -191,16 +205,7 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf {rf 0}} {
                 set yb [expr {$::HS > 0 ? [lindex $sTrack 0] : [lindex $sTrack 1]}]
                 VW 3 $x [Y 1.8] $yb
                 V via3 $x [mid $sTrack] 0.2 0.2
-                # drain riser: drain strap, channel A line, and the cascode's source strap above it
-                V via2 $x [Y 5.59] 0.2 0.61
-                V via2 $x [Y 8.0] 0.2 0.4
-                set cx1 [expr {$cx0 + 0.3 + $cnf * $::PP}]
-                if {$x > $cx0 && $x < $cx1} {
-                    V via2 $x [Y [expr {$::yC + 1.4}]] 0.2 0.61
-                    VW 3 $x [Y 5.19] [Y [expr {$::yC + 1.8}]]
-                } else {
-                    VW 3 $x [Y 5.19] [Y 8.4]
-                }
+                drain_riser $x $cx0 $cnf
             }
         }
     }
@@ -258,16 +263,7 @@ proc pair_rf {x0 nf cx0 cnf} {
             }
         }
         if {$k % 4 == 2} {
-            # drain riser: drain strap, channel A line, and the cascode's source strap above it
-            V via2 $x [Y 5.59] 0.2 0.61
-            V via2 $x [Y 8.0] 0.2 0.4
-            set cx1 [expr {$cx0 + 0.3 + $cnf * $::PP}]
-            if {$x > $cx0 && $x < $cx1} {
-                V via2 $x [Y [expr {$::yC + 1.4}]] 0.2 0.61
-                VW 3 $x [Y 5.19] [Y [expr {$::yC + 1.8}]]
-            } else {
-                VW 3 $x [Y 5.19] [Y 8.4]
-            }
+            drain_riser $x $cx0 $cnf
         }
     }
 }

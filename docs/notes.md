@@ -340,8 +340,8 @@ between SP/SN and the degeneration transformer; the deck of `signoff sim signoff
 --corner tt,ss_hot --samples 0` edited in its run folder, commit 60e204b's core): NF 3.053 dB at tt
 against 2.991 dB capacitance-only, 3.893 dB at ss_hot against 3.826 dB (+0.06 and +0.07 dB). The release's
 lower bounds (3.6 and 2.6 ohm) had moved them from 2.91 to 3.34 dB and from 3.73 to 4.21 dB. The model's
-count (wiring_fm1, gate and source) gives +0.03 dB with the gate's R/(12N^2): it sees only the
-resistors' own noise, while the lumped resistors in the bench also load the input match.
+count (wiring_fm1, gate and source) gives +0.036 dB at tt with the gate's R/(12N^2), about half the
+bench's +0.062 dB; where the other half comes from is not worked out in this issue.
 
 **r_gate still misses 0.5 ohm.** Doubling the gate strip's via1 rows left 0.13 ohm in via1, since the
 far bar's single-cut links carry part of the current; three-cut stacks there took GP from 0.684 to 0.557
