@@ -525,10 +525,9 @@ def spice_number(text):
     return float(found.group(1)) * _SUFFIX.get(found.group(2) or "", 1.0)
 
 
-def read_caps(path, cell="lna_core"):
-    """Capacitance (F) between each pair of nets: {frozenset({a, b}): C}, names upper case, the grounds
-    (VSS, substrate) as VSS. Reads the subcircuit `cell` if the file has one, else the top level;
-    capacitors between the same two nets add up."""
+def cell_lines(path, cell="lna_core"):
+    """The element lines of the subcircuit `cell` (the top level if the file has no such subcircuit), each
+    as its list of words, continuation lines joined and nested subcircuits left out."""
     try:
         with open(path) as f:
             text = f.read()
@@ -543,7 +542,6 @@ def read_caps(path, cell="lna_core"):
     has_cell = any(re.match(rf"\.subckt\s+{re.escape(cell)}\s", ln.strip(), re.I) for ln in lines)
     inside = not has_cell
     depth = 0
-    caps = {}
     for line in lines:
         words = line.split()
         if not words:
@@ -561,7 +559,17 @@ def read_caps(path, cell="lna_core"):
             elif has_cell and inside:
                 inside = False
             continue
-        if not inside or depth or not head.startswith("c") or len(words) < 4:
+        if inside and not depth:
+            yield words
+
+
+def read_caps(path, cell="lna_core"):
+    """Capacitance (F) between each pair of nets: {frozenset({a, b}): C}, names upper case, the grounds
+    (VSS, substrate) as VSS. Reads the subcircuit `cell` if the file has one, else the top level;
+    capacitors between the same two nets add up."""
+    caps = {}
+    for words in cell_lines(path, cell):
+        if not words[0].lower().startswith("c") or len(words) < 4:
             continue
         nets = []
         for w in words[1:3]:
@@ -578,7 +586,7 @@ def read_caps(path, cell="lna_core"):
                 value = spice_number(w)
                 break
         if value is None:
-            raise DrawnError(f"capacitor without a value: {line}")
+            raise DrawnError(f"capacitor without a value: {' '.join(words)}")
         if nets[0] == nets[1]:
             continue
         key = frozenset(nets)
@@ -591,20 +599,11 @@ def read_caps(path, cell="lna_core"):
 def device_terminals(path, net, kind, cell="lna_core"):
     """How many MOS gates (kind "gate") or drain and source sides (kind "diff") of the extracted netlist's
     subcircuit `cell` sit on `net`: the count that the GDS's fingers should equal."""
-    count, inside = 0, False
-    with open(path) as f:
-        for line in f:
-            words = line.split()
-            if not words:
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                inside = words[1].lower() == cell.lower()
-            elif head == ".ends":
-                inside = False
-            elif inside and head[0] in "xm" and len(words) > 5 and "mos" in words[5].lower():
-                d, g, src = (w.upper() for w in words[1:4])
-                count += (g == net) if kind == "gate" else (d == net) + (src == net)
+    count = 0
+    for words in cell_lines(path, cell):
+        if words[0][0].lower() in "xm" and len(words) > 5 and "mos" in words[5].lower():
+            d, g, src = (w.upper() for w in words[1:4])
+            count += (g == net) if kind == "gate" else (d == net) + (src == net)
     return count
 
 
