@@ -58,10 +58,16 @@ $(VENV)/.done: requirements.txt
 inputs: netlist venv cosim layout-gds
 .PHONY: inputs layout mc
 
-# The typical corner's four figures, each from its own bench (signoff sim), as `name = value`.
+# The typical corner's four figures, each from its own bench (signoff sim), as `name = value`, printed
+# whatever the rows say; then each row that missed at tt, by name. signoff sim exits 1 when a row misses:
+# that alone is not a failure of make typ, but a missing figure, or an exit with no missed row (a crash, a
+# bench that did not run), is.
 typ: inputs
-	@signoff sim $(CONFIG) ac noise s11 power --corner tt --samples 0 --out build/typ >build/typ.log 2>&1 || { tail -30 build/typ.log; exit 1; }
-	@python3 benches/figures.py build/typ.log gain_db nf_db s11_max_db p_active_mw
+	@signoff sim $(CONFIG) ac noise s11 power --corner tt --samples 0 --out build/typ >build/typ.log 2>&1; rc=$$?; \
+	  python3 benches/figures.py build/typ.log gain_db nf_db s11_max_db p_active_mw || { tail -30 build/typ.log; exit 1; }; \
+	  missed=$$(grep -E '^row [^ ,]+, missed' build/typ.log); \
+	  if [ -n "$$missed" ]; then echo "rows missed at tt (signoff/pending says why):"; echo "$$missed" | sed 's/^/  /'; \
+	  elif [ $$rc -ne 0 ]; then tail -30 build/typ.log; exit 1; fi
 
 wake: inputs
 	@signoff sim $(CONFIG) wake --corner $(CORNER) --out build/wake-$(CORNER) >build/wake-$(CORNER).log 2>&1 || { tail -30 build/wake-$(CORNER).log; exit 1; }
