@@ -12,6 +12,14 @@ Prints `name = number` lines, each the worse of the P and the N side:
       Beside it, r_*_tied_ohm (every terminal tied together: the lower bound that the review quotes) and
       r_*_max_ohm (the worst single terminal, all the current into it); tied <= effective <= max.
       Within a terminal the current leaves its contacts in equal shares.
+  r_gate_pn_pct
+      |r(GP) - r(GN)| / the smaller of the two, in %: the two sides' gate wiring (review DR-32); each
+      side's figures stand on its own echo line, as do the source's.
+  i_cut_max_ma
+      The largest DC current through one via cut (Via1 to TopVia2) of DP, DN or TAIL, with the bias
+      current (1.2 mA into each of DP and DN, 2.4 mA into TAIL: the calibrated core current) leaving in
+      the same equal shares at every finger as the effective resistance; the echo lines name each net's
+      worst cut, its layer and place (review DR-36).
   tie_distance_um
       The largest distance from any point of any NMOS active (Activ outside NWell and outside pSD: the
       channels and the source/drain areas) to its nearest p+ tie (Activ under pSD outside NWell, with a
@@ -78,6 +86,10 @@ REQUIRED = [ACTIV, GATPOLY, CONT, PSD] + [m[1] for m in METALS[:2]] + [VIAS[0][1
 MAX_CELL_UM = 0.2                 # longest side of a wiring cell
 PORT_HALF_UM = 0.5                # the port: labelled metal within this distance of the label
 TIE_STEP_UM = 0.05                # raster step of the tie distance
+
+# DC current into the nets that carry the core's bias, mA: I_T = 32 x IREF = 2.4 mA through the tail,
+# half of it through each side (architecture, "Signal path and calibration loop")
+DC_MA = {"DP": 1.2, "DN": 1.2, "TAIL": 2.4}
 
 # figure name, P port, N port, terminal kind
 RESISTANCES = [
@@ -283,7 +295,10 @@ def net_resistance(drawn, name, kind):
     """Wiring resistance of the net labelled `name` from its port to its device terminals.
 
     Returns a dict: eff (equal shares at every terminal), tied (every terminal tied), max (worst single
-    terminal), terminals (count), fingers (sum of weights), nodes (network size)."""
+    terminal), terminals (count), fingers (sum of weights), nodes (network size), parts (the effective
+    figure's share of each layer and via), cut_max (the largest current through one via cut, as a
+    fraction of the port's current with equal shares), cut_where (that cut's via name and centre in um,
+    None without cuts) and cuts (how many)."""
     midx, point, metals, vias, contacts = net_shapes(drawn, name)
     terms = terminals(drawn, contacts, kind)
     if not terms:
@@ -326,10 +341,12 @@ def net_resistance(drawn, name, kind):
     links = []
     parts = [m[0] for m in METALS] + [v[0] for v in VIAS]
 
-    def link(a, b, k, ha, hb, part, metal=True):
+    cut_at = []     # each via cut's (name, centre in um), by its index in the links' cut column
+
+    def link(a, b, k, ha, hb, part, metal=True, cut=-1):
         n = len(a)
         links.append((a, b, k, np.broadcast_to(ha, (n,)), np.broadcast_to(hb, (n,)),
-                      np.full(n, parts.index(part)), np.full(n, metal)))
+                      np.full(n, parts.index(part)), np.full(n, metal), np.full(n, cut)))
 
     for mi, idx in ids.items():
         rs = METALS[mi][2]
@@ -367,8 +384,11 @@ def net_resistance(drawn, name, kind):
             if not ok.any():
                 raise DrawnError(f"{vname} cut at {poly.bbox()} of net {name} lies outside its metals")
             cell_area = dy[j0:j1, None] * dx[None, i0:i1]
-            link(lo[ok], hi[ok], cell_area[ok] / (rpv * cut), 0.0, 0.0, vname, metal=False)
-    a, b, kc, ha, hb, kind_of, is_metal = (np.concatenate(c) for c in zip(*links))
+            centre = poly.bbox().center()
+            cut_at.append((vname, (centre.x * dbu, centre.y * dbu)))
+            link(lo[ok], hi[ok], cell_area[ok] / (rpv * cut), 0.0, 0.0, vname, metal=False,
+                 cut=len(cut_at) - 1)
+    a, b, kc, ha, hb, kind_of, is_metal, cut_of = (np.concatenate(c) for c in zip(*links))
 
     def conductance(ideal):
         """Each link's conductance, an ideal (equipotential) cell contributing no length of its own:
@@ -450,6 +470,14 @@ def net_resistance(drawn, name, kind):
         watts = float(power[kind_of == k].sum())
         if watts > 0:
             share[part] = watts
+    # the current through each via cut (lower to upper layer) for 1 A into the port, equal shares
+    cut_max, cut_where = 0.0, None
+    if cut_at:
+        flow = g * (volts[a] - volts[b])
+        on_cut = cut_of >= 0
+        per_cut = np.abs(np.bincount(cut_of[on_cut], weights=flow[on_cut], minlength=len(cut_at)))
+        worst = int(np.argmax(per_cut))
+        cut_max, cut_where = float(per_cut[worst]), cut_at[worst]
 
     # worst single terminal, in batches
     r_max = 0.0
@@ -475,7 +503,8 @@ def net_resistance(drawn, name, kind):
     unit[super_node] = 1.0
     r_tied = float(spla.splu(lap_t).solve(unit)[super_node])
     return {"eff": r_eff, "tied": r_tied, "max": r_max, "terminals": len(sinks),
-            "fingers": int(total), "nodes": int(keep.sum()), "parts": share}
+            "fingers": int(total), "nodes": int(keep.sum()), "parts": share,
+            "cut_max": cut_max, "cut_where": cut_where, "cuts": len(cut_at)}
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -643,7 +672,7 @@ def measure(gds, netlist, cell="lna_core"):
     for layer in REQUIRED:
         if not drawn.has(layer):
             raise DrawnError(f"layer {layer[0]}/{layer[1]} is absent from {gds}")
-    figures, notes = [], []
+    figures, notes, cuts = [], [], []
     for fig, pname, nname, kind in RESISTANCES:
         sides = [(s, net_resistance(drawn, s, kind)) for s in (pname, nname) if s]
         for s, r in sides:
@@ -658,6 +687,20 @@ def measure(gds, netlist, cell="lna_core"):
         figures.append((f"{fig}_ohm", max(r["eff"] for _, r in sides)))
         figures.append((f"{fig}_tied_ohm", max(r["tied"] for _, r in sides)))
         figures.append((f"{fig}_max_ohm", max(r["max"] for _, r in sides)))
+        if fig == "r_gate":
+            effs = [r["eff"] for _, r in sides]
+            figures.append(("r_gate_pn_pct", 100.0 * abs(effs[0] - effs[1]) / min(effs)))
+        for s, r in sides:
+            if s in DC_MA:
+                amps = r["cut_max"] * DC_MA[s]
+                cuts.append(amps)
+                if r["cut_where"] is None:
+                    notes.append(f"i_cut: {s} has no via cut")
+                else:
+                    vname, (x, y) = r["cut_where"]
+                    notes.append(f"i_cut: {s} {amps:.4f} mA through its worst cut, {vname} at ({x:.3f}, {y:.3f}) "
+                                 f"um, of {r['cuts']} cuts ({DC_MA[s]} mA into {s}, equal shares at every finger)")
+    figures.append(("i_cut_max_ma", max(cuts)))
     dist, beyond = tie_distance(drawn)
     figures.append(("tie_distance_um", dist))
     notes.append("tie_distance: NMOS active beyond 10 / 15 / 20 um of a p+ tie: "

@@ -9,12 +9,14 @@
 #   tail array: 6 rows of 6 tail units (20u/1u, 4 fingers of 5u), the 4 replica-tail units at the centre,
 #              ptap stripes after rows 1 and 3
 #   channel D: a ptap stripe, the TAIL and VTAIL lines
-#   half B: outer channel (DP, VDD, DN), cascode row CN4 CR1 CP4, channel C (a ptap stripe and the
-#           pair's drain lines), pair row N8 R2 P8 under its source sheets
+#   half B: outer channel (the VDD bus; over it DN's TopMetal2 band), cascode row CN4 CR1 CP4 under its
+#           drain sheets (metal2 to TopMetal1; over them DP's TopMetal2 band), channel C (a ptap stripe
+#           and the pair's drain lines), pair row N8 R2 P8 under its source sheets
 #   channel B: the gate strips of both halves, the GN crossover, VBG, RT; pull-downs and EN inverter at
 #              its two ends; over its centre column the source links (SP TopMetal1, SN TopMetal2)
-#   half A: pair row P8 R2 N8, channel A (ptap stripe, drain lines), cascode row CP4 CR1 CN4, outer
-#           channel (VDD, DP, DN)
+#   half A: pair row P8 R2 N8, channel A (ptap stripe, drain lines), cascode row CP4 CR1 CN4 under its
+#           drain sheets and the DP and DN bands, outer channel (the VDD bus)
+#   left and right sides: the DP and DN spines (TopMetal2) from half A to half B
 # Half B is half A mirrored about channel B with P and N exchanged, so P (top left, bottom right), N (top
 # right, bottom left) and the replica (centre column) share one centroid: the pair units, the cascode
 # units and their replicas each form a common-centroid quad. P and N mirror each other about x = 22.13.
@@ -103,11 +105,10 @@ set cDR 38.86
 set xREP [expr {$cR + 0.15 + 3*$PP}]   ;# 22.64, the REP spine
 # vertical stack of one half (local y, away from channel B)
 set yC 9.0        ;# cascode row above the pair row, 2 um of channel A between them
-# outer channel tracks (M4): half A: o0 VDD, o1 DP (left) and DN (right); half B: o0 DP, o1 VDD, o2 DN,
-# so that in each half DP and DN each run beside the VDD bus over their whole length
+# outer channel tracks (M4): the VDD bus on o0 in half A and on o1 in half B (the drains' links run on
+# the top metals, see "drain links"; o1 in half A gives the DP and DN ports their height)
 set o0 {16.7 17.5}
 set o1 {17.9 18.7}
-set o2 {19.1 19.9}
 
 # ---------------------------------------------------------------- global y
 set yRing0 0.0          ;# bottom ring
@@ -117,8 +118,9 @@ set NTR    6
 # two ptap stripes in the tail array (after rows 1 and 3) each add TS to its height and move everything
 # above it up
 set TS     1.62
-# and half B stands DG higher above channel D than before, so that its outer channel's DN line (o2) is
-# 2.4 um from the VTAIL line, not 0.4 um (DN saw 4.9 fF of VTAIL, DP none: design review, DR-22)
+# and half B stands DG higher above channel D than before (its outer channel's DN line, metal4 then, was
+# 0.4 um from the VTAIL line: DN saw 4.9 fF of VTAIL, DP none; design review, DR-22); the drain links'
+# TopMetal1 sheets in half B stop 0.8 um short of the VTAIL line
 set DG     2.0
 set hyB    [expr {62.6 + 2*$TS + $DG}]   ;# channel B lower edge (half B's pair row top)
 set hyA    [expr {73.0 + 2*$TS + $DG}]   ;# channel B upper edge (half A's pair row bottom)
@@ -136,11 +138,10 @@ set yRingT [expr {93.5 + 2*$TS + $DG}]   ;# top ring outer edge
 set xRing0 -10.0
 set xRing1 54.26
 set RW 1.0              ;# ring width
-# side lines: DP spine (M5) left, DN spine (M5) right, VDD (M3) left, VTAIL (M3) right
-set xDP  -1.0
-set xDN  [expr {2*$XC + 1.0}]
+# side lines: VDD (M3) left, VTAIL (M3) right, mirrored (the DP and DN spines, TopMetal2, run 0.6 um
+# inside them: see "drain links")
 set xVDD -3.4
-set xVT  [expr {2*$XC - $xVDD}]   ;# 47.66: VDD and VTAIL 2.4 um from the spines, mirrored
+set xVT  [expr {2*$XC - $xVDD}]   ;# 47.66
 
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 
@@ -270,9 +271,10 @@ proc pair_rf {x0 nf cx0 cnf} {
 
 # one cascode segment: nf fingers at x0 on row yC; stripes m even are sources (the pair's drain node),
 # m odd drains (fewer: less capacitance on the tank node). Gates (VDD) contacted both ends; gate links
-# on the tracks m mod 4 in gmods; drain risers on the tracks in dmods (the pair's drain risers arrive on
-# the same tracks from below) up to the outer channel track dTrack.
-proc casc_seg {name x0 nf gmods dmods dTrack} {
+# on the tracks m mod 4 in gmods (the pair's drain risers arrive on the tracks m = 2 mod 4 from below).
+# sheet 1 (the core's cascodes, DP and DN): the drain sheet of drain_sheet over the segment; sheet 0
+# (the replica): the drain strap alone, which REP takes up on its own track.
+proc casc_seg {name x0 nf gmods sheet} {
     set w [expr {0.3 + $nf * $::PP}]
     set x1 [expr {$x0 + $w}]
     set y0 $::yC
@@ -286,7 +288,7 @@ proc casc_seg {name x0 nf gmods dmods dTrack} {
         set x [expr {$x0 + 0.15 + $m * $::PP}]
         if {$m % 2 == 0} {
             V via1 $x [Y [expr {$y0+1.4}]] 0.2 0.61
-        } else {
+        } elseif {!$sheet} {
             V via1 $x [Y [expr {$y0+5.59}]] 0.2 0.61
         }
         if {[lsearch $gmods [expr {$m % 4}]] >= 0} {
@@ -295,13 +297,42 @@ proc casc_seg {name x0 nf gmods dmods dTrack} {
             STACK $x [Y [expr {$y0+7.06}]] 1 3
             VW 3 $x [Y [expr {$y0-0.32}]] [Y [lindex $::oV 1]]
             V via3 $x [Y [mid $::oV]] 0.2 0.2
-        } elseif {[lsearch $dmods [expr {$m % 4}]] >= 0 && $dTrack ne ""} {
-            # drain riser to the outer channel
-            V via2 $x [Y [expr {$y0+5.59}]] 0.2 0.61
-            VW 3 $x [Y [expr {$y0+5.19}]] [Y [lindex $dTrack 1]]
-            V via3 $x [Y [mid $dTrack]] 0.2 0.2
         }
     }
+    if {$sheet} { drain_sheet $x0 $nf }
+}
+
+# The drain sheet of a core cascode segment (DP or DN; review DR-36: the drop and the current a cut
+# carries). On every drain stripe a metal2 column from 0.25 um above the source strap into the drain
+# strap, with a via1 column and a via2 column (nine cuts each); metal3 plates between the gate links
+# (0.24 um from them) over the drain half of the device, with via3 arrays; metal4 and metal5 sheets over
+# the segment (y0 + 2.05 to y0 + 7.3, under the VDD bus) with a via4 array, and a TopVia1 array up to the
+# segment's TopMetal1 sheet, which the drain links (top metals, below) draw and join.
+proc drain_sheet {x0 nf} {
+    set x1 [expr {$x0 + 0.3 + $nf * $::PP}]
+    set y0 $::yC
+    set ya [expr {$y0 + 2.05}]
+    set yb [expr {$y0 + 5.99}]
+    set yt [expr {$y0 + 7.3}]
+    foreach m {m4 m5} { HR $m [expr {$x0+0.02}] $ya [expr {$x1-0.02}] $yt }
+    for {set m 0} {$m < $nf} {incr m 4} {
+        set p0 [expr {$x0 + 0.15 + $m * $::PP + 0.39}]
+        set p1 [expr {$x0 + 0.15 + ($m + 4) * $::PP - 0.39}]
+        HR m3 $p0 $ya $p1 $yb
+    }
+    for {set m 1} {$m < $nf} {incr m 2} {
+        set x [expr {$x0 + 0.15 + $m * $::PP}]
+        HR m2 [expr {$x-0.15}] $ya [expr {$x+0.15}] $yb
+        HR via1 [expr {$x-0.1}] [expr {$ya+0.1}] [expr {$x+0.1}] [expr {$yb-0.1}]
+        HR via2 [expr {$x-0.1}] [expr {$ya+0.1}] [expr {$x+0.1}] [expr {$yb-0.1}]
+    }
+    for {set m 0} {$m < $nf} {incr m 4} {
+        set p0 [expr {$x0 + 0.15 + $m * $::PP + 0.39}]
+        set p1 [expr {$x0 + 0.15 + ($m + 4) * $::PP - 0.39}]
+        HR via3 [expr {$p0+0.05}] [expr {$ya+0.05}] [expr {$p1-0.05}] [expr {$yb-0.05}]
+    }
+    HR via4 [expr {$x0+0.1}] [expr {$ya+0.05}] [expr {$x1-0.1}] [expr {$yt-0.05}]
+    HR via5 [expr {$x0+0.34}] [expr {$ya+0.32}] [expr {$x1-0.34}] [expr {$yt-0.02}]
 }
 
 # a dummy of nf fingers (every terminal on VSS: a metal1 plate over it), tied to the ring by metal1
@@ -320,11 +351,11 @@ proc half {side} {
     if {$side eq "A"} {
         set ::HY $::hyA; set ::HS 1
         set gT {}; set sT {}
-        set dL $::o1; set dR $::o1; set ::oV $::o0
+        set ::oV $::o0
     } else {
         set ::HY $::hyB; set ::HS -1
         set gT {}; set sT {}
-        set dL $::o2; set dR $::o0; set ::oV $::o1
+        set ::oV $::o1
     }
     set xr0 [expr {$::xRing0 + $::RW/2.0}]
     set xr1 [expr {$::xRing1 - $::RW/2.0}]
@@ -337,29 +368,13 @@ proc half {side} {
     # cascode row
     dummy cd${side}L $::cDL 2 $::yC $xr0
     dummy cd${side}R $::cDR 2 $::yC $xr1
-    casc_seg c${side}L $::cL 16 {0} {2} $dL
-    casc_seg c${side}C $::cR 4 {2} {} ""
-    casc_seg c${side}R $::cN 16 {0} {2} $dR
-    # VDD bus (o0) from the VDD line (left) over every cascode gate link
-    # (on past the DN spine as far as past the DP spine, so that DP and DN run beside it equally long)
+    casc_seg c${side}L $::cL 16 {0} 1
+    casc_seg c${side}C $::cR 4 {2} 0
+    casc_seg c${side}R $::cN 16 {0} 1
+    # VDD bus (o0) from the VDD line (left) over every cascode gate link, as far past the centre line on
+    # the right (under DN's spine) as on the left (under DP's spine)
     HR m4 [expr {$::xVDD - 0.2}] [lindex $::oV 0] [expr {2*$::XC - $::xVDD + 0.2}] [lindex $::oV 1]
     V via3 $::xVDD [Y [mid $::oV]] 0.2 0.2
-    # cascode drain lines: left segment to the left spine (DP) or, in half B, right to the DN spine
-    set cLx1 [expr {$::cL + 0.3 + 16*$::PP}]
-    set cNx1 [expr {$::cN + 0.3 + 16*$::PP}]
-    if {$side eq "A"} {
-        HR m4 [expr {$::xDP - 0.3}] [lindex $::o1 0] $cLx1 [lindex $::o1 1]
-        HR m4 $::cN [lindex $::o1 0] [expr {$::xDN + 0.3}] [lindex $::o1 1]
-        STACK $::xDP [Y [mid $::o1]] 4 5
-        STACK $::xDN [Y [mid $::o1]] 4 5
-    } else {
-        # half B: DP (right segment) on o0 from the left spine, DN (left segment) on o2 to the right,
-        # the VDD bus (o1) between them
-        HR m4 [expr {$::xDP - 0.3}] [lindex $::o0 0] $cNx1 [lindex $::o0 1]
-        HR m4 $::cL [lindex $::o2 0] [expr {$::xDN + 0.3}] [lindex $::o2 1]
-        STACK $::xDP [Y [mid $::o0]] 4 5
-        STACK $::xDN [Y [mid $::o2]] 4 5
-    }
     # REP: the replica cascode's drain strap, stacked up to the REP spine (metal5) on its m = 3 track
     STACK $::xREP [Y [expr {$::yC + 5.59}]] 2 5
 }
@@ -367,12 +382,44 @@ proc half {side} {
 half A
 half B
 
-# ---------------------------------------------------------------- spines (metal5, vertical)
+# ---------------------------------------------------------------- drain links (top metals)
+# Each core cascode segment's drain sheet (drain_sheet) is covered by a TopMetal1 sheet, local 11.05 to
+# 17.5 in half A and 11.05 to 21.5 in half B, alike in both segments of a half. DP: a TopMetal2 spine
+# (2.4 um, x = -2.6 to -0.2) down the left side, from half A's band (TopMetal2 over its left segment,
+# local 11.2 to 17.2, TopVia2 array into the sheet) to half B's near band tA (local 11.2 to 15.2), which
+# runs right over both cascodes and into the right segment's sheet (TopVia2 array there). DN is DP
+# mirrored about the centre line, save that its half-B band is the far one, tB (local 17.3 to 21.3),
+# which runs left into the left segment's sheet. In half B each band passes over the other side's
+# sheet: the two overlaps are equal. The ports DP and DN sit on the spines beside half A's outer channel.
 set HY 0.0; set HS 1
-# DP: half A's o1 (left) to half B's o1; DN: half A's o1 (right) to half B's o2. 0.6 um wide: each
-# carries half B's half of a side's current (0.6 mA) over 48 um from the ports on half A's lines.
-VW 5 $xDP [expr {$hyB - [lindex $o0 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
-VW 5 $xDN [expr {$hyB - [lindex $o2 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
+set cLx1 [expr {$cL + 0.3 + 16*$PP}]    ;# 14.36
+set cNx1 [expr {$cN + 0.3 + 16*$PP}]    ;# 38.36
+set xSP0 -2.6
+set xSP1 -0.2
+set xSN0 [expr {2*$XC - $xSP1}]          ;# 44.46
+set xSN1 [expr {2*$XC - $xSP0}]          ;# 46.86
+set ytA [list [expr {$hyB - 15.2}] [expr {$hyB - 11.2}]]   ;# half B's near band (DP)
+set ytB [list [expr {$hyB - 21.3}] [expr {$hyB - 17.3}]]   ;# half B's far band (DN)
+set ybA [list [expr {$hyA + 11.2}] [expr {$hyA + 17.2}]]   ;# half A's bands
+foreach {x0 x1} [list $cL $cLx1 $cN $cNx1] {
+    R m6 [expr {$x0 + 0.02}] [expr {$hyA + 11.05}] [expr {$x1 - 0.02}] [expr {$hyA + 17.5}]
+    R m6 [expr {$x0 + 0.02}] [expr {$hyB - 21.5}] [expr {$x1 - 0.02}] [expr {$hyB - 11.05}]
+}
+# spines
+R m7 $xSP0 [lindex $ytA 0] $xSP1 [expr {$hyA + 19.0}]
+R m7 $xSN0 [lindex $ytB 0] $xSN1 [expr {$hyA + 19.0}]
+# half A
+R m7 $xSP0 [lindex $ybA 0] [expr {$cLx1 - 0.02}] [lindex $ybA 1]
+R via6 [expr {$cL + 0.02}] [lindex $ybA 0] [expr {$cLx1 - 0.02}] [lindex $ybA 1]
+R m7 [expr {$cN + 0.02}] [lindex $ybA 0] $xSN1 [lindex $ybA 1]
+R via6 [expr {$cN + 0.02}] [lindex $ybA 0] [expr {$cNx1 - 0.02}] [lindex $ybA 1]
+# half B
+R m7 $xSP0 [lindex $ytA 0] [expr {$cNx1 - 0.02}] [lindex $ytA 1]
+R via6 [expr {$cN + 0.02}] [lindex $ytA 0] [expr {$cNx1 - 0.02}] [lindex $ytA 1]
+R m7 [expr {$cL + 0.02}] [lindex $ytB 0] $xSN1 [lindex $ytB 1]
+R via6 [expr {$cL + 0.02}] [lindex $ytB 0] [expr {$cLx1 - 0.02}] [lindex $ytB 1]
+
+# ---------------------------------------------------------------- spines (metal5 and metal3, vertical)
 # REP: half A's replica cascode drain to half B's
 VW 5 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
 # VDD (metal3, left, 0.4 um: it feeds only gates and the inverter): half A's VDD bus to half B's, past
@@ -615,7 +662,11 @@ for {set r 0} {$r < $NTR} {incr r} {
         } elseif {$rep && $k > 8 && $k < 16} {
             V via1 $x [expr {$y0 + 2.42}] 0.2 0.61
         } else {
+            # a core drain stripe (TAIL): metal2 column, via1 and via2 columns (eight cuts each)
             V via1 $x [expr {$y0 + 3.84}] 0.2 0.61
+            R m2 [expr {$x - 0.15}] [expr {$y0 + 1.61}] [expr {$x + 0.15}] [expr {$y0 + 5.3}]
+            R via1 [expr {$x - 0.1}] [expr {$y0 + 1.71}] [expr {$x + 0.1}] [expr {$y0 + 5.2}]
+            R via2 [expr {$x - 0.1}] [expr {$y0 + 1.71}] [expr {$x + 0.1}] [expr {$y0 + 5.2}]
         }
     }
     # gate bars: the bottom one of row 0 and the top one of row 5 widened outwards, the others merged
@@ -628,8 +679,8 @@ for {set r 0} {$r < $NTR} {incr r} {
         R m1 $bx0 [expr {$y0 + 5.51}] $bx1 [expr {$y0 + 6.11}]
     }
 }
-# metal3 in the tail: gate links on k = 2 mod 4 (every bar, up to VTAIL); TAIL risers on k = 1 mod 4
-# of the core units (every row's TAIL strap, up to TAIL); RT risers on the replica units (rows 2, 3)
+# metal3 in the tail: gate links on k = 2 mod 4 (every bar, up to VTAIL); RT risers on the replica units
+# (rows 2, 3, k = 9 and 13); TAIL's plates between the gate links (below)
 for {set u 0} {$u < 6} {incr u} {
     set x [xt [expr {4*$u + 2}]]
     for {set r 0} {$r < $NTR} {incr r} {
@@ -647,17 +698,49 @@ for {set u 0} {$u < 6} {incr u} {
         V via2 $x [expr {[yt 2] + 2.42}] 0.2 0.61
         V via2 $x [expr {[yt 3] + 2.42}] 0.2 0.61
         VW 3 $x [expr {[yt 2] + 2.02}] [expr {[yt 3] + 2.82}]
-    } else {
-        for {set r 0} {$r < $NTR} {incr r} { V via2 $x [expr {[yt $r] + 3.84}] 0.2 0.61 }
-        VW 3 $x [expr {[yt 0] + 3.44}] [lindex $yTL 1]
-        V via3 $x [mid $yTL]
     }
 }
+# TAIL (review DR-36: the drop and the current a cut carries). Every core drain stripe has its metal2
+# column with via1 and via2 columns (row loop above); over each row, metal3 plates between the gate links
+# (0.5 um from them; beside the first and the last link one over k = 1 and one over k = 23), each with a
+# via3 array, and in rows 2 and 3 none over the replica units (the plates beside them stop 0.24 um from
+# the RT risers, k = 9, and as far from the replica's k = 15, mirrored); a metal4 plane over the whole
+# array, up to 0.5 um short of channel D, where a neck over units 0 and 1 joins it to the TAIL line (the
+# port). From row 2 up the plane is split over k = 14's gate link (no metal wider than 30 um without
+# slits), and it keeps 0.24 um from the RT spine's landing; the TAIL line stops over unit 1, so that
+# the plane's wide part stays 1.7 um from the VTAIL line (M4.f asks 0.6 um of metal wider than 10 um).
+proc E {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    erase $layer
+}
+for {set r 0} {$r < $NTR} {incr r} {
+    set y0 [yt $r]
+    set plates [list [expr {[xt 1] - 0.5}] [expr {[xt 2] - 0.65}] [expr {[xt 22] + 0.65}] [expr {[xt 23] + 0.5}]]
+    for {set j 0} {$j < 5} {incr j} {
+        set p0 [expr {[xt [expr {4*$j + 2}]] + 0.65}]
+        set p1 [expr {[xt [expr {4*$j + 6}]] - 0.65}]
+        if {$r == 2 || $r == 3} {
+            if {$j == 1} { set p1 [expr {[xt 9] - 0.39}] }
+            if {$j == 2} { continue }
+            if {$j == 3} { set p0 [expr {[xt 15] + 0.39}] }
+        }
+        lappend plates $p0 $p1
+    }
+    foreach {p0 p1} $plates {
+        R m3 $p0 [expr {$y0 + 1.61}] $p1 [expr {$y0 + 5.3}]
+        R via3 [expr {$p0 + 0.05}] [expr {$y0 + 1.66}] [expr {$p1 - 0.05}] [expr {$y0 + 5.25}]
+    }
+}
+set yTP [expr {[lindex $yTL 0] - 0.5}]
+R m4 [expr {[xt 0] - 0.13}] [expr {[yt 0] + 1.61}] [expr {[xt 24] + 0.13}] $yTP
+E m4 [expr {[xt 14] - 0.3}] [yt 2] [expr {[xt 14] + 0.3}] $yTP
+R m4 [expr {[xt 0] - 0.13}] $yTP [expr {[xt 4] - 0.3}] [lindex $yTL 0]
+E m4 [expr {$xRT - 0.39}] [expr {[yt 3] + 1.93}] [expr {$xRT + 0.39}] [expr {[yt 3] + 2.91}]
 # RT spine lands on the replica tail's RT riser (k = 13, beside it: the metal3 pads merge)
 STACK $xRT [expr {[yt 3] + 2.42}] 3 5
 VW 5 $xRT [expr {[yt 3] + 2.42}] [mid $tRT] 0.4
 # channel D: TAIL and VTAIL lines (metal4); VTAIL on to the right side's metal3 line
-R m4 [expr {[xt 1] - 0.2}] [lindex $yTL 0] [expr {[xt 21] + 0.2}] [lindex $yTL 1]
+R m4 [expr {[xt 0] - 0.13}] [lindex $yTL 0] [expr {[xt 4] - 0.3}] [lindex $yTL 1]
 R m4 [expr {[xt 2] - 0.2}] [lindex $yVTL 0] [expr {$xVT + 0.2}] [lindex $yVTL 1]
 V via3 $xVT [mid $yVTL]
 VW 3 $xVT [lindex $yVTL 0] [expr {$yV + 0.15}] 0.4
@@ -698,8 +781,8 @@ foreach {name layer x y} [list \
     SP   m6 [expr {($xs0 + $xs1) / 2.0}] [expr {$hyA - 5.2}] \
     SN   m7 [expr {($xn0 + $xn1) / 2.0}] [expr {$hyA - 5.2}] \
     TAIL m4 [xt 1] [mid $yTL] \
-    DP   m4 [expr {$xDP + 1.0}] [expr {$hyA + [mid $o1]}] \
-    DN   m4 [expr {$xDN - 1.0}] [expr {$hyA + [mid $o1]}] \
+    DP   m7 [expr {($xSP0 + $xSP1) / 2.0}] [expr {$hyA + [mid $o1]}] \
+    DN   m7 [expr {($xSN0 + $xSN1) / 2.0}] [expr {$hyA + [mid $o1]}] \
     VBG  m4 [expr {$xVBGd - 1.0}] [mid $tVBG] \
     VTAIL m4 [expr {$xVT - 1.0}] [mid $yVTL] \
     REP  m5 $xREP [expr {$hyA + 3.0}] \

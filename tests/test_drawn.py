@@ -163,6 +163,28 @@ def test_shared_strip_takes_two_shares():
     assert near(r["eff"], r1 / 9 + r2 * 4 / 9)
 
 
+def test_current_through_a_cut():
+    """Metal2 0.6 um wide with the port in the middle; at the left end one Via1 cut down to a strip shared by
+    two fingers, at the right end two cuts side by side down to a strip of one finger. With equal shares at
+    every finger the left cut carries 2/3 of the current whatever the wiring's resistance, and each right
+    cut 1/6 (mirror symmetry across the line)."""
+    s = Sketch()
+    s.box(drawn.METALS[1][1], -6.0, 0, 12.0, 0.6)
+    s.label(drawn.METALS[1][1], "DP", 0, 0.3)
+    s.box(drawn.VIAS[0][1], -5.9, 0.205, -5.71, 0.395)
+    s.box(drawn.METALS[0][1], -6.0, 0, -4.0, 0.6)
+    s.diff_contact(-4.2, 0, -4.0, 0.6, fingers=2)
+    for y0 in (0.05, 0.36):
+        s.box(drawn.VIAS[0][1], 11.7, y0, 11.89, y0 + 0.19)
+    s.box(drawn.METALS[0][1], 11.5, 0, 14.0, 0.6)
+    s.diff_contact(13.8, 0, 14.0, 0.6, fingers=1)
+    r = drawn.net_resistance(s.drawn(), "DP", "diff")
+    assert r["cuts"] == 3 and r["fingers"] == 3
+    assert abs(r["cut_max"] - 2.0 / 3.0) <= 1e-6
+    vname, (x, y) = r["cut_where"]
+    assert vname == "Via1" and abs(x + 5.805) <= 1e-3 and abs(y - 0.3) <= 1e-3
+
+
 def test_missing_label_and_terminal_fail():
     s = Sketch()
     s.box(drawn.METALS[0][1], 0, 0, 5, 0.2)
@@ -294,6 +316,8 @@ def test_command_prints_figures(tmp_path, capsys):
     assert near(figures["r_tail_ohm"], eff["TAIL"])
     assert near(figures["pn_coupling_ff"], 6.5)
     assert "pn_coupling_net: DP-VDD" in out
+    assert figures["r_gate_pn_pct"] == 0                      # GP and GN drawn alike
+    assert figures["i_cut_max_ma"] == 0 and "i_cut: DP has no via cut" in out
     assert figures["tie_distance_um"] > 10
     # every line with " = " is a figure: the names of nets stand on lines without one
     for line in out.splitlines():

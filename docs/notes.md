@@ -398,6 +398,43 @@ cm_kick 0.045 at ff_cold, 0.013 to 0.029 elsewhere, Re Zin,cm at least 6.4 ohm (
 rejection at least 37.9 dB (`signoff sim signoff/esker_wake.toml cm --corner
 ff_cold,ss_cold,tt,ff_hot,ss_hot --samples 0`).
 
+### The drain and TAIL redraw (review DR-36)
+
+Figures from the drawn bench on this redraw's GDS (`make layout-gds`, `signoff extract
+signoff/lna_core.toml lna_core`, then `build/venv/bin/python layout/drawn.py build/layout/lna_core.gds
+build/extracted/lna_core.spice`) and from `make layout-check` (the core's sign-off), unless another run is
+named. The rows are argued by DC drop and by the current a cut carries, not by NF (review DR-36).
+
+**Single cuts carried 0.6 to 0.73 mA.** The drawn bench's new figure i_cut_max_ma (the largest DC
+current through one via cut of DP, DN or TAIL, 1.2 mA into each drain and 2.4 mA into TAIL in equal
+shares at every finger) gives on the release's GDS (commit 6ba30b8's script) 0.600 mA in the one via4
+cut where half B's drain line met each spine, and 0.732 mA in the via3 cut of the TAIL riser under the
+port. Fix: each core cascode segment carries a drain sheet: on every drain stripe a metal2 column with
+via1 and via2 columns (nine cuts each), metal3 plates between the gate links with via3 arrays, metal4 and
+metal5 sheets with a via4 array and TopVia1 up to a TopMetal1 sheet; DP and DN run on TopMetal2 (spines
+2.4 um wide down each side, bands over the cascode rows) with TopVia2 arrays into the sheets. The tail has
+a metal2 column with via1 and via2 columns (eight cuts) on every core drain stripe, metal3 plates with
+via3 arrays over every row, and a metal4 plane over the whole array. r_drain 9.61 to 0.363 ohm (DN; DP
+0.354; the largest parts TopMetal2 0.088, via1 and via2 0.063 each, TopVia2 0.057), r_tail 4.19 to 0.204
+ohm (metal4 0.152: the port sits at the plane's corner), i_cut_max_ma 0.732 to 0.078 (a TopVia2 cut, 0.9
+um; the largest in Via1 to Via4 is TAIL's 0.0096 mA). The drops at the bias current: 1.2 mA x 0.36 ohm =
+0.4 mV a side and 2.4 mA x 0.20 ohm = 0.5 mV, against 11.5 and 10 mV before.
+
+**DRC M4.f on the tail's plane.** Cause: the first plane ran up into channel D's TAIL line, 0.4 um from
+the VTAIL line; metal4 wider than 10 um needs 0.6 um over a run of more than 10 um, and the kit's deck
+finds the wide part by sizing the metal down and up by 5 um, so the TAIL line flush with the plane's top
+counted as wide. Fix: the plane stops 0.5 um short of channel D and joins a TAIL line over units 0 and 1
+(the port) through a neck; its wide part is 1.7 um from the VTAIL line. The plane is split over k = 14's
+gate link from row 2 up (the deck asks for slits in metal wider than 30 um).
+
+**The wiring capacitance that the sheets add.** Extracted wiring (`make layout-check`): DP 54.0 to 73.7
+fF, DN 54.8 to 74.2 fF (the sheets over the cascodes' drain halves and the top-metal links), TAIL 92.6 to
+167.9 fF (the plates beside the tail's gate links and the plane), XP 136.7 to 139.8 fF (the drain
+columns and plates over the cascodes' source stripes); GP and SP unchanged. pn_coupling fell from 1.90 to
+0.87 fF: SN-VSS 7.90 to 6.28 fF and SP-VSS 6.00 to 5.42 fF (which of the new shapes took the substrate
+coupling from SN's top metals was not isolated); the largest difference is now GP-RX 1.04 fF against
+GN-RX 0.18 fF, then SN-VSS against SP-VSS (0.87 fF) and SN-DP 0.97 fF against SP-DN 0.13 fF.
+
 ### The drawn bench (layout/drawn.py)
 
 **Cell centres as equipotential ends.** The first network put the port's and the tied terminals'
