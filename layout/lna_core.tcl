@@ -127,10 +127,10 @@ set hyA    [expr {73.0 + 2*$TS + $DG}]   ;# channel B upper edge (half A's pair 
 # channel B tracks (M4), top to bottom; each 0.8 um on a 1.2 um pitch
 proc TK {i} { return [list [expr {$::hyA - 1.4 - 1.2*$i}] [expr {$::hyA - 0.6 - 1.2*$i}]] }
 # Channel B holds each half's gate strips (metal1 to metal5, 2.83 um from the pair's near edge: local
-# -2.6 to 0.23) and, between them (5.2 um), the GN crossover x1 (metal4, 2 um), VBG and RT (metal4,
+# -2.6 to 0.23) and, between them (5.2 um), the GN crossover x1 (metal4, 1 um), VBG and RT (metal4,
 # 0.8 um); tG_A is where the pull-downs' GP and GN feeders (metal4) join half A's strips.
 set tG_A [TK 0]
-set tX1  [list [expr {$hyA - 4.9}] [expr {$hyA - 2.9}]]
+set tX1  [list [expr {$hyA - 3.9}] [expr {$hyA - 2.9}]]
 set tVBG [list [expr {$hyA - 6.0}] [expr {$hyA - 5.2}]]
 set tRT  [list [expr {$hyA - 7.1}] [expr {$hyA - 6.3}]]
 set yENB [list [expr {$hyA - 5.45}] [expr {$hyA - 5.15}]]  ;# ENB on M2 between t3 and t4
@@ -428,11 +428,10 @@ VW 3 $xVDD [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 
 # ---------------------------------------------------------------- channel B: gate links and crossover
 # P sits top left and bottom right, N top right and bottom left, so the gates cross in the centre
-# column. GP: half A's left strip runs on in metal4 and metal5 to x = 20.9, a 2 um metal5 jump takes it
-# down to half B's strip level, where a 2 um metal4 piece (via4 array under the jump) joins half B's
-# right strip. GN: half A's right strip runs on in metal5 to x = 23.65, a 3 um metal5 jump comes down to
-# the crossover x1 (metal4, 2 um, under GP's jump; via4 arrays at both ends), and a second jump goes
-# down into half B's left strip. The ports GP and GN sit at the middle of their links.
+# column (GP's and GN's links below; review DR-32). Each link is one metal5 vertical and one metal4 run
+# (with metal4 and metal5 stacked where the centre column leaves room), and the two are sized so that
+# their wiring resistance differs by less than 5 % (the drawn bench's r_gate_pn_pct). The ports GP and
+# GN sit at the middle of their links.
 # metal5 verticals of the centre column: the RX link, the REP spine and the RT spine (0.3 um)
 set xRX 21.62 ;# RX  half A's channel A to half B's channel C (the replica's empty k = 3 track)
 set xRT 23.24 ;# RT spine (RT track down to the replica tail)
@@ -455,28 +454,40 @@ set yGB [list [expr {$hyB + 0.6}] [expr {$hyB + 2.6}]]    ;# half B's gate strip
 # feeders from the pull-downs: GP (left) into half A's left strip, GN (right) into half A's right one
 TR4 $tG_A [expr {$xGPd - 0.2}] [expr {$xL + 0.5}]
 TR4 $tG_A [expr {$xNe - 0.5}] [expr {$xGNd + 0.2}]
-# GP
+# GP: half A's left strip runs on in metal4 and metal5 to x = 20.9; a 2 um metal5 jump down to half B's
+# strip level, with metal4 under it from half B's strip to 0.3 um short of x1, as far right as the VBG
+# and RT tracks leave room (via4 arrays: one over half B's strip level, one above it); then a 2 um
+# metal4 run at half B's strip level under the centre column's metal5 verticals into half B's right strip
 set xa0 18.9
 set xa1 20.9
 R m4 [expr {$xLe - 0.1}] [lindex $yGA 0] $xa1 [lindex $yGA 1]
 R m5 [expr {$xLe - 0.1}] [lindex $yGA 0] $xa1 [lindex $yGA 1]
 R via4 [expr {$xLe - 0.3}] [expr {[lindex $yGA 0] + 0.05}] [expr {$xa1 - 0.05}] [expr {[lindex $yGA 1] - 0.05}]
 R m5 $xa0 [lindex $yGB 0] $xa1 [lindex $yGA 1]
+R m4 $xa0 [lindex $yGB 0] [expr {$xR - 0.28}] [expr {[lindex $tX1 0] - 0.3}]
+R via4 [expr {$xa0 + 0.05}] [expr {[lindex $yGB 1] + 0.2}] [expr {$xR - 0.33}] [expr {[lindex $tX1 0] - 0.35}]
 R m4 $xa0 [lindex $yGB 0] [expr {$xN + 0.5}] [lindex $yGB 1]
 R via4 [expr {$xa0 + 0.05}] [expr {[lindex $yGB 0] + 0.05}] [expr {$xa1 - 0.05}] [expr {[lindex $yGB 1] - 0.05}]
-# GN
-set xc0 23.65
-set xc1 26.65
-set xb0 15.4
+# GN: a 2 um bridge (metal4 and metal5, via4 array) from half A's right strip down to x1, a metal4 run
+# (1 um: narrower than GP's 2 um so that the two links' resistances agree) under GP's jump and the
+# centre column's metal5 verticals, and a 2 um vertical (metal4 and metal5, via4 array) down into half
+# B's left strip
+set xc0 [expr {$xN + 0.02}]               ;# 25.84
+set xc1 [expr {$xc0 + 2.0}]
+set xb0 16.4
 set xb1 18.4
-R m5 $xc0 [lindex $tX1 0] [expr {$xN + 0.1}] [lindex $yGA 1]
+foreach m {m4 m5} {
+    R $m $xc0 [lindex $tX1 0] $xc1 [lindex $yGA 1]
+    R $m $xb0 [lindex $yGB 0] $xb1 [lindex $tX1 1]
+}
 R m4 $xb0 [lindex $tX1 0] $xc1 [lindex $tX1 1]
-R via4 [expr {$xc0 + 0.05}] [expr {[lindex $tX1 0] + 0.05}] [expr {$xc1 - 0.05}] [expr {[lindex $tX1 1] - 0.05}]
-R m5 $xb0 [lindex $yGB 0] $xb1 [lindex $tX1 1]
-R via4 [expr {$xb0 + 0.05}] [expr {[lindex $tX1 0] + 0.05}] [expr {$xb1 - 0.05}] [expr {[lindex $tX1 1] - 0.05}]
+R via4 [expr {$xc0 + 0.05}] [expr {[lindex $tX1 0] + 0.05}] [expr {$xc1 - 0.05}] [expr {[lindex $yGA 1] - 0.05}]
+R via4 [expr {$xb0 + 0.05}] [expr {[lindex $yGB 0] + 0.05}] [expr {$xb1 - 0.05}] [expr {[lindex $tX1 1] - 0.05}]
+
 # the replica's VBG and RT tracks
 TR4 $tVBG $xR [expr {$xVBGd + 0.2}]                    ;# VBG, to its pull-down
-TR4 $tRT $xR $xRe                                      ;# RT
+TR4 $tRT [expr {$xR + 0.15 + 2*$PP - 0.4}] $xRe       ;# RT, from the first source riser (k = 2),
+                                                       ;# 0.8 um clear of GP's jump
 # RT spine (metal5): the RT track down to the replica tail's strap (row 3 of the tail, below)
 STACK $xRT [mid $tRT] 4 5
 

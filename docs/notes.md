@@ -435,6 +435,44 @@ columns and plates over the cascodes' source stripes); GP and SP unchanged. pn_c
 coupling from SN's top metals was not isolated); the largest difference is now GP-RX 1.04 fF against
 GN-RX 0.18 fF, then SN-VSS against SP-VSS (0.87 fF) and SN-DP 0.97 fF against SP-DN 0.13 fF.
 
+### The gate crossover (review DR-32)
+
+Figures from the drawn bench as above, each variant a redraw of layout/lna_core.tcl's channel-B
+crossover on this issue's drain and TAIL redraw, and from `make layout-check` for the one kept.
+
+**A rotation-symmetric crossover has no room in the centre column.** A drawing that maps onto itself
+under a 180 degree rotation about the core's centre puts both gate links through that centre, GP on one
+of metal4 and metal5 and GN on the other. The centre (x = 22.13 um, the middle of channel B) holds the RX
+and REP links (metal5, 0.51 um either side of it), the RT spine (metal5) up to the RT track, and the VBG
+track (metal4, from x = 19.94 um to the right-hand pull-downs) whose top edge runs through it. Not drawn
+in this issue: it needs those links and tracks moved first.
+
+**The redraw's first attempt shorted GP to GN.** Cause: GP's 2 um jump moved left to x = 17.5 um to get
+metal4 beside it clear of the VBG and RT tracks, over the end of half B's left strip (GN) at half B's
+strip level (the drawn bench found 128 gate terminals on each net, LVS would have failed). Fix: the jump
+stays at x = 18.9 to 20.9 um, right of that strip.
+
+**Widening GP by the centre column's verticals traded r_gate for P/N coupling.** Variants with GP's
+jump in metal5 to 0.24 um from the RX link and metal5 over GP's run beside the RT spine gave r_gate
+0.441 ohm (GP) and 0.435 ohm (GN), but GP-RX 2.10 fF against GN-RX 0.11 fF and GP-RT 2.33 fF against
+GN-RT 0.22 fF (pn_coupling 2.11 fF). Kept: GP's jump at 18.9 to 20.9 um in metal5 with metal4 under it
+up to 0.28 um short of x = 19.94 um (via4 arrays over and above half B's strip level), its run at half B's
+strip level in metal4; GN's bridge and its vertical into half B's left strip in metal4 and metal5, its
+run x1 in metal4, narrowed from 2 um to 1 um so that the two links agree (at 2 um GN was 0.378 ohm,
+15 to 20 % under GP); the RT track starts 0.4 um before the replica's first source riser instead of under GP's jump
+(GP-RT 1.23 to 1.03 fF). r_gate 0.615 to 0.483 ohm (GP; GN 0.462, r_gate_pn_pct 4.6 %), pn_coupling
+0.933 fF (GP-RX 1.05 fF against GN-RX 0.11 fF; then GP-SP against GN-SN and SN-VSS against SP-VSS, 0.86
+fF each). The source links are as the release drew them (SP on TopMetal1, SN on TopMetal2 over
+TopMetal1 pads): SN-VSS against SP-VSS is 0.86 fF of the 1 fF.
+
+**The RF rows on the redrawn core.** `signoff sim signoff/esker_wake.toml ac noise s11 cm --corner tt
+--samples 0` on the extracted core after the drain and TAIL redraw, then after the gate crossover: gain
+18.669 and 18.665 dB, NF 2.996 and 2.996 dB, S11 -15.73 and -15.81 dB, CM rejection 40.00 and 40.02 dB,
+cm_kick 0.0269 and 0.0264, Re Zin,cm 7.29 and 7.29 ohm, Re Zin,dm 68.8 and 69.0 ohm (the release's run:
+18.71 dB, 2.991 dB, -15.62 dB, 40.35 dB, 0.0225, 7.93 ohm, 69.0 ohm). The benches keep capacitance only,
+so the lower wiring resistance is in none of these; the extra drain and TAIL capacitance moved them by
+less than 0.05 dB.
+
 ### The drawn bench (layout/drawn.py)
 
 **Cell centres as equipotential ends.** The first network put the port's and the tied terminals'
