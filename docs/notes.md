@@ -473,6 +473,21 @@ cm_kick 0.0269 and 0.0264, Re Zin,cm 7.29 and 7.29 ohm, Re Zin,dm 68.8 and 69.0 
 so the lower wiring resistance is in none of these; the extra drain and TAIL capacitance moved them by
 less than 0.05 dB.
 
+### The source sheets' metal3 beside the gate links (review DR-33), attempt 1
+
+**Metal3 1 um from every gate link leaves no metal3 in the sheet.** The far bar's gate links (metal3)
+stand on every fourth stripe, 2.04 um apart; a sheet plate 1 um from both neighbours would be -0.26 um
+wide, and without metal3 the sheet's metal2 no longer reaches its metal4. Tried (layout/dr33_sheet_metal3.patch,
+a what-if applied to a copy): links on every eighth stripe only, the sheet's metal3 plates 1.78 um wide
+between them, 1 um from each. The extraction and the drawn bench on that GDS (commands in the patch's
+header) against the kept drawing: GP's wiring 103.6 to 75.1 fF (GP-SP 52.7 to 30.1 fF, GP-XP 18.9 to
+13.6 fF), SP's 133.9 to 111.1 fF, XP's 139.8 to 134.4 fF; `signoff sim signoff/esker_wake.toml noise
+s11 --corner tt --samples 0`: NF 2.996 to 2.921 dB (the cascodes' share of F-1 0.235 to 0.227, the
+followers' 0.206 to 0.194), S11 -15.81 to -17.32 dB. It falls short twice: r_gate 0.483 to 0.613 ohm
+(GP; via1 and via2 0.068 to 0.118 ohm each, half the far bar's links gone), above the 0.5 ohm row, and
+NF stays above the 2.8 dB budget by 0.12 dB. Not kept. What is left for nf_budget is the review's
+other half of DR-33, XP (the pair's drains and the cascodes' sources on one diffusion).
+
 ### The drawn bench (layout/drawn.py)
 
 **Cell centres as equipotential ends.** The first network put the port's and the tied terminals'
