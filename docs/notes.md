@@ -465,6 +465,15 @@ run x1 in metal4, narrowed from 2 um to 1 um so that the two links agree (at 2 u
 fF each). The source links are as the release drew them (SP on TopMetal1, SN on TopMetal2 over
 TopMetal1 pads): SN-VSS against SP-VSS is 0.86 fF of the 1 fF.
 
+**A rotation-symmetric source crossover moved the P/N difference elsewhere.** Tried
+(layout/dr32_source_staircase.patch, a what-if applied to a copy): a TopMetal1 pad under TopMetal2 on
+each of the four sheets, and the links as two staircases mirrored about the centre line that together
+map onto themselves under a 180 degree rotation, SP in TopMetal2 and SN in TopMetal1 under it in the
+middle of channel B. r_source 0.163 ohm (SP) and 0.149 ohm (SN), but pn_coupling 1.12 fF: DN-VSS 10.02
+fF against DP-VSS 8.91 fF, GN-SN 52.98 fF against GP-SP 51.92 fF (SN's TopMetal1 over GN's crossover),
+GP-SN 0.85 fF against GN-SP 0.06 fF (SN's lower vertical over GP's jump). Over a gate crossover that is
+not itself symmetric, a source crossover on two different top metals shows it. Not kept.
+
 **The RF rows on the redrawn core.** `signoff sim signoff/esker_wake.toml ac noise s11 cm --corner tt
 --samples 0` on the extracted core after the drain and TAIL redraw, then after the gate crossover: gain
 18.669 and 18.665 dB, NF 2.996 and 2.996 dB, S11 -15.73 and -15.81 dB, CM rejection 40.00 and 40.02 dB,
