@@ -7,8 +7,8 @@
 # Floorplan, bottom to top (x: the pair block spans 0 to 44.26, its centre line is x = 22.13):
 #   substrate ring (ptap, VSS) around everything
 #   tail array: 6 rows of 6 tail units (20u/1u, 4 fingers of 5u), the 4 replica-tail units at the centre,
-#              ptap stripes after rows 1 and 3
-#   channel D: a ptap stripe, the TAIL and VTAIL lines
+#              ptap stripes after rows 1 and 3; TAIL's metal3 plates and metal4 plane over it
+#   channel D: a ptap stripe, the TAIL port's line (over units 0 and 1) and the VTAIL line
 #   half B: outer channel (the VDD bus; over it DN's TopMetal2 band), cascode row CN4 CR1 CP4 under its
 #           drain sheets (metal2 to TopMetal1; over them DP's TopMetal2 band), channel C (a ptap stripe
 #           and the pair's drain lines), pair row N8 R2 P8 under its source sheets
@@ -750,7 +750,8 @@ E m4 [expr {$xRT - 0.39}] [expr {[yt 3] + 1.93}] [expr {$xRT + 0.39}] [expr {[yt
 # RT spine lands on the replica tail's RT riser (k = 13, beside it: the metal3 pads merge)
 STACK $xRT [expr {[yt 3] + 2.42}] 3 5
 VW 5 $xRT [expr {[yt 3] + 2.42}] [mid $tRT] 0.4
-# channel D: TAIL and VTAIL lines (metal4); VTAIL on to the right side's metal3 line
+# channel D: the TAIL line (metal4, drawn above with the plane) and the VTAIL line (metal4), which runs
+# on to the right side's metal3 line
 R m4 [expr {[xt 0] - 0.13}] [lindex $yTL 0] [expr {[xt 4] - 0.3}] [lindex $yTL 1]
 R m4 [expr {[xt 2] - 0.2}] [lindex $yVTL 0] [expr {$xVT + 0.2}] [lindex $yVTL 1]
 V via3 $xVT [mid $yVTL]
