@@ -9,12 +9,13 @@
 #   tail array: 6 rows of 6 tail units (20u/1u, 4 fingers of 5u), the 4 replica-tail units at the centre,
 #              ptap stripes after rows 1 and 3
 #   channel D: a ptap stripe, the TAIL and VTAIL lines
-#   half B: outer channel (DP, VDD, DN), cascode row CN4 CR1 CP4, channel C (a ptap stripe and the
+#   half B: outer channel (DP, VCG, DN), cascode row CN4 CR1 CP4, channel C (a ptap stripe and the
 #           pair's drain lines), pair row N8 R2 P8 under its source sheets
 #   channel B: the gate strips of both halves, the GN crossover, VBG, RT; pull-downs and EN inverter at
-#              its two ends; over its centre column the source links (SP TopMetal1, SN TopMetal2)
+#              its two ends, the cascode gate switches under the left end; over its centre column the source links (SP TopMetal1, SN TopMetal2)
 #   half A: pair row P8 R2 N8, channel A (ptap stripe, drain lines), cascode row CP4 CR1 CN4, outer
-#           channel (VDD, DP, DN)
+#           channel (VCG, DP, DN)
+#   above the top ring: the cascode gate node's MIM decoupling (VCG to VSS)
 # Half B is half A mirrored about channel B with P and N exchanged, so P (top left, bottom right), N (top
 # right, bottom left) and the replica (centre column) share one centroid: the pair units, the cascode
 # units and their replicas each form a common-centroid quad. P and N mirror each other about x = 22.13.
@@ -103,8 +104,8 @@ set cDR 38.86
 set xREP [expr {$cR + 0.15 + 3*$PP}]   ;# 22.64, the REP spine
 # vertical stack of one half (local y, away from channel B)
 set yC 9.0        ;# cascode row above the pair row, 2 um of channel A between them
-# outer channel tracks (M4): half A: o0 VDD, o1 DP (left) and DN (right); half B: o0 DP, o1 VDD, o2 DN,
-# so that in each half DP and DN each run beside the VDD bus over their whole length
+# outer channel tracks (M4): half A: o0 VCG, o1 DP (left) and DN (right); half B: o0 DP, o1 VCG, o2 DN,
+# so that in each half DP and DN each run beside the cascode gate bus (VCG) over their whole length
 set o0 {16.7 17.5}
 set o1 {17.9 18.7}
 set o2 {19.1 19.9}
@@ -136,11 +137,13 @@ set yRingT [expr {93.5 + 2*$TS + $DG}]   ;# top ring outer edge
 set xRing0 -10.0
 set xRing1 54.26
 set RW 1.0              ;# ring width
-# side lines: DP spine (M5) left, DN spine (M5) right, VDD (M3) left, VTAIL (M3) right
+# side lines: DP spine (M5) left, DN spine (M5) right, VCG (M3) left, VTAIL (M3) right; VDD (M3) left,
+# from the cascode gate switches to the EN inverter and the port
 set xDP  -1.0
 set xDN  [expr {2*$XC + 1.0}]
-set xVDD -3.4
-set xVT  [expr {2*$XC - $xVDD}]   ;# 47.66: VDD and VTAIL 2.4 um from the spines, mirrored
+set xVCG -3.4
+set xVDD -2.2
+set xVT  [expr {2*$XC - $xVCG}]   ;# 47.66: VCG and VTAIL 2.4 um from the spines, mirrored
 
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 
@@ -340,10 +343,10 @@ proc half {side} {
     casc_seg c${side}L $::cL 16 {0} {2} $dL
     casc_seg c${side}C $::cR 4 {2} {} ""
     casc_seg c${side}R $::cN 16 {0} {2} $dR
-    # VDD bus (o0) from the VDD line (left) over every cascode gate link
-    # (on past the DN spine as far as past the DP spine, so that DP and DN run beside it equally long)
-    HR m4 [expr {$::xVDD - 0.2}] [lindex $::oV 0] [expr {2*$::XC - $::xVDD + 0.2}] [lindex $::oV 1]
-    V via3 $::xVDD [Y [mid $::oV]] 0.2 0.2
+    # cascode gate bus (VCG, o0 in half A, o1 in half B) from the VCG line (left) over every cascode gate
+    # link (on past the DN spine as far as past the DP spine, so that DP and DN run beside it equally long)
+    HR m4 [expr {$::xVCG - 0.2}] [lindex $::oV 0] [expr {2*$::XC - $::xVCG + 0.2}] [lindex $::oV 1]
+    V via3 $::xVCG [Y [mid $::oV]] 0.2 0.2
     # cascode drain lines: left segment to the left spine (DP) or, in half B, right to the DN spine
     set cLx1 [expr {$::cL + 0.3 + 16*$::PP}]
     set cNx1 [expr {$::cN + 0.3 + 16*$::PP}]
@@ -375,9 +378,9 @@ VW 5 $xDP [expr {$hyB - [lindex $o0 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
 VW 5 $xDN [expr {$hyB - [lindex $o2 1]}] [expr {$hyA + [lindex $o1 1]}] 0.6
 # REP: half A's replica cascode drain to half B's
 VW 5 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
-# VDD (metal3, left, 0.4 um: it feeds only gates and the inverter): half A's VDD bus to half B's, past
-# the EN inverter
-VW 3 $xVDD [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
+# VCG (metal3, left, 0.4 um: it feeds only gates): half A's cascode gate bus to half B's, past the
+# cascode gate switches (vcg_block)
+VW 3 $xVCG [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 
 # ---------------------------------------------------------------- channel B: gate links and crossover
 # P sits top left and bottom right, N top right and bottom left, so the gates cross in the centre
@@ -558,7 +561,7 @@ V via3 $xVBGd [mid $tVBG]
 STACK $xVTd $yV 1 3
 R m3 [expr {$xVT - 0.2}] [expr {$yV - 0.15}] $xVTd [expr {$yV + 0.15}]
 # inverter: EN on metal1 over both top gate contacts; drains (ENB) down to the ENB line;
-# MI1's source and n-well tap up to the VDD rail, which the VDD line (metal3) feeds
+# MI1's source and n-well tap up to the VDD rail, which the VDD line (metal3, from vcg_block) feeds
 R m1 -6.325 [expr {$yb + 1.01}] -6.065 [expr {$yb + 2.1}]
 R m1 -4.615 [expr {$yb + 1.51}] -4.355 [expr {$yb + 2.1}]
 R m1 -6.325 [expr {$yb + 1.85}] -4.355 [expr {$yb + 2.1}]
@@ -689,6 +692,88 @@ foreach xr [list [expr {$xRing0 + $RW/2.0}] [expr {$xRing1 - $RW/2.0}]] {
     R via1 [expr {$xr - 0.1}] [expr {$yRing0 + 0.3}] [expr {$xr + 0.1}] [expr {$yRingT - 0.3}]
 }
 
+# ---------------------------------------------------------------- cascode gate switches and MIM (VCG)
+# The cascodes' and the replica cascode's gates sit on VCG: MS1 (PMOS 20u/0.13u, 8 fingers of 2.5u) ties
+# it to VDD while EN is high, MS2 (NMOS 1u/0.13u) to VSS while EN is low; both gates on ENB. They sit at
+# the left end of channel B under the ENB line: MS2 0.8 um from the ring's ties, MS1 in an n-well of its
+# own with its tap on VDD. Drains (metal2 strap) to the VCG line (metal3 at xVCG, which joins both
+# halves' cascode gate buses); MS1's sources and tap (metal2 strap) to the VDD line (metal3 at xVDD),
+# which goes on up to the EN inverter's VDD rail and the VDD port. CVCG, two MIMs of 30 x 30 um (2.7 pF)
+# from VCG to VSS, stands above the top ring, off the RF buses: their bottom plates (metal5, joined in the
+# centre column) take VCG from half A's bus by a metal4 feeder up the centre line (half A's DP and DN
+# lines stop 7.8 um either side of it), their top plates (TopMetal1) go down to the ring at both ends.
+proc vcg_block {} {
+    set ys [expr {$::hyB + 1.06}]   ;# lower edge of both switches
+    set yE [lindex $::yENB 1]
+    # MS2: source stripe (xs2 + 0.15) to the ring's metal2, drain stripe (xs2 + 0.66) up to the VCG strap;
+    # gate from its top contact up to the ENB line in metal1, the unused bottom contact grown to 0.1 um2
+    set xs2 -8.3
+    DEV ms2 sg13_lv_nmos $xs2 $ys w 1 l 0.13 nf 1 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0
+    set yv [expr {$ys + 0.87}]
+    set xg [expr {$xs2 + 0.405}]
+    R m1 [expr {$xg - 0.13}] [expr {$ys + 1.51}] [expr {$xg + 0.13}] $yE
+    V via1 $xg [mid $::yENB]
+    R m1 [expr {$xg - 0.13}] [expr {$ys - 0.16}] [expr {$xg + 0.13}] [expr {$ys + 0.23}]
+    V via1 [expr {$xs2 + 0.15}] $yv
+    R m2 [expr {$::xRing0 + 0.5}] [expr {$yv - 0.15}] [expr {$xs2 + 0.3}] [expr {$yv + 0.15}]
+    V via1 [expr {$xs2 + 0.66}] $yv
+    # MS1: stripe k at xp + 0.46 + k * 0.51 (the generator's n-well is 0.31 um outside the active);
+    # sources (k even) on the VDD strap (yS), drains (k odd) on the VCG strap (yD)
+    set xp -7.1
+    DEV ms1 sg13_lv_pmos $xp $ys w 2.5 l 0.13 nf 8 topc 1 botc 1 guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1
+    set yS [expr {$ys + 0.9}]
+    set yD [expr {$ys + 2.35}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$xp + 0.46 + $k * 0.51}]
+        V via1 $x [expr {$k % 2 == 0 ? $yS : $yD}] 0.2 0.61
+    }
+    # gates: the top gate bar up to the ENB line in metal1
+    R m1 -4.73 [expr {$ys + 3.01}] -4.47 $yE
+    V via1 -4.6 [mid $::yENB]
+    # n-well on to the tap (n+, VDD) right of the active
+    set xtap -1.65
+    R nwell $xp [expr {$ys + 0.06}] [expr {$xtap + 0.65}] [expr {$ys + 3.18}]
+    R nsd [expr {$xtap - 0.25}] [expr {$yS - 0.25}] [expr {$xtap + 0.25}] [expr {$yS + 0.25}]
+    R nsc [expr {$xtap - 0.15}] [expr {$yS - 0.15}] [expr {$xtap + 0.15}] [expr {$yS + 0.15}]
+    R m1 [expr {$xtap - 0.2}] [expr {$yS - 0.2}] [expr {$xtap + 0.2}] [expr {$yS + 0.2}]
+    V via1 $xtap $yS
+    # straps (metal2): VDD over the sources to the tap, VCG over the drains from MS2's drain
+    R m2 [expr {$xp + 0.31}] [expr {$yS - 0.2}] [expr {$xtap + 0.15}] [expr {$yS + 0.2}]
+    R m2 [expr {$xs2 + 0.51}] [expr {$yD - 0.2}] [expr {$xp + 0.46 + 7 * 0.51 + 0.15}] [expr {$yD + 0.2}]
+    R m2 [expr {$xs2 + 0.51}] [expr {$yv - 0.15}] [expr {$xs2 + 0.81}] [expr {$yD + 0.2}]
+    # the VCG line takes the drains; the VDD line runs from the sources up past the inverter's VDD rail
+    # to the port (label at hyA + 3)
+    V via2 $::xVCG $yD 0.2 0.2
+    V via2 $::xVDD $yS 0.2 0.2
+    VW 3 $::xVDD [expr {$yS - 0.15}] [expr {$::hyA + 3.3}] 0.4
+    # CVCG: two MIMs (the kit's generator, 30 x 30 um each), centred on the core's centre line, 0.5 um
+    # above the top ring; the bottom plates (metal5, 31.2 um) joined across their 0.6 um gap
+    set ym [expr {$::yRingT + 0.5}]
+    set xm0 [expr {$::XC - 0.3 - 31.2}]
+    set xm1 [expr {$::XC + 0.3}]
+    foreach {name x} [list cvcg1 $xm0 cvcg2 $xm1] {
+        box values [g $x]um [g $ym]um [g $x]um [g $ym]um
+        magic::gencell sg13g2::cap_cmim $name w 30 l 30 nx 1 ny 1
+        select clear
+    }
+    R m5 [expr {$::XC - 0.4}] $ym [expr {$::XC + 0.4}] [expr {$ym + 31.2}]
+    # VCG feeder (metal4, 1 um) from half A's cascode gate bus (o0) up the centre line into the joined
+    # bottom plates (via4 array in the gap, 0.5 um from either MIM)
+    R m4 [expr {$::XC - 0.5}] [expr {$::hyA + [lindex $::o0 0]}] [expr {$::XC + 0.5}] [expr {$ym + 1.3}]
+    R via4 [expr {$::XC - 0.3}] [expr {$ym + 0.15}] [expr {$::XC + 0.3}] [expr {$ym + 1.15}]
+    # VSS: each top plate's TopMetal1 down by a 1.64 um tab to a metal5 pad over the top ring (0.5 um
+    # under the bottom plates; TopVia1 cuts need a 0.8 um via area), two stacks down to the ring's metal1; at x = -5 and its mirror
+    foreach xv [list -5.0 [expr {2*$::XC + 5.0}]] {
+        set yr [expr {$::yRingT - $::RW / 2.0}]
+        R m5 [expr {$xv - 0.8}] [expr {$yr - 0.5}] [expr {$xv + 0.8}] [expr {$yr + 0.5}]
+        R m6 [expr {$xv - 0.82}] [expr {$yr - 0.75}] [expr {$xv + 0.82}] [expr {$ym + 1.2}]
+        R via5 [expr {$xv - 0.4}] [expr {$yr - 0.4}] [expr {$xv + 0.4}] [expr {$yr + 0.4}]
+        STACK [expr {$xv - 0.4}] $yr 1 5
+        STACK [expr {$xv + 0.4}] $yr 1 5
+    }
+}
+vcg_block
+
 # ---------------------------------------------------------------- labels
 # Ports in the schematic's order, on metal in the top cell; and the inner nets XP, XN, RX, RT.
 set n 0
@@ -713,6 +798,7 @@ label_at XP m2 [expr {$xL + 1.0}] [expr {$hyA + 8.0}]
 label_at XN m2 [expr {$xNe - 1.0}] [expr {$hyA + 8.0}]
 label_at RX m2 [expr {$xR + 0.5}] [expr {$hyA + 8.0}]
 label_at RT m4 [expr {$xR + 0.5}] [mid $tRT]
+label_at VCG m3 $xVCG [expr {$hyA + 3.0}]
 
 # ---------------------------------------------------------------- output
 # (DRC and LVS are signoff's: the kit's KLayout deck and netgen, on this GDS)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_core: differential cascode pair, tail, replica, power-down pull-downs (drawn core)} 0 -400 0 0 0.4 0.4 {}
+T {lna_core: differential cascode pair, tail, replica, power-down pull-downs and cascode gate switch (drawn core)} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=GP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=GN}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=SP}
@@ -34,14 +34,14 @@ C {lab_pin.sym} 50 200 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {pair N: as M1} 70 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3[1:8] l=0.13u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l22 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 580 0 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 0 0 0 {name=l23 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 620 30 0 1 {name=l24 sig_type=std_logic lab=XP}
 N 620 0 650 0 {lab=VSS}
 C {lab_pin.sym} 650 0 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {cascode P: 8 units, half the pair's width: less capacitance at XP, Vds of the pair ~ 0.4 V} 670 -40 0 0 0.2 0.2 {}
+T {cascode P: 8 units, half the pair's width: less capacitance at XP, Vds of the pair ~ 0.4 V; gate on VCG (VDD when EN is high, VSS when low)} 670 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M4[1:8] l=0.13u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l26 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 580 200 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 200 0 0 {name=l27 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 620 230 0 1 {name=l28 sig_type=std_logic lab=XN}
 N 620 200 650 200 {lab=VSS}
 C {lab_pin.sym} 650 200 0 1 {name=l29 sig_type=std_logic lab=VSS}
@@ -62,11 +62,11 @@ C {lab_pin.sym} 50 600 0 1 {name=l37 sig_type=std_logic lab=VSS}
 T {replica pair: 4 pair units on VBG at the pair's current density (I_T/8)} 70 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MR3[1:2] l=0.13u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l38 sig_type=std_logic lab=REP}
-C {lab_pin.sym} 580 600 0 0 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 600 0 0 {name=l39 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 620 630 0 1 {name=l40 sig_type=std_logic lab=RX}
 N 620 600 650 600 {lab=VSS}
 C {lab_pin.sym} 650 600 0 1 {name=l41 sig_type=std_logic lab=VSS}
-T {replica cascode: 2 units, as the core's 8 per 16, so the replica pair sees the pair's Vds} 670 560 0 0 0.2 0.2 {}
+T {replica cascode: 2 units, as the core's 8 per 16, so the replica pair sees the pair's Vds; gate on VCG, so the replica's stack through Rrep is off in power-down too} 670 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MR5[1:4] l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l42 sig_type=std_logic lab=RT}
 C {lab_pin.sym} -20 800 0 0 {name=l43 sig_type=std_logic lab=VTAIL}
@@ -115,3 +115,21 @@ C {lab_pin.sym} 1220 1030 0 1 {name=l68 sig_type=std_logic lab=VSS}
 N 1220 1000 1250 1000 {lab=VSS}
 C {lab_pin.sym} 1250 1000 0 1 {name=l69 sig_type=std_logic lab=VSS}
 T {pull-down of VTAIL when EN is low} 1270 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MS1 l=0.13u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 0 0 0 {name=l71 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1820 30 0 1 {name=l72 sig_type=std_logic lab=VCG}
+N 1820 0 1850 0 {lab=VDD}
+C {lab_pin.sym} 1850 0 0 1 {name=l73 sig_type=std_logic lab=VDD}
+T {VCG to VDD when EN is high. 20u/0.13u (8 fingers of 2.5u): Ron 100 ohm at tt, 131 at ss_hot, 80 at ff_hot. VCG is a virtual ground for the differential signal; for the common mode Ron is the cascodes' gate resistance, shunted by the MIM above 0.5 GHz: a resistive gate with a capacitive source (XP) turns negative (Colpitts) only at -gm/(w^2 Cgs Cxp), kilohms, far above 131 ohm. No DC flows through it (gate leakage only), so VCG sits at VDD at ss_hot too, charged 0.5 ns after EN. Cost: its off leakage in power-down, 70 nA at ff_hot (0.8 nA at tt)} 1870 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 1 {name=l74 sig_type=std_logic lab=VCG}
+C {lab_pin.sym} 1780 200 0 0 {name=l75 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1820 230 0 1 {name=l76 sig_type=std_logic lab=VSS}
+N 1820 200 1850 200 {lab=VSS}
+C {lab_pin.sym} 1850 200 0 1 {name=l77 sig_type=std_logic lab=VSS}
+T {VCG to VSS when EN is low: the cascodes (and the replica cascode) off, so the stack from VDDLNA is three devices off. 1u/0.13u as the pull-downs: it sinks only MS1's off leakage (70 nA at ff_hot, 0.1 mV across it); off when EN is high, 2 fF of junction on VCG} 1870 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 430 0 0 {name=CVCG model=cap_cmim w=30.0e-6 l=30.0e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 1820 400 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 460 0 1 {name=l79 sig_type=std_logic lab=VCG}
+T {VCG decoupling: 2 MIM of 30u x 30u (top plate VSS, bottom plate VCG), 2.7 pF (22 ohm at 2.44 GHz, 0.5 kohm at the 115 MHz CM resonance with 3 uH chokes), so the cascodes' gates are an AC ground for the common mode too, not MS1's Ron alone; 2 to 4 pF (design review, DR-35), the most that fits over the core's width} 1870 390 0 0 0.2 0.2 {}
