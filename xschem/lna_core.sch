@@ -121,7 +121,7 @@ C {lab_pin.sym} 1780 0 0 0 {name=l71 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1820 30 0 1 {name=l72 sig_type=std_logic lab=VCG}
 N 1820 0 1850 0 {lab=VDD}
 C {lab_pin.sym} 1850 0 0 1 {name=l73 sig_type=std_logic lab=VDD}
-T {VCG to VDD when EN is high. 20u/0.13u (8 fingers of 2.5u): Ron 100 ohm at tt, 131 at ss_hot, 80 at ff_hot. VCG is a virtual ground for the differential signal; for the common mode Ron is the cascodes' gate resistance, shunted by the MIM above 0.5 GHz: a resistive gate with a capacitive source (XP) turns negative (Colpitts) only at -gm/(w^2 Cgs Cxp), kilohms, far above 131 ohm. No DC flows through it (gate leakage only), so VCG sits at VDD at ss_hot too, charged 0.5 ns after EN. Cost: its off leakage in power-down, 70 nA at ff_hot (0.8 nA at tt)} 1870 -40 0 0 0.2 0.2 {}
+T {VCG to VDD when EN is high. 20u/0.13u (8 fingers of 2.5u): Ron 100 ohm at tt, 131 at ss_hot, 80 at ff_hot. VCG is a virtual ground for the differential signal; for the common mode Ron is the cascodes' gate resistance below 0.45 GHz, where the MIM's reactance is larger (cm bench, zout_cm bench: Re Zin,cm and Re Zout,cm stay positive). No DC flows through it but MS2's leakage (0.03 nA at ss_hot), so VCG sits at VDD at ss_hot too. Cost: its off leakage in power-down, which MS2 sinks: 70 nA at ff_hot (0.8 nA at tt); a wider MS1 lowers Ron and raises it in proportion (vcg_switch bench)} 1870 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l74 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 1780 200 0 0 {name=l75 sig_type=std_logic lab=ENB}

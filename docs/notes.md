@@ -182,15 +182,52 @@ mV, where a tail finger (5u/1u) carries 11.6 nA (PSP's ids), 1.5 uA over the 128
 pair, at min. length with VDD on its drains, leaks that much at Vgs = -13 mV. The comparator's share is
 the replica's stack fed through Rrep.
 
-**Cascode gates off in power-down: 0.74 uA (not drawn yet).** With the cascodes' and the replica
-cascode's gates on a node VCG, switched to VDD by a PMOS (20u/0.13u, gate ENB) and to VSS by an NMOS
-(1u/0.13u, gate ENB), the stack is three devices off and the pd bench gives 0.743 uA at ff_hot (the
-schematic core: the netlist edited in the run folder of `signoff sim ... pd --corner ff_hot
---schematic`). VCG is a virtual ground for the differential signal (the two cascodes' gate currents
-cancel), so gain (18.76 dB) and NF (2.718 dB) at tt did not move on the schematic core, and CM
-rejection went from 42.0 to 41.3 dB (ac, noise, cm benches, the same netlist edit). It needs the core's
-schematic and layout changed (the switches beside the EN inverter, VCG in place of VDD on the
-cascode gate buses); not done in this issue (signoff/pending).
+**Cascode gates off in power-down: 0.747 uA at ff_hot, drawn (DR-24, DR-35).** The cascodes' (M3, M4)
+and the replica cascode's (MR3) gates sit on an internal node VCG: MS1 (PMOS 20u/0.13u, 8 fingers of
+2.5u, gate ENB) ties it to VDD while EN is high, MS2 (NMOS 1u/0.13u, gate ENB) to VSS while EN is low,
+and CVCG (two of the kit's cmim, 30 x 30 um, 2.7 pF) decouples it to VSS; the core's ports are unchanged.
+In power-down the stack from VDDLNA is three devices off (cascode, pair, tail), and so is the replica's
+stack that Rrep feeds in the comparator. Figures on the extracted core (every bench of the sign-off
+simulates it):
+
+- pd bench: 0.747 uA at ff_hot (row pd_budget, at most 1 uA; the release's core 1.922 uA) and 0.069 uA
+  at tt (0.093): `signoff sim signoff/esker_wake.toml pd --corner ff_hot`, then `--corner tt`. With
+  the logic's 0.108 uA (below) beside it, 0.855 uA.
+- MS1's size (`signoff sim signoff/esker_wake.toml vcg_switch --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  --samples 0`, the switches alone as drawn): on-resistance 99.7 ohm at tt, 114 at ss_cold, 131 at
+  ss_hot, 69.8 at ff_cold, 79.7 at ff_hot. It is the cascodes' gate resistance for the common mode where
+  the MIM's reactance is larger (below about 0.45 GHz at ss_hot); a resistive gate over a capacitive
+  source (XP) and an inductive drain is an oscillator's structure, which the CM rows and Re Zout,cm below
+  check (DR-35). No
+  DC flows through MS1 with EN high but MS2's leakage (0.030 nA at ss_hot), so VCG sits at VDD at
+  ss_hot too. Its price is its own off leakage in power-down, which MS2 sinks: 69.6 nA at ff_hot (0.79
+  nA at tt), a tenth of the pd figure; a larger MS1 would lower the CM gate resistance and raise that
+  leakage in proportion. MS2 leaks 1.8 nA at ff_hot.
+- CM at five corners (`signoff sim signoff/esker_wake.toml cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  --samples 0 -j 2`): cm_rejection at least 37.89 dB (ss_cold; 40.34 at tt), re_zin_cm at least 6.93
+  ohm (ss_cold; 8.46 at tt), cm_kick at most 0.049 (ff_cold; 0.015 to 0.031 elsewhere); the release's
+  core gave 37.93 dB, 6.42 ohm and 0.045. The kick's late ringing stays 20 to 65 times below its early
+  swing at every corner.
+- Re Zout,cm at DP/DN (`signoff sim signoff/esker_wake.toml zout_cm --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  --samples 0 -j 2`; benches/zout_cm.sp, a bench with no row): positive at every frequency and corner.
+  0.754 ohm from 10 MHz to about 0.3 GHz (the load transformer's CM path to VDDLNA), 1.07 to 1.16 ohm at
+  2.44 GHz, a peak of 34.7 to 41.6 ohm at the transformer's CM resonance (5.5 to 6.0 GHz), then falling to
+  its least at the sweep's top edge, 10 GHz: 0.20 ohm at ss_cold, 0.21 ss_hot, 0.25 tt, 0.32 ff_cold,
+  0.34 ff_hot (still falling there; the sweep stops where Re Zin's does).
+- Gain, NF and S11 at tt (`signoff sim signoff/esker_wake.toml ac noise s11 --corner tt --samples 0`):
+  18.71 dB, 2.991 dB and -15.62 dB, the release's figures to their last digit (VCG is a virtual ground
+  for the differential signal: the two cascodes' gate currents cancel in it). Wake-up at tt (`signoff
+  sim signoff/esker_wake.toml wake --corner tt --samples 0`): t_settle 0.6985 us, as before, DONE 1.
+- Drawn (layout/lna_core.tcl, vcg_block): the switches at the left end of channel B under the ENB line,
+  the VCG line (metal3, the former VDD line) joining both halves' cascode gate buses, a new VDD line
+  beside it to the EN inverter and the port, and the MIMs above the top ring, fed from half A's bus up
+  the centre line. `signoff run signoff/lna_core.toml -j 2`: DRC clean, LVS 99 devices and 13 ports
+  matched, tie_distance 7.35 um, DP-VCG 16.31 fF against DN-VCG 16.15 fF (pn_coupling 1.907 fF, still
+  SN-VSS as before), replica_ratio at most 1.29 % (ff_cold sample 8; 0.61 % in the release: the new devices, which carry
+  mismatch in the kit's models, shift the seeded draws; without mismatch it is 1e-8 % at ff_cold, `signoff
+  sim signoff/lna_core.toml core --corner ff_cold --samples 0`), the planted fault
+  tie_stripe_dropped caught (18.8 um). The core grows from 64.3 x 98.8 to 64.3 x 130.5 um: 2.7 pF of
+  MIM at 1.5 fF/um2 does not fit between the RF buses.
 
 **The logic's leakage.** The flow bench's report_power on the routed sar_cal: 0.116 uW from the slow
 Liberty (1.08 V, 125 C), 0.108 uA at 1.08 V; 0.027 uW from the typical one (1.20 V, 25 C). The kit has
@@ -315,6 +352,17 @@ GP and GN), so the row's limit is 1 fF, and the planted strap fails it at all th
 **Magic loaded a stale cell.** Cause: `load NAME -force` reads NAME.mag when one exists, and a saved
 .mag references generated device cells that were never saved; `gds write` then stopped with an I/O
 error and left an empty GDS. Fix: the script writes the GDS only, never a .mag.
+
+**LVS: the VCG MIMs' top plates floated.** Cause: the VSS pickups' TopVia1 areas were 0.7 x 0.6 um, and
+Magic wrote no TopVia1 cut (0.42 um) into them, so each top plate stood alone. Fix: 0.8 x 0.8 um via
+areas on 1.6 x 1.0 um metal5 pads (`signoff run signoff/lna_core.toml --only drc,lvs`).
+
+**LVS: the MIM's plates swapped.** Cause: the kit's cap_cmim takes the top plate (MIM, TopMetal1) as its
+first pin and the bottom plate (Metal5) as its second; the schematic had VCG first, the layout VCG on
+the bottom plates. Fix: VSS first, VCG second, the bottom plates fed by metal4 from below.
+
+**DRC M2.b at the VCG line's via.** Cause: a 0.61 um tall via2 pad beside the last drain via's pad of MS1
+left a 0.03 um notch in metal2. Fix: a single 0.2 um via2 inside the strap.
 
 ### The RF-grade redraw (review DR-17, DR-19, DR-22, DR-26)
 
