@@ -759,7 +759,7 @@ proc vcg_block {} {
     R m5 [expr {$::XC - 0.4}] $ym [expr {$::XC + 0.4}] [expr {$ym + 31.2}]
     # VCG feeder (metal4, 1 um) from half A's cascode gate bus (o0) up the centre line into the joined
     # bottom plates: a via4 array in the gap (0.5 um from either MIM), and a row of via4 along a 16 um
-    # metal4 bar under the plates' bottom edge (in their 0.6 um margin outside the MIM), about 40 cuts
+    # metal4 bar under the plates' bottom edge (in their 0.6 um margin outside the MIM), 38 cuts
     R m4 [expr {$::XC - 0.5}] [expr {$::hyA + [lindex $::o0 0]}] [expr {$::XC + 0.5}] [expr {$ym + 1.3}]
     R via4 [expr {$::XC - 0.3}] [expr {$ym + 0.15}] [expr {$::XC + 0.3}] [expr {$ym + 1.15}]
     R m4 [expr {$::XC - 8.0}] $ym [expr {$::XC + 8.0}] [expr {$ym + 0.5}]

@@ -221,7 +221,7 @@ simulates it):
 - Drawn (layout/lna_core.tcl, vcg_block): the switches at the left end of channel B under the ENB line,
   the VCG line (metal3, the former VDD line) joining both halves' cascode gate buses, a new VDD line
   beside it to the EN inverter and the port, and the MIMs above the top ring, fed from half A's bus up
-  the centre line in metal4 (40 via4 cuts into the joined bottom plates). `signoff run signoff/lna_core.toml -j 2`: DRC clean, LVS 99 devices and 13 ports
+  the centre line in metal4 (38 via4 cuts into the joined bottom plates). `signoff run signoff/lna_core.toml -j 2`: DRC clean, LVS 99 devices and 13 ports
   matched, tie_distance 7.35 um, DP-VCG 16.31 fF against DN-VCG 16.15 fF (pn_coupling 1.907 fF, still
   SN-VSS as before), replica_ratio at most 1.29 % (ff_cold sample 8; 0.61 % in the release: the new devices, which carry
   mismatch in the kit's models, shift the seeded draws; without mismatch it is 1e-8 % at ff_cold, `signoff
