@@ -530,7 +530,7 @@ cm_kick 0.0269 and 0.0264, Re Zin,cm 7.29 and 7.29 ohm, Re Zin,dm 68.8 and 69.0 
 so the lower wiring resistance is in none of these; the extra drain and TAIL capacitance moved them by
 less than 0.05 dB.
 
-### The source sheets' metal3 beside the gate links (review DR-33), attempt 1
+### The source sheets' metal3 beside the gate links (review DR-33), attempt 2 at nf_budget
 
 **Metal3 1 um from every gate link leaves no metal3 in the sheet.** The far bar's gate links (metal3)
 stand on every fourth stripe, 2.04 um apart; a sheet plate 1 um from both neighbours would be -0.26 um
