@@ -6,8 +6,8 @@ drives two source followers into the mixer; at every wake-up a SAR loop trims th
 SoC's 75 uA reference through a replica of the pair, so the core carries 2.4 mA at every corner, and the
 amplifier reaches full gain within 2 us of enable. With enable low it draws leakage only. In this release
 the core (pair, cascodes, tail, replica, power-down switches) is drawn in Magic, DRC clean and LVS
-matched, with its gate and source wiring on wide buses and the top metals and a p+ tie within 10 um of
-every NMOS active, and every bench simulates its extracted netlist (capacitance only); the core's drawn
+matched, with its gate, source, drain and tail wiring on wide buses, via arrays and the top metals, a p+
+tie within 10 um of every NMOS active, and the cascodes' gates switched off with enable low, and every bench simulates its extracted netlist (capacitance only); the core's drawn
 bench measures the wiring resistance of its RF nets, the tie distance and the P/N coupling from its GDS; the other blocks are
 schematics, the coils and transformers lumped models, and the calibration logic is SystemVerilog run
 under ngspice's d_cosim.
@@ -22,6 +22,7 @@ under ngspice's d_cosim.
                                         │    SP ───┘    └─── SN ─┼── xfmr degeneration (k 0.5, Q10)
                                         │   TAIL ── M5 tail (32 units, VTAIL)                         │
                                         │   replica (4 + 4 units) ── REP       pull-downs when EN low │
+                                        │   cascode gates on VCG (VDD when EN high, VSS when low; 2.7 pF MIM)
   core_passives: Rsh across DP–DN (gain); MIM tank C at DP, DN; R–C damped CM bypass at TAIL
   DP, DN ── sf_buffer (one a side) ── OUTP, OUTN ── mixer input (200 fF ∥ 1 kΩ in the benches)
 
@@ -41,8 +42,11 @@ The core as drawn (docs/lna_core.png, written by layout/render_png.py through `m
 its replica and the cascodes in common-centroid quads above the tail array, whose centre 2 x 2 units
 are the replica's tail, inside a substrate ring, with ptap stripes between the pair and cascode rows and
 in the tail array; the pair's gate strips and source sheets run up to the top metals, whose links cross
-in the centre column, with the ports at the links' centres. The drain (DP, DN) and TAIL wiring is not
-yet redrawn (signoff/pending).
+in the centre column, with the ports at the links' centres; the cascodes' drains are covered by sheets
+of metal2 to TopMetal1 with via arrays, joined by TopMetal2 bands and spines down both sides (the DP and
+DN ports on the spines), and the tail's drains by metal3 plates and a metal4 plane; the cascode gate
+switches sit at the left end of the gate channel and VCG's MIM decoupling above the top ring (the core is
+64.3 x 130.5 um).
 
 ## Results
 
