@@ -166,10 +166,25 @@ of its final value 140 to 175 ns after EN. Three failures ended it:
   54 where the search on op gave 21 to 42. Read in the wake transient at tt (code 45, 2.561 mA): the
   core current swings from 2.537 to 2.408 to 2.551 mA between 0.4 and 0.6 us while VPB and VTAIL hold
   still, and X sits 8.4 mV above V(IREF) (the OTA's systematic offset, 3.4 % of the 250 mV across Rb);
-  at the first trial the comparator kept bit 5 with REP 12.7 mV below IREF. The cause is not found:
-  the VBG branch's settling under the new base, and the source switch, are the suspects.
-The release's bias stays in the design; the supply_step row and the rest of the section stay on the
-pending list.
+  at the first trial the comparator kept bit 5 with REP 12.7 mV below IREF. The cause was not found
+  then (the VBG branch's settling and the source switch were the suspects); it is the comparator's
+  kick on IREF's node (below).
+
+**Attempt 1's cause, confirmed: the OTA followed the StrongARM's kicks on IREF (DR-31).** The deck
+benches/kick_confirm.sp (not a row; `signoff sim signoff/esker_wake.toml kick_confirm --corner tt
+--samples 0 --at way=0,1`) rebuilds attempt 1's bias_mirror from the paragraph above (bias_mirror_a1,
+a subcircuit of the deck, with the release's idac6 and cal_comparator) and runs the wake transient at tt
+with nominal devices, the OTA's reference REFIN either on the IREF pin (way 0, attempt 1 as built) or on
+an unkicked copy of V(IREF) (way 1: a second Rref of two rppd units from VDD with the comparator's 2 pF
+MIM, carrying an ideal copy of the 75 uA, gated with EN). The search on op gives code 40 (2.411 mA) in
+both. Way 0: both wake-ups end at code 47 and 2.588 mA (+7.8 %); 1 ns before each CLK fall V(REP) -
+V(IREF) reads +21.7, -1.8, +16.5, +7.4, +2.3, -0.4 mV for bits 5 to 0, so the search balanced the
+replica against a base lowered by the kicks' mean (X follows IREF's node, which sits higher on average
+while the comparator clocks), and the base came back up after DONE. Way 1: both wake-ups end at code 40
+and 2.411 mA, the search on op's code and current. The deck runs one transient a run: a second transient
+after `reset` in the same deck ran from a wrong state (untrimmed current 1.44 mA against 2.22 mA, the
+SAR's decisions against the sign of V(REP) - V(IREF)), with `alterparam` and with `alter` alike, so the
+way is a parameter of the run.
 
 ## Power-down
 
