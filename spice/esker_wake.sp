@@ -5,7 +5,8 @@
 *        OUTP OUTN     buffered outputs, each into the mixer input (200 fF || 1 kohm in the benches)
 *        EN            enable, active high (asynchronous; the analog turns on at once)
 *        CLK           10 MHz calibration clock; the comparator evaluates on its falling edge
-*        IREF          reference current pin: the SoC sinks 75 uA from it while EN is high
+*        IREF          reference current pin: the SoC sinks 75 uA from it while EN is high; the comparator's
+*                      reference (VDD - IREF Rref) and, sampled while CMP_EN is low, the base's (bias_mirror)
 *        CMP           comparator decision, 1 = replica current above target
 *        CMP_EN HALF B5..B0   from the calibration logic (sar_cal)
 *        REP           replica drain (kept as a pin so benches read it on the extracted core too)
@@ -30,7 +31,7 @@ xload DP VDDLNA DN xfmr l=1.0n k=0.7 q=10
 xpas DP DN TAIL VSS core_passives
 xbufp DP OUTP EN VDD VSS sf_buffer
 xbufn DN OUTN EN VDD VSS sf_buffer
-xbias IDAC VTAIL VBG VPB EN VDD VSS bias_mirror
+xbias IDAC VTAIL VBG VPB IREF CMP_EN EN VDD VSS bias_mirror
 xdac B5 B4 B3 B2 B1 B0 HALF VPB IDAC EN VDD VSS idac6
 xcmp REP IREF CLK CMP_EN EN CMP VDD VSS cal_comparator
 .ends esker_wake

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {idac6: binary PMOS current-steering DAC into IDAC, I = s T (0.72 + 0.0115 code) with the base} 0 -400 0 0 0.4 0.4 {}
+T {idac6: binary PMOS current-steering DAC into IDAC; with bias_mirror's base copy, I = LSB (172.5 + code), LSB = base/125 (0.52 % of T at tt)} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=B5}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=B4}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=B3}
@@ -17,7 +17,7 @@ C {iopin.sym} -400 -60 0 0 {name=p9 lab=IDAC}
 C {iopin.sym} -400 -30 0 0 {name=p10 lab=EN}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -400 30 0 0 {name=p12 lab=VSS}
-T {unit: 0.6u/4u PMOS at VPB, 0.41 uA at tt; the base copy is 125 units, so one LSB is 2 units (0.0115 T s) and the half-LSB 1 unit; a = 0.72, b = 0.0115} -400 -600 0 0 0.25 0.25 {}
+T {unit: 0.6u/4u PMOS at VPB, base/250 ~ 0.19 uA at tt (bias_mirror's VPB diode is 125 units at base/2); the base copy is 345 units, so one LSB is 2 units (base/125, 0.52 % of T) and the half-LSB 1 unit: I = LSB (172.5 + code + 1/2) after the search, T s' (0.89 + 0.0052 code) with s' = base / (0.645 T); the base, (2/3) IREF, spreads little, so the codes land at ~23 (ff_hot) to ~41 (ss_cold) without mismatch, centred in 0..63 (DR-23); the release's LSB was 1.15 % of T for a base spread of -30 %/+35 %} -400 -600 0 0 0.25 0.25 {}
 T {each bit: its units steer into IDAC when the bit and EN are high, into VSS otherwise; the units always conduct, so VPB does not move with the code (monotonic, no glitch on the base)} -400 -600 0 0 0.25 0.25 {}
 T {HALF: the half-LSB unit is in IDAC when HALF is low and in VSS during the search, so the search compares code + 0 and the result carries code + 1/2 (round to nearest, DR-2)} -400 -600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU5 l=4u w=38.4u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l41 sig_type=std_logic lab=D5}
 C {lab_pin.sym} -20 1400 0 0 {name=l42 sig_type=std_logic lab=G5}
 C {lab_pin.sym} 20 1430 0 1 {name=l43 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 20 1400 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {steer to IDAC (gate NAND(B5, EN)); 2u/0.13u, < 20 mV at 28 uA} 70 1360 0 0 0.2 0.2 {}
+T {steer to IDAC (gate NAND(B5, EN)); 2u/0.13u, at most 12 uA (bit 5), where the release's 28 uA dropped < 20 mV} 70 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MS4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l45 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 880 0 0 0 {name=l46 sig_type=std_logic lab=G4}

@@ -14,7 +14,13 @@ vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 vhalf half 0 0
-xbias idac vtail vbg vpb en vdd 0 bias_mirror
+* the base's reference as in the LNA: Rref (two rppd units of cal_comparator's, 2u x 12.8u) from VDD
+* carrying the SoC's 75 uA, sampled by bias_mirror with CMP_EN low (no comparator here)
+xrref1 vdd rrm 0 rppd w=2u l=12.8u m=1 b=0
+xrref2 rrm iref 0 rppd w=2u l=12.8u m=1 b=0
+iref iref 0 75u
+vcmpen cmp_en 0 0
+xbias idac vtail vbg vpb iref cmp_en en vdd 0 bias_mirror
 xdac b5 b4 b3 b2 b1 b0 half vpb idac en vdd 0 idac6
 .control
 set num_threads=1
