@@ -11,6 +11,9 @@ esker-wake code_match: the wake transient's code against the SAR search on op's,
 *   code_tran        the code at the end of each wake-up of the transient (two EN phases, DR-3), the one
 *                    farther from code_op
 *   code_match_lsb   |code_tran - code_op|, the larger of the two wake-ups (row code_match)
+*   base_shift_pct   |mean of the base current (bias_mirror's MNP, the current of Rb) over the search
+*                    (CMP_EN high) / the base current 1 us after DONE - 1| x 100, the larger of the two
+*                    wake-ups: what the sampled reference lets the base move between the search and use
 .include ../spice/esker_wake.sp
 .include ../spice/coil.sp
 .include ../spice/xfmr.sp
@@ -49,6 +52,7 @@ rmixn outn 0 1k
 cmixn outn 0 200f
 xsar clk en cmp b5 b4 b3 b2 b1 b0 half done cmp_en 0 sar_cal_dig
 xdut rfinp rfinn outp outn me clk iref cmp mc mh m5 m4 m3 m2 m1 m0 rep vddlna vdd 0 esker_wake
+.save @n.xdut.xbias.xmnp.nsg13_lv_nmos[ids]
 .save v(vdd) v(en) v(clk) v(half) v(done) v(cmp) v(cmp_en) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(rep) v(iref) i(vddl) i(vdd)
 .control
 set num_threads=1
@@ -71,6 +75,32 @@ if d1 gt d2
 else
   let code_tran = code2
   let code_match_lsb = d2
+end
+* the base during the search against the base 1 us after DONE, each wake-up
+let ib = @n.xdut.xbias.xmnp.nsg13_lv_nmos[ids]
+let base_shift_pct = 0
+if done1 * done2 gt 0
+  meas tran tcr1 when v(cmp_en)=$&vth rise=1 from=$&ten1
+  meas tran tcf1 when v(cmp_en)=$&vth fall=1 from=$&ten1
+  meas tran tcr2 when v(cmp_en)=$&vth rise=1 from=$&ten2
+  meas tran tcf2 when v(cmp_en)=$&vth fall=1 from=$&ten2
+  let ta1 = tcf1 + 1u
+  let ta2 = tcf2 + 1u
+  meas tran ibs1 avg ib from=$&tcr1 to=$&tcf1
+  meas tran ibs2 avg ib from=$&tcr2 to=$&tcf2
+  meas tran iba1 find ib at=$&ta1
+  meas tran iba2 find ib at=$&ta2
+  let sh1 = abs(ibs1 / iba1 - 1) * 100
+  let sh2 = abs(ibs2 / iba2 - 1) * 100
+  let base_search_ua = ibs1 * 1e6
+  let base_after_ua = iba1 * 1e6
+  let base_shift_pct = sh1
+  if sh2 gt sh1
+    let base_search_ua = ibs2 * 1e6
+    let base_after_ua = iba2 * 1e6
+    let base_shift_pct = sh2
+  end
+  print base_search_ua base_after_ua base_shift_pct
 end
 echo "code_match: wake-ups $&code1 $&code2, search on op $codeop, DONE $&done1 $&done2"
 if done1 * done2 gt 0

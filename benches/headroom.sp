@@ -86,11 +86,15 @@ let m_rep_pair = (@n.xprobe_rpair.nsg13_lv_nmos[vds] - @n.xprobe_rpair.nsg13_lv_
 let m_rep_cascode = (@n.xprobe_rcasc.nsg13_lv_nmos[vds] - @n.xprobe_rcasc.nsg13_lv_nmos[vdss]) * 1000
 let m_rep_tail = (@n.xprobe_rtail.nsg13_lv_nmos[vds] - @n.xprobe_rtail.nsg13_lv_nmos[vdss]) * 1000
 * bias_mirror: base copy (PMOS into IDAC), tail diode unit MD (drain above its gate by RT's drop), the
-* VBG copy MX, the VBG branch's PMOS MPG
+* VBG copy MX, the VBG branch's PMOS MPG, and the base's servo (pass device, VPB sink, second stage)
 let m_base_copy = (@n.xdut.xbias.xmpb.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmpb.nsg13_lv_pmos[vdss]) * 1000
 let m_tail_diode = (@n.xdut.xbias.xmd.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmd.nsg13_lv_nmos[vdss]) * 1000
 let m_vbg_copy = (@n.xdut.xbias.xmx.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmx.nsg13_lv_nmos[vdss]) * 1000
 let m_vbg_pmos = (@n.xdut.xbias.xmpg.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmpg.nsg13_lv_pmos[vdss]) * 1000
+* the base's servo: its pass device MNP at X, the VPB sink MNV, the second stage MCS
+let m_base_pass = (@n.xdut.xbias.xmnp.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnp.nsg13_lv_nmos[vdss]) * 1000
+let m_vpb_sink = (@n.xdut.xbias.xmnv.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnv.nsg13_lv_nmos[vdss]) * 1000
+let m_base_cs = (@n.xdut.xbias.xmcs.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmcs.nsg13_lv_pmos[vdss]) * 1000
 * idac6: the binary current sources and the half-LSB unit (on into IDAC or dumped, they carry current)
 let m_dac5 = (@n.xdut.xdac.xmu5.nsg13_lv_pmos[vds] - @n.xdut.xdac.xmu5.nsg13_lv_pmos[vdss]) * 1000
 let m_dac4 = (@n.xdut.xdac.xmu4.nsg13_lv_pmos[vds] - @n.xdut.xdac.xmu4.nsg13_lv_pmos[vdss]) * 1000
@@ -104,7 +108,7 @@ let m_follower_p = (@n.xdut.xbufp.xmf.nsg13_lv_nmos[vds] - @n.xdut.xbufp.xmf.nsg
 let m_follower_n = (@n.xdut.xbufn.xmf.nsg13_lv_nmos[vds] - @n.xdut.xbufn.xmf.nsg13_lv_nmos[vdss]) * 1000
 set least = none
 let sat_margin_min_mv = 1e9
-foreach n pair cascode tail rep_pair rep_cascode rep_tail base_copy tail_diode vbg_copy vbg_pmos dac5 dac4 dac3 dac2 dac1 dac0 dach follower_p follower_n
+foreach n pair cascode tail rep_pair rep_cascode rep_tail base_copy tail_diode vbg_copy vbg_pmos base_pass vpb_sink base_cs dac5 dac4 dac3 dac2 dac1 dac0 dach follower_p follower_n
   let v = m_$n
   echo "sat_{$n}_mv = $&v"
   if v lt sat_margin_min_mv

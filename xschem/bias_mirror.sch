@@ -125,12 +125,12 @@ C {lab_pin.sym} 1780 200 0 0 {name=l68 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1820 230 0 1 {name=l69 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 1820 200 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {pulls VPB to VDD when EN is low: every PMOS of the mirror and the DAC off} 1870 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPB l=4u w=207u ng=345 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPB l=4u w=213.6u ng=356 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 400 0 0 {name=l72 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 1820 430 0 1 {name=l73 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 1820 400 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {base copy: 345 units, 172.5 LSB, so I = LSB (172.5 + code + 1/2) reaches T at codes ~20 (ff_hot) to ~39 (ss_cold) without mismatch, centred in 0..63 (DR-23)} 1870 360 0 0 0.2 0.2 {}
+T {base copy: 356 units, 178 LSB, so I = LSB (178 + code + 1/2); with 345 units the wake transient's codes on the extracted core were 33 (tt), 39 (ss_hot) and 45 (ss_cold) without mismatch and 32 to 44 over 8 samples at tt; 11 more units move them down by 5.5 codes, centred in 0..63 (DR-23)} 1870 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RT w=1u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l75 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 1800 630 0 0 {name=l76 sig_type=std_logic lab=VTAIL}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {idac6: binary PMOS current-steering DAC into IDAC; with bias_mirror's base copy, I = LSB (172.5 + code), LSB = base/125 (0.52 % of T at tt)} 0 -400 0 0 0.4 0.4 {}
+T {idac6: binary PMOS current-steering DAC into IDAC; with bias_mirror's base copy, I = LSB (178 + code), LSB = base/125 (0.52 % of T at tt)} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=B5}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=B4}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=B3}
@@ -17,7 +17,7 @@ C {iopin.sym} -400 -60 0 0 {name=p9 lab=IDAC}
 C {iopin.sym} -400 -30 0 0 {name=p10 lab=EN}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -400 30 0 0 {name=p12 lab=VSS}
-T {unit: 0.6u/4u PMOS at VPB, base/250 ~ 0.19 uA at tt (bias_mirror's VPB diode is 125 units at base/2); the base copy is 345 units, so one LSB is 2 units (base/125, 0.52 % of T) and the half-LSB 1 unit: I = LSB (172.5 + code + 1/2) after the search, T s' (0.89 + 0.0052 code) with s' = base / (0.645 T); the base, (2/3) IREF, spreads little, so the codes land at ~23 (ff_hot) to ~41 (ss_cold) without mismatch, centred in 0..63 (DR-23); the release's LSB was 1.15 % of T for a base spread of -30 %/+35 %} -400 -600 0 0 0.25 0.25 {}
+T {unit: 0.6u/4u PMOS at VPB, base/250 ~ 0.19 uA at tt (bias_mirror's VPB diode is 125 units at base/2); the base copy is 356 units, so one LSB is 2 units (base/125, 0.52 % of T) and the half-LSB 1 unit: I = LSB (178 + code + 1/2) after the search, T s' (0.92 + 0.0052 code) with s' = base / (0.645 T); the base, (2/3) IREF, spreads little, so the codes centre in 0..63 (DR-23; figures in the design notes, Calibration); the release's LSB was 1.15 % of T for a base spread of -30 %/+35 %} -400 -600 0 0 0.25 0.25 {}
 T {each bit: its units steer into IDAC when the bit and EN are high, into VSS otherwise; the units always conduct, so VPB does not move with the code (monotonic, no glitch on the base)} -400 -600 0 0 0.25 0.25 {}
 T {HALF: the half-LSB unit is in IDAC when HALF is low and in VSS during the search, so the search compares code + 0 and the result carries code + 1/2 (round to nearest, DR-2)} -400 -600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU5 l=4u w=38.4u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
