@@ -3,7 +3,7 @@ esker-wake trim: core bias after calibration against its target, 32 x IREF = 2.4
 * sign-off tool draws the mismatch sample (the row's samples). Printed, the worse of the two wake-ups:
 *   ibias_err_pct        |I_core after calibration - 2.4 mA| / 2.4 mA, in %
 *   ibias_untrimmed_pct  |I_core at the end of the hold (reset code 100000) - 2.4 mA| / 2.4 mA, in %
-*   code                 the calibrated code (the project's row: within 2..61, DR-2)
+*   code                 the calibrated code (the project's row: within 6..57, DR-2, DR-23)
 .include fixture_tran.sp
 .control
 set num_threads=1

@@ -142,7 +142,7 @@ the code and trial pointer reset. Both benches give 0 with the fix, DONE still o
 signoff/esker_wake.toml supply_step --corner tt --schematic --samples 0`) on the release's bias: code
 27, the core current 2.401 mA before the ramp, 2.624 mA 2 us after a +60 mV ramp and 2.181 mA after a
 -60 mV one: i_step_pct 9.29 %. Cause: the base current is (VDD - Vsg)/Rb of a PMOS diode over an rppd,
-so it moves with VDD while the code holds. Not fixed in this issue (signoff/pending): see attempt 1.
+so it moves with VDD while the code holds. Fixed by the base current from IREF, attempt 2 (below).
 
 **The base current from IREF, attempt 1 (not kept).** An OTA (NMOS pair 2u/8u, PMOS loads 32u/1u, a
 1u/10u tail at Vgs = EN) holds a node X at V(IREF) across Rb, three of Rref's rppd units from VDD, so
@@ -185,6 +185,96 @@ and 2.411 mA, the search on op's code and current. The deck runs one transient a
 after `reset` in the same deck ran from a wrong state (untrimmed current 1.44 mA against 2.22 mA, the
 SAR's decisions against the sign of V(REP) - V(IREF)), with `alterparam` and with `alter` alike, so the
 way is a parameter of the run.
+
+**The base current from IREF, attempt 2: the OTA servo with a sampled reference (kept).** bias_mirror
+keeps attempt 1's servo (base = (2/3) IREF over three of Rref's rppd units; OTA 2u/8u pair, 32u/1u
+loads, 1u/10u tail at EN, 0.6 pF at its output; PMOS 40u/1u second stage into a 20u/4u diode whose
+copies sink Rb's current at X and the VPB diode's current) and gives the OTA a reference that the
+comparator cannot kick: V(IREF) sampled on a 2 pF MIM (CH, referred to VDD as IREF's node is) through a
+1u/0.13u PMOS whose gate is CMP_EN. Of the three ways DR-31 names, sampling is the one that fits: the
+switch is closed in the hold (the comparator sits reset, IREF's node is clean), open during the search
+(CMP_EN high, the only time the StrongARM clocks), closed again after DONE and in power-down, so the base
+tracks VDD and IREF in use (the supply step) and holds still while the SAR decides. A filter far below
+10 MHz could not follow the 250 mV step of IREF's node at EN within the hold (it needs a time constant
+under about 40 ns), and a second rppd string needs a copy of IREF, whose mirror adds a Vsg to the
+comparator's node or its mismatch to the trim (DR-28). The comparator's reference node stays VDD - IREF
+Rref: only an OTA gate and the switch hang on it. bias_mirror gains the ports IREF and CMP_EN (the
+architecture's row allows IREF; CMP_EN is sar_cal's, already at the top); spice/esker_wake.sp and the
+model's bias and core decks (which give it Rref and 75 uA, CMP_EN low) follow. The DAC's range and LSB:
+the VPB sink MNV is half of the pass device (10u/4u), so idac6's unit is base/250 and its LSB (2 units)
+base/125, 0.52 % of T (the release's was 1.15 %); the base copy is 356 units, I = LSB (178 + code + 1/2).
+Figures (extracted core, the other blocks schematic; benches at five corners, nominal devices unless
+samples are named):
+- supply_step (`signoff sim signoff/esker_wake.toml supply_step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  -j 1`): i_step_pct 1.056 % at tt (up 0.87 %, down 1.06 %: 2.409 mA to 2.430 and 2.384 mA), 1.122 % at
+  ss_cold, 1.280 % at ss_hot, 0.875 % at ff_cold, 0.820 % at ff_hot, against 2 % (the release: 9.29 % at tt,
+  11.54 % at ss_cold).
+- code_match, the new row (`signoff sim signoff/esker_wake.toml code_match --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1`): code_match_lsb 1, 1, 0, 1, 1 at tt, ss_cold, ss_hot, ff_cold, ff_hot (search on op 27, 40,
+  34, 23, 19; the transient's worse wake-up 28, 41, 34, 24, 20), against 1. The transient's code sits at or one above the
+  search on op's; the search on op compares V(REP) with V(IREF) ideally, the transient through the
+  StrongARM, and the switch's charge at opening raises REFH, and so lowers the base, during the search
+  (next figure).
+- The base between the search and use (the same runs, base_shift_pct: |mean of MNP's current over the
+  search / its value 1 us after DONE - 1|): 0.134, 0.099, 0.096, 0.180, 0.165 % at tt, ss_cold, ss_hot, ff_cold, ff_hot
+  (at tt 48.340 uA during the search, 48.405 uA after), all from that charge; the trimmed current follows
+  the base one to one (the DAC's units hang on VPB too), so this is its share of the trim error, against
+  the architecture's trim budget (worst 3.2 % at tt, sigma 0.8 %). The sampled copy's sigma in the trim
+  split: kT/C of the 2 pF hold, 45 uV rms against the 248 mV across Rb, 0.02 %; the spread of the
+  switch's charge (its Vth mismatch, about 11 mV on 0.13 um2 of channel) moves REFH by well under 0.01 mV;
+  the OTA's offset and Rb's mismatch against Rref are the same during the search and after it, so they
+  move the code and the untrimmed spread only, not the trimmed error.
+- bias_trimmed and trim_code, 8 mismatch samples (`signoff sim signoff/esker_wake.toml trim --corner C
+  --samples 8 -j 1`, C = ss_cold, ff_hot, tt): trimmed error 0.13 to 0.75 % at ss_cold, 0.46 to
+  2.36 % at ff_hot, 0.22 to 2.61 % at tt (worst 2.61 % at tt sample 5; limit 5 %); codes 35 to 56 at
+  ss_cold, 17 to 32 at ff_hot, 25 to 38 at tt, inside the row's 6..57 (56 at ss_cold sample 1 is the
+  nearest an end); untrimmed 1.97 to 10.37 % at ss_cold, 1.23 to 7.02 % at ff_hot, 1.58 to 3.59 % at tt
+  (the release: up to 41.6 % at ff_cold). The samples' draws are not the release's: the netlist gained
+  devices, so the fixed seeds give every device another draw. Four of the eight samples at tt end at
+  code 32 with 1.5 to 2.6 %: see the failure on VPB's start below.
+- wake (`signoff sim signoff/esker_wake.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1`): WAKE.
+- The servo's loop (benches/base_loop.sp, `signoff sim signoff/esker_wake.toml base_loop --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1`; bias_mirror and idac6 at the reset code, Rref with the
+  comparator's MIM, EN and 75 uA at 0.1 us, IREF +1 % at 3 us): the base 48.41, 48.82, 47.71, 48.76, 47.90 uA at tt, ss_cold, ss_hot, ff_cold,
+  ff_hot; the 1 % step moves it 1.030, 1.018, 1.069, 1.007, 1.035 %, with no overshoot (0 to 0.002 % of the
+  change), within 10 % of the change 64.5, 73.1, 105.5, 40.2, 64.0 ns after the step; from EN, within 1 %
+  after 85, 116, 183, 80, 97 ns, overshooting by 0.83, 1.26, 0.00, 14.7, 0.27 % (ff_cold: the second stage's
+  slew at start, gone in 80 ns; the step's answer shows no ringing).
+- Power-down (`signoff sim signoff/esker_wake.toml pd --corner ff_hot`): i_pd_ua 1.921 (the release's
+  run 1.922; limit 2, pd_budget 1 still missed).
+- Headroom and gain at tt (`signoff sim signoff/esker_wake.toml headroom ac --corner tt --samples 0`):
+  sat_margin_min_mv 148.2 (rep_tail; the release 151.6), the servo's devices 455.5 (MNV), 557.6 (MCS),
+  699.6 (MNP), the VBG copy 408.3 (440.5 with MXS 16u); gain_db 18.70 (18.71), code 27, 2.397 mA.
+Failures met on the way, each with cause and fix:
+- The pd bench at ff_hot rose from 1.922 to 1.968 uA (`signoff sim signoff/esker_wake.toml pd --corner
+  ff_hot`) with attempt 1's 4u/0.5u source switches under MNP and MNV. Cause: the servo's stacks, the
+  wider base copy and the second stage add leakage, and the kit's NMOS leaks less per um at minimum
+  length than at 0.5u, so the 0.5u switches were the wrong choice. Fix: 1u/0.13u and 0.5u/0.13u switches
+  (about the same on-resistance), and MX's drain switch MXS 8u/0.13u in place of 16u (half the width, so
+  about twice the 16u's 35 mV at T at ss_cold; headroom below): the same command gives 1.921 uA.
+- The first cut of the base copy (345 units) put the codes at 33 (tt), 39 (ss_hot) and 45 (ss_cold)
+  on the search on op, and 32 to 44 over 8 samples at tt (the mismatch draws 1 and 4 sit 9 to 11 codes
+  above the nominal one). Fix: 356 units, 5.5 codes lower.
+- VPB starts late (not fixed in this issue). The wake bench's own trace (wake.dat of `signoff sim
+  signoff/esker_wake.toml wake --corner tt`, first wake-up) reads the core current at 0.000 mA 200 ns
+  after EN, 1.673 mA at 250 ns, 2.437 mA at 280 ns, 2.448 mA at 350 ns and 2.450 mA at 400 ns (code 32,
+  HALF from 305 ns). Cause: MNV sinks base/2 (24 uA) from VDD into about 10 pF of PMOS gates on VPB
+  (MP0's 125, MPB's 356 and idac6's 127 units of 0.6u x 4u), a slew of about 0.2 us; the release sank
+  53 uA into 377 units. In the EN phase that leaves the least time (EN 5 ns before CLK rises, first
+  decision 355 ns after EN) the MSB is decided on a current still short of its final value, so the SAR
+  keeps bit 5 and ends at code 32 above target: four of the eight samples at tt (trim bench) end at 32 with
+  1.5 to 2.6 %, e.g. sample 3: wake-up 1 code 32 and 2.437 mA, wake-up 2 code 29 and 2.400 mA. Proposed
+  fix: VPB from the whole base (MNV as MNP) with idac6's LSB one unit (bit 0 one unit, bits 5..1 32..2,
+  the half-LSB a 0.6u/8u unit) and the base copy 178 units, which keeps the LSB at base/125 and puts
+  about 370 units on VPB at 48 uA, as the release.
+- The switch closes at DONE on IREF's node just kicked by the comparator's last reset (+95 mV, DR-31):
+  the same trace reads the core current at 2.334 mA (-3.1 %) 5 ns after DONE, back within 3 % by 1.09 us
+  after EN, which is now t_settle at tt (0.70 us in the release). Still within the 2 us and the
+  architecture's 1.2 us at tt; closing the switch a clock later (a later edge of CMP_EN's fall, which is
+  sar_cal's) or behind a small RC would remove it (not done).
+- The kick_confirm deck's second transient (above) ran from a wrong state after `reset`; each bench that
+  needs the search on op and the transient (code_match, kick_confirm) runs the search first and one
+  transient after it.
 
 ## Power-down
 
