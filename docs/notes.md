@@ -232,7 +232,12 @@ samples are named):
   (the release: up to 41.6 % at ff_cold). The samples' draws are not the release's: the netlist gained
   devices, so the fixed seeds give every device another draw. Four of the eight samples at tt end at
   code 32 with 1.5 to 2.6 %: see the failure on VPB's start below.
-- wake (`signoff sim signoff/esker_wake.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1`): WAKE.
+- wake (`signoff sim signoff/esker_wake.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1`):
+  t_settle_us 1.092, 1.072, 0.619, 1.083, 1.105 at tt, ss_cold, ss_hot, ff_cold, ff_hot (limit 2; the
+  release 0.70 at tt, 0.81 worst: the dip at DONE below), DONE in both wake-ups at five corners, EN to DONE
+  0.995 us, codes 28, 41, 34, 24, 20.
+- The model (`signoff sim signoff/esker_wake.toml model --corner tt --samples 0`, its decks giving
+  bias_mirror Rref and 75 uA): gain_err_db 0.0074, iip3_dbm -4.887 at tt.
 - The servo's loop (benches/base_loop.sp, `signoff sim signoff/esker_wake.toml base_loop --corner
   tt,ss_cold,ss_hot,ff_cold,ff_hot -j 1`; bias_mirror and idac6 at the reset code, Rref with the
   comparator's MIM, EN and 75 uA at 0.1 us, IREF +1 % at 3 us): the base 48.41, 48.82, 47.71, 48.76, 47.90 uA at tt, ss_cold, ss_hot, ff_cold,
