@@ -263,7 +263,7 @@ Failures met on the way, each with cause and fix:
 - VPB starts late (not fixed in this issue). The wake bench's own trace (wake.dat of `signoff sim
   signoff/esker_wake.toml wake --corner tt`, first wake-up) reads the core current at 0.000 mA 200 ns
   after EN, 1.673 mA at 250 ns, 2.437 mA at 280 ns, 2.448 mA at 350 ns and 2.450 mA at 400 ns (code 32,
-  HALF from 305 ns). Cause: MNV sinks base/2 (24 uA) from VDD into about 10 pF of PMOS gates on VPB
+  HALF from 305 ns). Likely cause (an estimate; VPB itself was not traced in a committed run): MNV sinks base/2 (24 uA) from VDD into about 10 pF of PMOS gates on VPB
   (MP0's 125, MPB's 356 and idac6's 127 units of 0.6u x 4u), a slew of about 0.2 us; the release sank
   53 uA into 377 units. In the EN phase that leaves the least time (EN 5 ns before CLK rises, first
   decision 355 ns after EN) the MSB is decided on a current still short of its final value, so the SAR
@@ -272,8 +272,8 @@ Failures met on the way, each with cause and fix:
   fix: VPB from the whole base (MNV as MNP) with idac6's LSB one unit (bit 0 one unit, bits 5..1 32..2,
   the half-LSB a 0.6u/8u unit) and the base copy 178 units, which keeps the LSB at base/125 and puts
   about 370 units on VPB at 48 uA, as the release.
-- The switch closes at DONE on IREF's node just kicked by the comparator's last reset (+95 mV, DR-31):
-  the same trace reads the core current at 2.334 mA (-3.1 %) 5 ns after DONE, back within 3 % by 1.09 us
+- A dip at DONE, likely from the switch closing on IREF's node just kicked by the comparator's last reset
+  (+95 mV, DR-31; not traced in a committed run): the same trace reads the core current at 2.334 mA (-3.1 %) 5 ns after DONE, back within 3 % by 1.09 us
   after EN, which is now t_settle at tt (0.70 us in the release). Still within the 2 us and the
   architecture's 1.2 us at tt; closing the switch a clock later (a later edge of CMP_EN's fall, which is
   sar_cal's) or behind a small RC would remove it (not done).
