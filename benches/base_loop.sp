@@ -11,6 +11,8 @@ esker-wake base_loop: the base current's servo (bias_mirror) starting at EN and 
 *   step_pct             the base's change from the step (mean over 5.5-6 us against 2.5-3 us), in %
 *   step_overshoot_pct   the base's excursion past its new value, in % of the change
 *   step_settle_ns       the step to the base within 10 % of the change of its new value, last crossing
+*   vpb_settle_ns        EN rising to VPB within 2 mV of its value before the step (the DAC's and the
+*                        base copy's gates, slewed by the VPB diode's current), last crossing
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 100n 0 100.1n {vdd})
 iref iref 0 pwl(0 0 100n 0 100.1n 75u 3u 75u 3.001u 75.75u)
@@ -36,6 +38,7 @@ tran 0.2n 6u
 let ib = @n.xbias.xmnp.nsg13_lv_nmos[ids]
 meas tran ib0 avg ib from=2.5u to=3u
 meas tran ib1 avg ib from=5.5u to=6u
+meas tran vpb0 avg v(vpb) from=2.5u to=3u
 meas tran ibmax_en max ib from=100n to=3u
 meas tran ibmax_st max ib from=3u to=6u
 let base_ua = ib0 * 1e6
@@ -49,6 +52,9 @@ let step_overshoot_pct = (ibmax_st - ib1) / dstep * 100
 let e_st = abs((ib - ib1) / dstep)
 meas tran tst when e_st=0.1 cross=last from=3u to=6u
 let step_settle_ns = (tst - 3u) * 1e9
-print base_ua en_overshoot_pct en_settle_ns step_pct step_overshoot_pct step_settle_ns
+let e_vpb = abs(v(vpb) - vpb0)
+meas tran tvpb when e_vpb=2m cross=last from=100n to=3u
+let vpb_settle_ns = (tvpb - 100n) * 1e9
+print base_ua en_overshoot_pct en_settle_ns step_pct step_overshoot_pct step_settle_ns vpb_settle_ns
 .endc
 .end

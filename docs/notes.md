@@ -263,7 +263,9 @@ Failures met on the way, each with cause and fix:
 - VPB starts late (not fixed in this issue). The wake bench's own trace (wake.dat of `signoff sim
   signoff/esker_wake.toml wake --corner tt`, first wake-up) reads the core current at 0.000 mA 200 ns
   after EN, 1.673 mA at 250 ns, 2.437 mA at 280 ns, 2.448 mA at 350 ns and 2.450 mA at 400 ns (code 32,
-  HALF from 305 ns). Likely cause (an estimate; VPB itself was not traced in a committed run): MNV sinks base/2 (24 uA) from VDD into about 10 pF of PMOS gates on VPB
+  HALF from 305 ns). Cause: VPB settles late. The base_loop bench (command above, now also printing
+  vpb_settle_ns) puts VPB within 2 mV of its final value 301, 282, 369, 245, 313 ns after EN at tt,
+  ss_cold, ss_hot, ff_cold, ff_hot, where the base is within 1 % after 80 to 183 ns: MNV sinks base/2 (24 uA) from VDD into about 10 pF of PMOS gates on VPB
   (MP0's 125, MPB's 356 and idac6's 127 units of 0.6u x 4u), a slew of about 0.2 us; the release sank
   53 uA into 377 units. In the EN phase that leaves the least time (EN 5 ns before CLK rises, first
   decision 355 ns after EN) the MSB is decided on a current still short of its final value, so the SAR
