@@ -696,11 +696,16 @@ def write(d, out, label):
 
     L += ["", "## Stability", "",
           "No feedback amplifier and no self-biased block. The LNA is open loop: a cascode pair into source "
-          "followers, with no path from output back to input but the devices' own capacitance. The bias has no "
-          "loop and needs no start-up: the base current is a PMOS diode over an rppd resistor, which has one "
-          "operating point, mirrored into the DAC and the tail; the external reference IREF only sets the "
-          "comparator's threshold. The SAR trims the bias once after each enable and then holds its code, so "
-          "the calibration is no continuous loop. What is left to check is the input port: its real part, "
+          "followers, with no path from output back to input but the devices' own capacitance. The bias has one "
+          "loop: an OTA servo holds a node at V(IREF), sampled on a 2 pF MIM referred to VDD while the "
+          "comparator is not clocking, across three of Rref's rppd units, so the base current is (2/3) IREF "
+          "whatever the supply; it is mirrored into the DAC and the tail. Its start at enable and its step "
+          "response (1 % of IREF) at five corners, and the base's shift between the search and its value after "
+          "DONE, are in the design notes (Calibration, the base current from IREF, attempt 2), from the "
+          "committed benches base_loop and code_match. Since the base and the comparator's threshold both come "
+          "from IREF, a wrong IREF no longer shows in the code: it scales the trimmed current with it. The SAR "
+          "trims the bias once after each enable and then holds its code, so the calibration is no continuous "
+          "loop. What is left to check is the input port: its real part, "
           "differential and common mode, stays positive from 10 MHz to 10 GHz at every corner (rows re_zin_dm "
           "and re_zin_cm, from the s11 bench's zin_dm.dat and the cm bench's zin_cm.dat), and a common-mode "
           "kick decays (row cm_kick).", "",

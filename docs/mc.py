@@ -7,7 +7,7 @@ Runs `signoff sim signoff/esker_wake.toml trim --corner CORNERS --samples N -j C
 sar_cal under d_cosim, both EN phases, the worse wake-up printed; signoff draws each sample's mismatch
 with its fixed seeds), then writes the report from the run's spec/values.csv: for each corner the worst
 and the sigma of the trim error, the codes reached, the untrimmed spread, and every sample whose trim
-error misses the specification's 5 % or whose code leaves the project's range 2..61. A run that
+error misses the specification's 5 % or whose code leaves the project's range 6..57. A run that
 fails, or a sample without its three figures, makes this exit non-zero and writes no report.
 """
 import argparse
@@ -20,7 +20,7 @@ import subprocess
 import sys
 
 TRIM_MAX_PCT = 5.0          # the specification's bias_trimmed row
-CODE_RANGE = (2, 61)        # the project's trim_code row (DR-2)
+CODE_RANGE = (6, 57)        # the project's trim_code row (DR-2, DR-23: 6 codes from each end)
 ROWS = {"bias_trimmed": "err", "bias_untrimmed": "untrimmed", "trim_code": "code"}
 
 
