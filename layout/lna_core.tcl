@@ -10,13 +10,14 @@
 #              ptap stripes after rows 1 and 3; TAIL's metal3 plates and metal4 plane over it
 #   channel D: a ptap stripe, the TAIL port's line (over units 0 and 1) and the VTAIL line
 #   half B: outer channel (the cascode gate bus VCG; over it DN's TopMetal2 band), cascode row CN4 CR1 CP4
-#           under its drain sheets (metal2 to TopMetal1; over them DP's TopMetal2 band), channel C (a ptap
-#           stripe and the pair's drain lines), pair row N8 R2 P8 under its source sheets
-#   channel B: the gate strips of both halves, the GN crossover, VBG, RT; pull-downs and EN inverter at
+#           under its drain sheets (metal2 to TopMetal1; over them DP's TopMetal2 band) with a ptap stripe
+#           outboard of it, abutted to the pair row N8 R2 P8 under its source sheets (review DR-33)
+#   channel B: a ptap stripe beside each half's pair row, the gate strips of both halves, the GN
+#              crossover, VBG, RT; pull-downs and EN inverter at
 #              its two ends, the cascode gate switches under the left end; over its centre column the
 #              source links (SP TopMetal1, SN TopMetal2)
-#   half A: pair row P8 R2 N8, channel A (ptap stripe, drain lines), cascode row CP4 CR1 CN4 under its
-#           drain sheets and the DP and DN bands, outer channel (the cascode gate bus VCG)
+#   half A: pair row P8 R2 N8, the cascode row CP4 CR1 CN4 abutted to it under its drain sheets and the DP
+#           and DN bands, a ptap stripe outboard of it, outer channel (the cascode gate bus VCG)
 #   left and right sides: the DP and DN spines (TopMetal2) from half A to half B
 #   above the top ring: the cascode gate node's MIM decoupling (VCG to VSS)
 # Half B is half A mirrored about channel B with P and N exchanged, so P (top left, bottom right), N (top
@@ -106,7 +107,9 @@ set cDL 4.08
 set cDR 38.86
 set xREP [expr {$cR + 0.15 + 3*$PP}]   ;# 22.64, the REP spine
 # vertical stack of one half (local y, away from channel B)
-set yC 9.0        ;# cascode row above the pair row, 2 um of channel A between them
+# cascode row abutted to the pair row (review DR-33: XP short): the two rows' widened gate bars (metal1)
+# 0.22 um apart, 0.96 um between the devices; channel A holds only XP's risers
+set yC 7.95
 # outer channel tracks (M4): the cascode gate bus (VCG) on o0 in half A and on o1 in half B (the drains'
 # links run on the top metals, see "drain links"; o1 in half A gives the DP and DN ports their height)
 set o0 {16.7 17.5}
@@ -149,17 +152,14 @@ set xVT  [expr {2*$XC - $xVCG}]   ;# 47.66
 
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
 
-# a pair's drain riser on stripe x: drain strap, channel A line, and the source strap of the cascode
-# segment above it (cx0, cnf fingers) where the stripe lies under that segment
+# a pair's drain riser on stripe x: drain strap to the source strap of the cascode segment above it (cx0,
+# cnf fingers), only where the stripe lies under that segment (the drain strap joins the rest)
 proc drain_riser {x cx0 cnf} {
-    V via2 $x [Y 5.59] 0.2 0.61
-    V via2 $x [Y 8.0] 0.2 0.4
     set cx1 [expr {$cx0 + 0.3 + $cnf * $::PP}]
     if {$x > $cx0 && $x < $cx1} {
+        V via2 $x [Y 5.59] 0.2 0.61
         V via2 $x [Y [expr {$::yC + 1.4}]] 0.2 0.61
         VW 3 $x [Y 5.19] [Y [expr {$::yC + 1.8}]]
-    } else {
-        VW 3 $x [Y 5.19] [Y 8.4]
     }
 }
 
@@ -168,7 +168,7 @@ proc drain_riser {x cx0 cnf} {
 # XP). Both ends of every gate finger are contacted (topc, botc) and tied by a metal1 bar each side.
 # Tracks (metal3, 0.3 wide, over the stripes, one of each a unit): k = 0 mod 4 gate links (near bar to
 # far bar, then to channel B); k = 2 mod 4 the source riser below the source strap (to channel B) and
-# the drain riser above the drain strap (to channel A and the cascode); odd k empty, so that no gate
+# the drain riser above the drain strap (to the cascode, where it lies under one); odd k empty, so that no gate
 # link runs beside a drain riser (gate-drain coupling is Miller-multiplied at the input).
 proc pair_seg {name x0 nf gTrack sTrack cx0 cnf {rf 0}} {
     set w [expr {0.3 + $nf * $::PP}]
@@ -186,8 +186,6 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf {rf 0}} {
     # source strap near channel B, drain strap near the cascode
     HR m2 [expr {$x0+0.02}] 1.0 [expr {$x1-0.02}] 1.8
     HR m2 [expr {$x0+0.02}] 5.19 [expr {$x1-0.02}] 5.99
-    # channel A line (metal2): the pair's drain node (XP, RX or XN)
-    HR m2 [expr {$x0+0.02}] 7.6 [expr {$x1-0.02}] 8.4
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + 0.15 + $k * $::PP}]
         if {$k % 2 == 0} {
@@ -223,7 +221,7 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf {rf 0}} {
 # links (metal3, k = 0 mod 4) come down into the strip. Source: a sheet of metal2 (local 0.55 to 4.75,
 # over two thirds of the fingers), a via1 column on every source stripe (ten cuts), metal3 between the
 # gate links, metal4 and metal5 over it all, via arrays between them; the sheet's metal5 takes the
-# top-metal source link (see "source links"). Drain: as pair_seg (strap, channel A line, risers).
+# top-metal source link (see "source links"). Drain: as pair_seg (strap, risers).
 proc pair_rf {x0 nf cx0 cnf} {
     set w [expr {0.3 + $nf * $::PP}]
     set x1 [expr {$x0 + $w}]
@@ -237,9 +235,8 @@ proc pair_rf {x0 nf cx0 cnf} {
     # source sheet
     foreach m {m2 m4 m5} { HR $m [expr {$x0+0.02}] 0.55 [expr {$x1-0.02}] 4.75 }
     HR via4 [expr {$x0+0.1}] 0.6 [expr {$x1-0.1}] 4.7
-    # drain strap and channel A line, as pair_seg
+    # drain strap, as pair_seg
     HR m2 [expr {$x0+0.02}] 5.19 [expr {$x1-0.02}] 5.99
-    HR m2 [expr {$x0+0.02}] 7.6 [expr {$x1-0.02}] 8.4
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + 0.15 + $k * $::PP}]
         if {$k % 2 == 0} {
@@ -388,7 +385,8 @@ half B
 
 # ---------------------------------------------------------------- drain links (top metals)
 # Each core cascode segment's drain sheet (drain_sheet) is covered by a TopMetal1 sheet, local 11.05 to
-# 17.5 in half A and 11.05 to 21.5 in half B, alike in both segments of a half. DP: a TopMetal2 spine
+# 17.5 in half A and 11.05 to 21.5 in half B (each less dC, the cascode row's move towards the pair row),
+# alike in both segments of a half. DP: a TopMetal2 spine
 # (2.4 um, x = -2.6 to -0.2) down the left side, from half A's band (TopMetal2 over its left segment,
 # local 11.2 to 17.2, TopVia2 array into the sheet) to half B's near band tA (local 11.2 to 15.2), which
 # runs right over both cascodes and into the right segment's sheet (TopVia2 array there). DN is DP
@@ -402,12 +400,13 @@ set xSP0 -2.6
 set xSP1 -0.2
 set xSN0 [expr {2*$XC - $xSP1}]          ;# 44.46
 set xSN1 [expr {2*$XC - $xSP0}]          ;# 46.86
-set ytA [list [expr {$hyB - 15.2}] [expr {$hyB - 11.2}]]   ;# half B's near band (DP)
-set ytB [list [expr {$hyB - 21.3}] [expr {$hyB - 17.3}]]   ;# half B's far band (DN)
-set ybA [list [expr {$hyA + 11.2}] [expr {$hyA + 17.2}]]   ;# half A's bands
+set dC [expr {$yC - 9.0}]
+set ytA [list [expr {$hyB - 15.2 - $dC}] [expr {$hyB - 11.2 - $dC}]]   ;# half B's near band (DP)
+set ytB [list [expr {$hyB - 21.3 - $dC}] [expr {$hyB - 17.3 - $dC}]]   ;# half B's far band (DN)
+set ybA [list [expr {$hyA + 11.2 + $dC}] [expr {$hyA + 17.2 + $dC}]]   ;# half A's bands
 foreach {x0 x1} [list $cL $cLx1 $cN $cNx1] {
-    R m6 [expr {$x0 + 0.02}] [expr {$hyA + 11.05}] [expr {$x1 - 0.02}] [expr {$hyA + 17.5}]
-    R m6 [expr {$x0 + 0.02}] [expr {$hyB - 21.5}] [expr {$x1 - 0.02}] [expr {$hyB - 11.05}]
+    R m6 [expr {$x0 + 0.02}] [expr {$hyA + 11.05 + $dC}] [expr {$x1 - 0.02}] [expr {$hyA + 17.5 + $dC}]
+    R m6 [expr {$x0 + 0.02}] [expr {$hyB - 21.5 - $dC}] [expr {$x1 - 0.02}] [expr {$hyB - 11.05 - $dC}]
 }
 # spines
 R m7 $xSP0 [lindex $ytA 0] $xSP1 [expr {$hyA + 19.0}]
@@ -437,7 +436,7 @@ VW 3 $xVCG [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 # their wiring resistance differs by less than 5 % (the drawn bench's r_gate_pn_pct). The ports GP and
 # GN sit at the middle of their links.
 # metal5 verticals of the centre column: the RX link, the REP spine and the RT spine (0.3 um)
-set xRX 21.62 ;# RX  half A's channel A to half B's channel C (the replica's empty k = 3 track)
+set xRX 21.62 ;# RX  half A's replica drain strap to half B's (the replica's empty k = 3 track)
 set xRT 23.24 ;# RT spine (RT track down to the replica tail)
 set xNe [expr {$xN + 0.3 + 32*$PP}]   ;# 42.44
 set xRe [expr {$xR + 0.3 + 8*$PP}]    ;# 24.32
@@ -530,17 +529,18 @@ R via6 [expr {$xN + 0.02}] [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
 R via6 [expr {$xL + 0.02}] [lindex $ySB 0] $xpB1 [lindex $ySB 1]
 
 # ---------------------------------------------------------------- links between the halves
-# XP, XN and RX each appear in both halves (pair drains and cascode sources, joined locally by their
-# channel A or C line). The halves carry equal currents, so a link carries almost none: 0.3 um metal3
-# and metal4, in the gaps beside the replica. XP: half A's left line runs on to x = 19.19, down in
-# metal3 to half B's far gate bar, across it in metal4 to a track of the right segment, down to its
-# line. XN: half A's right line runs on to x = 25.07, down in metal3 to half B's cascode source strap,
-# across it in metal4 to the left cascode. RX: straight down in metal5.
+# XP, XN and RX each appear in both halves (pair drains and cascode sources, joined locally by the
+# pair's drain strap and the risers). The halves carry equal currents, so a link carries almost none:
+# 0.3 um metal3 and metal4, in the gaps beside the replica. XP: half A's left drain strap runs on to
+# x = 19.19, down in metal3 to half B's far gate bar, across it in metal4 to an empty (odd) track of the
+# right segment, down to its drain strap. XN: half A's right drain strap runs on to x = 25.07, down in
+# metal3 to half B's cascode source strap, across it in metal4 to the left cascode. RX: straight down in
+# metal5 from drain strap to drain strap.
 set xXP 19.19
 set xXN 25.07
-set xXPl [expr {$xN + 0.15 + 4*$PP}]       ;# 28.01: a gate-link track of B's right segment, free there
-set yA [expr {$hyA + 8.0}]                 ;# half A's channel A
-set yCc [expr {$hyB - 8.0}]                ;# half B's channel C
+set xXPl [expr {$xN + 0.15 + 5*$PP}]       ;# 28.01: a gate-link track of B's right segment, free there
+set yA [expr {$hyA + 5.59}]                ;# half A's pair drain straps
+set yCc [expr {$hyB - 5.59}]               ;# half B's pair drain straps
 set yCx [expr {$hyB - 7.06}]               ;# over half B's far gate bar
 set yCs [expr {$hyB - $yC - 1.4}]          ;# half B's cascode source strap
 set xCLs [expr {$cL + 0.15 + 15*$PP}]      ;# 13.70, an empty (odd) track of the left cascode
@@ -763,11 +763,13 @@ VW 3 $xVT [lindex $yVTL 0] [expr {$yV + 0.15}] 0.4
 
 # ---------------------------------------------------------------- substrate ties (VSS)
 # A ptap ring around the core (1 um), and 0.6 um ptap stripes from ring side to ring side: across channel
-# D (under the TAIL line), in channel A of half A and channel C of half B (between the pair row and the
-# cascode row, 0.34 um from either row's gate bar), and in the tail array after rows 1 and 3. Each device
-# row thus has a tie along one of its long sides at most 0.5 um from its active, and none of its active
-# is more than about 8 um from a tie. The ring carries metal1 and metal2 (via1 along it), for the dummies
-# and the VSS straps; the stripes carry metal1.
+# D (under the TAIL line), outboard of each half's cascode row (0.34 um from its far gate bar), and in the
+# tail array after rows 1 and 3; in channel B a 0.6 um stripe beside each half's pair row (0.3 um from its
+# gate strip), over the pair row's width, its metal1 bridged to the pair's dummies (which go to the ring).
+# With the cascode row abutted to the pair row (review DR-33) no stripe lies between them: each half's
+# two rows lie between its channel-B stripe and its outboard stripe, 16.2 um apart, and none of their
+# active is more than about 9.3 um from a tie. The ring carries metal1 and metal2 (via1 along it), for the
+# dummies and the VSS straps; the stripes carry metal1.
 proc ptap_rect {x1 y1 x2 y2} {
     R psd $x1 $y1 $x2 $y2
     R m1 $x1 $y1 $x2 $y2
@@ -780,8 +782,15 @@ ptap_rect [expr {$xRing1 - $RW}] [expr {$yRing0 + $RW - 0.3}] $xRing1 [expr {$yR
 ptap_rect [expr {$xRing0 + $RW - 0.3}] [lindex $yTL 0] [expr {$xRing1 - $RW + 0.3}] [expr {[lindex $yTL 0] + 1.0}]
 set xt0 [expr {$xRing0 + $RW - 0.3}]
 set xt1 [expr {$xRing1 - $RW + 0.3}]
-ptap_rect $xt0 [expr {$hyA + 7.7}] $xt1 [expr {$hyA + 8.3}]
-ptap_rect $xt0 [expr {$hyB - 8.3}] $xt1 [expr {$hyB - 7.7}]
+ptap_rect $xt0 [expr {$hyA + $yC + 7.7}] $xt1 [expr {$hyA + $yC + 8.3}]
+ptap_rect $xt0 [expr {$hyB - $yC - 8.3}] $xt1 [expr {$hyB - $yC - 7.7}]
+set xd1 [expr {$xDR + 0.3 + 2*$PP}]
+ptap_rect $xDL [expr {$hyA - 3.5}] $xd1 [expr {$hyA - 2.9}]
+ptap_rect $xDL [expr {$hyB + 2.9}] $xd1 [expr {$hyB + 3.5}]
+foreach {xb0 xb1} [list $xDL [expr {$xDL + 0.3 + 2*$PP}] $xDR $xd1] {
+    R m1 $xb0 [expr {$hyA - 2.9}] $xb1 [expr {$hyA + 0.07}]
+    R m1 $xb0 [expr {$hyB - 0.07}] $xb1 [expr {$hyB + 2.9}]
+}
 foreach r {1 3} { ptap_rect $xt0 [expr {[yt $r] + 6.45}] $xt1 [expr {[yt $r] + 7.05}] }
 foreach xr [list [expr {$xRing0 + $RW/2.0}] [expr {$xRing1 - $RW/2.0}]] {
     R m2 [expr {$xr - 0.5}] [expr {$yRing0 + 0.2}] [expr {$xr + 0.5}] [expr {$yRingT - 0.2}]
@@ -893,9 +902,9 @@ foreach {name layer x y} [list \
     incr n
     label_at $name $layer $x $y $n
 }
-label_at XP m2 [expr {$xL + 1.0}] [expr {$hyA + 8.0}]
-label_at XN m2 [expr {$xNe - 1.0}] [expr {$hyA + 8.0}]
-label_at RX m2 [expr {$xR + 0.5}] [expr {$hyA + 8.0}]
+label_at XP m2 [expr {$xL + 1.0}] [expr {$hyA + 5.59}]
+label_at XN m2 [expr {$xNe - 1.0}] [expr {$hyA + 5.59}]
+label_at RX m2 [expr {$xR + 0.5}] [expr {$hyA + 5.59}]
 label_at RT m4 [expr {$xR + 0.5}] [mid $tRT]
 label_at VCG m3 $xVCG [expr {$hyA + 3.0}]
 
