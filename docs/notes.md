@@ -545,6 +545,50 @@ followers' 0.206 to 0.194), S11 -15.81 to -17.32 dB. It falls short twice: r_gat
 NF stays above the 2.8 dB budget by 0.12 dB. Not kept. What is left for nf_budget is the review's
 other half of DR-33, XP (the pair's drains and the cascodes' sources on one diffusion).
 
+### XP shortened (review DR-33), attempt 3 at nf_budget
+
+Figures from the fast loop (`make layout-gds`, `signoff extract signoff/lna_core.toml lna_core`, then
+`build/venv/bin/python layout/drawn.py build/layout/lna_core.gds build/extracted/lna_core.spice`), the
+coupling capacitors of the extracted netlist that loop writes (build/extracted/lna_core.spice), and
+`signoff sim signoff/esker_wake.toml noise ac s11 --corner tt --samples 0` on the extracted core, before
+(commit 799bcd9's script) and after (commit 7229afe's); the core's sign-off from `signoff run
+signoff/lna_core.toml -j 2`.
+
+**What was drawn.** The generator draws single devices, so the pair's drains and the cascodes' sources
+are not one diffusion; the cascode row is abutted to the pair row instead. The cascode row moved from 9.0
+to 7.95 um above the pair row's edge (the two rows' widened gate bars 0.22 um apart). Channel A's and
+channel C's drain lines (metal2) are gone: the pair's drain strap carries XP, RX and XN to the links
+between the halves. Risers stand only on the stripes under a cascode segment (four of a segment's eight),
+4.56 um long instead of 5.61; the other four are gone. The ptap stripe that lay between the rows moved
+outboard of the cascode row, and a new stripe in channel B runs beside each pair row, 0.3 um from its gate
+strip, its metal1 bridged to the pair's dummies: tie_distance 7.35 to 9.3 um. The planted fault now
+leaves out half A's channel-B stripe: tie_distance 11.3 um with it, caught by the row. The [[fault]]'s
+comment in signoff/lna_core.toml still names channel A's stripe and 18.8 um.
+
+**XP's wiring fell by 10 fF, not by the review's estimate.** XP 139.8 to 129.7 fF, XN 140.0 to 129.7 fF:
+XP-GP 18.9 to 13.3 fF, XP-VCG 7.7 to 6.8, XP-VSS 4.9 to 2.3, XP-DP 34.7 to 34.5, XP-SP 69.9 to 69.4.
+NF at tt 2.996 to 2.951 dB, the cascodes' share of F-1 0.2355 to 0.2251 (printed as fm1_bias, see
+below), gain 18.664 to 18.832 dB, S11 -15.81 to -15.96 dB. nf_budget is missed by 0.15 dB. Cause:
+XP-SP and XP-DP lie within the rows, not between them. The pair's drain stripes sit among its source
+stripes under the source sheet, and the cascodes' source stripes among their drain stripes under the
+drain sheet. The review's estimate (0.236 to about 0.14) took the channel to hold them. Two variants on
+top were tried: the cascodes' drain-sheet metal3 over their drain stripes only, and the pair's source
+sheets 0.5 um shorter on the drain side. Each took less off XP than the abutment, and raised r_drain or
+r_source. Not kept. What is left is the stacked finger (source, pair gate, XP, cascode gate, drain on one
+active), which the generator does not draw. Kept: the abutted rows. `signoff run signoff/lna_core.toml
+-j 2` gave DRC clean, LVS 99 devices and 13 ports, r_gate 0.483, r_source 0.164, r_drain 0.366 (was
+0.363), r_tail 0.204 ohm, tie_distance 9.3 um, pn_coupling 0.951 fF (SN-DP 1.08 against SP-DN 0.13 fF;
+was 0.933) and replica_ratio 1.39 % at worst. The fault was caught. At ff_cold, the CM kick moved
+the other way. `signoff sim signoff/esker_wake.toml cm --corner ff_cold --samples 0` gave cm_kick
+0.0583 to 0.0558 (limit 0.1), CM rejection 40.00 to 40.21 dB, and Re Zin,cm 8.02 to 7.65 ohm.
+
+**The noise bench puts the cascodes in fm1_bias.** Cause: benches/rfpost.py places an extracted core's
+devices by their nets. It takes a cascode to be a device with its gate on VDD. The cascodes' gates are on
+VCG since the gate switches went in, so all 64 fall into bias, and fm1_cascodes reads 0 on the extracted
+core. The run's noise_dev.dat was split again with gates on VCG counted as cascodes, a reading by hand
+that is not committed. It gave the same 0.2251 as cascodes and 0 for the rest of bias, so fm1_bias is
+the cascodes' share here. Not fixed in this issue: the bench is outside it.
+
 ### The drawn bench (layout/drawn.py)
 
 **Cell centres as equipotential ends.** The first network put the port's and the tied terminals'
