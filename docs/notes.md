@@ -571,15 +571,16 @@ NF at tt 2.996 to 2.951 dB, the cascodes' share of F-1 0.2355 to 0.2251 (printed
 below), gain 18.664 to 18.832 dB, S11 -15.81 to -15.96 dB. nf_budget is missed by 0.15 dB. Cause:
 XP-SP and XP-DP lie within the rows, not between them. The pair's drain stripes sit among its source
 stripes under the source sheet, and the cascodes' source stripes among their drain stripes under the
-drain sheet. The review's estimate (0.236 to about 0.14) took the channel to hold them. Two variants on
+drain sheet. The review's estimate (0.236 to about 0.14) needs the shared diffusion, which takes those
+stripes away; abutted rows leave them. Two variants on
 top were tried: the cascodes' drain-sheet metal3 over their drain stripes only, and the pair's source
 sheets 0.5 um shorter on the drain side. Each took less off XP than the abutment, and raised r_drain or
 r_source. Not kept. What is left is the stacked finger (source, pair gate, XP, cascode gate, drain on one
 active), which the generator does not draw. Kept: the abutted rows. `signoff run signoff/lna_core.toml
 -j 2` gave DRC clean, LVS 99 devices and 13 ports, r_gate 0.483, r_source 0.164, r_drain 0.366 (was
 0.363), r_tail 0.204 ohm, tie_distance 9.3 um, pn_coupling 0.951 fF (SN-DP 1.08 against SP-DN 0.13 fF;
-was 0.933) and replica_ratio 1.39 % at worst. The fault was caught. At ff_cold, the CM kick moved
-the other way. `signoff sim signoff/esker_wake.toml cm --corner ff_cold --samples 0` gave cm_kick
+was 0.933) and replica_ratio 1.39 % at worst. The fault was caught. The CM rows at ff_cold stay met:
+`signoff sim signoff/esker_wake.toml cm --corner ff_cold --samples 0` gave cm_kick
 0.0583 to 0.0558 (limit 0.1), CM rejection 40.00 to 40.21 dB, and Re Zin,cm 8.02 to 7.65 ohm.
 
 **The noise bench puts the cascodes in fm1_bias.** Cause: benches/rfpost.py places an extracted core's
