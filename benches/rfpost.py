@@ -196,8 +196,8 @@ def core_devices(cells_path):
     """{device name: block} of an extracted core, read from the run's netlist (cells.spice).
 
     An extracted lna_core renumbers its devices (X0, X1, ...), so they are placed by their nets, which
-    keep the schematic's names: a gate on GP or GN is the pair; a gate on VDD with a terminal on DP or DN
-    is a cascode; every other device of the core (tail, replica, pull-downs, EN inverter) is bias. A
+    keep the schematic's names: a gate on GP or GN is the pair; a gate on VCG (the cascodes' gate node,
+    switched to VDD while EN is high) or VDD with a terminal on DP or DN is a cascode; every other device of the core (tail, replica, pull-downs, EN inverter) is bias. A
     missing file or a core written by xschem (devices XM1[1] ...) gives an empty map: the names serve.
     """
     if not os.path.isfile(cells_path):
@@ -216,7 +216,7 @@ def core_devices(cells_path):
                 d, g, s = (n.lower() for n in w[1:4])
                 if g in ("gp", "gn"):
                     out[w[0].lower()] = "pair"
-                elif g == "vdd" and {d, s} & {"dp", "dn"}:
+                elif g in ("vcg", "vdd") and {d, s} & {"dp", "dn"}:
                     out[w[0].lower()] = "cascodes"
                 else:
                     out[w[0].lower()] = "bias"

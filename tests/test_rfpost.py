@@ -161,7 +161,8 @@ def test_block_of_paths():
 def test_extracted_core_devices(tmp_path):
     """An extracted core's renumbered devices are placed by their nets (tests/cases/extracted_core.spice)."""
     core = rfpost.core_devices(os.path.join(CASES, "extracted_core.spice"))
-    assert core == {"x0": "cascodes", "x1": "pair", "x2": "pair", "x3": "bias", "x4": "bias", "x5": "cascodes"}
+    assert core == {"x0": "cascodes", "x1": "pair", "x2": "pair", "x3": "bias", "x4": "bias", "x5": "cascodes",
+                    "x6": "bias"}
     assert rfpost.block_of("xdut.xcore.x1.nsg13_lv_nmos", core) == "pair"
     assert rfpost.block_of("xdut.xcore.x5.nsg13_lv_nmos", core) == "cascodes"
     assert rfpost.block_of("xdut.xcore.x9.nsg13_lv_nmos", core) == "other"
