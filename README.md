@@ -118,8 +118,8 @@ The core alone, `signoff run signoff/lna_core.toml` in the same run (report at 2
 Rows "from specification" are the specification's locked rows; rows "from project" are the project's
 own (each transistor row again at tt alone, the stability and calibration rows of the design review).
 What is not met yet, or not built yet, stands in `signoff/pending` with its reason; CI prints that list
-(eight rows in this release: four of the drawn core's rows, the supply step, the NF and power-down
-budgets, and the base current from IREF).
+(two rows in this release: the NF budget, missed after three recorded attempts, and the rest of the
+base current from IREF: the 64-sample mismatch run and VPB's late start).
 
 ## Commands
 

@@ -33,17 +33,32 @@ runs, is not met, and stands in signoff/pending with its figure and reason.
 
 | finding | what it changed | guarded by | status |
 |---|---|---|---|
-| DR-17 the drawn core's RF wiring resistance in no figure | gate strips and source sheets with via arrays up to TopMetal1/TopMetal2, ports at the links' centres; the model counts the wiring (wiring_fm1) and the datasheet's list of what .noise leaves out names it | drawn bench (layout/drawn.py, known-answer tests in tests/test_drawn.py): rows r_gate, r_source, r_drain, r_tail on the core alone; model bench figure wiring_fm1 | r_source met; r_gate, r_drain, r_tail pending (the drain and TAIL wiring not redrawn yet) |
-| DR-18 the trimmed bias holds only at the supply where it was trimmed | a base current from IREF was tried and not kept (it broke the calibration; design notes, Calibration) | bench supply_step, row supply_step (five corners) | pending: 9.29 % at tt with the release's bias |
+| DR-17 the drawn core's RF wiring resistance in no figure | gate strips and source sheets with via arrays up to TopMetal1/TopMetal2, ports at the links' centres; the cascodes' drains under sheets of metal2 to TopMetal1 joined by TopMetal2 bands and spines, the tail's drains under metal3 plates and a metal4 plane; the model counts the gate and source wiring (wiring_fm1) and the datasheet's list of what .noise leaves out names it | drawn bench (layout/drawn.py, known-answer tests in tests/test_drawn.py): rows r_gate, r_source, r_drain, r_tail on the core alone; model bench figure wiring_fm1 | guarded: the four rows met (r_gate 0.483 ohm, r_source 0.164, r_drain 0.366, r_tail 0.204) |
+| DR-18 the trimmed bias holds only at the supply where it was trimmed | the base current from IREF: an OTA servo over three of Rref's rppd units, its reference V(IREF) sampled on a MIM while the comparator does not clock (attempt 2; design notes, Calibration) | bench supply_step, row supply_step (five corners) | guarded: 0.82 to 1.28 % at five corners on the bias helper's runs (design notes); the README's table gives the sign-off run's figure |
 | DR-19 much of the pair far from a substrate tie | ptap stripes in channels A and C and in the tail array; the script's comments say what is drawn | drawn bench, row tie_distance (<= 10 um); planted layout fault tie_stripe_dropped (a stripe left out), caught by tie_distance | guarded |
 | DR-20 the datasheet's linearity is the pair's, not the outputs' | not in this issue: the followers' bias belongs to the issue that draws them, the two-tone bench to the modes' issue | none yet | open (later issues) |
 | DR-21 the model counts the pair's induced gate noise twice | not in this issue (the modes' issue) | none yet | open (later issue) |
-| DR-22 the symmetry row's limit chosen to catch the planted slip | VTAIL line and the outer channel's VDD bus re-routed so DP and DN see the same neighbours; gate_cap_mismatch replaced; the planted fault is now one that a row a designer cares about catches (DR-19's) | drawn bench, row pn_coupling (<= 1 fF, limit argued in signoff/lna_core.toml from the CM-to-DM conversion) | pending: 1.90 fF (SN-VSS against SP-VSS) |
-| DR-23 the trim range nearly used up at ss_cold | comes with DR-18's base current: not built | row trim_code (2..61, unchanged); make mc | pending with DR-18 (signoff/pending, bias_from_iref) |
-| DR-24 the power-down row's margin and the logic left out | leakage found device by device (design notes, Power-down); the logic's leakage from its Liberty printed by the flow bench and given in the datasheet beside the pd figure | rows pd_current (stretch), pd_budget (<= 1 uA at ff_hot), logic_leakage (reported) | pd_budget pending (1.92 uA); the fix (cascode gates off in power-down, 0.74 uA on the schematic) not drawn yet |
+| DR-22 the symmetry row's limit chosen to catch the planted slip | VTAIL line and the outer channel's gate bus re-routed so DP and DN see the same neighbours; gate_cap_mismatch replaced; the planted fault is now one that a row a designer cares about catches (DR-19's) | drawn bench, row pn_coupling (<= 1 fF, limit argued in signoff/lna_core.toml from the CM-to-DM conversion) | guarded: 0.951 fF (SN-DP against SP-DN); the 180 degree crossover that DR-32 asks for is not drawn (below) |
+| DR-23 the trim range nearly used up at ss_cold | DR-18's base current spreads the untrimmed current by about 10 % (was 42 %); idac6's LSB base/125 (0.52 % of T) and the base copy re-centre the codes | row trim_code (6..57, every sample, five corners); make mc | guarded by trim_code on 8 samples a corner; make mc at 64 samples not run in this issue (signoff/pending, bias_from_iref) |
+| DR-24 the power-down row's margin and the logic left out | leakage found device by device (design notes, Power-down); the cascodes' gates on VCG, switched to VSS with EN low (drawn, DR-35); the logic's leakage from its Liberty printed by the flow bench and given in the datasheet beside the pd figure | rows pd_current (stretch), pd_budget (<= 1 uA at ff_hot), logic_leakage (reported) | guarded: pd 0.747 uA at ff_hot |
 | DR-25 a new user's small frictions | not in this issue (the issue that draws the calibration path) | none yet | open (later issue) |
-| DR-26 the NF budget could not be met by its split | row nf_budget at tt; what each layout change moved is in the design notes | row nf_budget (<= 2.8 dB, tt) | pending: 2.994 dB (XP and input wiring capacitance rose with the wide buses) |
+| DR-26 the NF budget could not be met by its split | row nf_budget at tt; what each layout change moved is in the design notes (three attempts: the redraw, the gate links' spacing, the cascode row abutted) | row nf_budget (<= 2.8 dB, tt) | pending: 2.951 dB after three recorded attempts; the shared diffusion of DR-33 is what is left |
 | DR-27 the cold-start budget tighter than the design | the cold start stays as signed off | rows wake_time, wake_time_tt, wake_done (both EN phases) | guarded |
-| DR-28 a base current from IREF collides with the comparator and the range bench | the tried base copy held IREF's node at VDD - IREF Rref (an OTA input only on it); the RANGE bench belongs to the modes' issue | rows bias_trimmed and trim_code with the release's bias | guarded for the release's bias; the IREF copy is pending with DR-18 |
+| DR-28 a base current from IREF collides with the comparator and the range bench | the base copy holds IREF's node at VDD - IREF Rref (an OTA gate and a sampling switch only on it); the RANGE bench belongs to the modes' issue | rows bias_trimmed, trim_code, code_match | guarded for the trim; RANGE open (later issue) |
 | DR-29 one tracking decision cannot give +-1 LSB in 0.3 us | not in this issue (the modes' issue) | none yet | open (later issue) |
 | DR-30 the warm start had no defined reset | not in this issue (the modes' issue) | none yet | open (later issue) |
+
+## Review of the RF-grade core's first landing (DR-31 to DR-36)
+
+Each finding with what this project changed for it, the row or test that guards it, and its status
+after the sign-off runs named in the README's table of results.
+
+| finding | what it changed | guarded by | status |
+|---|---|---|---|
+| DR-31 the base copy from IREF watched a node that the comparator kicks | the cause confirmed by the committed deck benches/kick_confirm.sp (codes 47 on the kicked pin, 40 on an unkicked copy, 40 on op); the OTA's reference sampled on a 2 pF MIM through a switch open while CMP_EN is high; the loop's start and step in benches/base_loop.sp | rows code_match (five corners, nominal devices), bias_trimmed, trim_code and supply_step (five corners) | guarded; VPB now settles 0.25 to 0.37 us after EN, later than the base, which raised the worst trimmed error at tt to 2.6 % (design notes, Calibration; signoff/pending, bias_from_iref) |
+| DR-32 SN's source link carries pads that SP's does not | the gate crossover redrawn so the two links agree (r_gate 4.6 % apart); a rotation-symmetric source crossover tried (layout/dr32_source_staircase.patch) and not kept (pn_coupling 1.12 fF); the 180 degree drawing of the gate crossover not drawn (the centre column's RX, REP, RT and VBG wiring sits on the centre) | row pn_coupling (<= 1 fF); r_gate_pn_pct printed by the drawn bench | pn_coupling met (0.951 fF); the crossovers' rotation symmetry open, for the issue on the core's landing pads |
+| DR-33 the NF budget lost at XP and between the gate links and the source sheets | attempt 2 (gate links on every eighth stripe, layout/dr33_sheet_metal3.patch, not kept: r_gate 0.613 ohm) and attempt 3 (cascode row abutted to the pair row, kept: XP 139.8 to 129.7 fF) | row nf_budget; the drawn bench's wiring capacitance in the design notes | pending: 2.951 dB at tt after three attempts |
+| DR-34 the wiring figures start where no lead can land and leave out the contacts | not in this issue (the issue on the core's landing pads) | none yet | open (later issue) |
+| DR-35 the power-down fix and the wiring's NF cost rest on hand-edited run folders | VCG drawn in the core with its switches and 2.7 pF of MIM; the pd, cm and Re Zout,cm figures made by committed benches (pd, cm, benches/zout_cm.sp, benches/vcg_switch.sp) and named in the design notes; the lumped-wiring noise run is the landing-pad issue's | rows pd_budget, pd_current, cm_kick, re_zin_cm, cm_rejection (five corners) | guarded for power-down; the wiring's NF cost from a committed deck open (later issue) |
+| DR-36 the drain and TAIL wiring argued by their NF | the rows argued by DC drop and current a cut in signoff/lna_core.toml; drain sheets, TopMetal2 spines, tail plates and plane with via arrays; the drawn bench prints i_cut_max_ma | rows r_drain, r_tail; i_cut_max_ma printed (0.078 mA, a TopVia2 cut) | guarded |
+
