@@ -154,7 +154,8 @@ def pins():
         raise Missing(f"{path}: no .subckt esker_wake line")
     ports = sub[0].split()[2:]
     # the header's port list: "* Ports: NAMES   meaning", then "*        NAMES   meaning" lines, up to a
-    # line of "*" alone; NAMES are pins or a range such as B5..B0
+    # line of "*" alone; NAMES are pins or a range such as B5..B0; a line whose names column is blank
+    # goes on with the meaning above it
     start = [i for i, l in enumerate(lines) if l.startswith("* Ports:")]
     if len(start) != 1:
         raise Missing(f"{path}: no '* Ports:' list in its header")
@@ -163,6 +164,11 @@ def pins():
         body = l[len("* Ports:"):] if l.startswith("* Ports:") else l[1:] if l.startswith("*") else ""
         if not body.strip():
             break
+        if groups and re.match(r"\s{12,}\S", body):
+            # a continuation of the meaning above it (its names column blank)
+            shown_, names_, text_ = groups[-1]
+            groups[-1] = (shown_, names_, text_ + " " + body.strip())
+            continue
         parts = re.split(r"\s{2,}", body.strip(), maxsplit=1)
         if len(parts) != 2:
             raise Missing(f"{path}: port line {l!r} has no meaning after its names")
@@ -695,7 +701,7 @@ def write(d, out, label):
                 for n in names])
 
     L += ["", "## Stability", "",
-          "No feedback amplifier and no self-biased block. The LNA is open loop: a cascode pair into source "
+          "The RF path has no feedback amplifier and no self-biased block: a cascode pair into source "
           "followers, with no path from output back to input but the devices' own capacitance. The bias has one "
           "loop: an OTA servo holds a node at V(IREF), sampled on a 2 pF MIM referred to VDD while the "
           "comparator is not clocking, across three of Rref's rppd units, so the base current is (2/3) IREF "

@@ -283,6 +283,22 @@ Failures met on the way, each with cause and fix:
   needs the search on op and the transient (code_match, kick_confirm) runs the search first and one
   transient after it.
 
+**The trim on the merged design, in the sign-off run (bias_trimmed 4.04 %, limit 5 %).** The CI run of
+.ci/run on a fresh clone of commit 21cf0a6 (`signoff run signoff/esker_wake.toml`, the core redrawn with
+VCG and the base from IREF together; the README's table names it): bias_trimmed 0.016 to 3.16 % at tt
+and 4.04 % at worst (ff_hot sample 7), against the release's 1.46 %; trim_code 24 to 39 at tt and 56 at
+worst (ss_cold sample 4, row 6..57). Mismatch sample 7 is the worst at every corner (3.03 to 4.04 %), and
+in each of its runs both wake-ups end at the same code and current (ff_hot: code 18, 2.497 mA in both EN
+phases; `grep` of ifin1, ifin2 and code in build/signoff/esker_wake/spec/trim/*_sample_7/run.log), so it
+is a static error of that draw (comparator offset, Rrep against Rref, replica against core), not VPB's
+late start, which moves one EN phase. The draws are not the release's (the netlist gained devices, so the
+fixed seeds give every device another draw), so the two worst figures do not compare sample by sample;
+make mc's 64 samples at tt and ss_cold (docs/mc.md) are the larger set. Not traced further in this issue.
+bias_untrimmed, read at the end of the hold, is 25 to 52 % at ss_hot (1.1 to 7.0 % at tt): at ss_hot VPB
+is within 2 mV of its final value only 369 ns after EN (base_loop bench, above), after the hold ends, so
+that figure measures VPB's late start, not the base's spread; the proposed fix above (VPB from the whole
+base) is what removes it (signoff/pending, bias_from_iref).
+
 ## Power-down
 
 **Where the 1.92 uA at ff_hot goes (DR-24).** The pd bench's deck at ff_hot (`signoff sim

@@ -34,12 +34,12 @@ runs, is not met, and stands in signoff/pending with its figure and reason.
 | finding | what it changed | guarded by | status |
 |---|---|---|---|
 | DR-17 the drawn core's RF wiring resistance in no figure | gate strips and source sheets with via arrays up to TopMetal1/TopMetal2, ports at the links' centres; the cascodes' drains under sheets of metal2 to TopMetal1 joined by TopMetal2 bands and spines, the tail's drains under metal3 plates and a metal4 plane; the model counts the gate and source wiring (wiring_fm1) and the datasheet's list of what .noise leaves out names it | drawn bench (layout/drawn.py, known-answer tests in tests/test_drawn.py): rows r_gate, r_source, r_drain, r_tail on the core alone; model bench figure wiring_fm1 | guarded: the four rows met (r_gate 0.483 ohm, r_source 0.164, r_drain 0.366, r_tail 0.204) |
-| DR-18 the trimmed bias holds only at the supply where it was trimmed | the base current from IREF: an OTA servo over three of Rref's rppd units, its reference V(IREF) sampled on a MIM while the comparator does not clock (attempt 2; design notes, Calibration) | bench supply_step, row supply_step (five corners) | guarded: 0.82 to 1.28 % at five corners on the bias helper's runs (design notes); the README's table gives the sign-off run's figure |
+| DR-18 the trimmed bias holds only at the supply where it was trimmed | the base current from IREF: an OTA servo over three of Rref's rppd units, its reference V(IREF) sampled on a MIM while the comparator does not clock (attempt 2; design notes, Calibration) | bench supply_step, row supply_step (five corners) | guarded: 1.06 % at tt, 1.28 % at worst (ss_hot) in the sign-off run |
 | DR-19 much of the pair far from a substrate tie | ptap stripes in channels A and C and in the tail array; the script's comments say what is drawn | drawn bench, row tie_distance (<= 10 um); planted layout fault tie_stripe_dropped (a stripe left out), caught by tie_distance | guarded |
 | DR-20 the datasheet's linearity is the pair's, not the outputs' | not in this issue: the followers' bias belongs to the issue that draws them, the two-tone bench to the modes' issue | none yet | open (later issues) |
 | DR-21 the model counts the pair's induced gate noise twice | not in this issue (the modes' issue) | none yet | open (later issue) |
 | DR-22 the symmetry row's limit chosen to catch the planted slip | VTAIL line and the outer channel's gate bus re-routed so DP and DN see the same neighbours; gate_cap_mismatch replaced; the planted fault is now one that a row a designer cares about catches (DR-19's) | drawn bench, row pn_coupling (<= 1 fF, limit argued in signoff/lna_core.toml from the CM-to-DM conversion) | guarded: 0.951 fF (SN-DP against SP-DN); the 180 degree crossover that DR-32 asks for is not drawn (below) |
-| DR-23 the trim range nearly used up at ss_cold | DR-18's base current spreads the untrimmed current by about 10 % (was 42 %); idac6's LSB base/125 (0.52 % of T) and the base copy re-centre the codes | row trim_code (6..57, every sample, five corners); make mc | guarded by trim_code on 8 samples a corner; make mc at 64 samples not run in this issue (signoff/pending, bias_from_iref) |
+| DR-23 the trim range nearly used up at ss_cold | DR-18's base current, in the bias's own runs, spreads the untrimmed current by about 10 % (was 42 %; at ss_hot the sign-off run reads 25 to 52 % at the end of the hold, where VPB has not settled); idac6's LSB base/125 (0.52 % of T) and the base copy re-centre the codes | row trim_code (6..57, every sample, five corners); make mc | guarded by trim_code on 8 samples a corner (24 to 56 in the sign-off run); make mc at 64 samples: docs/mc.md |
 | DR-24 the power-down row's margin and the logic left out | leakage found device by device (design notes, Power-down); the cascodes' gates on VCG, switched to VSS with EN low (drawn, DR-35); the logic's leakage from its Liberty printed by the flow bench and given in the datasheet beside the pd figure | rows pd_current (stretch), pd_budget (<= 1 uA at ff_hot), logic_leakage (reported) | guarded: pd 0.747 uA at ff_hot |
 | DR-25 a new user's small frictions | not in this issue (the issue that draws the calibration path) | none yet | open (later issue) |
 | DR-26 the NF budget could not be met by its split | row nf_budget at tt; what each layout change moved is in the design notes (three attempts: the redraw, the gate links' spacing, the cascode row abutted) | row nf_budget (<= 2.8 dB, tt) | pending: 2.951 dB after three recorded attempts; the shared diffusion of DR-33 is what is left |
