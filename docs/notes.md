@@ -204,7 +204,8 @@ model's bias and core decks (which give it Rref and 75 uA, CMP_EN low) follow. T
 the VPB sink MNV is half of the pass device (10u/4u), so idac6's unit is base/250 and its LSB (2 units)
 base/125, 0.52 % of T (the release's was 1.15 %); the base copy is 356 units, I = LSB (178 + code + 1/2).
 Figures (extracted core, the other blocks schematic; benches at five corners, nominal devices unless
-samples are named):
+samples are named; on the bias change alone, commit 172e55e, before the redrawn core and VCG joined it;
+the joined design's figures are in the README's table and in "The trim on the merged design" below):
 - supply_step (`signoff sim signoff/esker_wake.toml supply_step --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
   -j 1`): i_step_pct 1.056 % at tt (up 0.87 %, down 1.06 %: 2.409 mA to 2.430 and 2.384 mA), 1.122 % at
   ss_cold, 1.280 % at ss_hot, 0.875 % at ff_cold, 0.820 % at ff_hot, against 2 % (the release: 9.29 % at tt,
@@ -316,7 +317,8 @@ and the replica cascode's (MR3) gates sit on an internal node VCG: MS1 (PMOS 20u
 and CVCG (two of the kit's cmim, 30 x 30 um, 2.7 pF) decouples it to VSS; the core's ports are unchanged.
 In power-down the stack from VDDLNA is three devices off (cascode, pair, tail), and so is the replica's
 stack that Rrep feeds in the comparator. Figures on the extracted core (every bench of the sign-off
-simulates it):
+simulates it) of this change alone (commit bdb1e6e), before the drain, TAIL and crossover redraw and the
+base from IREF joined it; the joined design's figures are in the README's table (pd 0.746 uA at ff_hot):
 
 - pd bench: 0.747 uA at ff_hot (row pd_budget, at most 1 uA; the release's core 1.922 uA) and 0.069 uA
   at tt (0.093): `signoff sim signoff/esker_wake.toml pd --corner ff_hot`, then `--corner tt`. With
