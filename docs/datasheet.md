@@ -329,7 +329,7 @@ The drawn core (pair, cascodes, tail, replica, power-down switches), written by 
 signoff/pending, what is not met or not built yet:
 
 - `esker_wake:spec:nf_budget`: 2.954 dB at tt against 2.8 (the sign-off run; 2.951 in the attempt's own run before the new bias) (the cascodes' share of F-1 0.225, XP's wiring 129.7 fF, XP-SP 69 fF and XP-DP 34 fF inside the rows): three recorded attempts (design notes, Layout): 1, the RF-grade redraw, raised the input and XP wiring capacitance (2.994 dB); 2, the gate links on every eighth stripe so that the source sheets' metal3 keeps 1 um from them, gave 2.921 dB but r_gate 0.613 ohm over its row, not kept; 3, the cascode row abutted to the pair row (XP 139.8 to 129.7 fF), kept. What is left is the review's shared diffusion of the pair's drains and the cascodes' sources (DR-33), which the kit's device generator does not draw: out of reach of this drawing until the specification is built
-- `bias_from_iref`: the rest of the review's DR-23 guard and of the new base: VPB settles 0.25 to 0.37 us after EN, later than the base and, at ss_hot, after the hold, so the untrimmed current read at the end of the hold is 25 to 52 % off at ss_hot and in the early EN phase the MSB can be kept on a current still settling (four of eight samples at tt ended at code 32 in the bias's own runs); the sign-off run's worst trimmed error is 4.04 % (ff_hot sample 7, a static error of that draw, limit 5 %, the architecture's worst 4 %); a dip of about 3 % of the core current at DONE (likely the sampling switch closing on IREF's kicked node) sets t_settle at 1.09 to 1.11 us (the release 0.70 to 0.81; limit 2); the proposed fix (VPB from the whole base, idac6's LSB one unit, the base copy 178 units) is not built (design notes, Calibration, "attempt 2" and "The trim on the merged design")
+- `bias_from_iref`: the new base's weak start, not built: VPB settles 0.25 to 0.37 us after EN, later than the base and, at ss_hot, after the hold, so the untrimmed current read at the end of the hold is 25 to 52 % off at ss_hot and in the early EN phase the MSB can be kept on a current still settling; the worst trimmed error, the figure the issue pushes, rose: make mc (64 samples) 3.69 % at tt and 2.43 % at ss_cold (the release's 2.90 %), the sign-off run's 4.04 % (ff_hot sample 7, limit 5 %, the architecture's worst 4 %); codes 20 to 56, inside 6..57; a dip of about 3 % of the core current at DONE (likely the sampling switch closing on IREF's kicked node) sets t_settle at 1.09 to 1.11 us (the release 0.70 to 0.81; limit 2); the proposed fix (VPB from the whole base, idac6's LSB one unit, the base copy 178 units) is not built (design notes, Calibration, "attempt 2" and "The trim on the merged design")
 
 Rows of this run with a limit that are not met (the rows with no limit, bias_untrimmed, logic_leakage, cmp_offset, are reported above):
 

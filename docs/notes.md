@@ -294,7 +294,7 @@ phases; `grep` of ifin1, ifin2 and code in build/signoff/esker_wake/spec/trim/*_
 is a static error of that draw (comparator offset, Rrep against Rref, replica against core), not VPB's
 late start, which moves one EN phase. The draws are not the release's (the netlist gained devices, so the
 fixed seeds give every device another draw), so the two worst figures do not compare sample by sample;
-make mc's 64 samples at tt and ss_cold (docs/mc.md) are the larger set. Not traced further in this issue.
+make mc's 64 samples at tt and ss_cold (docs/mc.md, `make mc` on the design of commit 21cf0a6) are the larger set: worst 3.69 % at tt (sample 16, code 32) and 2.43 % at ss_cold, sigma 0.77 and 0.52 %, codes 20 to 40 and 32 to 56, against the release's worst 2.90 %. Not traced further in this issue.
 bias_untrimmed, read at the end of the hold, is 25 to 52 % at ss_hot (1.1 to 7.0 % at tt): at ss_hot VPB
 is within 2 mV of its final value only 369 ns after EN (base_loop bench, above), after the hold ends, so
 that figure measures VPB's late start, not the base's spread; the proposed fix above (VPB from the whole

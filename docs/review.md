@@ -39,7 +39,7 @@ runs, is not met, and stands in signoff/pending with its figure and reason.
 | DR-20 the datasheet's linearity is the pair's, not the outputs' | not in this issue: the followers' bias belongs to the issue that draws them, the two-tone bench to the modes' issue | none yet | open (later issues) |
 | DR-21 the model counts the pair's induced gate noise twice | not in this issue (the modes' issue) | none yet | open (later issue) |
 | DR-22 the symmetry row's limit chosen to catch the planted slip | VTAIL line and the outer channel's gate bus re-routed so DP and DN see the same neighbours; gate_cap_mismatch replaced; the planted fault is now one that a row a designer cares about catches (DR-19's) | drawn bench, row pn_coupling (<= 1 fF, limit argued in signoff/lna_core.toml from the CM-to-DM conversion) | guarded: 0.951 fF (SN-DP against SP-DN); the 180 degree crossover that DR-32 asks for is not drawn (below) |
-| DR-23 the trim range nearly used up at ss_cold | DR-18's base current, in the bias's own runs, spreads the untrimmed current by about 10 % (was 42 %; at ss_hot the sign-off run reads 25 to 52 % at the end of the hold, where VPB has not settled); idac6's LSB base/125 (0.52 % of T) and the base copy re-centre the codes | row trim_code (6..57, every sample, five corners); make mc | guarded by trim_code on 8 samples a corner (24 to 56 in the sign-off run); make mc at 64 samples: docs/mc.md |
+| DR-23 the trim range nearly used up at ss_cold | DR-18's base current, in the bias's own runs, spreads the untrimmed current by about 10 % (was 42 %; at ss_hot the sign-off run reads 25 to 52 % at the end of the hold, where VPB has not settled); idac6's LSB base/125 (0.52 % of T) and the base copy re-centre the codes | row trim_code (6..57, every sample, five corners); make mc | guarded by trim_code on 8 samples a corner (24 to 56 in the sign-off run); make mc at 64 samples (docs/mc.md): codes 20 to 40 at tt and 32 to 56 at ss_cold, worst trimmed error 3.69 % (the release's 2.90 %; signoff/pending, bias_from_iref) |
 | DR-24 the power-down row's margin and the logic left out | leakage found device by device (design notes, Power-down); the cascodes' gates on VCG, switched to VSS with EN low (drawn, DR-35); the logic's leakage from its Liberty printed by the flow bench and given in the datasheet beside the pd figure | rows pd_current (stretch), pd_budget (<= 1 uA at ff_hot), logic_leakage (reported) | guarded: pd 0.747 uA at ff_hot |
 | DR-25 a new user's small frictions | not in this issue (the issue that draws the calibration path) | none yet | open (later issue) |
 | DR-26 the NF budget could not be met by its split | row nf_budget at tt; what each layout change moved is in the design notes (three attempts: the redraw, the gate links' spacing, the cascode row abutted) | row nf_budget (<= 2.8 dB, tt) | pending: 2.951 dB after three recorded attempts; the shared diffusion of DR-33 is what is left |
