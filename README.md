@@ -136,8 +136,9 @@ base current from IREF: the 64-sample mismatch run and VPB's late start).
 `make wake CORNER=tt` runs the wake-up transient at one corner (tt, ss_cold, ss_hot, ff_cold, ff_hot),
 prints the settling time, the final code and DONE, and writes a PNG of the core current into build/,
 one panel a wake-up with its +-3 % band and t_settle; an unknown corner is refused before anything
-builds. The figure below is the one `make wake CORNER=ss_cold` wrote on a fresh clone of commit 78cb1c0
-(t_settle_us = 0.607, code = 57, done = 1; docs/wake_ss_cold.png, copied from build/).
+builds. The figure below is the one `make wake CORNER=ss_cold` wrote in a checkout of commit 34d3d8e
+(t_settle_us = 1.0727, code = 41, done = 1; docs/wake_ss_cold.png, copied from build/): the current
+rises about 0.25 us after EN (VPB's late start) and dips at DONE (signoff/pending, bias_from_iref).
 
 ![wake-up at ss_cold](docs/wake_ss_cold.png)
 Each target installs what it needs on first use: a Python venv under build/ (numpy, scipy, scikit-rf,
