@@ -512,19 +512,17 @@ fingers with a ten-cut via1 column on every source stripe, the source links on T
 TopMetal2 (SN) with TopVia arrays, 2 to 3 um metal5 jumps with via4 arrays, and the ports at the links'
 centres: r_gate 0.615 ohm (GN; GP 0.557), r_source 0.164 ohm (SN; SP 0.143).
 
-**The wiring's cost in NF, as the review measured it.** The noise bench with the drawn bench's effective
-figures put into the top as lumped resistors (0.615 ohm between each gate coil and GP/GN, 0.164 ohm
-between SP/SN and the degeneration transformer; the deck of `signoff sim signoff/esker_wake.toml noise
---corner tt,ss_hot --samples 0` edited in its run folder, commit 60e204b's core): NF 3.053 dB at tt
-against 2.991 dB capacitance-only, 3.893 dB at ss_hot against 3.826 dB (+0.06 and +0.07 dB). The release's
-lower bounds (3.6 and 2.6 ohm) had moved them from 2.91 to 3.34 dB and from 3.73 to 4.21 dB. The model's
-count (wiring_fm1, gate and source) gives +0.036 dB at tt with the gate's R/(12N^2), about half the
-bench's +0.062 dB; where the other half comes from is not worked out in this issue.
+**The wiring's cost in NF, as the review measured it.** A noise run with the drawn bench's effective
+figures put into the top as lumped resistors was made on commit 60e204b's core from a deck edited in a
+run folder; no committed file remakes it, so its figures are withdrawn here (the design review, DR-35).
+A committed deck for it belongs to the issue on the core's landing pads. The review's own figures: its
+lower bounds (3.6 and 2.6 ohm) moved NF from 2.91 to 3.34 dB at tt and from 3.73 to 4.21 dB at ss_hot.
+The model's count (wiring_fm1, gate and source) gives +0.036 dB at tt with the gate's R/(12N^2).
 
 **r_gate still misses 0.5 ohm.** Doubling the gate strip's via1 rows left 0.13 ohm in via1, since the
 far bar's single-cut links carry part of the current; three-cut stacks there took GP from 0.684 to 0.557
 ohm. What is left on GN is the crossover: its via4 arrays (0.23 ohm) and metal4 and metal5 (about 0.18
-ohm). Not fixed in this issue (signoff/pending).
+ohm). Not fixed in that redraw; the later crossover redraw met the row (below, "The gate crossover").
 
 **r_drain (9.6 ohm) and r_tail (4.2 ohm) were not redrawn.** The drawn bench's split of DP: via4 4.50
 ohm (one cut where each cascode drain line meets the metal5 spine), metal5 1.69 (the 0.6 um spine over
