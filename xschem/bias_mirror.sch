@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_mirror: base current from IREF through a sampled reference (attempt 2, DR-18, DR-31), VPB for the DAC, the tail diode at VTAIL, the VBG branch from the trimmed current} 0 -400 0 0 0.4 0.4 {}
+T {bias_mirror: base current from IREF through a sampled reference (attempt 2, DR-18, DR-31; VPB from the whole base and the sample's close delayed, attempt 3), VPB for the DAC, the tail diode at VTAIL, the VBG branch from the trimmed current} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IDAC}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VTAIL}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=VBG}
@@ -14,13 +14,13 @@ C {iopin.sym} -400 -150 0 0 {name=p6 lab=CMP_EN}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=EN}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=VSS}
-T {The base is a ratio of matched rppd times IREF: an OTA holds X, the foot of Rb (three of Rref's 2u/12.8u units), at the held copy REFH of V(IREF) = VDD - IREF Rref, so base = (2/3) IREF whatever VDD, Vth or the rppd's sheet (DR-18). Its reference is kick-free by sampling: the StrongARM kicks IREF's node by +95 mV after CLK rise and -43 mV after CLK fall (DR-31), but only while CMP_EN is high; MSW samples V(IREF) onto CH while CMP_EN is low (the hold, when the comparator sits reset and IREF's node is clean, then after DONE and in power-down) and is open during the search, so the base holds still while the SAR decides and tracks VDD and IREF again after DONE. A filter far below the 10 MHz clock could not settle the 250 mV step of IREF's node at EN within the hold, and a second rppd string would need a copy of IREF, whose mirror would add a Vsg to the comparator's node or its mismatch to the trim (DR-28); the comparator's reference node stays VDD - IREF Rref, only a gate and an open switch hang on it.} -400 -600 0 0 0.25 0.25 {}
+T {The base is a ratio of matched rppd times IREF: an OTA holds X, the foot of Rb (three of Rref's 2u/12.8u units), at the held copy REFH of V(IREF) = VDD - IREF Rref, so base = (2/3) IREF whatever VDD, Vth or the rppd's sheet (DR-18). Its reference is kick-free by sampling: the StrongARM kicks IREF's node by +95 mV after CLK rise and -43 mV after CLK fall (DR-31), but only while CMP_EN is high; MSW samples V(IREF) onto CH while CMP_EN is low (the hold, when the comparator sits reset and IREF's node is clean, then after DONE, once the comparator's kick at its disable has died out, and in power-down) and is open during the search, so the base holds still while the SAR decides and tracks VDD and IREF again after DONE. A filter far below the 10 MHz clock could not settle the 250 mV step of IREF's node at EN within the hold, and a second rppd string would need a copy of IREF, whose mirror would add a Vsg to the comparator's node or its mismatch to the trim (DR-28); the comparator's reference node stays VDD - IREF Rref, only a gate and an open switch hang on it.} -400 -600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CMP_EN}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SWG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=REFH}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {sample switch: on while CMP_EN is low (sar_cal's HALF and CMP_EN: low in the hold, after DONE and in power-down), open while the comparator clocks; the minimum PMOS, near 10 kohm at V(IREF) ~ 0.95 V: tau ~ 20 ns with CH; its channel and overlap charge at opening (~1 fC) move REFH by ~0.5 mV, 0.2 % of the base, during the search only} 70 -40 0 0 0.2 0.2 {}
+T {sample switch, gate SWG (CMP_EN, its fall delayed below): on while CMP_EN is low (sar_cal's HALF and CMP_EN: low in the hold, from about 60 ns after DONE and in power-down), open while the comparator clocks; the minimum PMOS, near 10 kohm at V(IREF) ~ 0.95 V: tau ~ 20 ns with CH; its channel and overlap charge at opening (~1 fC) move REFH by ~0.5 mV, 0.2 % of the base, during the search only} 70 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CH model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 230 0 0 {name=l6 sig_type=std_logic lab=REFH}
@@ -101,36 +101,36 @@ C {lab_pin.sym} 880 1000 0 0 {name=l52 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 1030 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1000 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {source switch (EN) under MNP: the kit's long NMOS leaks 136 to 145 nA at Vgs = 0 with VDD on its drain at ff_hot, so it is stacked under an off switch; minimum length, as the kit's NMOS leaks least per um there (1.8 nA/um at ff_hot against 12.8 at 0.5u): the stack leaks 1.6 nA, where 4u/0.5u leaked 22 nA; ~30 mV at 50 uA} 970 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MNV l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MNV l=4u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 1 {name=l55 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 880 1200 0 0 {name=l56 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 920 1230 0 1 {name=l57 sig_type=std_logic lab=SV}
 C {lab_pin.sym} 920 1200 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {half of MNP (10u/4u): sinks base/2 from the VPB diode, so the DAC's unit is base/250 and its LSB (2 units) base/125 ~ 0.52 % of T, half the release's, for the narrower spread (DR-23)} 970 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MSV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MNP (20u/4u): sinks the whole base from the VPB diode, so VPB slews at the base's 48 uA (at base/2 into twice the units VPB settled 0.25 to 0.37 us after EN, late for the hold); the DAC's unit is base/125, one LSB ~ 0.52 % of T (DR-23)} 970 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MSV l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l59 sig_type=std_logic lab=SV}
 C {lab_pin.sym} 880 1400 0 0 {name=l60 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 920 1430 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1400 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {source switch under MNV, half of MSP at half its current, so MNV sees MNP's source drop} 970 1360 0 0 0.2 0.2 {}
+T {source switch under MNV, as MSP at the same current, so MNV sees MNP's source drop} 970 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MP0 l=4u w=75u ng=125 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l64 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 1820 30 0 1 {name=l65 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 1820 0 0 1 {name=l66 sig_type=std_logic lab=VDD}
-T {VPB diode: 125 units of 0.6u/4u (the DAC's unit) at base/2 ~ 25 uA, near weak inversion; VPB from the base alone (DR-2)} 1870 -40 0 0 0.2 0.2 {}
+T {VPB diode: 125 units of 0.6u/4u (the DAC's unit) at the base ~ 48 uA, one LSB a unit; VPB from the base alone (DR-2); about 370 units on VPB (diode, base copy, DAC), as the release's 377 at 53 uA} 1870 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MPU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 200 0 0 {name=l68 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1820 230 0 1 {name=l69 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 1820 200 0 1 {name=l70 sig_type=std_logic lab=VDD}
 T {pulls VPB to VDD when EN is low: every PMOS of the mirror and the DAC off} 1870 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPB l=4u w=213.6u ng=356 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPB l=4u w=106.8u ng=178 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 400 0 0 {name=l72 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 1820 430 0 1 {name=l73 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 1820 400 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {base copy: 356 units, 178 LSB, so I = LSB (178 + code + 1/2); with 345 units the wake transient's codes on the extracted core were 33 (tt), 39 (ss_hot) and 45 (ss_cold) without mismatch and 32 to 44 over 8 samples at tt; 11 more units move them down by 5.5 codes, centred in 0..63 (DR-23)} 1870 360 0 0 0.2 0.2 {}
+T {base copy: 178 units, 178 LSB, so I = LSB (178 + code + 1/2), as with 356 units at base/250 before VPB took the whole base; with 172.5 LSB the wake transient's codes on the extracted core were 33 (tt), 39 (ss_hot) and 45 (ss_cold) without mismatch and 32 to 44 over 8 samples at tt; 11 more units move them down by 5.5 codes, centred in 0..63 (DR-23)} 1870 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RT w=1u l=8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 570 0 0 {name=l75 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 1800 630 0 0 {name=l76 sig_type=std_logic lab=VTAIL}
@@ -181,3 +181,31 @@ C {sg13g2_pr/rppd.sym} 2700 800 0 0 {name=RG w=1u l=31u model=rppd body=VSS spic
 C {lab_pin.sym} 2700 770 0 0 {name=l105 sig_type=std_logic lab=SG}
 C {lab_pin.sym} 2700 830 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {~8.5 kohm: tail Vds = (T/2) RG ~ 0.32 V at tt, the tail's vds - vdsat at least 50 mV at five corners (headroom bench, DR-9, DR-12); VBG settles its 2 x 1.5 pF of Cc through Rb within the hold} 2770 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MDP l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 0 0 0 {name=l201 sig_type=std_logic lab=CMP_EN}
+C {lab_pin.sym} 3620 30 0 1 {name=l202 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3620 0 0 1 {name=l203 sig_type=std_logic lab=VDD}
+T {delayed close of MSW: a starved inverter, ~1 uA, charges CD when CMP_EN falls (at DONE), so SWG falls ~60 ns later (tt), after the comparator's kick at its disable (+90 mV on IREF's node, gone with Rref x 2 pF ~ 7 ns); closing at DONE put a third of that kick on REFH and dipped the core current by 4 % for 0.1 us (design notes, Calibration)} 3670 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 170 0 1 {name=l204 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3580 200 0 0 {name=l205 sig_type=std_logic lab=CMP_EN}
+C {lab_pin.sym} 3620 230 0 1 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 200 0 1 {name=l207 sig_type=std_logic lab=VSS}
+T {discharges CD within a few ns when CMP_EN rises, so MSW opens before the comparator's first clock} 3670 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 400 0 0 {name=CD model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 370 0 0 {name=l208 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3600 430 0 0 {name=l209 sig_type=std_logic lab=VSS}
+T {~0.22 pF: with MDP's ~1 uA, NB reaches the inverter's threshold ~60 ns after CMP_EN falls at tt} 3670 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MGP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 600 0 0 {name=l211 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3620 630 0 1 {name=l212 sig_type=std_logic lab=SWG}
+C {lab_pin.sym} 3620 600 0 1 {name=l213 sig_type=std_logic lab=VDD}
+T {inverter NB to SWG, minimum size: its crowbar current on NB's slow rise lasts tens of ns only} 3670 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 800 0 0 {name=MGN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 770 0 1 {name=l214 sig_type=std_logic lab=SWG}
+C {lab_pin.sym} 3580 800 0 0 {name=l215 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 3620 830 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3620 800 0 1 {name=l217 sig_type=std_logic lab=VSS}
+T {as MGP} 3670 760 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {idac6: binary PMOS current-steering DAC into IDAC; with bias_mirror's base copy, I = LSB (178 + code), LSB = base/125 (0.52 % of T at tt)} 0 -400 0 0 0.4 0.4 {}
+T {idac6: binary PMOS current-steering DAC into IDAC; with bias_mirror's base copy, I = LSB (178 + code), LSB = base/125 (0.52 % of T at tt), one unit} 0 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=B5}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=B4}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=B3}
@@ -17,51 +17,51 @@ C {iopin.sym} -400 -60 0 0 {name=p9 lab=IDAC}
 C {iopin.sym} -400 -30 0 0 {name=p10 lab=EN}
 C {iopin.sym} -400 0 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -400 30 0 0 {name=p12 lab=VSS}
-T {unit: 0.6u/4u PMOS at VPB, base/250 ~ 0.19 uA at tt (bias_mirror's VPB diode is 125 units at base/2); the base copy is 356 units, so one LSB is 2 units (base/125, 0.52 % of T) and the half-LSB 1 unit: I = LSB (178 + code + 1/2) after the search, T s' (0.92 + 0.0052 code) with s' = base / (0.645 T); the base, (2/3) IREF, spreads little, so the codes centre in 0..63 (DR-23; figures in the design notes, Calibration); the release's LSB was 1.15 % of T for a base spread of -30 %/+35 %} -400 -600 0 0 0.25 0.25 {}
+T {unit: 0.6u/4u PMOS at VPB, base/125 ~ 0.39 uA at tt (bias_mirror's VPB diode is 125 units at the base); the base copy is 178 units, so one LSB is 1 unit (base/125, 0.52 % of T) and the half-LSB a 0.6u/8u device: I = LSB (178 + code + 1/2) after the search, T s' (0.92 + 0.0052 code) with s' = base / (0.645 T); the base, (2/3) IREF, spreads little, so the codes centre in 0..63 (DR-23; figures in the design notes, Calibration); the release's LSB was 1.15 % of T for a base spread of -30 %/+35 %} -400 -600 0 0 0.25 0.25 {}
 T {each bit: its units steer into IDAC when the bit and EN are high, into VSS otherwise; the units always conduct, so VPB does not move with the code (monotonic, no glitch on the base)} -400 -600 0 0 0.25 0.25 {}
 T {HALF: the half-LSB unit is in IDAC when HALF is low and in VSS during the search, so the search compares code + 0 and the result carries code + 1/2 (round to nearest, DR-2)} -400 -600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU5 l=4u w=38.4u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MU5 l=4u w=19.2u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=D5}
 C {lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {bit 5: 64 units} 70 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MU4 l=4u w=19.2u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 5: 32 units} 70 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MU4 l=4u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 20 200 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {bit 4: 32 units} 70 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MU3 l=4u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4: 16 units} 70 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MU3 l=4u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l22 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 430 0 1 {name=l23 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 20 400 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {bit 3: 16 units} 70 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MU2 l=4u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3: 8 units} 70 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MU2 l=4u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l26 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 630 0 1 {name=l27 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 20 600 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {bit 2: 8 units} 70 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MU1 l=4u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2: 4 units} 70 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MU1 l=4u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 800 0 0 {name=l30 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 830 0 1 {name=l31 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 20 800 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {bit 1: 4 units} 70 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MU0 l=4u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1: 2 units} 70 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MU0 l=4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1000 0 0 {name=l34 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 1030 0 1 {name=l35 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 20 1000 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {bit 0: 2 units (one LSB)} 70 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MUH l=4u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0: 1 unit (one LSB)} 70 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MUH l=8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1200 0 0 {name=l38 sig_type=std_logic lab=VPB}
 C {lab_pin.sym} 20 1230 0 1 {name=l39 sig_type=std_logic lab=DH}
 C {lab_pin.sym} 20 1200 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {half-LSB: 1 unit} 70 1160 0 0 0.2 0.2 {}
+T {half-LSB: a unit of twice the length (0.6u/8u), half a unit's current} 70 1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MS5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l41 sig_type=std_logic lab=D5}
 C {lab_pin.sym} -20 1400 0 0 {name=l42 sig_type=std_logic lab=G5}

@@ -261,7 +261,7 @@ Failures met on the way, each with cause and fix:
 - The first cut of the base copy (345 units) put the codes at 33 (tt), 39 (ss_hot) and 45 (ss_cold)
   on the search on op, and 32 to 44 over 8 samples at tt (the mismatch draws 1 and 4 sit 9 to 11 codes
   above the nominal one). Fix: 356 units, 5.5 codes lower.
-- VPB starts late (not fixed in this issue). The wake bench's own trace (wake.dat of `signoff sim
+- VPB starts late (fixed by attempt 3, below). The wake bench's own trace (wake.dat of `signoff sim
   signoff/esker_wake.toml wake --corner tt`, first wake-up) reads the core current at 0.000 mA 200 ns
   after EN, 1.673 mA at 250 ns, 2.437 mA at 280 ns, 2.448 mA at 350 ns and 2.450 mA at 400 ns (code 32,
   HALF from 305 ns). Cause: VPB settles late. The base_loop bench (command above, now also printing
@@ -275,8 +275,8 @@ Failures met on the way, each with cause and fix:
   fix: VPB from the whole base (MNV as MNP) with idac6's LSB one unit (bit 0 one unit, bits 5..1 32..2,
   the half-LSB a 0.6u/8u unit) and the base copy 178 units, which keeps the LSB at base/125 and puts
   about 370 units on VPB at 48 uA, as the release.
-- A dip at DONE, likely from the switch closing on IREF's node just kicked by the comparator's last reset
-  (+95 mV, DR-31; not traced in a committed run): the same trace reads the core current at 2.334 mA (-3.1 %) 5 ns after DONE, back within 3 % by 1.09 us
+- A dip at DONE, from the switch closing on IREF's node just kicked by the comparator as CMP_EN falls
+  (traced and fixed by attempt 3, below): the same trace reads the core current at 2.334 mA (-3.1 %) 5 ns after DONE, back within 3 % by 1.09 us
   after EN, which is now t_settle at tt (0.70 us in the release). Still within the 2 us and the
   architecture's 1.2 us at tt; closing the switch a clock later (a later edge of CMP_EN's fall, which is
   sar_cal's) or behind a small RC would remove it (not done).
@@ -297,8 +297,53 @@ fixed seeds give every device another draw), so the two worst figures do not com
 make mc's 64 samples at tt and ss_cold (docs/mc.md, `make mc` on the design of commit 21cf0a6) are the larger set: worst 3.69 % at tt (sample 16, code 32) and 2.43 % at ss_cold, sigma 0.77 and 0.52 %, codes 20 to 40 and 32 to 56, against the release's worst 2.90 %. Not traced further in this issue.
 bias_untrimmed, read at the end of the hold, is 25 to 52 % at ss_hot (1.1 to 7.0 % at tt): at ss_hot VPB
 is within 2 mV of its final value only 369 ns after EN (base_loop bench, above), after the hold ends, so
-that figure measures VPB's late start, not the base's spread; the proposed fix above (VPB from the whole
-base) is what removes it (signoff/pending, bias_from_iref).
+that figure measures VPB's late start, not the base's spread; attempt 3 (next) removes it.
+
+**The base current from IREF, attempt 3: VPB from the whole base, the sample closed after the
+comparator's kick (kept).** Two changes to attempt 2, both in bias_mirror and idac6, the servo as it was:
+- VPB from the whole base. MNV is MNP's size (20u/4u, its source switch MSV 1u/0.13u as MSP), so the VPB
+  diode (125 units of 0.6u/4u) carries the base, about 48 uA, where it carried half; idac6's unit is then
+  base/125, one LSB: bits 5 to 0 are 32 to 1 units, the half-LSB a 0.6u/8u device (half a unit's
+  current), and the base copy MPB 178 units, so I = LSB (178 + code + 1/2) as before. About 370 units hang
+  on VPB (diode, copy, DAC; attempt 2 put 608 units on half the current), as the release's 377 on 53 uA.
+- The sample closed about 60 ns after DONE. Traced in a deck of the wake transient at tt with the inner
+  nodes written out (the wake bench's run.sp of `signoff sim signoff/esker_wake.toml wake --corner tt`
+  with a `.save` and `wrdata` of V(IREF), REFH, X, VPB, VTAIL and the core current, one wake-up; not
+  committed): as CMP_EN falls at DONE the comparator's disable kicks IREF's node by +78 mV (0.9445 to
+  1.0224 V within 2 ns, gone with Rref times its 2 pF in about 7 ns each e-fold); MSW, closing at the same
+  edge, put 32 mV of it on REFH, X followed by 15 mV, the base fell about 6 % and the core current dipped to
+  2.307 mA (-4.2 %) 60 ns after DONE, back within 3 % only 95 ns later. Now MSW's gate is SWG, CMP_EN
+  through two inverters whose first is starved (MDP, PMOS 0.5u/8u, about 1 uA into CD, a 12 x 12 um MIM,
+  0.22 pF; MDN 1u/0.13u discharges it within a few ns): the switch still opens as CMP_EN rises, before the
+  comparator's first clock, and closes about 60 ns after it falls, when IREF's node is within 0.1 mV of
+  its value. In the same deck with the change the core current reads 2.4183 mA at DONE, 2.4119 mA 20 to
+  60 ns later, 2.4157 mA from 150 ns on (-0.27 % at worst).
+Figures (extracted core, the other blocks schematic, nominal devices unless samples are named; on the
+commit that brings this paragraph):
+- wake (`signoff sim signoff/esker_wake.toml wake code_match supply_step base_loop headroom --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 8`): t_settle_us 0.614, 0.600, 0.696, 0.601, 0.596 at
+  tt, ss_cold, ss_hot, ff_cold, ff_hot (attempt 2: 1.09 at tt; the release 0.70 to 0.81), the first
+  wake-up's 0.51 to 0.61; DONE in both wake-ups, 0.995 us after EN; codes 28, 38, 33, 24, 21.
+- supply_step (same command): i_step_pct 1.110, 1.174, 1.354, 0.907, 0.864 % (limit 2).
+- code_match (same command): code_match_lsb 1 at five corners (search on op 27, 37, 32, 23, 20; the
+  transient one above); the base 48.339 uA over the search against 48.405 uA 1 us after DONE at tt
+  (0.136 %), 0.10 to 0.18 % at the other corners, the switch's charge at opening as in attempt 2.
+- base_loop (same command): the base 48.41, 48.82, 47.71, 48.76, 47.90 uA; the 1 % step of IREF moves it
+  1.030, 1.018, 1.069, 1.007, 1.035 % with no overshoot (0 to 0.004 % of the change), within 10 % of the
+  change after 63.7, 72.6, 104.8, 39.2, 63.2 ns; from EN the base is within 1 % after 110, 117, 175, 84,
+  118 ns, overshooting 3.4, 4.8, 0.0, 20.1, 1.6 % (ff_cold: the second stage's slew at start, as in attempt
+  2's 14.7 %; MNV's gate doubles ND's load), and VPB within 2 mV after 163, 155, 220, 125, 168 ns (attempt
+  2: 301, 282, 369, 245, 313 ns).
+- headroom (same command): sat_margin_min_mv 85.0 at ff_hot (attempt 2's sign-off run: 85.6).
+- trim, 8 mismatch samples at five corners (`signoff sim signoff/esker_wake.toml trim --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 8 -j 6`): bias_trimmed at worst 2.087, 1.729, 1.573, 2.357,
+  2.406 % at tt, ss_cold, ss_hot, ff_cold, ff_hot, each at sample 7 (attempt 2's sign-off run: 4.04 % at
+  ff_hot sample 7); trim_code 22 to 38, 32 to 51, 27 to 43, 18 to 35, 15 to 30 (row 6..57);
+  bias_untrimmed 1.1 to 8.0 % at tt and 12.1 % at worst (ff_hot sample 7), where attempt 2 read 25 to 52 %
+  at ss_hot before VPB had settled.
+- pd and power (`signoff sim signoff/esker_wake.toml pd power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+  --samples 0 -j 2`): i_pd_ua 0.743 at ff_hot, 0.053 to 0.075 at the other corners (pd_budget 1 uA);
+  p_active_mw 5.225 at tt, 5.783 at ff_hot. The delay's inverter leaks with the rest, within these figures.
 
 ## Power-down
 
@@ -409,6 +454,20 @@ sample 1, the figures are the same (ibias_err_pct 1.816125, code 28) and one run
 eight values again (0.1569 to 1.816 %, codes 25 to 28). The CI run on a fresh clone of commit 8518ff1
 then took 19 min 1 s (spec 815 s, faults 250 s), and its trim rows equal the earlier CI run's (worst
 2.742 % at ss_cold sample 1, codes 4 to 59).
+
+**make typ ended in "Error 1" and took 2 min 15 s warm (DR-35's issue, section 3).** On a fresh clone of
+commit 6ba30b8 `make typ` printed make's error and the log's last lines instead of its four figures,
+since the row nf_budget misses and signoff sim then exits 1; the power bench's two-wake-up transient
+(5.5 us with a 0.5 ns step) was the long pole. Fixes: make typ prints gain_db, nf_db, s11_max_db and
+p_active_mw from the log (benches/figures.py) whatever the rows say, then names each row that missed, and
+fails only on a missing figure or an exit with no missed row; the power bench runs the first wake-up
+alone to 0.4 us after DONE, with a 2 ns step and reltol 1e-3 (its figure is a current averaged over
+0.3 us after DONE, when the core is static). `signoff sim signoff/esker_wake.toml power --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` with the old deck and with the new one, on the design with
+attempt 3's bias: p_active_mw 5.22511 and 5.22521 at tt, 4.70080 and 4.70097 at ss_cold, 4.79326 and
+4.79328 at ss_hot, 5.66101 and 5.66109 at ff_cold, 5.78279 and 5.78294 at ff_hot (at most 0.003 %
+apart); the deck alone on one core 37 s against 81 s. `make typ`, warm, on a quiet machine (load 0.2 to
+2.7): 45 s and 36 s (it was 1 min 45 s with the one-wake-up deck at a 0.5 ns step).
 
 ## Tools
 

@@ -55,7 +55,7 @@ after the sign-off runs named in the README's table of results.
 
 | finding | what it changed | guarded by | status |
 |---|---|---|---|
-| DR-31 the base copy from IREF watched a node that the comparator kicks | the cause confirmed by the committed deck benches/kick_confirm.sp (codes 47 on the kicked pin, 40 on an unkicked copy, 40 on op); the OTA's reference sampled on a 2 pF MIM through a switch open while CMP_EN is high; the loop's start and step in benches/base_loop.sp | rows code_match (five corners, nominal devices), bias_trimmed, trim_code and supply_step (five corners) | guarded; VPB now settles 0.25 to 0.37 us after EN, later than the base, which raised the worst trimmed error at tt to 2.6 % (design notes, Calibration; signoff/pending, bias_from_iref) |
+| DR-31 the base copy from IREF watched a node that the comparator kicks | the cause confirmed by the committed deck benches/kick_confirm.sp (codes 47 on the kicked pin, 40 on an unkicked copy, 40 on op); the OTA's reference sampled on a 2 pF MIM through a switch open while CMP_EN is high and closed about 60 ns after it falls, once the comparator's kick at its disable has died out; VPB from the whole base, so it settles within the hold; the loop's start and step in benches/base_loop.sp | rows code_match (five corners, nominal devices), bias_trimmed, trim_code and supply_step (five corners) | guarded: code_match 1 LSB, supply_step at most 1.35 %, bias_trimmed at most 2.41 % on 8 samples at five corners, trim_code 15 to 51, VPB within 2 mV 125 to 220 ns after EN (design notes, Calibration, attempt 3) |
 | DR-32 SN's source link carries pads that SP's does not | the gate crossover redrawn so the two links agree (r_gate 4.6 % apart); a rotation-symmetric source crossover tried (layout/dr32_source_staircase.patch) and not kept (pn_coupling 1.12 fF); the 180 degree drawing of the gate crossover not drawn (the centre column's RX, REP, RT and VBG wiring sits on the centre) | row pn_coupling (<= 1 fF); r_gate_pn_pct printed by the drawn bench | pn_coupling met (0.951 fF); the crossovers' rotation symmetry open, for the issue on the core's landing pads |
 | DR-33 the NF budget lost at XP and between the gate links and the source sheets | attempt 2 (gate links on every eighth stripe, layout/dr33_sheet_metal3.patch, not kept: r_gate 0.613 ohm) and attempt 3 (cascode row abutted to the pair row, kept: XP 139.8 to 129.7 fF) | row nf_budget; the drawn bench's wiring capacitance in the design notes | pending: 2.951 dB at tt after three attempts |
 | DR-34 the wiring figures start where no lead can land and leave out the contacts | not in this issue (the issue on the core's landing pads) | none yet | open (later issue) |
