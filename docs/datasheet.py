@@ -707,7 +707,7 @@ def write(d, out, label):
           "comparator is not clocking, across three of Rref's rppd units, so the base current is (2/3) IREF "
           "whatever the supply; it is mirrored into the DAC and the tail. Its start at enable and its step "
           "response (1 % of IREF) at five corners, and the base's shift between the search and its value after "
-          "DONE, are in the design notes (Calibration, the base current from IREF, attempt 2), from the "
+          "DONE, are in the design notes (Calibration, the base current from IREF, attempts 2 and 3), from the "
           "committed benches base_loop and code_match. Since the base and the comparator's threshold both come "
           "from IREF, a wrong IREF no longer shows in the code: it scales the trimmed current with it. The SAR "
           "trims the bias once after each enable and then holds its code, so the calibration is no continuous "
