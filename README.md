@@ -137,9 +137,10 @@ planted supply strap over a gate bus, which stopped failing and is to stand agai
 `make wake CORNER=tt` runs the wake-up transient at one corner (tt, ss_cold, ss_hot, ff_cold, ff_hot),
 prints the settling time, the final code and DONE, and writes a PNG of the core current into build/,
 one panel a wake-up with its +-3 % band and t_settle; an unknown corner is refused before anything
-builds. The figure below is the one `make wake CORNER=ss_cold` wrote in a checkout of commit 34d3d8e
-(t_settle_us = 1.0727, code = 41, done = 1; docs/wake_ss_cold.png, copied from build/): the current
-rises about 0.25 us after EN (VPB's late start) and dips at DONE (signoff/pending, bias_from_iref).
+builds. The figure below is the one `make wake CORNER=ss_cold` wrote in a checkout of commit 94cea0c
+(t_settle_us = 0.6001, code = 38, done = 1; docs/wake_ss_cold.png, copied from build/): the current
+rises about 0.15 us after EN, holds the reset code until the search's trials, and stays within its band
+through DONE.
 
 ![wake-up at ss_cold](docs/wake_ss_cold.png)
 Each target installs what it needs on first use: a Python venv under build/ (numpy, scipy, scikit-rf,
