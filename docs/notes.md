@@ -341,6 +341,9 @@ commit that brings this paragraph):
   ff_hot sample 7); trim_code 22 to 38, 32 to 51, 27 to 43, 18 to 35, 15 to 30 (row 6..57);
   bias_untrimmed 1.1 to 8.0 % at tt and 12.1 % at worst (ff_hot sample 7), where attempt 2 read 25 to 52 %
   at ss_hot before VPB had settled.
+- make mc (docs/mc.md, `make mc` on commit 94cea0c, 64 samples at tt and ss_cold): worst trimmed error
+  2.531 % at tt and 1.997 % at ss_cold, sigma 0.60 and 0.48 %, codes 19 to 38 and 28 to 51 (attempt 2:
+  3.69 and 2.43 %, codes 20 to 56; the release 2.90 %).
 - pd and power (`signoff sim signoff/esker_wake.toml pd power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
   --samples 0 -j 2`): i_pd_ua 0.743 at ff_hot, 0.053 to 0.075 at the other corners (pd_budget 1 uA);
   p_active_mw 5.225 at tt, 5.783 at ff_hot. The delay's inverter leaks with the rest, within these figures.
