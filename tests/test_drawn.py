@@ -76,7 +76,7 @@ def test_straight_bar():
     s.box(drawn.METALS[0][1], 0, 0, length, w)
     s.label(drawn.METALS[0][1], "GP", 0, w / 2)
     s.gate_contact(length - d, 0, length, w)
-    r = drawn.net_resistance(s.drawn(), "GP", "gate")
+    r = drawn.net_resistance(s.drawn(), "GP", "gate", contacts=False)
     line = RS1 * (length - 0.5 - d) / w
     assert near(r["tied"], line)
     assert near(r["eff"], line + RS1 * d / (3 * w))
@@ -93,7 +93,7 @@ def test_two_layers_one_via():
     s.box(drawn.VIAS[0][1], 10.0, 0, 10.2, w)
     s.box(drawn.METALS[0][1], 10.0, 0, 20.2, w)
     s.diff_contact(20.2 - d, 0, 20.2, w)
-    r = drawn.net_resistance(s.drawn(), "SP", "diff")
+    r = drawn.net_resistance(s.drawn(), "SP", "diff", contacts=False)
     via = 9.0 * 0.0361 / (w * w)
     # the via's middle is where the current changes layer
     expected = RS2 * (10.1 - 0.5) / w + via + RS1 * (20.2 - d - 10.1) / w
@@ -105,13 +105,13 @@ def test_via_stack():
     """One cut of every via from TopMetal2 down to Metal1, stacked: the sum of the ITF's via resistances."""
     s = Sketch()
     cuts = [(0.19, 0.19)] * 4 + [(0.42, 0.42), (0.9, 0.9)]
-    for (vname, vlayer, lower, rpv, area), (cw, ch) in zip(drawn.VIAS, cuts):
+    for (vname, vlayer, lower), (cw, ch) in zip(drawn.VIAS, cuts):
         s.box(vlayer, -cw / 2, -ch / 2, cw / 2, ch / 2)
         s.box(drawn.METALS[lower][1], -cw / 2, -ch / 2, cw / 2, ch / 2)
         s.box(drawn.METALS[lower + 1][1], -cw / 2, -ch / 2, cw / 2, ch / 2)
     s.label(drawn.METALS[6][1], "TAIL", 0, 0)
     s.diff_contact(-0.08, -0.08, 0.08, 0.08)
-    r = drawn.net_resistance(s.drawn(), "TAIL", "diff")
+    r = drawn.net_resistance(s.drawn(), "TAIL", "diff", contacts=False)
     expected = 4 * 9.0 + 2.2 + 1.1
     assert near(r["tied"], expected, 0.005)
     assert set(r["parts"]) >= {v[0] for v in drawn.VIAS}
@@ -125,7 +125,7 @@ def test_l_shape():
     s.box(drawn.METALS[0][1], a - w, 0, a, b)
     s.label(drawn.METALS[0][1], "GN", 0, w / 2)
     s.gate_contact(a - w, b - d, a, b)
-    r = drawn.net_resistance(s.drawn(), "GN", "gate")
+    r = drawn.net_resistance(s.drawn(), "GN", "gate", contacts=False)
     squares = (a - w - 0.5) / w + 0.559 + (b - w - d) / w
     assert near(r["tied"], RS1 * squares, 0.005)
     # one square more for the corner would be 5 % off: the test tells the bend from a naive count
@@ -140,7 +140,7 @@ def test_two_terminals_in_parallel():
     s.label(drawn.METALS[0][1], "DP", 0, w / 2)
     s.diff_contact(-l1, 0, -l1 + d, w)
     s.diff_contact(l2 - d, 0, l2, w)
-    r = drawn.net_resistance(s.drawn(), "DP", "diff")
+    r = drawn.net_resistance(s.drawn(), "DP", "diff", contacts=False)
     r1t, r2t = (RS1 * (lg - 0.5 - d) / w for lg in (l1, l2))
     r1, r2 = (rt + RS1 * d / (3 * w) for rt in (r1t, r2t))
     assert near(r["tied"], r1t * r2t / (r1t + r2t))
@@ -157,7 +157,7 @@ def test_shared_strip_takes_two_shares():
     s.label(drawn.METALS[0][1], "DN", 0, w / 2)
     s.diff_contact(-l1, 0, -l1 + d, w, fingers=1)
     s.diff_contact(l2 - d, 0, l2, w, fingers=2)
-    r = drawn.net_resistance(s.drawn(), "DN", "diff")
+    r = drawn.net_resistance(s.drawn(), "DN", "diff", contacts=False)
     r1, r2 = (RS1 * (lg - 0.5 - d + d / 3) / w for lg in (l1, l2))
     assert r["fingers"] == 3
     assert near(r["eff"], r1 / 9 + r2 * 4 / 9)
@@ -178,7 +178,7 @@ def test_current_through_a_cut():
         s.box(drawn.VIAS[0][1], 11.7, y0, 11.89, y0 + 0.19)
     s.box(drawn.METALS[0][1], 11.5, 0, 14.0, 0.6)
     s.diff_contact(13.8, 0, 14.0, 0.6, fingers=1)
-    r = drawn.net_resistance(s.drawn(), "DP", "diff")
+    r = drawn.net_resistance(s.drawn(), "DP", "diff", contacts=False)
     assert r["cuts"] == 3 and r["fingers"] == 3
     assert abs(r["cut_max"] - 2.0 / 3.0) <= 1e-6
     vname, (x, y) = r["cut_where"]
@@ -190,9 +190,9 @@ def test_missing_label_and_terminal_fail():
     s.box(drawn.METALS[0][1], 0, 0, 5, 0.2)
     s.label(drawn.METALS[0][1], "GP", 0, 0.1)
     with pytest.raises(drawn.DrawnError, match="no label GN"):
-        drawn.net_resistance(s.drawn(), "GN", "gate")
+        drawn.net_resistance(s.drawn(), "GN", "gate", contacts=False)
     with pytest.raises(drawn.DrawnError, match="reaches no device"):
-        drawn.net_resistance(s.drawn(), "GP", "gate")
+        drawn.net_resistance(s.drawn(), "GP", "gate", contacts=False)
 
 
 def test_unreached_terminal_fails():
@@ -203,7 +203,7 @@ def test_unreached_terminal_fails():
     s.box(drawn.METALS[0][1], 6, 0, 8, 0.2)
     s.gate_contact(7.8, 0, 8, 0.2)
     with pytest.raises(drawn.DrawnError, match="reaches no device"):
-        drawn.net_resistance(s.drawn(), "GP", "gate")
+        drawn.net_resistance(s.drawn(), "GP", "gate", contacts=False)
 
 
 # ---- tie distance -----------------------------------------------------------------------------------
@@ -309,11 +309,23 @@ def test_command_prints_figures(tmp_path, capsys):
     assert drawn.main(["drawn.py", str(gds), str(net)]) == 0
     out = capsys.readouterr().out
     figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
-    eff = {n: RS1 * (lg - 0.5 - d + d / 3) / w for n, lg in lengths.items()}
+    # each line, then its contact (0.2 x 0.2 um: 15 or 17 ohm x 0.0256/0.04) and, for a gate, the poly
+    # from the contact down to the channel: 1.5 um of a 0.34 um poly, 7.0 x 1.5/0.34 = 30.88 ohm (the
+    # finger is contacted at one end only, so no channel poly is in the network)
+    extra = {"gate": 15.0 * 0.0256 / 0.04 + 7.0 * 1.5 / 0.34, "diff": 17.0 * 0.0256 / 0.04}
+    eff = {n: RS1 * (lg - 0.5 - d + d / 3) / w + extra[kinds.get(n, "diff")] for n, lg in lengths.items()}
     assert near(figures["r_gate_ohm"], eff["GP"])
+    assert near(figures["r_gate_gp_ohm"], eff["GP"]) and near(figures["r_gate_gn_ohm"], eff["GN"])
     assert near(figures["r_source_ohm"], eff["SN"])           # the worse side
+    assert near(figures["r_source_sp_ohm"], eff["SP"]) and near(figures["r_source_sn_ohm"], eff["SN"])
     assert near(figures["r_drain_ohm"], eff["DP"])
+    assert near(figures["r_drain_dp_ohm"], eff["DP"]) and near(figures["r_drain_dn_ohm"], eff["DN"])
     assert near(figures["r_tail_ohm"], eff["TAIL"])
+    assert figures["rf_ports_off_pad"] == 7                   # every label on Metal1
+    assert "landing: GP off a landing pad: label on Metal1" in out
+    # the wiring capacitance from the hand-written netlist: GP 0.5 + 10 + 2 fF, XP 3 + 0.1 fF
+    assert near(figures["c_wiring_gp_ff"], 12.5) and near(figures["c_wiring_xp_ff"], 3.1)
+    assert "c_wiring: GP 12.50 fF in all; largest: VSS 10.00, SP 2.00, GN 0.50" in out
     assert near(figures["pn_coupling_ff"], 6.5)
     assert "pn_coupling_net: DP-VDD" in out
     assert figures["r_gate_pn_pct"] == 0                      # GP and GN drawn alike
