@@ -185,6 +185,190 @@ def test_current_through_a_cut():
     assert vname == "Via1" and abs(x + 5.805) <= 1e-3 and abs(y - 0.3) <= 1e-3
 
 
+def test_via_array():
+    """n Via1 cuts in parallel: Metal2 4 x 0.4 um wide from the label, a row of 4 cuts (0.19 um, one in the
+    middle of each 0.4 um strip) across it at x 10.005..10.195, Metal1 on to a contact across the end.
+    Each strip is alike, so each cut carries 1/4: the array is 9 ohm/4 = 2.25 ohm (one cut would be 9)."""
+    n, pitch, d = 4, 0.4, 0.2
+    w = n * pitch
+    s = Sketch()
+    s.box(drawn.METALS[1][1], 0, 0, 10.2, w)
+    s.label(drawn.METALS[1][1], "SP", 0, w / 2)
+    for k in range(n):
+        yc = (k + 0.5) * pitch
+        s.box(drawn.VIAS[0][1], 10.005, yc - 0.095, 10.195, yc + 0.095)
+    s.box(drawn.METALS[0][1], 10.0, 0, 20.2, w)
+    s.diff_contact(20.2 - d, 0, 20.2, w)
+    r = drawn.net_resistance(s.drawn(), "SP", "diff", contacts=False)
+    expected = RS2 * (10.1 - 0.5) / w + 9.0 / n + RS1 * (20.2 - d - 10.1) / w    # 0.528 + 2.25 + 0.681
+    assert r["cuts"] == n
+    assert near(r["tied"], expected)
+    assert near(r["parts"]["Via1"], 9.0 / n)
+    assert abs(r["cut_max"] - 1.0 / n) <= 0.01
+
+
+def gate_finger(s, x0, w_ch=2.0, l_ch=0.13):
+    """One gate finger as the kit draws a pair finger: a vertical channel of W = w_ch and L = l_ch at
+    x0 .. x0 + l_ch, y 0 .. w_ch, the poly 0.07 um on past it at each end into a 0.3 x 0.3 um head with a
+    0.16 um contact in its middle. Returns the two contacts' middles (bottom, top)."""
+    xc = x0 + l_ch / 2
+    s.box(drawn.ACTIV, x0 - 0.5, 0, x0 + l_ch + 0.5, w_ch)
+    s.box(drawn.GATPOLY, x0, -0.07, x0 + l_ch, w_ch + 0.07)
+    s.box(drawn.GATPOLY, xc - 0.15, -0.37, xc + 0.15, -0.07)
+    s.box(drawn.GATPOLY, xc - 0.15, w_ch + 0.07, xc + 0.15, w_ch + 0.37)
+    s.box(drawn.CONT, xc - 0.08, -0.30, xc + 0.08, -0.14)
+    s.box(drawn.CONT, xc - 0.08, w_ch + 0.14, xc + 0.08, w_ch + 0.30)
+    return (xc, -0.22), (xc, w_ch + 0.22)
+
+
+# A finger's neck: from the contact's inner edge to the channel, 0.07 um of the 0.3 um head (0.233 sq)
+# and 0.07 um of the 0.13 um poly (0.538 sq): 0.772 sq x 7.0 ohm/sq = 5.403 ohm at each end.
+NECK = 7.0 * (0.07 / 0.3 + 0.07 / 0.13)
+
+
+def test_gate_contacts_at_both_ends():
+    """A finger whose two heads are fed alike: Metal1 from the label (x -3) along y 1.0 to a spine at
+    x -2.2 .. -2.0, and from the spine an arm to each head's contact (the two arms mirror each other about
+    y 1.0, so the heads sit at one potential and no current crosses the finger). Over the wiring alone
+    (contacts=False: the current leaving the two contacts' Metal1 in equal shares) the contacts add each
+    end's contact and neck, two in parallel: (15 + 5.403)/2 = 10.201 ohm; Cont takes 7.5 of it. The
+    channel's own poly (7 x 2/0.13 = 107.7 ohm, R/12 = 9.0) is the model's and stays out."""
+    s = Sketch()
+    (xb, yb), (xt, yt) = gate_finger(s, 1.0)
+    s.box(drawn.METALS[0][1], -3.0, 0.9, -2.0, 1.1)                  # the label's stub
+    s.box(drawn.METALS[0][1], -2.2, yb - 0.1, -2.0, yt + 0.1)        # the spine
+    s.box(drawn.METALS[0][1], -2.2, yb - 0.1, xb + 0.1, yb + 0.1)    # the arms
+    s.box(drawn.METALS[0][1], -2.2, yt - 0.1, xt + 0.1, yt + 0.1)
+    s.label(drawn.METALS[0][1], "GP", -3.0, 1.0)
+    wiring = drawn.net_resistance(s.drawn(), "GP", "gate", contacts=False)
+    r = drawn.net_resistance(s.drawn(), "GP", "gate")
+    assert r["contacts"] == 2 and r["fingers"] == 1
+    assert near(r["eff"] - wiring["eff"], (15.0 + NECK) / 2)
+    assert near(r["parts"]["Cont"], 7.5)
+    assert near(r["parts"]["GatPoly"], NECK / 2)
+    assert near(r["tied"] - wiring["tied"], 7.5)                     # heads tied: the contacts alone
+    assert r["tied"] <= r["eff"] <= r["max"]
+
+
+def test_gate_heads_at_two_potentials():
+    """A finger of W 20 um fed at its two ends from different potentials: the label on the bottom
+    contact's Metal1 (so that contact is in the port), a 0.2 um Metal1 line from there up to the top
+    contact. The channel's poly R = 7.0 x 20/0.13 = 1076.9 ohm joins the two heads, and the current splits
+    as a distributed finger's would. The T: from the channel's middle, R/2 + a to the bottom (a = 15 +
+    5.403 ohm, contact and neck) and R/2 + a + m to the top, m the line from the port's edge (0.5 um above
+    the label) to the top contact, 19.86 um = 99.3 squares, plus a third of the contact's 0.16 um:
+    m = 0.11 x (99.3 + 0.267) = 10.952 ohm. R_eff = the two in parallel less the model's R/4:
+    538.46 + 20.40 = 558.87 and 569.82 in parallel, 282.15, less 269.23: 12.92 ohm. A gate taken as one
+    node (no poly) would give a(a + m)/(2a + m) = 12.37 ohm, equal shares at the two contacts a/2 + m/2 =
+    15.68 ohm. With the heads tied (the lower bound) the two contacts, one behind m: 15(15 + m)/(30 + m)
+    = 9.51 ohm."""
+    w_ch = 20.0
+    s = Sketch()
+    (xb, yb), (xt, yt) = gate_finger(s, 1.0, w_ch=w_ch)
+    s.box(drawn.METALS[0][1], xb - 0.1, yb - 0.1, xt + 0.1, yt + 0.1)
+    s.label(drawn.METALS[0][1], "GN", xb, yb)
+    r = drawn.net_resistance(s.drawn(), "GN", "gate")
+    big_r = 7.0 * w_ch / 0.13
+    a = 15.0 + NECK
+    m = RS1 * ((yt - 0.08 - (yb + 0.5)) / 0.2 + 0.16 / (3 * 0.2))
+    bot, top = big_r / 2 + a, big_r / 2 + a + m
+    expected = bot * top / (bot + top) - big_r / 4
+    assert r["contacts"] == 2
+    assert near(r["eff"], expected)
+    assert not near(r["eff"], a * (a + m) / (2 * a + m), 0.03)
+    assert near(r["max"], r["eff"])                                     # one finger: all its current
+    assert near(r["tied"], 15.0 * (15.0 + m) / (30.0 + m))              # heads tied: the contacts alone
+
+
+def test_diffusion_contacts():
+    """A source strip with 4 contacts (0.16 um, 17 ohm each, the kit's ContIntActiv) under a 0.2 um Metal1
+    line, bordered by two gates (so it takes two fingers' shares). The contacts are in parallel onto the
+    strip: over the wiring alone (contacts=False) they add 17/4 = 4.25 ohm (the Metal1 between them,
+    0.4 um = 2 squares a step, 0.22 ohm against 17, moves it by well under 1 %)."""
+    s = Sketch()
+    s.box(drawn.METALS[0][1], 0, 0, 6.5, 0.2)
+    s.label(drawn.METALS[0][1], "SN", 0, 0.1)
+    for x in (5.0, 5.4, 5.8, 6.2):
+        s.box(drawn.CONT, x, 0.02, x + 0.16, 0.18)
+    s.box(drawn.ACTIV, 4.4, -0.3, 6.96, 0.5)          # the gates cross it: a channel each side
+    s.box(drawn.GATPOLY, 4.57, -0.5, 4.70, 0.7)
+    s.box(drawn.GATPOLY, 6.66, -0.5, 6.79, 0.7)
+    wiring = drawn.net_resistance(s.drawn(), "SN", "diff", contacts=False)
+    r = drawn.net_resistance(s.drawn(), "SN", "diff")
+    assert r["fingers"] == 2 and r["contacts"] == 4 and r["contact"] == "ContIntActiv"
+    assert near(r["eff"] - wiring["eff"], 17.0 / 4)
+    assert near(r["parts"]["ContIntActiv"], 17.0 / 4)
+    assert 0.25 <= r["cont_max"] <= 0.27          # a quarter each; the contact nearest the port a little more
+
+
+def pad_sketch(s, label_layer=drawn.METALS[6][1]):
+    """An edge port: a 3 x 3 um TopMetal2 pad at x 0..3 (the core's left edge), y 0..3, with the label in
+    its middle, and under it a stack of 3 x 3 um pads of every metal joined by 4 cuts of every via, one in
+    the middle of each quadrant (TopVia2 0.9 um, TopVia1 0.42 um, Via4 to Via1 0.19 um); Metal1 runs on as
+    a 3 um bus to x 13, where 6 contacts (0.16 um, in the middle of six 0.5 um strips across the bus, x
+    12.5..12.66) sit on a drain strip of one finger."""
+    sizes = {"TopVia2": 0.9, "TopVia1": 0.42}
+    for mi, (_, layer) in enumerate(drawn.METALS):
+        s.box(layer, 0, 0, 13.0 if mi == 0 else 3.0, 3.0)
+    for vname, vlayer, _ in drawn.VIAS:
+        h = sizes.get(vname, 0.19) / 2
+        for xc in (0.75, 2.25):
+            for yc in (0.75, 2.25):
+                s.box(vlayer, xc - h, yc - h, xc + h, yc + h)
+    for k in range(6):
+        yc = 0.25 + 0.5 * k
+        s.box(drawn.CONT, 12.5, yc - 0.08, 12.66, yc + 0.08)
+    s.box(drawn.ACTIV, 12.3, 0, 13.3, 3.0)
+    s.box(drawn.GATPOLY, 12.96, -0.3, 13.09, 3.3)
+    s.label(label_layer, "SP", 1.5, 1.5)
+
+
+def test_edge_port():
+    """The pad is the port, at one potential (the lead lands on all of it). The stack: 4 cuts of each via
+    in parallel, (1.1 + 2.2 + 4 x 9)/4 = 9.825 ohm. The Metal1 bus, 3 um wide (0.11/3 ohm an um): each
+    half carries half the current from the via1 cuts at x 0.75 to those at x 2.25 (1.5 um), all of it from
+    there to the contacts at x 12.5 (10.25 um), and a third of their 0.16 um: (0.25 x 1.5 + 10.25 + 0.053)
+    x 0.11/3 = 0.392 ohm. The 6 contacts in parallel, 17/6 = 2.833 ohm. Sum: 13.05 ohm."""
+    s = Sketch()
+    pad_sketch(s)
+    land = drawn.landing(s.drawn(), "SP")
+    assert land["on_pad"], land["text"]
+    assert "TopMetal2 3.00 x 3.00 um" in land["text"] and "0.00 um from the core's left edge" in land["text"]
+    r = drawn.net_resistance(s.drawn(), "SP", "diff")
+    assert r["on_pad"]
+    expected = (1.1 + 2.2 + 4 * 9.0) / 4 + (0.25 * 1.5 + 10.25 + 0.16 / 3) * RS1 / 3 + 17.0 / 6
+    assert near(r["eff"], expected)
+    assert near(r["parts"]["TopVia2"], 1.1 / 4) and near(r["parts"]["Via1"], 9.0 / 4)
+    assert abs(r["cut_max"] - 0.25) <= 0.01
+
+
+def test_port_off_a_pad():
+    """The same stack, the port counted off a landing pad: (a) a Metal1 frame around the core puts the
+    pad 5.2 um inside its edge; (b) the label on TopMetal1; (c) the pad and a TopMetal2 arm from it make
+    an L (no rectangle); (d) as (c), with a pin rectangle (TopMetal2 pin, 134/2) on the pad: on a pad again."""
+    s = Sketch()
+    pad_sketch(s)
+    for box in ((-5.2, -5.2, 18.2, -5.0), (-5.2, 8.0, 18.2, 8.2), (-5.2, -5.2, -5.0, 8.2), (18.0, -5.2, 18.2, 8.2)):
+        s.box(drawn.METALS[0][1], *box)
+    land = drawn.landing(s.drawn(), "SP")
+    assert not land["on_pad"] and "5.20 um from the core's" in land["text"]
+    s = Sketch()
+    pad_sketch(s, label_layer=drawn.METALS[5][1])
+    land = drawn.landing(s.drawn(), "SP")
+    assert not land["on_pad"] and "label on TopMetal1" in land["text"]
+    r = drawn.net_resistance(s.drawn(), "SP", "diff")
+    # from the label on TopMetal1, only the current that takes the pad as a side path crosses TopVia2
+    assert r["parts"].get("TopVia2", 0.0) < 0.01 * 1.1 / 4
+    s = Sketch()
+    pad_sketch(s)
+    s.box(drawn.METALS[6][1], 3.0, 2.0, 9.0, 3.0)
+    land = drawn.landing(s.drawn(), "SP")
+    assert not land["on_pad"] and "no rectangle" in land["text"]
+    s.box((drawn.METALS[6][1][0], drawn.PIN_DATATYPE), 0, 0, 3.0, 3.0)
+    land = drawn.landing(s.drawn(), "SP")
+    assert land["on_pad"], land["text"]
+
+
 def test_missing_label_and_terminal_fail():
     s = Sketch()
     s.box(drawn.METALS[0][1], 0, 0, 5, 0.2)
