@@ -16,8 +16,9 @@ Prints `name = number` lines (echo lines, without " = ", name the nets, parts an
       and (gate) the poly outside the channel.
   r_gate_gp_ohm, r_gate_gn_ohm, r_source_sp_ohm, r_source_sn_ohm, r_drain_dp_ohm, r_drain_dn_ohm
       Each side's effective figure.
-  r_gate_pn_pct
-      |r(GP) - r(GN)| / the smaller of the two, in %: the two sides' gate resistance (review DR-32).
+  r_gate_pn_pct, r_gate_wiring_pn_pct
+      |r(GP) - r(GN)| / the smaller of the two, in %: the two sides' gate resistance (review DR-32); and
+      the same of their metal and vias alone (the contacts and poly, alike on both sides, left out).
   i_cut_max_ma
       The largest DC current through one via cut (Via1 to TopVia2) of DP, DN or TAIL, with the bias
       current (1.2 mA into each of DP and DN, 2.4 mA into TAIL: the calibrated core current) leaving in
@@ -976,6 +977,7 @@ def measure(gds, netlist, cell="lna_core"):
             effs = [r["eff"] for _, r in sides]
             figures.append(("r_gate_pn_pct", 100.0 * abs(effs[0] - effs[1]) / min(effs)))
             wires = [r["eff"] - r["parts"].get(r["contact"], 0.0) - r["parts"].get("GatPoly", 0.0) for _, r in sides]
+            figures.append(("r_gate_wiring_pn_pct", 100.0 * abs(wires[0] - wires[1]) / min(wires)))
             notes.append(f"r_gate_pn: {pname} {effs[0]:.3f} against {nname} {effs[1]:.3f} ohm, "
                          f"{100.0 * abs(effs[0] - effs[1]) / min(effs):.2f} %; their metal and vias alone "
                          f"{wires[0]:.3f} against {wires[1]:.3f} ohm, "

@@ -255,9 +255,10 @@ def pair_gate(core_schematic, kit_parm):
 
 
 def wiring(gds):
-    """The drawn core's RF wiring resistance a side, port to the devices' terminals, the worse of P and N:
-    the drawn bench's effective figure (layout/drawn.py: current leaving in equal shares at every
-    finger), computed from the drawn metal and vias of the GDS. The model carries it; no bench does."""
+    """The drawn core's RF wiring resistance a side, the port's landing pad to the devices' terminals, the
+    worse of P and N: the drawn bench's effective figure (layout/drawn.py: current leaving in equal shares
+    at every finger), computed from the drawn metal, vias and contacts of the GDS with the kit's ITF (the
+    gate's poly over the channel left to gate_r). The model carries it; no bench does."""
     import sys
     here = os.path.dirname(os.path.abspath(__file__))
     sys.path.insert(0, os.path.join(here, "..", "layout"))

@@ -8,6 +8,9 @@ label, so a line starts 0.5 um past a label at its end. A right-angle bend of a 
 0.559 squares for its corner square (the conformal-map result for an L of equal arms). A via cut of
 area A is 9 ohm x 0.0361/A (the kit's typical ITF). Two arms from a port in the middle, with R1 and R2:
 all terminals tied R1 R2/(R1 + R2), equal shares (R1 + R2)/4, worst single terminal max(R1, R2).
+The wiring-only cases pass contacts=False; the contact cases add the kit's 15 ohm (gate) or 17 ohm
+(active) a 0.16 um contact, n in parallel R/n, and a gate's poly neck slab by slab at 7.0 ohm/sq. The
+edge port is a TopMetal2 pad at the core's edge, the whole pad one potential, with its via stack summed.
 """
 import importlib.util
 import os
@@ -369,6 +372,21 @@ def test_port_off_a_pad():
     assert land["on_pad"], land["text"]
 
 
+def test_kit_resistances(tmp_path):
+    """The resistances come from the kit's typical ITF ($PDK_ROOT): the values that the known answers
+    above use; without the file the bench cannot run, and fails."""
+    res = drawn.kit()
+    assert res["cut"]["Cont"] == (15.0, 0.0256) and res["cut"]["ContIntActiv"] == (17.0, 0.0256)
+    assert res["cut"]["Via1"] == (9.0, 0.0361) and res["cut"]["TopVia2"] == (1.1, 0.81)
+    assert res["rpsq"]["Metal1"] == RS1 and res["rpsq"]["Metal2"] == RS2 and res["rpsq"]["GatPoly"] == 7.0
+    with pytest.raises(drawn.DrawnError, match="cannot read the kit's ITF"):
+        drawn.kit(str(tmp_path / "none.itf"))
+    broken = tmp_path / "broken.itf"
+    broken.write_text("VIA Cont { FROM=GatPoly TO=Metal1 AREA=0.0256 RPV=15.0 }\n")
+    with pytest.raises(drawn.DrawnError, match="no RPSQ for Metal1"):
+        drawn.kit(str(broken))
+
+
 def test_missing_label_and_terminal_fail():
     s = Sketch()
     s.box(drawn.METALS[0][1], 0, 0, 5, 0.2)
@@ -513,6 +531,7 @@ def test_command_prints_figures(tmp_path, capsys):
     assert near(figures["pn_coupling_ff"], 6.5)
     assert "pn_coupling_net: DP-VDD" in out
     assert figures["r_gate_pn_pct"] == 0                      # GP and GN drawn alike
+    assert figures["r_gate_wiring_pn_pct"] == 0
     assert figures["i_cut_max_ma"] == 0 and "i_cut: DP has no via cut" in out
     assert figures["tie_distance_um"] > 10
     # every line with " = " is a figure: the names of nets stand on lines without one
