@@ -791,6 +791,66 @@ within 0.1 %.
 differed by 6.44 fF and GP-SP and GN-SN by 1.09 fF. Cause: it compared only the two gates' input
 capacitance. Fix: the row pn_coupling over every P/N pair and every other net.
 
+**From the landing pads, contacts counted (review DR-34).** Figures from `signoff extract
+signoff/lna_core.toml lna_core`, then `build/venv/bin/python layout/drawn.py build/layout/lna_core.gds
+build/extracted/lna_core.spice`, on the GDS of commit 94cea0c's script, with the bench of commit 94cea0c
+(before) and of this change (after); `signoff run signoff/lna_core.toml -j 2` gave the same after-figures.
+What changed:
+- The port is where the lead lands: the labelled TopMetal2 shape when it is one rectangle, or the part of
+  it under the label's own rectangle (the kit's Magic output rules write a port label drawn with an area
+  on TopMetal2 as a pin shape, 134/2, layer MET7PIN), whose outer side lies within 2 um of the core's
+  outline with no other TopMetal2 between. The whole pad is one potential (the lead lands on all of it), so its via stack down to the bus
+  counts. Any other port is named on a `landing:` line, counted in rf_ports_off_pad, and measured from
+  its label as before. A pad painted onto a TopMetal2 bus merges with it in the GDS: it lands only with
+  its label drawn over the pad.
+- Every sheet and cut resistance is read from the kit's typical ITF at run time (a missing file fails):
+  Cont 15 ohm onto GatPoly and ContIntActiv 17 ohm onto Activ a 0.16 um contact (the kit's Magic
+  extraction rules give the same), GatPoly 7.0 ohm/sq.
+- Each terminal is a node behind its contacts: a source or drain strip's diffusion one node; a gate finger
+  a T, each end's contacts, the neck (the poly from them to the channel, slab by slab: 0.07 um of the
+  0.3 um head and 0.07 um of the 0.13 um poly, 5.40 ohm) and half the channel's poly to its middle. The T's
+  own term for the channel's poly (R/4) is left out, since the model's R/(12N^2) counts it.
+- Printed: each side (r_gate_gp_ohm to r_drain_dn_ohm), each figure's split into metal and vias, contacts
+  and gate poly, r_gate_wiring_pn_pct (metal and vias alone), the largest current through one contact,
+  and the wiring capacitance of GP, GN, SP, SN, XP and XN with their largest neighbours (GP 102.9 fF: SP
+  52.7, VSS 23.8, XP 13.3; SP 133.8 fF; XP 129.7 fF: SP 69.4, DP 34.5).
+- signoff/lna_core.toml: the row r_gate_pn (at most 5 %); the rows' comments from the landing pad with
+  contacts counted, the drain's and TAIL's by DC drop and the current a cut.
+
+| figure | before | after |
+|---|---|---|
+| r_gate_ohm (GP; GN) | 0.483 (0.462) | 0.630 (0.609): metal and vias 0.459, Cont 0.118, poly 0.053 |
+| r_gate_tied_ohm, r_gate_max_ohm | 0.336, 1.681 | 0.505, 11.85 |
+| r_gate_pn_pct | 4.57 | 3.47 (metal and vias alone 4.82) |
+| r_source_ohm (SN; SP) | 0.164 (0.143) | 0.192 (0.172): ContIntActiv 0.029 |
+| r_drain_ohm (DN; DP) | 0.366 (0.356) | 0.424 (0.415): ContIntActiv 0.059 |
+| r_tail_ohm | 0.204 | 0.223: ContIntActiv 0.019 |
+| i_cut_max_ma | 0.078 | 0.078 (worst contact 0.0045 mA) |
+| rf_ports_off_pad | (none) | 7 |
+| tie_distance_um, pn_coupling_ff | 9.3, 0.951 | 9.3, 0.951 |
+
+**A gate taken as one node let the current cross the fingers.** The first cut joined each finger's two
+head contacts at one node with no poly between them. The metal-and-vias share of r_gate fell from 0.483 to
+0.380 ohm (GP), and the contacts read 0.147 ohm instead of 15/128 = 0.117. Cause: the current crossed
+from the gate strip to the far bar through 64 fingers of two 15 ohm contacts in parallel (0.47 ohm, as
+low as the wiring); the channel's poly between the heads (7.0 x 6.25/0.13 = 336.5 ohm a finger) was
+missing. Fix: the T above. Of GP's 0.053 ohm of poly, the necks are 2.70/64 = 0.042 and the rest is
+current between the heads; metal and vias 0.459 (via1 and via2 0.059 each, against 0.068). The test of a
+finger fed at its two ends from two potentials gives the closed form (12.92 ohm, against 12.37 with one
+node).
+
+**An echo line read as a figure.** The split first printed "effective 44.539 ohm = metal and vias ...",
+and the test that every line with " = " is a figure failed on it. Fix: a colon.
+
+**Not met: r_gate 0.630 ohm against 0.5 (GP; GN 0.609).** The contacts (0.118) and the gate poly
+(0.053) leave about 0.33 ohm for the metal and vias; today they take 0.459. The core's sign-off (`signoff run
+signoff/lna_core.toml -j 2`) ends SIGNOFF FAIL on r_gate alone (the fault still caught). The row stands;
+the wiring is the layout's to bring down.
+
+**r_gate_pn with contacts counted is looser in ohms.** The two sides differ by 0.021 ohm: 3.47 % of the
+whole figure, 4.82 % of the metal and vias alone (the contacts and necks are alike on both sides). The row
+judges r_gate_pn_pct, the two sides' r_gate as the review's guard is worded; the bench prints both.
+
 ## Model
 
 Figures from `make model CORNER=NAME` (`signoff sim signoff/esker_wake.toml model noise s11 --corner NAME
