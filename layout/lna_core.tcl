@@ -140,6 +140,8 @@ set tVBG [list [expr {$hyA - 6.0}] [expr {$hyA - 5.2}]]
 set tRT  [list [expr {$hyA - 7.1}] [expr {$hyA - 6.3}]]
 set yENB [list [expr {$hyA - 5.45}] [expr {$hyA - 5.15}]]  ;# ENB on M2 between t3 and t4
 set yRingT [expr {93.5 + 2*$TS + $DG}]   ;# top ring outer edge
+set yMIM [expr {$yRingT + 1.5}]          ;# the VCG MIMs' lower edge (1.5 um above the top ring, so that
+                                         ;# their top plates keep 1.64 um from half A's TopMetal1 sheets)
 set xRing0 -10.0
 set xRing1 54.26
 set RW 1.0              ;# ring width
@@ -385,42 +387,49 @@ half B
 
 # ---------------------------------------------------------------- drain links (top metals)
 # Each core cascode segment's drain sheet (drain_sheet) is covered by a TopMetal1 sheet, local 11.05 to
-# 17.5 in half A and 11.05 to 21.5 in half B (each less dC, the cascode row's move towards the pair row),
-# alike in both segments of a half. DP: a TopMetal2 spine
-# (2.4 um, x = -2.6 to -0.2) down the left side, from half A's band (TopMetal2 over its left segment,
-# local 11.2 to 17.2, TopVia2 array into the sheet) to half B's near band tA (local 11.2 to 15.2), which
-# runs right over both cascodes and into the right segment's sheet (TopVia2 array there). DN is DP
-# mirrored about the centre line, save that its half-B band is the far one, tB (local 17.3 to 21.3),
-# which runs left into the left segment's sheet. In half B each band passes over the other side's
-# sheet: the two overlaps are equal. The ports DP and DN sit on the spines beside half A's outer channel.
+# 21.5 in half A and 11.05 to 17.5 in half B (each less dC, the cascode row's move towards the pair row),
+# alike in both segments of a half. The drains cross in half A, so that half B's centre gap (between its
+# two cascode segments) is free of TopMetal2 for the source leads, which run down to the bottom edge
+# (see "source links"). DN: a TopMetal2 spine (4.4 um, x = -4.6 to -0.2) up the left side, from half B's
+# band (TopMetal2 over its left segment, local 11.2 to 17.2, TopVia2 array into the sheet) to half A's far
+# band (local 17.3 to 21.3), which runs right over both cascodes and into half A's right segment's sheet
+# (TopVia2 array there), and on up, 8.8 um wide above the top ring, over the MIM's top plates (VSS) to
+# DN's landing pad at the top edge (see "landing pads"). DP is DN mirrored about the centre line, save that
+# its half-A band is the near one (local 11.2 to 15.2), which runs left into the left segment's sheet. In
+# half A each band passes over the other side's sheet: the two overlaps are equal.
 set HY 0.0; set HS 1
 set cLx1 [expr {$cL + 0.3 + 16*$PP}]    ;# 14.36
 set cNx1 [expr {$cN + 0.3 + 16*$PP}]    ;# 38.36
-set xSP0 -2.6
-set xSP1 -0.2
-set xSN0 [expr {2*$XC - $xSP1}]          ;# 44.46
-set xSN1 [expr {2*$XC - $xSP0}]          ;# 46.86
+set xDN0 -4.6
+set xDN1 -0.2
+set xDP0 [expr {2*$XC - $xDN1}]          ;# 44.46
+set xDP1 [expr {2*$XC - $xDN0}]          ;# 48.86
+set xDNt0 -9.0                           ;# the leads above the top ring
+set xDPt1 [expr {2*$XC - $xDNt0}]        ;# 53.26
 set dC [expr {$yC - 9.0}]
-set ytA [list [expr {$hyB - 15.2 - $dC}] [expr {$hyB - 11.2 - $dC}]]   ;# half B's near band (DP)
-set ytB [list [expr {$hyB - 21.3 - $dC}] [expr {$hyB - 17.3 - $dC}]]   ;# half B's far band (DN)
-set ybA [list [expr {$hyA + 11.2 + $dC}] [expr {$hyA + 17.2 + $dC}]]   ;# half A's bands
+set yaN [list [expr {$hyA + 11.2 + $dC}] [expr {$hyA + 15.2 + $dC}]]   ;# half A's near band (DP)
+set yaF [list [expr {$hyA + 17.3 + $dC}] [expr {$hyA + 21.3 + $dC}]]   ;# half A's far band (DN)
+set ybB [list [expr {$hyB - 17.2 - $dC}] [expr {$hyB - 11.2 - $dC}]]   ;# half B's bands
+set yTop [expr {$yMIM + 31.2}]           ;# the top edge: the MIM's bottom plates' top
 foreach {x0 x1} [list $cL $cLx1 $cN $cNx1] {
-    R m6 [expr {$x0 + 0.02}] [expr {$hyA + 11.05 + $dC}] [expr {$x1 - 0.02}] [expr {$hyA + 17.5 + $dC}]
-    R m6 [expr {$x0 + 0.02}] [expr {$hyB - 21.5 - $dC}] [expr {$x1 - 0.02}] [expr {$hyB - 11.05 - $dC}]
+    R m6 [expr {$x0 + 0.02}] [expr {$hyA + 11.05 + $dC}] [expr {$x1 - 0.02}] [expr {$hyA + 21.5 + $dC}]
+    R m6 [expr {$x0 + 0.02}] [expr {$hyB - 17.5 - $dC}] [expr {$x1 - 0.02}] [expr {$hyB - 11.05 - $dC}]
 }
-# spines
-R m7 $xSP0 [lindex $ytA 0] $xSP1 [expr {$hyA + 19.0}]
-R m7 $xSN0 [lindex $ytB 0] $xSN1 [expr {$hyA + 19.0}]
-# half A
-R m7 $xSP0 [lindex $ybA 0] [expr {$cLx1 - 0.02}] [lindex $ybA 1]
-R via6 [expr {$cL + 0.02}] [lindex $ybA 0] [expr {$cLx1 - 0.02}] [lindex $ybA 1]
-R m7 [expr {$cN + 0.02}] [lindex $ybA 0] $xSN1 [lindex $ybA 1]
-R via6 [expr {$cN + 0.02}] [lindex $ybA 0] [expr {$cNx1 - 0.02}] [lindex $ybA 1]
+# spines, and their leads above the top ring to the pads
+R m7 $xDN0 [lindex $ybB 0] $xDN1 [lindex $yaF 1]
+R m7 $xDP0 [lindex $ybB 0] $xDP1 [lindex $yaF 1]
+R m7 $xDNt0 [lindex $yaF 1] $xDN1 $yTop
+R m7 $xDP0 [lindex $yaF 1] $xDPt1 $yTop
 # half B
-R m7 $xSP0 [lindex $ytA 0] [expr {$cNx1 - 0.02}] [lindex $ytA 1]
-R via6 [expr {$cN + 0.02}] [lindex $ytA 0] [expr {$cNx1 - 0.02}] [lindex $ytA 1]
-R m7 [expr {$cL + 0.02}] [lindex $ytB 0] $xSN1 [lindex $ytB 1]
-R via6 [expr {$cL + 0.02}] [lindex $ytB 0] [expr {$cLx1 - 0.02}] [lindex $ytB 1]
+R m7 $xDN0 [lindex $ybB 0] [expr {$cLx1 - 0.02}] [lindex $ybB 1]
+R via6 [expr {$cL + 0.02}] [lindex $ybB 0] [expr {$cLx1 - 0.02}] [lindex $ybB 1]
+R m7 [expr {$cN + 0.02}] [lindex $ybB 0] $xDP1 [lindex $ybB 1]
+R via6 [expr {$cN + 0.02}] [lindex $ybB 0] [expr {$cNx1 - 0.02}] [lindex $ybB 1]
+# half A
+R m7 [expr {$cL + 0.02}] [lindex $yaN 0] $xDP1 [lindex $yaN 1]
+R via6 [expr {$cL + 0.02}] [lindex $yaN 0] [expr {$cLx1 - 0.02}] [lindex $yaN 1]
+R m7 $xDN0 [lindex $yaF 0] [expr {$cNx1 - 0.02}] [lindex $yaF 1]
+R via6 [expr {$cN + 0.02}] [lindex $yaF 0] [expr {$cNx1 - 0.02}] [lindex $yaF 1]
 
 # ---------------------------------------------------------------- spines (metal5 and metal3, vertical)
 # REP: half A's replica cascode drain to half B's
@@ -495,38 +504,76 @@ TR4 $tRT [expr {$xR + 0.15 + 2*$PP - 0.4}] $xRe       ;# RT, from the first sour
 STACK $xRT [mid $tRT] 4 5
 
 # ---------------------------------------------------------------- source links (top metals)
-# The source sheets' metal5 is the landing of the top metals. SP: TopMetal1 over half A's left sheet
-# (TopVia1 array), down the centre column (2 um) and over half B's right sheet (TopVia1 array). SN is
-# its mirror about the centre line in TopMetal2, over TopMetal1 pads on its two sheets (TopVia2 and
-# TopVia1 arrays). The two cross once, in the centre column, TopMetal2 over TopMetal1. The ports SP and
-# SN sit at the middle of their links.
+# The source sheets' metal5 is the landing of the top metals. Every sheet, SP's and SN's alike (review
+# DR-32), carries a TopMetal1 pad (TopVia1 array) under a TopMetal2 sheet (TopVia2 array over the whole
+# sheet), and both links are the same stack of TopMetal1 and TopMetal2 (TopVia2 arrays between them).
+# The links cross in the middle of channel B in a drawing that maps onto itself under a 180 degree
+# rotation about the core's centre (x = 22.13, the middle of channel B); that rotation maps P's two
+# sheets onto each other (top left, bottom right) and N's likewise, so each link maps onto itself, and
+# the two cross once, at the centre, one over the other:
+#   SN: half A's right sheet and half B's left sheet run on (as the sheets' stack) to the centre line
+#       and join by a 3.4 um vertical bar in the centre column; in the crossing it keeps its TopMetal2
+#       alone (its TopMetal1 stops 1.64 um either side of SP's bar);
+#   SP: an arm (4 um) down from half A's left sheet to a 4 um bar across the middle of channel B, and
+#       its image, an arm up from the bar into half B's right sheet; in the crossing the bar keeps its
+#       TopMetal1 alone (its TopMetal2 stops 2 um either side of SN's bar).
+# Each link drops one of its two layers over the crossing, SP its TopMetal2 (7.4 um) and SN its TopMetal1
+# (7.3 um). The degeneration transformer faces the bottom edge: SP's lead leaves half B's right sheet
+# (the one that the rotation gives SP in half B) down through half B's centre gap, beside the replica
+# column, and on over the tail array to SP's landing pad at the bottom edge; SN's is its mirror image
+# about the centre line (see "landing pads").
 set ySA [list [expr {$hyA + 0.55}] [expr {$hyA + 4.75}]]   ;# half A's source sheets
 set ySB [list [expr {$hyB - 4.75}] [expr {$hyB - 0.55}]]   ;# half B's source sheets
-set xs0 19.0
-set xs1 21.0
-set xn0 [expr {2*$XC - $xs1}]   ;# 23.26
-set xn1 [expr {2*$XC - $xs0}]   ;# 25.26
+set ycB [expr {($hyA + $hyB) / 2.0}]                       ;# 73.04, the core's centre (y)
 # TopVia1 array over a sheet: the via area 0.32 inside TopMetal1 (TopMetal1 encloses the cuts by 0.42)
 proc tv1 {x0 x1 yl} {
     R via5 [expr {$x0 + 0.34}] [expr {[lindex $yl 0] + 0.32}] [expr {$x1 - 0.34}] [expr {[lindex $yl 1] - 0.32}]
 }
-# SP
-R m6 [expr {$xL + 0.02}] [lindex $ySA 0] $xs1 [lindex $ySA 1]
-R m6 $xs0 [lindex $ySB 0] $xs1 [lindex $ySA 1]
-R m6 $xs0 [lindex $ySB 0] [expr {$xNe - 0.02}] [lindex $ySB 1]
-tv1 [expr {$xL + 0.02}] [expr {$xLe - 0.02}] $ySA
-tv1 [expr {$xN + 0.02}] [expr {$xNe - 0.02}] $ySB
+# a stack of TopMetal1 and TopMetal2 with a TopVia2 array over all of it
+proc TSTK {x0 y0 x1 y1} {
+    R m6 $x0 $y0 $x1 $y1
+    R m7 $x0 $y0 $x1 $y1
+    R via6 $x0 $y0 $x1 $y1
+}
+foreach {x0 x1} [list [expr {$xL + 0.02}] [expr {$xLe - 0.02}] [expr {$xN + 0.02}] [expr {$xNe - 0.02}]] {
+    foreach yl [list $ySA $ySB] {
+        TSTK $x0 [lindex $yl 0] $x1 [lindex $yl 1]
+        tv1 $x0 $x1 $yl
+    }
+}
+set xv0 [expr {$XC - 1.7}]          ;# 20.43: SN's bar, 2.01 um from half A's left sheet
+set xv1 [expr {$XC + 1.7}]          ;# 23.83
+set yh0 [expr {$ycB - 2.0}]         ;# 71.04: SP's bar
+set yh1 [expr {$ycB + 2.0}]         ;# 75.04
+set xsa1 [expr {$xLe - 0.02}]        ;# 18.42: SP's upper arm, under the end of half A's left sheet
+set xsa0 [expr {$xsa1 - 4.0}]         ;# 14.42
 # SN
-R m7 $xn0 [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
-R m7 $xn0 [lindex $ySB 0] $xn1 [lindex $ySA 1]
-R m7 [expr {$xL + 0.02}] [lindex $ySB 0] $xn1 [lindex $ySB 1]
-set xpB1 [expr {$xs0 - 1.64}]   ;# SN's pad on half B's left sheet stops 1.64 um short of SP
-R m6 [expr {$xN + 0.02}] [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
-R m6 [expr {$xL + 0.02}] [lindex $ySB 0] $xpB1 [lindex $ySB 1]
-tv1 [expr {$xN + 0.02}] [expr {$xNe - 0.02}] $ySA
-tv1 [expr {$xL + 0.02}] $xpB1 $ySB
-R via6 [expr {$xN + 0.02}] [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
-R via6 [expr {$xL + 0.02}] [lindex $ySB 0] $xpB1 [lindex $ySB 1]
+TSTK $xv0 [lindex $ySA 0] [expr {$xN + 0.02}] [lindex $ySA 1]
+TSTK [expr {$xLe - 0.02}] [lindex $ySB 0] $xv1 [lindex $ySB 1]
+R m7 $xv0 [lindex $ySB 1] $xv1 [lindex $ySA 0]
+TSTK $xv0 [lindex $ySB 1] $xv1 [expr {$yh0 - 1.64}]
+TSTK $xv0 [expr {$yh1 + 1.64}] $xv1 [lindex $ySA 0]
+# SP
+TSTK $xsa0 $yh0 $xsa1 [lindex $ySA 0]
+TSTK [expr {2*$XC - $xsa1}] [lindex $ySB 1] [expr {2*$XC - $xsa0}] $yh1
+R m6 $xsa0 $yh0 [expr {2*$XC - $xsa0}] $yh1
+TSTK $xsa0 $yh0 [expr {$xv0 - 2.0}] $yh1
+TSTK [expr {$xv1 + 2.0}] $yh0 [expr {2*$XC - $xsa0}] $yh1
+# SP's lead down to the bottom edge (SN's, mirrored): from half B's right sheet (2.08 um, 2 um from SN's
+# sheet), through the centre gap (TopMetal1 from x = 24.13 to 28.28, TopMetal2 to 27.92: 1.64 and 2 um from
+# the drains' TopMetal1 sheet and band, 2 um from SN's lead), then 8 um wide over the tail array
+set ySL0 [expr {[lindex $ybB 0] - 2.0}]      ;# 49.69: below half B's drain bands and sheets
+set ySL1 [expr {[lindex $ySB 0] - 2.0}]      ;# 61.09
+set xSL [list 24.13 27.92 28.28]             ;# the centre gap: inner edge, TopMetal2 and TopMetal1 outer edges
+set xSW [list 25.77 33.77]                   ;# over the tail array, 1.64 um clear of the TAIL pad
+# x mirrored about the centre line for side -1 (SN)
+proc MX {side x} { return [expr {$side > 0 ? $x : 2*$::XC - $x}] }
+foreach side {1 -1} {
+    TSTK [MX $side [expr {$xN + 0.02}]] $ySL1 [MX $side [lindex $xSL 1]] [lindex $ySB 0]
+    TSTK [MX $side [lindex $xSL 0]] [expr {$ySL0 - 2.0}] [MX $side [lindex $xSL 1]] $ySL1
+    R m6 [MX $side [lindex $xSL 1]] [expr {$ySL0 - 2.0}] [MX $side [lindex $xSL 2]] $ySL1
+    TSTK [MX $side [lindex $xSW 0]] 0.0 [MX $side [lindex $xSW 1]] $ySL0
+}
 
 # ---------------------------------------------------------------- links between the halves
 # XP, XN and RX each appear in both halves (pair drains and cascode sources, joined locally by the
@@ -851,9 +898,9 @@ proc vcg_block {} {
     V via2 $::xVCG $yD 0.2 0.2
     V via2 $::xVDD $yS 0.2 0.2
     VW 3 $::xVDD [expr {$yS - 0.15}] [expr {$::hyA + 3.3}] 0.4
-    # CVCG: two MIMs (the kit's generator, 30 x 30 um each), centred on the core's centre line, 0.5 um
+    # CVCG: two MIMs (the kit's generator, 30 x 30 um each), centred on the core's centre line, 1.5 um
     # above the top ring; the bottom plates (metal5, 31.2 um) joined across their 0.6 um gap
-    set ym [expr {$::yRingT + 0.5}]
+    set ym $::yMIM
     set xm0 [expr {$::XC - 0.3 - 31.2}]
     set xm1 [expr {$::XC + 0.3}]
     foreach {name x} [list cvcg1 $xm0 cvcg2 $xm1] {
@@ -882,17 +929,64 @@ proc vcg_block {} {
 }
 vcg_block
 
+# ---------------------------------------------------------------- landing pads
+# The RF ports stand on landing pads at the core's edge (review DR-34), each facing the coil whose lead
+# lands on it (architecture, "Blocks and ports"), P and N mirror images about the centre line, with no
+# metal of another net over them, and the pad's via stack down to its bus drawn as arrays:
+#   GP, GN (the gate coils, left and right): TopMetal1 pads, 5 x 5 um, at the left and right edges beside
+#     half A's gate strips. A gate coil's core-side end is its inner turn, which leaves the spiral on the
+#     TopMetal1 underpass (the outer turn, TopMetal2, goes to the DC block of rf_input); TopMetal1 also
+#     passes under the drain spines (TopMetal2) on its way in. A TopMetal1 lead (3.65 um) runs from the
+#     pad under the spine to half A's strip and on over it, to 1.64 um short of SP's arm; the strip's
+#     metal5 is widened down to the lead's lower edge and a TopVia1 array (three rows) joins the two.
+#   SP, SN (the degeneration transformer's two ends, below): TopMetal2 pads, 8 x 6 um, at the bottom
+#     edge, the ends of the source leads (see "source links"); the transformer's winding is TopMetal2.
+#   TAIL (its centre tap): a TopMetal1 pad, 4 x 8 um, at the bottom edge on the centre line, between SP's
+#     and SN's; a centre tap leaves a centre-tapped winding on its far side and comes back to the core
+#     under the winding, on the TopMetal1 underpass. A TopVia1 array and a via4 array take it down to a
+#     metal5 plate over TAIL's metal4 plane.
+#   DP, DN (the load transformer's two ends, above): TopMetal2 pads, 8.8 x 6 um, at the top edge, the
+#     ends of the drain spines' leads (see "drain links").
+set gpad [list -10.0 [expr {$ycB - 0.89}] -5.0 [expr {$ycB + 4.11}]]   ;# GP's pad: x0 y0 x1 y1
+set yGL [list [expr {$ycB + 0.46}] [lindex $gpad 3]]                   ;# GP's lead: 73.5 to 77.15
+set xGL1 [expr {$xsa0 - 1.64}]                                          ;# 12.78
+foreach side {1 -1} {
+    R m6 [MX $side [lindex $gpad 0]] [lindex $gpad 1] [MX $side [lindex $gpad 2]] [lindex $gpad 3]
+    R m6 [MX $side [lindex $gpad 2]] [lindex $yGL 0] [MX $side $xGL1] [lindex $yGL 1]
+    R m5 [MX $side [expr {$xL + 0.02}]] [expr {[lindex $yGL 0] + 0.1}] [MX $side $xGL1] [lindex $yGA 1]
+    R via5 [MX $side [expr {$xL + 0.36}]] [expr {[lindex $yGL 0] + 0.32}] [MX $side [expr {$xGL1 - 0.34}]] \
+        [expr {[lindex $yGL 1] - 0.32}]
+}
+# TAIL: pad, and a TopMetal1 strip over a metal5 plate on the centre line from the plane's lower edge to
+# 0.8 um short of the RT spine's landing (tail row 3), between the source leads, with a TopVia1 array and
+# a via4 array over all of it (2.4 mA through one pad: the arrays keep a cut's share small, review DR-36)
+set tpad [list [expr {$XC - 2.0}] 0.0 [expr {$XC + 2.0}] 8.0]
+set yTT [expr {[yt 3] + 2.42 - 0.25 - 0.8}]
+R m6 {*}$tpad
+R m6 [lindex $tpad 0] 0.0 [lindex $tpad 2] $yTT
+R m5 [lindex $tpad 0] [expr {[yt 0] + 1.61}] [lindex $tpad 2] $yTT
+R via4 [expr {[lindex $tpad 0] + 0.1}] [expr {[yt 0] + 1.71}] [expr {[lindex $tpad 2] - 0.1}] [expr {$yTT - 0.1}]
+R via5 [expr {[lindex $tpad 0] + 0.34}] [expr {[yt 0] + 1.93}] [expr {[lindex $tpad 2] - 0.34}] [expr {$yTT - 0.32}]
+set spad [list 25.77 0.0 33.77 6.0]                                    ;# SP's pad (SN's mirrored)
+set dpad [list $xDP0 [expr {$yTop - 6.0}] $xDPt1 $yTop]                 ;# DP's pad (DN's mirrored)
+foreach side {1 -1} {
+    R m7 [MX $side [lindex $spad 0]] [lindex $spad 1] [MX $side [lindex $spad 2]] [lindex $spad 3]
+    R m7 [MX $side [lindex $dpad 0]] [lindex $dpad 1] [MX $side [lindex $dpad 2]] [lindex $dpad 3]
+}
+proc cx {l} { return [expr {([lindex $l 0] + [lindex $l 2]) / 2.0}] }
+proc cy {l} { return [expr {([lindex $l 1] + [lindex $l 3]) / 2.0}] }
+
 # ---------------------------------------------------------------- labels
 # Ports in the schematic's order, on metal in the top cell; and the inner nets XP, XN, RX, RT.
 set n 0
 foreach {name layer x y} [list \
-    GP   m5 [expr {($xa0 + $xa1) / 2.0}] [expr {$hyA - 5.2}] \
-    GN   m4 $XC [mid $tX1] \
-    SP   m6 [expr {($xs0 + $xs1) / 2.0}] [expr {$hyA - 5.2}] \
-    SN   m7 [expr {($xn0 + $xn1) / 2.0}] [expr {$hyA - 5.2}] \
-    TAIL m4 [xt 1] [mid $yTL] \
-    DP   m7 [expr {($xSP0 + $xSP1) / 2.0}] [expr {$hyA + [mid $o1]}] \
-    DN   m7 [expr {($xSN0 + $xSN1) / 2.0}] [expr {$hyA + [mid $o1]}] \
+    GP   m6 [cx $gpad] [cy $gpad] \
+    GN   m6 [expr {2*$XC - [cx $gpad]}] [cy $gpad] \
+    SP   m7 [cx $spad] [cy $spad] \
+    SN   m7 [expr {2*$XC - [cx $spad]}] [cy $spad] \
+    TAIL m6 [cx $tpad] [cy $tpad] \
+    DP   m7 [cx $dpad] [cy $dpad] \
+    DN   m7 [expr {2*$XC - [cx $dpad]}] [cy $dpad] \
     VBG  m4 [expr {$xVBGd - 1.0}] [mid $tVBG] \
     VTAIL m4 [expr {$xVT - 1.0}] [mid $yVTL] \
     REP  m5 $xREP [expr {$hyA + 3.0}] \
