@@ -132,15 +132,17 @@ set hyA    [expr {73.0 + 2*$TS + $DG}]   ;# channel B upper edge (half A's pair 
 # channel B tracks (M4), top to bottom; each 0.8 um on a 1.2 um pitch
 proc TK {i} { return [list [expr {$::hyA - 1.4 - 1.2*$i}] [expr {$::hyA - 0.6 - 1.2*$i}]] }
 # Channel B holds each half's gate strips (metal1 to metal5, 2.83 um from the pair's near edge: local
-# -2.6 to 0.23) and, between them (5.2 um), the GN crossover x1 (metal4, 1 um), VBG and RT (metal4,
-# 0.8 um); tG_A is where the pull-downs' GP and GN feeders (metal4) join half A's strips.
+# -2.6 to 0.23) and, between them (5.2 um), the gates' crossover (metal4 and metal5, see "channel B"),
+# and under it the replica's VBG and RT tracks (metal2, 0.6 um) either side of the ENB line; right of the
+# crossover VBG runs on in metal4 (tVBG4) to its pull-down. tG_A is where the pull-downs' GP and GN
+# feeders (metal4) join half A's strips.
 set tG_A [TK 0]
-set tX1  [list [expr {$hyA - 3.9}] [expr {$hyA - 2.9}]]
-set tVBG [list [expr {$hyA - 6.0}] [expr {$hyA - 5.2}]]
-set tRT  [list [expr {$hyA - 7.1}] [expr {$hyA - 6.3}]]
+set tVBG [list [expr {$hyA - 4.84}] [expr {$hyA - 4.24}]]
+set tVBG4 [list [expr {$hyA - 6.0}] [expr {$hyA - 5.2}]]
+set tRT  [list [expr {$hyA - 6.34}] [expr {$hyA - 5.74}]]
 set yENB [list [expr {$hyA - 5.45}] [expr {$hyA - 5.15}]]  ;# ENB on M2 between t3 and t4
 set yRingT [expr {93.5 + 2*$TS + $DG}]   ;# top ring outer edge
-set yMIM [expr {$yRingT + 1.5}]          ;# the VCG MIMs' lower edge (1.5 um above the top ring, so that
+set yMIM [expr {$yRingT + 4.5}]          ;# the VCG MIMs' lower edge (1.5 um above the top ring, so that
                                          ;# their top plates keep 1.64 um from half A's TopMetal1 sheets)
 set xRing0 -10.0
 set xRing1 54.26
@@ -153,6 +155,8 @@ set xVDD -2.2
 set xVT  [expr {2*$XC - $xVCG}]   ;# 47.66
 
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
+# x mirrored about the centre line for side -1 (the N side of a P/N pair)
+proc MX {side x} { return [expr {$side > 0 ? $x : 2*$::XC - $x}] }
 
 # a pair's drain riser on stripe x: drain strap to the source strap of the cascode segment above it (cx0,
 # cnf fingers), only where the stripe lies under that segment (the drain strap joins the rest)
@@ -202,14 +206,14 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf {rf 0}} {
                 STACK $x [Y -0.07] 1 3
                 set yb [expr {$::HS > 0 ? [lindex $gTrack 0] : [lindex $gTrack 1]}]
                 VW 3 $x [Y 7.31] $yb
-                V via3 $x [mid $gTrack] 0.2 0.2
+                V via2 $x [mid $gTrack] 0.2 0.2
             }
             2 {
                 # source riser: strap to the channel-B source bus
                 V via2 $x [Y 1.4] 0.2 0.61
                 set yb [expr {$::HS > 0 ? [lindex $sTrack 0] : [lindex $sTrack 1]}]
                 VW 3 $x [Y 1.8] $yb
-                V via3 $x [mid $sTrack] 0.2 0.2
+                V via2 $x [mid $sTrack] 0.2 0.2
                 drain_riser $x $cx0 $cnf
             }
         }
@@ -239,6 +243,11 @@ proc pair_rf {x0 nf cx0 cnf} {
     HR via4 [expr {$x0+0.1}] 0.6 [expr {$x1-0.1}] 4.7
     # drain strap, as pair_seg
     HR m2 [expr {$x0+0.02}] 5.19 [expr {$x1-0.02}] 5.99
+    # far gate bar: widened outwards to 0.6 um (as pair_seg's) with a metal2 strap along it and a via1
+    # row over its whole length, under the links (two to three times the cuts of the links alone)
+    HR m1 [expr {$x0+0.15}] 6.76 [expr {$x1-0.15}] 7.36
+    HR m2 [expr {$x0+0.15}] 6.81 [expr {$x1-0.15}] 7.31
+    HR via1 [expr {$x0+0.2}] 6.96 [expr {$x1-0.2}] 7.16
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + 0.15 + $k * $::PP}]
         if {$k % 2 == 0} {
@@ -249,10 +258,8 @@ proc pair_rf {x0 nf cx0 cnf} {
         if {$k % 4 == 0} {
             # gate link: far bar down into the strip (three cuts of via1 and of via2 on the far bar)
             # (two at the segment's ends, kept inside it)
-            set pl [expr {$k == 0 ? 0.15 : 0.555}]
-            set pr [expr {$k == $nf ? 0.15 : 0.555}]
-            if {$k == 0} { set pr 0.56 }
-            if {$k == $nf} { set pl 0.56 }
+            set pl [expr {$k == 0 ? 0.15 : 0.66}]
+            set pr [expr {$k == $nf ? 0.15 : 0.66}]
             foreach m {m1 m2 m3} { HR $m [expr {$x-$pl}] 6.81 [expr {$x+$pr}] 7.31 }
             foreach v {via1 via2} { HR $v [expr {$x-$pl+0.05}] 6.96 [expr {$x+$pr-0.05}] 7.16 }
             STACK $x [Y -0.07] 1 3
@@ -378,8 +385,8 @@ proc half {side} {
     # link, as far past the centre line on the right (under DN's spine) as on the left (under DP's spine)
     HR m4 [expr {$::xVCG - 0.2}] [lindex $::oV 0] [expr {2*$::XC - $::xVCG + 0.2}] [lindex $::oV 1]
     V via3 $::xVCG [Y [mid $::oV]] 0.2 0.2
-    # REP: the replica cascode's drain strap, stacked up to the REP spine (metal5) on its m = 3 track
-    STACK $::xREP [Y [expr {$::yC + 5.59}]] 2 5
+    # REP: the replica cascode's drain strap, up to the REP spine (metal3) on its m = 3 track
+    STACK $::xREP [Y [expr {$::yC + 5.59}]] 2 3
 }
 
 half A
@@ -407,14 +414,19 @@ set xDP1 [expr {2*$XC - $xDN0}]          ;# 48.86
 set xDNt0 -9.0                           ;# the leads above the top ring
 set xDPt1 [expr {2*$XC - $xDNt0}]        ;# 53.26
 set dC [expr {$yC - 9.0}]
-set yaN [list [expr {$hyA + 11.2 + $dC}] [expr {$hyA + 15.2 + $dC}]]   ;# half A's near band (DP)
-set yaF [list [expr {$hyA + 17.3 + $dC}] [expr {$hyA + 21.3 + $dC}]]   ;# half A's far band (DN)
+set yaN [list [expr {$hyA + 11.2 + $dC}] [expr {$hyA + 15.2 + $dC}]]  ;# half A's near band (DP)
+set yaF [list [expr {$hyA + 17.3 + $dC}] [expr {$hyA + 21.3 + $dC}]]  ;# half A's far band (DN)
 set ybB [list [expr {$hyB - 17.2 - $dC}] [expr {$hyB - 11.2 - $dC}]]   ;# half B's bands
 set yTop [expr {$yMIM + 31.2}]           ;# the top edge: the MIM's bottom plates' top
 foreach {x0 x1} [list $cL $cLx1 $cN $cNx1] {
-    R m6 [expr {$x0 + 0.02}] [expr {$hyA + 11.05 + $dC}] [expr {$x1 - 0.02}] [expr {$hyA + 21.5 + $dC}]
     R m6 [expr {$x0 + 0.02}] [expr {$hyB - 17.5 - $dC}] [expr {$x1 - 0.02}] [expr {$hyB - 11.05 - $dC}]
 }
+# half A's sheets run on under the whole length of both bands (DP's left to 1.64 um from the MIM's VSS
+# tab, right to 0.82 um short of the centre line; DN's its mirror image), so that each band lies over
+# TopMetal1 of DP or DN everywhere: the near and the far band then see the same (no substrate, no ring,
+# no source link below them), and DP and DN the same coupling to everything under half A's bands
+R m6 -2.54 [expr {$hyA + 11.05 + $dC}] [expr {$XC - 0.82}] [expr {$hyA + 21.5 + $dC}]
+R m6 [expr {$XC + 0.82}] [expr {$hyA + 11.05 + $dC}] [expr {2*$XC + 2.54}] [expr {$hyA + 21.5 + $dC}]
 # spines, and their leads above the top ring to the pads
 R m7 $xDN0 [lindex $ybB 0] $xDN1 [lindex $yaF 1]
 R m7 $xDP0 [lindex $ybB 0] $xDP1 [lindex $yaF 1]
@@ -425,28 +437,41 @@ R m7 $xDN0 [lindex $ybB 0] [expr {$cLx1 - 0.02}] [lindex $ybB 1]
 R via6 [expr {$cL + 0.02}] [lindex $ybB 0] [expr {$cLx1 - 0.02}] [lindex $ybB 1]
 R m7 [expr {$cN + 0.02}] [lindex $ybB 0] $xDP1 [lindex $ybB 1]
 R via6 [expr {$cN + 0.02}] [lindex $ybB 0] [expr {$cNx1 - 0.02}] [lindex $ybB 1]
-# half A
-R m7 [expr {$cL + 0.02}] [lindex $yaN 0] $xDP1 [lindex $yaN 1]
+# half A: each band 4 um over its own segment (two rows of TopVia2) and 3 um elsewhere
+R m7 [expr {$cL + 0.02}] [lindex $yaN 0] $xDP1 [expr {[lindex $yaN 1] - 1.0}]
+R m7 [expr {$cL + 0.02}] [lindex $yaN 0] [expr {$cLx1 - 0.02}] [lindex $yaN 1]
 R via6 [expr {$cL + 0.02}] [lindex $yaN 0] [expr {$cLx1 - 0.02}] [lindex $yaN 1]
-R m7 $xDN0 [lindex $yaF 0] [expr {$cNx1 - 0.02}] [lindex $yaF 1]
+R m7 $xDN0 [lindex $yaF 0] [expr {$cNx1 - 0.02}] [expr {[lindex $yaF 1] - 1.0}]
+R m7 [expr {$cN + 0.02}] [lindex $yaF 0] [expr {$cNx1 - 0.02}] [lindex $yaF 1]
 R via6 [expr {$cN + 0.02}] [lindex $yaF 0] [expr {$cNx1 - 0.02}] [lindex $yaF 1]
 
-# ---------------------------------------------------------------- spines (metal5 and metal3, vertical)
-# REP: half A's replica cascode drain to half B's
-VW 5 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
+# ---------------------------------------------------------------- spines (metal3, vertical)
+# REP: half A's replica cascode drain to half B's, on the empty m = 3 track (metal3, clear of the gates'
+# crossover)
+VW 3 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
 # VCG (metal3, left, 0.4 um: it feeds only gates): half A's cascode gate bus to half B's, past the
 # cascode gate switches (vcg_block)
 VW 3 $xVCG [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 
 # ---------------------------------------------------------------- channel B: gate links and crossover
 # P sits top left and bottom right, N top right and bottom left, so the gates cross in the centre
-# column (GP's and GN's links below; review DR-32). Each link is one metal5 vertical and one metal4 run
-# (with metal4 and metal5 stacked where the centre column leaves room), and the two are sized so that
-# their wiring resistance differs by less than 5 % (the drawn bench's r_gate_pn_pct). The ports GP and
-# GN sit at the middle of their links.
-# metal5 verticals of the centre column: the RX link, the REP spine and the RT spine (0.3 um)
-set xRX 21.62 ;# RX  half A's replica drain strap to half B's (the replica's empty k = 3 track)
-set xRT 23.24 ;# RT spine (RT track down to the replica tail)
+# column (review DR-32), in a drawing that maps onto itself under a 180 degree rotation about the core's
+# centre (x = 22.13, the middle of channel B); the rotation maps each link onto itself, so the two cross
+# once, at the centre, one over the other. Both links are metal4 and metal5 stacked (via4 arrays):
+#   GN: half A's right strip and half B's left strip run on to 1.5 um past the centre line and join by a
+#       3 um vertical bar on it; over the crossing the bar keeps its metal5 alone (its metal4 stops 0.5 um
+#       either side of GP's bar);
+#   GP: half A's left strip runs on to 2 um short of the centre line, an arm (3 um) down from it to a 3 um
+#       bar across the middle of channel B, and its image, an arm up from the bar into half B's right
+#       strip (run on to 2 um short of the centre line); over the crossing the bar keeps its metal4 alone
+#       (its metal5 stops 0.5 um either side of GN's bar).
+# Each link drops one of its two layers over the same 4 x 3 um crossing, GP its metal5 and GN its metal4,
+# so the two links have the same squares of each layer and the same via4 arrays. The centre column's
+# other nets keep off metal4 and metal5 there: the RX link and the REP spine run in metal3 on the
+# replica's empty tracks, the RT spine stops in half B's replica pair row on its k = 6 riser, and the VBG
+# and RT tracks run in metal2 under the crossing.
+set xRX 21.62 ;# RX (metal3) half A's replica drain strap to half B's (the replica's empty k = 3 track)
+set xRT 23.24 ;# RT spine (metal5) from the replica tail up to half B's k = 6 riser
 set xNe [expr {$xN + 0.3 + 32*$PP}]   ;# 42.44
 set xRe [expr {$xR + 0.3 + 8*$PP}]    ;# 24.32
 set xLe [expr {$xL + 0.3 + 32*$PP}]   ;# 18.44
@@ -466,42 +491,53 @@ set yGB [list [expr {$hyB + 0.6}] [expr {$hyB + 2.6}]]    ;# half B's gate strip
 # feeders from the pull-downs: GP (left) into half A's left strip, GN (right) into half A's right one
 TR4 $tG_A [expr {$xGPd - 0.2}] [expr {$xL + 0.5}]
 TR4 $tG_A [expr {$xNe - 0.5}] [expr {$xGNd + 0.2}]
-# GP: half A's left strip runs on in metal4 and metal5 to x = 20.9; a 2 um metal5 jump down to half B's
-# strip level, with metal4 under it from half B's strip to 0.3 um short of x1, as far right as the VBG
-# and RT tracks leave room (via4 arrays: one over half B's strip level, one above it); then a 2 um
-# metal4 run at half B's strip level under the centre column's metal5 verticals into half B's right strip
-set xa0 18.9
-set xa1 20.9
-R m4 [expr {$xLe - 0.1}] [lindex $yGA 0] $xa1 [lindex $yGA 1]
-R m5 [expr {$xLe - 0.1}] [lindex $yGA 0] $xa1 [lindex $yGA 1]
-R via4 [expr {$xLe - 0.3}] [expr {[lindex $yGA 0] + 0.05}] [expr {$xa1 - 0.05}] [expr {[lindex $yGA 1] - 0.05}]
-R m5 $xa0 [lindex $yGB 0] $xa1 [lindex $yGA 1]
-R m4 $xa0 [lindex $yGB 0] [expr {$xR - 0.28}] [expr {[lindex $tX1 0] - 0.3}]
-R via4 [expr {$xa0 + 0.05}] [expr {[lindex $yGB 1] + 0.2}] [expr {$xR - 0.33}] [expr {[lindex $tX1 0] - 0.35}]
-R m4 $xa0 [lindex $yGB 0] [expr {$xN + 0.5}] [lindex $yGB 1]
-R via4 [expr {$xa0 + 0.05}] [expr {[lindex $yGB 0] + 0.05}] [expr {$xa1 - 0.05}] [expr {[lindex $yGB 1] - 0.05}]
-# GN: a 2 um bridge (metal4 and metal5, via4 array) from half A's right strip down to x1, a metal4 run
-# (1 um: narrower than GP's 2 um so that the two links' resistances agree) under GP's jump and the
-# centre column's metal5 verticals, and a 2 um vertical (metal4 and metal5, via4 array) down into half
-# B's left strip
-set xc0 [expr {$xN + 0.02}]               ;# 25.84
-set xc1 [expr {$xc0 + 2.0}]
-set xb0 16.4
-set xb1 18.4
-foreach m {m4 m5} {
-    R $m $xc0 [lindex $tX1 0] $xc1 [lindex $yGA 1]
-    R $m $xb0 [lindex $yGB 0] $xb1 [lindex $tX1 1]
+# the crossing (see above)
+proc M45 {x0 y0 x1 y1} {
+    R m4 $x0 $y0 $x1 $y1
+    R m5 $x0 $y0 $x1 $y1
+    R via4 [expr {min($x0,$x1) + 0.05}] [expr {min($y0,$y1) + 0.05}] [expr {max($x0,$x1) - 0.05}] [expr {max($y0,$y1) - 0.05}]
 }
-R m4 $xb0 [lindex $tX1 0] $xc1 [lindex $tX1 1]
-R via4 [expr {$xc0 + 0.05}] [expr {[lindex $tX1 0] + 0.05}] [expr {$xc1 - 0.05}] [expr {[lindex $yGA 1] - 0.05}]
-R via4 [expr {$xb0 + 0.05}] [expr {[lindex $yGB 0] + 0.05}] [expr {$xb1 - 0.05}] [expr {[lindex $tX1 1] - 0.05}]
+set xgv0 [expr {$XC - 1.5}]                 ;# 20.63: GN's bar
+set xgv1 [expr {$XC + 1.5}]                 ;# 23.63
+set ycB [expr {($hyA + $hyB) / 2.0}]        ;# 73.04, the core's centre (y)
+set ygh0 [expr {$ycB - 1.5}]                ;# 71.54: GP's bar
+set ygh1 [expr {$ycB + 1.5}]                ;# 74.54
+set xgh0 [expr {$XC - 6.5}]                 ;# 15.63: GP's arm, clear of XP's link (x = 19.19)
+set xgh1 [expr {$XC - 3.5}]                 ;# 18.63
+set xgc0 [expr {$XC - 2.0}]                 ;# 20.13: GP's bar keeps its metal4 alone from here
+# GN: its strips' run-ons, 2.6 um (down to 0.5 um from GP's bar), and the bar
+M45 $xgv0 [expr {$ygh1 + 0.5}] [expr {$xN + 0.02}] [lindex $yGA 1]
+M45 [expr {$xLe - 0.02}] [lindex $yGB 0] $xgv1 [expr {$ygh0 - 0.5}]
+R m5 $xgv0 [lindex $yGB 0] $xgv1 [lindex $yGA 1]
+# GP: its strips' run-ons, the arms and the bar
+M45 [expr {$xLe - 0.02}] [lindex $yGA 0] $xgc0 [lindex $yGA 1]
+M45 [expr {2*$XC - $xgc0}] [lindex $yGB 0] [expr {$xN + 0.02}] [lindex $yGB 1]
+M45 $xgh0 $ygh0 $xgh1 [lindex $yGA 0]
+M45 [expr {2*$XC - $xgh1}] [lindex $yGB 1] [expr {2*$XC - $xgh0}] $ygh1
+M45 $xgh0 $ygh0 $xgc0 $ygh1
+M45 [expr {2*$XC - $xgc0}] $ygh0 [expr {2*$XC - $xgh0}] $ygh1
+R m4 $xgh0 $ygh0 [expr {2*$XC - $xgh0}] $ygh1
 
-# the replica's VBG and RT tracks
-TR4 $tVBG $xR [expr {$xVBGd + 0.2}]                    ;# VBG, to its pull-down
-TR4 $tRT [expr {$xR + 0.15 + 2*$PP - 0.4}] $xRe       ;# RT, from the first source riser (k = 2),
-                                                       ;# 0.8 um clear of GP's jump
-# RT spine (metal5): the RT track down to the replica tail's strap (row 3 of the tail, below)
-STACK $xRT [mid $tRT] 4 5
+# the replica's VBG and RT tracks (metal2 under the crossing; the replica's gate links and source risers,
+# metal3, land on them by via2); VBG runs on in metal2 to x = 46.9 and goes up there to metal4 (tVBG4)
+# and on to its pull-down, so that little of it lies under GN's lead
+set xVB4 46.9                               ;# 0.41 um short of the VTAIL line
+R m2 $xR [lindex $tVBG 0] [expr {$xVB4 + 0.15}] [lindex $tVBG 1]
+STACK $xVB4 [mid $tVBG] 2 4
+R m4 [expr {$xVB4 - 0.15}] [lindex $tVBG4 0] [expr {$xVB4 + 0.15}] [mid $tVBG]
+TR4 $tVBG4 [expr {$xVB4 - 0.15}] [expr {$xVBGd + 0.2}]
+R m2 [expr {$xR + 0.15 + 2*$PP - 0.4}] [lindex $tRT 0] $xRe [lindex $tRT 1]
+# VSS shields (metal4) over the VBG track between GP's arm and its metal4 riser, and the mirror image on
+# the left, each tied to the channel-B ptap stripe by a stack: GN's lead (TopMetal1) passes over the VBG
+# track, GP's over nothing, so without them GN would see VBG and GP not
+foreach side {1 -1} {
+    set xs0 [MX $side [expr {2*$XC - $xgh0 + 0.47}]]
+    set xs1 [MX $side [expr {$xVB4 - 0.45}]]
+    R m4 $xs0 [expr {[lindex $tVBG 0] - 0.15}] $xs1 [expr {[lindex $tVBG 1] + 0.15}]
+    set xk [MX $side 35.0]
+    STACK $xk [expr {$hyA - 3.2}] 1 4
+    R m4 [expr {$xk - 0.15}] [lindex $tVBG 0] [expr {$xk + 0.15}] [expr {$hyA - 2.95}]
+}
 
 # ---------------------------------------------------------------- source links (top metals)
 # The source sheets' metal5 is the landing of the top metals. Every sheet, SP's and SN's alike (review
@@ -524,7 +560,6 @@ STACK $xRT [mid $tRT] 4 5
 # about the centre line (see "landing pads").
 set ySA [list [expr {$hyA + 0.55}] [expr {$hyA + 4.75}]]   ;# half A's source sheets
 set ySB [list [expr {$hyB - 4.75}] [expr {$hyB - 0.55}]]   ;# half B's source sheets
-set ycB [expr {($hyA + $hyB) / 2.0}]                       ;# 73.04, the core's centre (y)
 # TopVia1 array over a sheet: the via area 0.32 inside TopMetal1 (TopMetal1 encloses the cuts by 0.42)
 proc tv1 {x0 x1 yl} {
     R via5 [expr {$x0 + 0.34}] [expr {[lindex $yl 0] + 0.32}] [expr {$x1 - 0.34}] [expr {[lindex $yl 1] - 0.32}]
@@ -545,20 +580,18 @@ set xv0 [expr {$XC - 1.7}]          ;# 20.43: SN's bar, 2.01 um from half A's le
 set xv1 [expr {$XC + 1.7}]          ;# 23.83
 set yh0 [expr {$ycB - 2.0}]         ;# 71.04: SP's bar
 set yh1 [expr {$ycB + 2.0}]         ;# 75.04
-set xsa1 [expr {$xLe - 0.02}]        ;# 18.42: SP's upper arm, under the end of half A's left sheet
-set xsa0 [expr {$xsa1 - 4.0}]         ;# 14.42
-# SN
+set xsa1 17.0                        ;# SP's upper arm (2.5 um), under the end of half A's left sheet,
+set xsa0 14.5                        ;# left of GP's arm
+# SN (its TopMetal1 runs the whole bar; its TopMetal2 stops 2 um either side of SP's bar)
 TSTK $xv0 [lindex $ySA 0] [expr {$xN + 0.02}] [lindex $ySA 1]
 TSTK [expr {$xLe - 0.02}] [lindex $ySB 0] $xv1 [lindex $ySB 1]
-R m7 $xv0 [lindex $ySB 1] $xv1 [lindex $ySA 0]
-TSTK $xv0 [lindex $ySB 1] $xv1 [expr {$yh0 - 1.64}]
-TSTK $xv0 [expr {$yh1 + 1.64}] $xv1 [lindex $ySA 0]
-# SP
+R m6 $xv0 [lindex $ySB 1] $xv1 [lindex $ySA 0]
+TSTK $xv0 [lindex $ySB 1] $xv1 [expr {$yh0 - 2.0}]
+TSTK $xv0 [expr {$yh1 + 2.0}] $xv1 [lindex $ySA 0]
+# SP (its TopMetal2 runs the whole bar; its TopMetal1 stays in the arms)
 TSTK $xsa0 $yh0 $xsa1 [lindex $ySA 0]
 TSTK [expr {2*$XC - $xsa1}] [lindex $ySB 1] [expr {2*$XC - $xsa0}] $yh1
-R m6 $xsa0 $yh0 [expr {2*$XC - $xsa0}] $yh1
-TSTK $xsa0 $yh0 [expr {$xv0 - 2.0}] $yh1
-TSTK [expr {$xv1 + 2.0}] $yh0 [expr {2*$XC - $xsa0}] $yh1
+R m7 $xsa0 $yh0 [expr {2*$XC - $xsa0}] $yh1
 # SP's lead down to the bottom edge (SN's, mirrored): from half B's right sheet (2.08 um, 2 um from SN's
 # sheet), through the centre gap (TopMetal1 from x = 24.13 to 28.28, TopMetal2 to 27.92: 1.64 and 2 um from
 # the drains' TopMetal1 sheet and band, 2 um from SN's lead), then 8 um wide over the tail array
@@ -566,8 +599,6 @@ set ySL0 [expr {[lindex $ybB 0] - 2.0}]      ;# 49.69: below half B's drain band
 set ySL1 [expr {[lindex $ySB 0] - 2.0}]      ;# 61.09
 set xSL [list 24.13 27.92 28.28]             ;# the centre gap: inner edge, TopMetal2 and TopMetal1 outer edges
 set xSW [list 25.77 33.77]                   ;# over the tail array, 1.64 um clear of the TAIL pad
-# x mirrored about the centre line for side -1 (SN)
-proc MX {side x} { return [expr {$side > 0 ? $x : 2*$::XC - $x}] }
 foreach side {1 -1} {
     TSTK [MX $side [expr {$xN + 0.02}]] $ySL1 [MX $side [lindex $xSL 1]] [lindex $ySB 0]
     TSTK [MX $side [lindex $xSL 0]] [expr {$ySL0 - 2.0}] [MX $side [lindex $xSL 1]] $ySL1
@@ -595,12 +626,12 @@ R m2 [expr {$xLe - 0.1}] [expr {$yA - 0.4}] [expr {$xXP + 0.15}] [expr {$yA + 0.
 R m2 [expr {$xXN - 0.15}] [expr {$yA - 0.4}] [expr {$xN + 0.1}] [expr {$yA + 0.4}]
 STACK $xXP $yA 2 3
 STACK $xXN $yA 2 3
-STACK $xRX $yA 2 5
+STACK $xRX $yA 2 3
 VW 3 $xXP $yCx $yA 0.3
 VW 3 $xXN $yCs $yA 0.3
-VW 5 $xRX $yCc $yA 0.3
+VW 3 $xRX $yCc $yA 0.3
 STACK $xXP $yCx 3 4
-STACK $xRX $yCc 2 5
+STACK $xRX $yCc 2 3
 STACK $xXPl $yCc 2 4
 R m4 $xXP [expr {$yCx - 0.15}] $xXPl [expr {$yCx + 0.15}]
 VW 4 $xXPl $yCc $yCx 0.3
@@ -662,8 +693,8 @@ STACK $xGNd $yV 1 3
 VW 3 $xGNd [expr {$yV - 0.25}] [lindex $tG_A 1]
 V via3 $xGNd [mid $tG_A]
 STACK $xVBGd $yV 1 3
-VW 3 $xVBGd [lindex $tVBG 0] [expr {$yV + 0.25}]
-V via3 $xVBGd [mid $tVBG]
+VW 3 $xVBGd [lindex $tVBG4 0] [expr {$yV + 0.25}]
+V via3 $xVBGd [mid $tVBG4]
 STACK $xVTd $yV 1 3
 R m3 [expr {$xVT - 0.2}] [expr {$yV - 0.15}] $xVTd [expr {$yV + 0.15}]
 # inverter: EN on metal1 over both top gate contacts; drains (ENB) down to the ENB line;
@@ -798,9 +829,12 @@ R m4 [expr {[xt 0] - 0.13}] [expr {[yt 0] + 1.61}] [expr {[xt 24] + 0.13}] $yTP
 E m4 [expr {[xt 14] - 0.3}] [yt 2] [expr {[xt 14] + 0.3}] $yTP
 R m4 [expr {[xt 0] - 0.13}] $yTP [expr {[xt 4] - 0.3}] [lindex $yTL 0]
 E m4 [expr {$xRT - 0.39}] [expr {[yt 3] + 1.93}] [expr {$xRT + 0.39}] [expr {[yt 3] + 2.91}]
-# RT spine lands on the replica tail's RT riser (k = 13, beside it: the metal3 pads merge)
+# RT spine lands on the replica tail's RT riser (k = 13, beside it: the metal3 pads merge), and rises in
+# metal5 to half B's replica pair, where it drops onto that pair's k = 6 source riser (metal3), which goes
+# on up to the RT track
 STACK $xRT [expr {[yt 3] + 2.42}] 3 5
-VW 5 $xRT [expr {[yt 3] + 2.42}] [mid $tRT] 0.4
+VW 5 $xRT [expr {[yt 3] + 2.42}] [expr {$hyB - 1.09}] 0.4
+STACK $xRT [expr {$hyB - 1.34}] 3 5
 # channel D: the TAIL line (metal4, drawn above with the plane) and the VTAIL line (metal4), which runs
 # on to the right side's metal3 line
 R m4 [expr {[xt 0] - 0.13}] [lindex $yTL 0] [expr {[xt 4] - 0.3}] [lindex $yTL 1]
@@ -947,8 +981,9 @@ vcg_block
 #     metal5 plate over TAIL's metal4 plane.
 #   DP, DN (the load transformer's two ends, above): TopMetal2 pads, 8.8 x 6 um, at the top edge, the
 #     ends of the drain spines' leads (see "drain links").
-set gpad [list -10.0 [expr {$ycB - 0.89}] -5.0 [expr {$ycB + 4.11}]]   ;# GP's pad: x0 y0 x1 y1
-set yGL [list [expr {$ycB + 0.46}] [lindex $gpad 3]]                   ;# GP's lead: 73.5 to 77.15
+set gpad [list -10.0 [expr {$ycB - 1.04}] -5.0 [expr {$ycB + 4.11}]]   ;# GP's pad: x0 y0 x1 y1
+set yGL [list [expr {$ycB - 1.04}] [lindex $gpad 3]]                   ;# GP's lead: 72.0 to 77.15
+                                                                       ;# (clear of the VBG track)
 set xGL1 [expr {$xsa0 - 1.64}]                                          ;# 12.78
 foreach side {1 -1} {
     R m6 [MX $side [lindex $gpad 0]] [lindex $gpad 1] [MX $side [lindex $gpad 2]] [lindex $gpad 3]
@@ -987,9 +1022,9 @@ foreach {name layer x y} [list \
     TAIL m6 [cx $tpad] [cy $tpad] \
     DP   m7 [cx $dpad] [cy $dpad] \
     DN   m7 [expr {2*$XC - [cx $dpad]}] [cy $dpad] \
-    VBG  m4 [expr {$xVBGd - 1.0}] [mid $tVBG] \
+    VBG  m4 [expr {$xVBGd - 1.0}] [mid $tVBG4] \
     VTAIL m4 [expr {$xVT - 1.0}] [mid $yVTL] \
-    REP  m5 $xREP [expr {$hyA + 3.0}] \
+    REP  m3 $xREP [expr {$hyA + 3.0}] \
     EN   m1 -5.2 [expr {$yb + 1.975}] \
     VDD  m3 $xVDD [expr {$hyA + 3.0}] \
     VSS  m2 [expr {$xRing0 + $RW/2.0}] [expr {$hyB - 3.0}]] {
@@ -999,7 +1034,7 @@ foreach {name layer x y} [list \
 label_at XP m2 [expr {$xL + 1.0}] [expr {$hyA + 5.59}]
 label_at XN m2 [expr {$xNe - 1.0}] [expr {$hyA + 5.59}]
 label_at RX m2 [expr {$xR + 0.5}] [expr {$hyA + 5.59}]
-label_at RT m4 [expr {$xR + 0.5}] [mid $tRT]
+label_at RT m2 [expr {$xR + 1.0}] [mid $tRT]
 label_at VCG m3 $xVCG [expr {$hyA + 3.0}]
 
 # ---------------------------------------------------------------- output
