@@ -201,12 +201,17 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf {rf 0}} {
         }
         switch [expr {$k % 4}] {
             0 {
-                # gate link: far bar, near bar, channel-B gate bus
+                # gate link: far bar, near bar, channel-B gate bus; the middle one (k = 4, on the centre
+                # line under GN's bar in channel B) stops at the near bar
                 STACK $x [Y 7.06] 1 3
                 STACK $x [Y -0.07] 1 3
-                set yb [expr {$::HS > 0 ? [lindex $gTrack 0] : [lindex $gTrack 1]}]
-                VW 3 $x [Y 7.31] $yb
-                V via2 $x [mid $gTrack] 0.2 0.2
+                if {$k == 4} {
+                    VW 3 $x [Y 7.31] [Y -0.32]
+                } else {
+                    set yb [expr {$::HS > 0 ? [lindex $gTrack 0] : [lindex $gTrack 1]}]
+                    VW 3 $x [Y 7.31] $yb
+                    V via2 $x [mid $gTrack] 0.2 0.2
+                }
             }
             2 {
                 # source riser: strap to the channel-B source bus
@@ -497,14 +502,14 @@ proc M45 {x0 y0 x1 y1} {
     R m5 $x0 $y0 $x1 $y1
     R via4 [expr {min($x0,$x1) + 0.05}] [expr {min($y0,$y1) + 0.05}] [expr {max($x0,$x1) - 0.05}] [expr {max($y0,$y1) - 0.05}]
 }
-set xgv0 [expr {$XC - 1.5}]                 ;# 20.63: GN's bar
-set xgv1 [expr {$XC + 1.5}]                 ;# 23.63
+set xgv0 [expr {$XC - 1.75}]                ;# 20.38: GN's bar
+set xgv1 [expr {$XC + 1.75}]                ;# 23.88
 set ycB [expr {($hyA + $hyB) / 2.0}]        ;# 73.04, the core's centre (y)
 set ygh0 [expr {$ycB - 1.5}]                ;# 71.54: GP's bar
 set ygh1 [expr {$ycB + 1.5}]                ;# 74.54
 set xgh0 [expr {$XC - 6.5}]                 ;# 15.63: GP's arm, clear of XP's link (x = 19.19)
 set xgh1 [expr {$XC - 3.5}]                 ;# 18.63
-set xgc0 [expr {$XC - 2.0}]                 ;# 20.13: GP's bar keeps its metal4 alone from here
+set xgc0 [expr {$XC - 2.25}]                ;# 19.88: GP's bar keeps its metal4 alone from here
 # GN: its strips' run-ons, 2.6 um (down to 0.5 um from GP's bar), and the bar
 M45 $xgv0 [expr {$ygh1 + 0.5}] [expr {$xN + 0.02}] [lindex $yGA 1]
 M45 [expr {$xLe - 0.02}] [lindex $yGB 0] $xgv1 [expr {$ygh0 - 0.5}]
@@ -534,7 +539,10 @@ foreach side {1 -1} {
     set xs0 [MX $side [expr {2*$XC - $xgh0 + 0.47}]]
     set xs1 [MX $side [expr {$xVB4 - 0.45}]]
     R m4 $xs0 [expr {[lindex $tVBG 0] - 0.15}] $xs1 [expr {[lindex $tVBG 1] + 0.15}]
-    set xk [MX $side 35.0]
+    # and a metal5 plate over VBG's rise to metal4 and its run to the pull-down (under GN's lead and pad)
+    R m5 [MX $side 46.0] [expr {$ycB - 1.04}] [MX $side 50.5] [expr {[lindex $tVBG 1] + 0.3}]
+    R via4 [MX $side 46.05] [expr {[lindex $tVBG 0] - 0.1}] [MX $side 46.4] [expr {[lindex $tVBG 1] + 0.1}]
+    set xk [MX $side 43.5]
     STACK $xk [expr {$hyA - 3.2}] 1 4
     R m4 [expr {$xk - 0.15}] [lindex $tVBG 0] [expr {$xk + 0.15}] [expr {$hyA - 2.95}]
 }
@@ -989,6 +997,7 @@ foreach side {1 -1} {
     R m6 [MX $side [lindex $gpad 0]] [lindex $gpad 1] [MX $side [lindex $gpad 2]] [lindex $gpad 3]
     R m6 [MX $side [lindex $gpad 2]] [lindex $yGL 0] [MX $side $xGL1] [lindex $yGL 1]
     R m5 [MX $side [expr {$xL + 0.02}]] [expr {[lindex $yGL 0] + 0.1}] [MX $side $xGL1] [lindex $yGA 1]
+    M45 [MX $side [expr {$xL + 0.02}]] [expr {[lindex $tVBG 1] + 0.4}] [MX $side [expr {$xgh0 - 0.5}]] [lindex $yGA 0]
     R via5 [MX $side [expr {$xL + 0.36}]] [expr {[lindex $yGL 0] + 0.32}] [MX $side [expr {$xGL1 - 0.34}]] \
         [expr {[lindex $yGL 1] - 0.32}]
 }
