@@ -989,8 +989,8 @@ vcg_block
 #     metal5 plate over TAIL's metal4 plane.
 #   DP, DN (the load transformer's two ends, above): TopMetal2 pads, 8.8 x 6 um, at the top edge, the
 #     ends of the drain spines' leads (see "drain links").
-set gpad [list -10.0 [expr {$ycB - 1.04}] -5.0 [expr {$ycB + 4.11}]]   ;# GP's pad: x0 y0 x1 y1
-set yGL [list [expr {$ycB - 1.04}] [lindex $gpad 3]]                   ;# GP's lead: 72.0 to 77.15
+set gpad [list -10.0 [expr {$ycB - 2.04}] -5.0 [expr {$ycB + 4.11}]]   ;# GP's pad: x0 y0 x1 y1
+set yGL [list [expr {$ycB - 2.04}] [lindex $gpad 3]]                   ;# GP's lead: 71.0 to 77.15
                                                                        ;# (clear of the VBG track)
 set xGL1 [expr {$xsa0 - 1.64}]                                          ;# 12.78
 foreach side {1 -1} {
