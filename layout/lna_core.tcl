@@ -8,18 +8,23 @@
 #   substrate ring (ptap, VSS) around everything
 #   tail array: 6 rows of 6 tail units (20u/1u, 4 fingers of 5u), the 4 replica-tail units at the centre,
 #              ptap stripes after rows 1 and 3; TAIL's metal3 plates and metal4 plane over it
-#   channel D: a ptap stripe, the TAIL port's line (over units 0 and 1) and the VTAIL line
-#   half B: outer channel (the cascode gate bus VCG; over it DN's TopMetal2 band), cascode row CN4 CR1 CP4
-#           under its drain sheets (metal2 to TopMetal1; over them DP's TopMetal2 band) with a ptap stripe
-#           outboard of it, abutted to the pair row N8 R2 P8 under its source sheets (review DR-33)
-#   channel B: a ptap stripe beside each half's pair row, the gate strips of both halves, the GN
-#              crossover, VBG, RT; pull-downs and EN inverter at
-#              its two ends, the cascode gate switches under the left end; over its centre column the
-#              source links (SP TopMetal1, SN TopMetal2)
+#   channel D: a ptap stripe, the TAIL line (over units 0 and 1) and the VTAIL line
+#   half B: outer channel (the cascode gate bus VCG), cascode row CN4 CR1 CP4 under its drain sheets
+#           (metal2 to TopMetal1; over each a TopMetal2 band to its side's spine) with a ptap stripe
+#           outboard of it, abutted to the pair row N8 R2 P8 under its source sheets (review DR-33); in
+#           its centre gap the source leads (TopMetal1 and TopMetal2) down to the bottom edge
+#   channel B: a ptap stripe beside each half's pair row, the gate strips of both halves and the gates'
+#              crossover (metal4, metal5) in the centre column under the sources' crossover (TopMetal1,
+#              TopMetal2), the VBG and RT tracks (metal2); pull-downs and EN inverter at its two ends, the
+#              cascode gate switches under the left end; the gate leads (TopMetal1) from the GP and GN
+#              pads at the left and right edges over half A's strips
 #   half A: pair row P8 R2 N8, the cascode row CP4 CR1 CN4 abutted to it under its drain sheets and the DP
-#           and DN bands, a ptap stripe outboard of it, outer channel (the cascode gate bus VCG)
-#   left and right sides: the DP and DN spines (TopMetal2) from half A to half B
-#   above the top ring: the cascode gate node's MIM decoupling (VCG to VSS)
+#           and DN bands (the drains' crossing), a ptap stripe outboard of it, outer channel (the cascode
+#           gate bus VCG)
+#   left and right sides: the DN and DP spines (TopMetal2) from half B to the top edge
+#   above the top ring: the cascode gate node's MIM decoupling (VCG to VSS), under the drain leads
+#   landing pads (review DR-34): GP and GN at the left and right edges, SP, TAIL and SN at the bottom
+#   edge, DN and DP at the top edge (see "landing pads")
 # Half B is half A mirrored about channel B with P and N exchanged, so P (top left, bottom right), N (top
 # right, bottom left) and the replica (centre column) share one centroid: the pair units, the cascode
 # units and their replicas each form a common-centroid quad. P and N mirror each other about x = 22.13.
@@ -111,7 +116,7 @@ set xREP [expr {$cR + 0.15 + 3*$PP}]   ;# 22.64, the REP spine
 # 0.22 um apart, 0.96 um between the devices; channel A holds only XP's risers
 set yC 7.95
 # outer channel tracks (M4): the cascode gate bus (VCG) on o0 in half A and on o1 in half B (the drains'
-# links run on the top metals, see "drain links"; o1 in half A gives the DP and DN ports their height)
+# links run on the top metals, see "drain links")
 set o0 {16.7 17.5}
 set o1 {17.9 18.7}
 
@@ -142,8 +147,7 @@ set tVBG4 [list [expr {$hyA - 6.0}] [expr {$hyA - 5.2}]]
 set tRT  [list [expr {$hyA - 6.34}] [expr {$hyA - 5.74}]]
 set yENB [list [expr {$hyA - 5.45}] [expr {$hyA - 5.15}]]  ;# ENB on M2 between t3 and t4
 set yRingT [expr {93.5 + 2*$TS + $DG}]   ;# top ring outer edge
-set yMIM [expr {$yRingT + 4.5}]          ;# the VCG MIMs' lower edge (1.5 um above the top ring, so that
-                                         ;# their top plates keep 1.64 um from half A's TopMetal1 sheets)
+set yMIM [expr {$yRingT + 4.5}]          ;# the VCG MIMs' lower edge (see vcg_block)
 set xRing0 -10.0
 set xRing1 54.26
 set RW 1.0              ;# ring width
@@ -463,18 +467,21 @@ VW 3 $xVCG [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 # column (review DR-32), in a drawing that maps onto itself under a 180 degree rotation about the core's
 # centre (x = 22.13, the middle of channel B); the rotation maps each link onto itself, so the two cross
 # once, at the centre, one over the other. Both links are metal4 and metal5 stacked (via4 arrays):
-#   GN: half A's right strip and half B's left strip run on to 1.5 um past the centre line and join by a
-#       3 um vertical bar on it; over the crossing the bar keeps its metal5 alone (its metal4 stops 0.5 um
-#       either side of GP's bar);
-#   GP: half A's left strip runs on to 2 um short of the centre line, an arm (3 um) down from it to a 3 um
-#       bar across the middle of channel B, and its image, an arm up from the bar into half B's right
-#       strip (run on to 2 um short of the centre line); over the crossing the bar keeps its metal4 alone
-#       (its metal5 stops 0.5 um either side of GN's bar).
-# Each link drops one of its two layers over the same 4 x 3 um crossing, GP its metal5 and GN its metal4,
-# so the two links have the same squares of each layer and the same via4 arrays. The centre column's
-# other nets keep off metal4 and metal5 there: the RX link and the REP spine run in metal3 on the
-# replica's empty tracks, the RT spine stops in half B's replica pair row on its k = 6 riser, and the VBG
-# and RT tracks run in metal2 under the crossing.
+#   GN: half A's right strip and half B's left strip run on to 1.75 um past the centre line (2.6 um tall,
+#       down to 0.5 um from GP's bar) and join by a 3.5 um vertical bar on it; over the crossing the bar
+#       keeps its metal5 alone (its metal4 stops 0.5 um either side of GP's bar);
+#   GP: half A's left strip runs on to 2.25 um short of the centre line, an arm (3 um, 6.5 to 3.5 um left
+#       of the centre line, clear of XP's link) down from it to a 3 um bar across the middle of channel B,
+#       and its image, an arm up from the bar into half B's right strip; over the crossing the bar keeps
+#       its metal4 alone (its metal5 stops 0.5 um either side of GN's bar).
+# Each link drops one of its two layers over the crossing: GP its metal5 over 4.5 x 3 um, GN its metal4
+# over 4 x 3.5 um; GN's bar is the wider one because GN's path to it runs along its strip's run-on, where
+# GP's drops at once into its arm: the two sides' r_gate then agree within 3 % (the drawn bench's
+# r_gate_pn_pct; a 4 um bar for both left GN 8 % above GP, and a 4 um GN bar over the replica's VBG links
+# gave GN-VBG 1.1 fF more than GP-VBG). The centre column's other nets keep off metal4 and metal5 there:
+# the RX link and the REP spine run in metal3 on the replica's empty tracks, the RT spine stops in half
+# B's replica pair row on its k = 6 riser, the replica's middle gate link stops at its near bar, and the
+# VBG and RT tracks run in metal2 under the crossing.
 set xRX 21.62 ;# RX (metal3) half A's replica drain strap to half B's (the replica's empty k = 3 track)
 set xRT 23.24 ;# RT spine (metal5) from the replica tail up to half B's k = 6 riser
 set xNe [expr {$xN + 0.3 + 32*$PP}]   ;# 42.44
@@ -510,7 +517,7 @@ set ygh1 [expr {$ycB + 1.5}]                ;# 74.54
 set xgh0 [expr {$XC - 6.5}]                 ;# 15.63: GP's arm, clear of XP's link (x = 19.19)
 set xgh1 [expr {$XC - 3.5}]                 ;# 18.63
 set xgc0 [expr {$XC - 2.25}]                ;# 19.88: GP's bar keeps its metal4 alone from here
-# GN: its strips' run-ons, 2.6 um (down to 0.5 um from GP's bar), and the bar
+# GN: its strips' run-ons and the bar
 M45 $xgv0 [expr {$ygh1 + 0.5}] [expr {$xN + 0.02}] [lindex $yGA 1]
 M45 [expr {$xLe - 0.02}] [lindex $yGB 0] $xgv1 [expr {$ygh0 - 0.5}]
 R m5 $xgv0 [lindex $yGB 0] $xgv1 [lindex $yGA 1]
@@ -556,16 +563,21 @@ foreach side {1 -1} {
 # sheets onto each other (top left, bottom right) and N's likewise, so each link maps onto itself, and
 # the two cross once, at the centre, one over the other:
 #   SN: half A's right sheet and half B's left sheet run on (as the sheets' stack) to the centre line
-#       and join by a 3.4 um vertical bar in the centre column; in the crossing it keeps its TopMetal2
-#       alone (its TopMetal1 stops 1.64 um either side of SP's bar);
-#   SP: an arm (4 um) down from half A's left sheet to a 4 um bar across the middle of channel B, and
-#       its image, an arm up from the bar into half B's right sheet; in the crossing the bar keeps its
-#       TopMetal1 alone (its TopMetal2 stops 2 um either side of SN's bar).
-# Each link drops one of its two layers over the crossing, SP its TopMetal2 (7.4 um) and SN its TopMetal1
-# (7.3 um). The degeneration transformer faces the bottom edge: SP's lead leaves half B's right sheet
-# (the one that the rotation gives SP in half B) down through half B's centre gap, beside the replica
-# column, and on over the tail array to SP's landing pad at the bottom edge; SN's is its mirror image
-# about the centre line (see "landing pads").
+#       and join by a 3.4 um vertical bar in the centre column; over the crossing the bar keeps its
+#       TopMetal1 alone (its TopMetal2 stops 2 um either side of SP's bar);
+#   SP: an arm (2.5 um, over the end of half A's left sheet, left of GP's arm) down from half A's left
+#       sheet to a 4 um bar across the middle of channel B, and its image, an arm up from the bar into
+#       half B's right sheet; the bar keeps its TopMetal2 alone between the arms (its TopMetal1 stays in
+#       the arms).
+# Each link drops one of its two layers over the crossing, SP its TopMetal1 (over 10.3 um) and SN its
+# TopMetal2 (over 8 um). SN keeps the lower of the two there because GN's bar, under it, is the one that
+# keeps metal5 (the upper gate layer) over the gates' crossing: the two adjacent layers of the stack at
+# the centre (metal5 and TopMetal1) then belong to the N side alone, and GP-SP and GN-SN come out within
+# 1 fF (with SP keeping TopMetal1 instead, GN-SP stood 2 fF above GP-SN).
+# The degeneration transformer faces the bottom edge: SP's lead leaves half B's right sheet (the one
+# that the rotation gives SP in half B) down through half B's centre gap, beside the replica column, and
+# on over the tail array to SP's landing pad at the bottom edge; SN's is its mirror image about the
+# centre line (see "landing pads").
 set ySA [list [expr {$hyA + 0.55}] [expr {$hyA + 4.75}]]   ;# half A's source sheets
 set ySB [list [expr {$hyB - 4.75}] [expr {$hyB - 0.55}]]   ;# half B's source sheets
 # TopVia1 array over a sheet: the via area 0.32 inside TopMetal1 (TopMetal1 encloses the cuts by 0.42)
@@ -893,9 +905,11 @@ foreach xr [list [expr {$xRing0 + $RW/2.0}] [expr {$xRing1 - $RW/2.0}]] {
 # own with its tap on VDD. Drains (metal2 strap) to the VCG line (metal3 at xVCG, which joins both
 # halves' cascode gate buses); MS1's sources and tap (metal2 strap) to the VDD line (metal3 at xVDD),
 # which goes on up to the EN inverter's VDD rail and the VDD port. CVCG, two MIMs of 30 x 30 um (2.7 pF)
-# from VCG to VSS, stands above the top ring, off the RF buses: their bottom plates (metal5, joined in the
-# centre column) take VCG from half A's bus by a metal4 feeder up the centre line (half A's DP and DN
-# lines stop 7.8 um either side of it), their top plates (TopMetal1) go down to the ring at both ends.
+# from VCG to VSS, stands 4.5 um above the top ring (so that DN's far band, the upper of half A's two,
+# sees no more of their top plates' edge than DP's near band does of anything: DN-VSS and DP-VSS within
+# 1 fF), under the drain leads: their bottom plates (metal5, joined in the centre column) take VCG from
+# half A's bus by a metal4 feeder up the centre line, their top plates (TopMetal1) go down to the ring at
+# both ends.
 proc vcg_block {} {
     set ys [expr {$::hyB + 1.06}]   ;# lower edge of both switches
     set yE [lindex $::yENB 1]
@@ -940,7 +954,7 @@ proc vcg_block {} {
     V via2 $::xVCG $yD 0.2 0.2
     V via2 $::xVDD $yS 0.2 0.2
     VW 3 $::xVDD [expr {$yS - 0.15}] [expr {$::hyA + 3.3}] 0.4
-    # CVCG: two MIMs (the kit's generator, 30 x 30 um each), centred on the core's centre line, 1.5 um
+    # CVCG: two MIMs (the kit's generator, 30 x 30 um each), centred on the core's centre line, 4.5 um
     # above the top ring; the bottom plates (metal5, 31.2 um) joined across their 0.6 um gap
     set ym $::yMIM
     set xm0 [expr {$::XC - 0.3 - 31.2}]
@@ -975,18 +989,20 @@ vcg_block
 # The RF ports stand on landing pads at the core's edge (review DR-34), each facing the coil whose lead
 # lands on it (architecture, "Blocks and ports"), P and N mirror images about the centre line, with no
 # metal of another net over them, and the pad's via stack down to its bus drawn as arrays:
-#   GP, GN (the gate coils, left and right): TopMetal1 pads, 5 x 5 um, at the left and right edges beside
-#     half A's gate strips. A gate coil's core-side end is its inner turn, which leaves the spiral on the
-#     TopMetal1 underpass (the outer turn, TopMetal2, goes to the DC block of rf_input); TopMetal1 also
-#     passes under the drain spines (TopMetal2) on its way in. A TopMetal1 lead (3.65 um) runs from the
-#     pad under the spine to half A's strip and on over it, to 1.64 um short of SP's arm; the strip's
-#     metal5 is widened down to the lead's lower edge and a TopVia1 array (three rows) joins the two.
+#   GP, GN (the gate coils, left and right): TopMetal1 pads, 5 x 6.15 um, at the left and right edges
+#     beside half A's gate strips. A gate coil's core-side end is its inner turn, which leaves the spiral
+#     on the TopMetal1 underpass (the outer turn, TopMetal2, goes to the DC block of rf_input); TopMetal1
+#     also passes under the drain spines (TopMetal2) on its way in. A TopMetal1 lead (6.15 um) runs from
+#     the pad under the spine to half A's strip and on over it, to 1.64 um short of SP's arm; the strip's
+#     metal5 is widened down to the lead's lower edge, its metal4 and metal5 down to 0.25 um from the VBG
+#     shield (via4 array), and a TopVia1 array (six rows) joins lead and strip. GP's path to half B's
+#     strip is the gates' crossover (see "channel B").
 #   SP, SN (the degeneration transformer's two ends, below): TopMetal2 pads, 8 x 6 um, at the bottom
 #     edge, the ends of the source leads (see "source links"); the transformer's winding is TopMetal2.
 #   TAIL (its centre tap): a TopMetal1 pad, 4 x 8 um, at the bottom edge on the centre line, between SP's
 #     and SN's; a centre tap leaves a centre-tapped winding on its far side and comes back to the core
-#     under the winding, on the TopMetal1 underpass. A TopVia1 array and a via4 array take it down to a
-#     metal5 plate over TAIL's metal4 plane.
+#     under the winding, on the TopMetal1 underpass. The pad runs on up the centre line as a TopMetal1
+#     strip over a metal5 plate on TAIL's metal4 plane, with TopVia1 and via4 arrays over all of it.
 #   DP, DN (the load transformer's two ends, above): TopMetal2 pads, 8.8 x 6 um, at the top edge, the
 #     ends of the drain spines' leads (see "drain links").
 set gpad [list -10.0 [expr {$ycB - 2.04}] -5.0 [expr {$ycB + 4.11}]]   ;# GP's pad: x0 y0 x1 y1
