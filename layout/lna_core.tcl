@@ -540,7 +540,8 @@ R m4 [expr {$xVB4 - 0.15}] [lindex $tVBG4 0] [expr {$xVB4 + 0.15}] [mid $tVBG]
 TR4 $tVBG4 [expr {$xVB4 - 0.15}] [expr {$xVBGd + 0.2}]
 R m2 [expr {$xR + 0.15 + 2*$PP - 0.4}] [lindex $tRT 0] $xRe [lindex $tRT 1]
 # VSS shields (metal4) over the VBG track between GP's arm and its metal4 riser, and the mirror image on
-# the left, each tied to the channel-B ptap stripe by a stack: GN's lead (TopMetal1) passes over the VBG
+# the left, each tied by a stack to the metal1 bridge between the channel-B ptap stripe and the pair's
+# dummy: GN's lead (TopMetal1) passes over the VBG
 # track, GP's over nothing, so without them GN would see VBG and GP not
 foreach side {1 -1} {
     set xs0 [MX $side [expr {2*$XC - $xgh0 + 0.47}]]
@@ -549,9 +550,9 @@ foreach side {1 -1} {
     # and a metal5 plate over VBG's rise to metal4 and its run to the pull-down (under GN's lead and pad)
     R m5 [MX $side 46.0] [expr {$ycB - 1.04}] [MX $side 50.5] [expr {[lindex $tVBG 1] + 0.3}]
     R via4 [MX $side 46.05] [expr {[lindex $tVBG 0] - 0.1}] [MX $side 46.4] [expr {[lindex $tVBG 1] + 0.1}]
-    set xk [MX $side 43.5]
-    STACK $xk [expr {$hyA - 3.2}] 1 4
-    R m4 [expr {$xk - 0.15}] [lindex $tVBG 0] [expr {$xk + 0.15}] [expr {$hyA - 2.95}]
+    set xk [MX $side 43.6]
+    STACK $xk [expr {$hyA - 2.64}] 1 4
+    R m4 [expr {$xk - 0.15}] [lindex $tVBG 0] [expr {$xk + 0.15}] [expr {$hyA - 2.39}]
 }
 
 # ---------------------------------------------------------------- source links (top metals)
