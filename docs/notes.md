@@ -777,6 +777,87 @@ core. The run's noise_dev.dat was split again with gates on VCG counted as casco
 that is not committed. It gave the same 0.2251 as cascodes and 0 for the rest of bias, so fm1_bias is
 the cascodes' share here. Not fixed in this issue: the bench is outside it.
 
+### Landing pads and the 180-degree crossover (review DR-32, DR-34)
+
+Figures from the fast loop on each step's GDS (`make layout-gds`, `signoff extract signoff/lna_core.toml
+lna_core`, then `build/venv/bin/python layout/drawn.py build/layout/lna_core.gds
+build/extracted/lna_core.spice`), the coupling capacitors of the extracted netlist that loop writes
+(build/extracted/lna_core.spice), `signoff run signoff/lna_core.toml --only drc,lvs` for each kept
+drawing, and `signoff run signoff/lna_core.toml -j 2` for the last one (commit named in the branch's
+log). Before: r_gate 0.483 ohm (GP; GN 0.462), r_source 0.164, r_drain 0.366, r_tail 0.204 ohm,
+pn_coupling 0.951 fF, with the ports inside the core (commit 94cea0c).
+
+**What was drawn.** Every RF port stands on a pad at the core's edge, facing its coil (architecture,
+"Blocks and ports"), P and N mirror images: GP and GN on TopMetal1 at the left and right edges of
+channel B (a gate coil's core-side end is its inner turn, whose underpass is TopMetal1, and TopMetal1
+passes under the drain spines), SP and SN on TopMetal2 at the bottom edge, TAIL on TopMetal1 between them
+(a centre tap comes back under its winding on the TopMetal1 underpass), DP and DN on TopMetal2 at the top
+edge above the VCG MIMs. The drains now cross in half A (DN's spine on the left, DP's on the right), so
+that half B's centre gap is free of TopMetal2 for the source leads. Every source sheet carries the same
+TopMetal1/TopMetal2 stack (DR-32); the gates and the sources each cross in a drawing that maps onto itself
+under a 180-degree rotation about the core's centre. RX and REP moved to metal3, the VBG and RT tracks to
+metal2 under the gates' crossing, the RT spine stops on half B's replica riser. The core is 64.3 x 134.4
+um (was 130.5 um tall): the MIMs stand 4.5 um above the top ring.
+
+**A crossover that maps onto itself cannot swap its layers halfway.** The rotation about the core's
+centre maps P's two pair segments (top left, bottom right) onto each other, and N's likewise, so it maps
+each link onto itself, and a link's layer at a point is its layer at the image point. Both links pass
+the centre, one over the other, and neither can drop to the other layer for one half only. Drawn
+instead: both links of a pair on the same stack (metal4 and metal5 for the gates, TopMetal1 and TopMetal2
+for the sources), each dropping one of its two layers over the one crossing at the centre.
+
+**First step: r_gate 0.701 ohm through the old gate crossover.** With the pads and the source crossover
+in place and the old gate crossover kept (commit 6bade99): r_gate 0.701 (GN; GP 0.679), r_source 0.223,
+r_drain 0.384 ohm, pn_coupling 2.465 fF (GP-SP 55.44 against GN-SN 52.97 fF). The TAIL pad's first via
+arrays (4 x 3 um) gave r_tail 0.442 ohm (TopVia1 0.183, via4 0.161, 2.4 mA through twelve TopVia1 cuts);
+a TopMetal1 strip up the centre line over a metal5 plate, arrays over all of it: 0.138 ohm.
+
+**The source crossover's layer at the centre sets GP-SP against GN-SN.** At the centre four nets are
+stacked: GP's bar (metal4), GN's bar (metal5), then the sources' two. With SP keeping TopMetal1 over the
+crossing, GN-SP was 2.12 fF against GP-SN 0.78 fF, and GP-SP 56.98 against GN-SN 54.88 fF (SP's 4 um
+TopMetal1 arms over GP's arms). With SN keeping TopMetal1 (the two adjacent layers at the centre both on
+the N side): GP-SP 56.69 against 55.25 fF, GN-SP 1.54 against 1.02 fF; with SP's arms 2.5 um wide and
+left of GP's arms: 55.80 against 55.18 fF. Kept.
+
+**DN-VSS stood 1.5 fF above DP-VSS.** The two drain bands in half A differ only in height (DN's far band
+next to the top ring and the MIMs, DP's near band): drawing DP on the far band instead gave DP-VSS 17.62
+against DN-VSS 16.27 fF, so the far band's place is the cause, not the nets. Tried: the MIMs 2 um higher
+(1.21 fF); both bands 3.05 um (1.275 fF, but one row of TopVia2 in them: r_drain 0.426 ohm, TopVia2 0.092);
+half A's drain sheets run on under both whole bands (1.28 fF); the MIMs 4.5 um above the ring (1.02 fF);
+the bands 3 um except over their own segment, where they keep 4 um for two TopVia2 rows (0.92 fF). Kept
+the last three.
+
+**GN's lead passed over VBG, GP's over nothing.** VBG runs from the replica to its pull-down at the right
+end of channel B, under GN's TopMetal1 lead: GN-VBG 3.19 against GP-VBG 1.77 fF. Tried: VBG in metal2 to
+x = 45.8 um before rising (1.02 fF); the gate leads narrowed to clear the VBG track (0.79 fF, but r_gate
+0.508 ohm); the VBG track moved down, next to GP's strip in half B (GP-VBG 2.64 against GN-VBG 1.40 fF).
+Kept: metal4 VSS shields over the VBG track, mirrored on the left, a metal5 VSS plate over its rise to
+metal4, the replica's middle gate link stopped at its near bar (under GN's bar): 0.80 fF.
+
+**r_gate: the metal and vias from the pad are 0.404 ohm, not 0.38.** Steps on the fast loop, worse side
+first: the rotation-symmetric gate crossing with 3 um bars and a 3.65 um lead, TopVia1 three rows: 0.559
+(GN; GP 0.532, 5.1 % apart); a via1 row along every far gate bar (via1 0.068 to 0.034) and a 6.15 um lead
+(TopMetal1 0.078 to 0.047, TopVia1 0.062 to 0.038): 0.456; the strips' metal4 and metal5 run on down to
+the VBG shields: 0.423 (GP 0.404); 4 um bars for both: GP 0.388, GN 0.421 (8.5 % apart: GN's current runs
+along its strip's 2 um run-on to the centre, GP's drops at once into its arm); GN's bar 4 um, GP's 3 um:
+0.409 and 0.407, but GN-VBG 1.14 fF (the wider bar over the replica's VBG links); GN's bar 3.5 um: 0.416
+and 0.404; GN's run-ons raised into the replica's column (GN-VBG 1.12 fF) or under half A's right
+source sheet (GN-SN 1.6 fF up) were not kept; the strips' metal2 and metal3 run on as well: 0.394 (GP
+0.382), but GN-VBG 2.32 fF (metal2 beside the VBG track), metal3 alone 1.16 fF, not kept. Kept: 0.404
+ohm (GN; GP 0.393, 3.0 % apart). GN's parts: metal5 0.111, via2 0.051, TopMetal1 0.040, via4 0.039, via3
+0.038, via1 0.034, metal3 0.031, TopVia1 0.031, metal4 0.026. With the kit's gate contacts (15 ohm over
+128 a side, +0.117 ohm) that is 0.521 ohm, over the row's 0.5: not met. What is left: the far strip is
+reached only through the crossing, in metal4 and metal5 (the sources' arms and bar hold TopMetal1 over
+it), and the far bar's links (metal3, 0.25 um from the source sheets' metal3, DR-33) carry half the
+current through three via2 cuts each. r_source 0.221 ohm (SN; +0.01 for the active contacts).
+
+**The planted supply strap is back, and missed.** tests/faults/gp_supply_strap.patch now draws a VSS
+strap of TopMetal2 over GP's landing pad, tied to the left ring: GP-VSS 31.738 against GN-VSS 31.277
+fF (31.553 and 31.277 without it), pn_coupling 0.911 fF with it (GP-SP against GN-SN; the strap lowers
+DN-VSS), so no row catches it. tie_stripe_dropped, refreshed: tie_distance 11.3 um with it, caught. The
+VBG shields are tied through the pair dummies' metal1 bridges, so that the dropped stripe leaves them
+tied (DRC and LVS pass with either patch).
+
 ### The drawn bench (layout/drawn.py)
 
 **Cell centres as equipotential ends.** The first network put the port's and the tied terminals'
