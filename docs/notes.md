@@ -858,6 +858,23 @@ DN-VSS), so no row catches it. tie_stripe_dropped, refreshed: tie_distance 11.3 
 VBG shields are tied through the pair dummies' metal1 bridges, so that the dropped stripe leaves them
 tied (DRC and LVS pass with either patch).
 
+**The RF rows at tt on the extracted core.** `signoff sim signoff/esker_wake.toml ac noise s11 cm
+--corner tt --samples 0` on the core of commit 94cea0c's script against this drawing (commit c160a18's
+script): gain 18.836 to 18.816 dB, NF 2.949 to 2.994 dB, S11 -15.97 to -14.44 dB, CM rejection 40.23 to
+39.63 dB, cm_kick 0.0285 to 0.0311, Re Zin,cm 7.39 to 7.02 ohm, Re Zin,dm 68.5 to 65.6 ohm: every row
+met, nf_budget (2.8 dB, pending) 0.045 dB further off. Cause: the extracted wiring capacitance went from
+982.9 to 1100 fF (`signoff run signoff/lna_core.toml -j 2`), GP's from 102.9 to 122.8 fF: GP-VSS 23.8 to
+31.6 fF (the pad and its lead, the VBG shields under the lead), GP-GN 3.6 to 8.2 fF (the crossing's
+overlap and its 0.5 um gaps), GP-SP 52.7 to 56.3 fF, GP-XP 13.3 to 15.2 fF (the far bars' metal2 straps);
+SP's from 133.8 to 163.8 fF (SP-TAIL 12.1 fF, its lead over the tail array). The lower wiring resistance
+is in none of these figures (capacitance only). Widening the crossing's gaps from 0.5 to 0.8 um gave
+GP-GN 7.2 fF and r_gate 0.409 ohm: not kept.
+
+**The core's sign-off.** `signoff run signoff/lna_core.toml -j 2` on commit c160a18: DRC clean, LVS 99
+devices and 13 ports, replica_ratio 1.36 % at worst, r_gate 0.404, r_source 0.221, r_drain 0.396, r_tail
+0.138 ohm, tie_distance 9.3 um, pn_coupling 0.933 fF (DN-VSS against DP-VSS), tie_stripe_dropped caught
+(11.3 um), gp_supply_strap not caught (the run's verdict FAIL until it stands on the pending list).
+
 ### The drawn bench (layout/drawn.py)
 
 **Cell centres as equipotential ends.** The first network put the port's and the tied terminals'
