@@ -8,18 +8,23 @@
 #   substrate ring (ptap, VSS) around everything
 #   tail array: 6 rows of 6 tail units (20u/1u, 4 fingers of 5u), the 4 replica-tail units at the centre,
 #              ptap stripes after rows 1 and 3; TAIL's metal3 plates and metal4 plane over it
-#   channel D: a ptap stripe, the TAIL port's line (over units 0 and 1) and the VTAIL line
-#   half B: outer channel (the cascode gate bus VCG; over it DN's TopMetal2 band), cascode row CN4 CR1 CP4
-#           under its drain sheets (metal2 to TopMetal1; over them DP's TopMetal2 band) with a ptap stripe
-#           outboard of it, abutted to the pair row N8 R2 P8 under its source sheets (review DR-33)
-#   channel B: a ptap stripe beside each half's pair row, the gate strips of both halves, the GN
-#              crossover, VBG, RT; pull-downs and EN inverter at
-#              its two ends, the cascode gate switches under the left end; over its centre column the
-#              source links (SP TopMetal1, SN TopMetal2)
+#   channel D: a ptap stripe, the TAIL line (over units 0 and 1) and the VTAIL line
+#   half B: outer channel (the cascode gate bus VCG), cascode row CN4 CR1 CP4 under its drain sheets
+#           (metal2 to TopMetal1; over each a TopMetal2 band to its side's spine) with a ptap stripe
+#           outboard of it, abutted to the pair row N8 R2 P8 under its source sheets (review DR-33); in
+#           its centre gap the source leads (TopMetal1 and TopMetal2) down to the bottom edge
+#   channel B: a ptap stripe beside each half's pair row, the gate strips of both halves and the gates'
+#              crossover (metal4, metal5) in the centre column under the sources' crossover (TopMetal1,
+#              TopMetal2), the VBG and RT tracks (metal2); pull-downs and EN inverter at its two ends, the
+#              cascode gate switches under the left end; the gate leads (TopMetal1) from the GP and GN
+#              pads at the left and right edges over half A's strips
 #   half A: pair row P8 R2 N8, the cascode row CP4 CR1 CN4 abutted to it under its drain sheets and the DP
-#           and DN bands, a ptap stripe outboard of it, outer channel (the cascode gate bus VCG)
-#   left and right sides: the DP and DN spines (TopMetal2) from half A to half B
-#   above the top ring: the cascode gate node's MIM decoupling (VCG to VSS)
+#           and DN bands (the drains' crossing), a ptap stripe outboard of it, outer channel (the cascode
+#           gate bus VCG)
+#   left and right sides: the DN and DP spines (TopMetal2) from half B to the top edge
+#   above the top ring: the cascode gate node's MIM decoupling (VCG to VSS), under the drain leads
+#   landing pads (review DR-34): GP and GN at the left and right edges, SP, TAIL and SN at the bottom
+#   edge, DN and DP at the top edge (see "landing pads")
 # Half B is half A mirrored about channel B with P and N exchanged, so P (top left, bottom right), N (top
 # right, bottom left) and the replica (centre column) share one centroid: the pair units, the cascode
 # units and their replicas each form a common-centroid quad. P and N mirror each other about x = 22.13.
@@ -111,7 +116,7 @@ set xREP [expr {$cR + 0.15 + 3*$PP}]   ;# 22.64, the REP spine
 # 0.22 um apart, 0.96 um between the devices; channel A holds only XP's risers
 set yC 7.95
 # outer channel tracks (M4): the cascode gate bus (VCG) on o0 in half A and on o1 in half B (the drains'
-# links run on the top metals, see "drain links"; o1 in half A gives the DP and DN ports their height)
+# links run on the top metals, see "drain links")
 set o0 {16.7 17.5}
 set o1 {17.9 18.7}
 
@@ -132,14 +137,17 @@ set hyA    [expr {73.0 + 2*$TS + $DG}]   ;# channel B upper edge (half A's pair 
 # channel B tracks (M4), top to bottom; each 0.8 um on a 1.2 um pitch
 proc TK {i} { return [list [expr {$::hyA - 1.4 - 1.2*$i}] [expr {$::hyA - 0.6 - 1.2*$i}]] }
 # Channel B holds each half's gate strips (metal1 to metal5, 2.83 um from the pair's near edge: local
-# -2.6 to 0.23) and, between them (5.2 um), the GN crossover x1 (metal4, 1 um), VBG and RT (metal4,
-# 0.8 um); tG_A is where the pull-downs' GP and GN feeders (metal4) join half A's strips.
+# -2.6 to 0.23) and, between them (5.2 um), the gates' crossover (metal4 and metal5, see "channel B"),
+# and under it the replica's VBG and RT tracks (metal2, 0.6 um) either side of the ENB line; right of the
+# crossover VBG runs on in metal4 (tVBG4) to its pull-down. tG_A is where the pull-downs' GP and GN
+# feeders (metal4) join half A's strips.
 set tG_A [TK 0]
-set tX1  [list [expr {$hyA - 3.9}] [expr {$hyA - 2.9}]]
-set tVBG [list [expr {$hyA - 6.0}] [expr {$hyA - 5.2}]]
-set tRT  [list [expr {$hyA - 7.1}] [expr {$hyA - 6.3}]]
+set tVBG [list [expr {$hyA - 4.84}] [expr {$hyA - 4.24}]]
+set tVBG4 [list [expr {$hyA - 6.0}] [expr {$hyA - 5.2}]]
+set tRT  [list [expr {$hyA - 6.34}] [expr {$hyA - 5.74}]]
 set yENB [list [expr {$hyA - 5.45}] [expr {$hyA - 5.15}]]  ;# ENB on M2 between t3 and t4
 set yRingT [expr {93.5 + 2*$TS + $DG}]   ;# top ring outer edge
+set yMIM [expr {$yRingT + 4.5}]          ;# the VCG MIMs' lower edge (see vcg_block)
 set xRing0 -10.0
 set xRing1 54.26
 set RW 1.0              ;# ring width
@@ -151,6 +159,8 @@ set xVDD -2.2
 set xVT  [expr {2*$XC - $xVCG}]   ;# 47.66
 
 proc mid {l} { return [expr {([lindex $l 0] + [lindex $l 1]) / 2.0}] }
+# x mirrored about the centre line for side -1 (the N side of a P/N pair)
+proc MX {side x} { return [expr {$side > 0 ? $x : 2*$::XC - $x}] }
 
 # a pair's drain riser on stripe x: drain strap to the source strap of the cascode segment above it (cx0,
 # cnf fingers), only where the stripe lies under that segment (the drain strap joins the rest)
@@ -195,19 +205,24 @@ proc pair_seg {name x0 nf gTrack sTrack cx0 cnf {rf 0}} {
         }
         switch [expr {$k % 4}] {
             0 {
-                # gate link: far bar, near bar, channel-B gate bus
+                # gate link: far bar, near bar, channel-B gate bus; the middle one (k = 4, on the centre
+                # line under GN's bar in channel B) stops at the near bar
                 STACK $x [Y 7.06] 1 3
                 STACK $x [Y -0.07] 1 3
-                set yb [expr {$::HS > 0 ? [lindex $gTrack 0] : [lindex $gTrack 1]}]
-                VW 3 $x [Y 7.31] $yb
-                V via3 $x [mid $gTrack] 0.2 0.2
+                if {$k == 4} {
+                    VW 3 $x [Y 7.31] [Y -0.32]
+                } else {
+                    set yb [expr {$::HS > 0 ? [lindex $gTrack 0] : [lindex $gTrack 1]}]
+                    VW 3 $x [Y 7.31] $yb
+                    V via2 $x [mid $gTrack] 0.2 0.2
+                }
             }
             2 {
                 # source riser: strap to the channel-B source bus
                 V via2 $x [Y 1.4] 0.2 0.61
                 set yb [expr {$::HS > 0 ? [lindex $sTrack 0] : [lindex $sTrack 1]}]
                 VW 3 $x [Y 1.8] $yb
-                V via3 $x [mid $sTrack] 0.2 0.2
+                V via2 $x [mid $sTrack] 0.2 0.2
                 drain_riser $x $cx0 $cnf
             }
         }
@@ -237,6 +252,11 @@ proc pair_rf {x0 nf cx0 cnf} {
     HR via4 [expr {$x0+0.1}] 0.6 [expr {$x1-0.1}] 4.7
     # drain strap, as pair_seg
     HR m2 [expr {$x0+0.02}] 5.19 [expr {$x1-0.02}] 5.99
+    # far gate bar: widened outwards to 0.6 um (as pair_seg's) with a metal2 strap along it and a via1
+    # row over its whole length, under the links (two to three times the cuts of the links alone)
+    HR m1 [expr {$x0+0.15}] 6.76 [expr {$x1-0.15}] 7.36
+    HR m2 [expr {$x0+0.15}] 6.81 [expr {$x1-0.15}] 7.31
+    HR via1 [expr {$x0+0.2}] 6.96 [expr {$x1-0.2}] 7.16
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + 0.15 + $k * $::PP}]
         if {$k % 2 == 0} {
@@ -247,10 +267,8 @@ proc pair_rf {x0 nf cx0 cnf} {
         if {$k % 4 == 0} {
             # gate link: far bar down into the strip (three cuts of via1 and of via2 on the far bar)
             # (two at the segment's ends, kept inside it)
-            set pl [expr {$k == 0 ? 0.15 : 0.555}]
-            set pr [expr {$k == $nf ? 0.15 : 0.555}]
-            if {$k == 0} { set pr 0.56 }
-            if {$k == $nf} { set pl 0.56 }
+            set pl [expr {$k == 0 ? 0.15 : 0.66}]
+            set pr [expr {$k == $nf ? 0.15 : 0.66}]
             foreach m {m1 m2 m3} { HR $m [expr {$x-$pl}] 6.81 [expr {$x+$pr}] 7.31 }
             foreach v {via1 via2} { HR $v [expr {$x-$pl+0.05}] 6.96 [expr {$x+$pr-0.05}] 7.16 }
             STACK $x [Y -0.07] 1 3
@@ -376,8 +394,8 @@ proc half {side} {
     # link, as far past the centre line on the right (under DN's spine) as on the left (under DP's spine)
     HR m4 [expr {$::xVCG - 0.2}] [lindex $::oV 0] [expr {2*$::XC - $::xVCG + 0.2}] [lindex $::oV 1]
     V via3 $::xVCG [Y [mid $::oV]] 0.2 0.2
-    # REP: the replica cascode's drain strap, stacked up to the REP spine (metal5) on its m = 3 track
-    STACK $::xREP [Y [expr {$::yC + 5.59}]] 2 5
+    # REP: the replica cascode's drain strap, up to the REP spine (metal3) on its m = 3 track
+    STACK $::xREP [Y [expr {$::yC + 5.59}]] 2 3
 }
 
 half A
@@ -385,59 +403,87 @@ half B
 
 # ---------------------------------------------------------------- drain links (top metals)
 # Each core cascode segment's drain sheet (drain_sheet) is covered by a TopMetal1 sheet, local 11.05 to
-# 17.5 in half A and 11.05 to 21.5 in half B (each less dC, the cascode row's move towards the pair row),
-# alike in both segments of a half. DP: a TopMetal2 spine
-# (2.4 um, x = -2.6 to -0.2) down the left side, from half A's band (TopMetal2 over its left segment,
-# local 11.2 to 17.2, TopVia2 array into the sheet) to half B's near band tA (local 11.2 to 15.2), which
-# runs right over both cascodes and into the right segment's sheet (TopVia2 array there). DN is DP
-# mirrored about the centre line, save that its half-B band is the far one, tB (local 17.3 to 21.3),
-# which runs left into the left segment's sheet. In half B each band passes over the other side's
-# sheet: the two overlaps are equal. The ports DP and DN sit on the spines beside half A's outer channel.
+# 21.5 in half A and 11.05 to 17.5 in half B (each less dC, the cascode row's move towards the pair row),
+# alike in both segments of a half. The drains cross in half A, so that half B's centre gap (between its
+# two cascode segments) is free of TopMetal2 for the source leads, which run down to the bottom edge
+# (see "source links"). DN: a TopMetal2 spine (4.4 um, x = -4.6 to -0.2) up the left side, from half B's
+# band (TopMetal2 over its left segment, local 11.2 to 17.2, TopVia2 array into the sheet) to half A's far
+# band (local 17.3 to 21.3), which runs right over both cascodes and into half A's right segment's sheet
+# (TopVia2 array there), and on up, 8.8 um wide above the top ring, over the MIM's top plates (VSS) to
+# DN's landing pad at the top edge (see "landing pads"). DP is DN mirrored about the centre line, save that
+# its half-A band is the near one (local 11.2 to 15.2), which runs left into the left segment's sheet. In
+# half A each band passes over the other side's sheet: the two overlaps are equal.
 set HY 0.0; set HS 1
 set cLx1 [expr {$cL + 0.3 + 16*$PP}]    ;# 14.36
 set cNx1 [expr {$cN + 0.3 + 16*$PP}]    ;# 38.36
-set xSP0 -2.6
-set xSP1 -0.2
-set xSN0 [expr {2*$XC - $xSP1}]          ;# 44.46
-set xSN1 [expr {2*$XC - $xSP0}]          ;# 46.86
+set xDN0 -4.6
+set xDN1 -0.2
+set xDP0 [expr {2*$XC - $xDN1}]          ;# 44.46
+set xDP1 [expr {2*$XC - $xDN0}]          ;# 48.86
+set xDNt0 -9.0                           ;# the leads above the top ring
+set xDPt1 [expr {2*$XC - $xDNt0}]        ;# 53.26
 set dC [expr {$yC - 9.0}]
-set ytA [list [expr {$hyB - 15.2 - $dC}] [expr {$hyB - 11.2 - $dC}]]   ;# half B's near band (DP)
-set ytB [list [expr {$hyB - 21.3 - $dC}] [expr {$hyB - 17.3 - $dC}]]   ;# half B's far band (DN)
-set ybA [list [expr {$hyA + 11.2 + $dC}] [expr {$hyA + 17.2 + $dC}]]   ;# half A's bands
+set yaN [list [expr {$hyA + 11.2 + $dC}] [expr {$hyA + 15.2 + $dC}]]  ;# half A's near band (DP)
+set yaF [list [expr {$hyA + 17.3 + $dC}] [expr {$hyA + 21.3 + $dC}]]  ;# half A's far band (DN)
+set ybB [list [expr {$hyB - 17.2 - $dC}] [expr {$hyB - 11.2 - $dC}]]   ;# half B's bands
+set yTop [expr {$yMIM + 31.2}]           ;# the top edge: the MIM's bottom plates' top
 foreach {x0 x1} [list $cL $cLx1 $cN $cNx1] {
-    R m6 [expr {$x0 + 0.02}] [expr {$hyA + 11.05 + $dC}] [expr {$x1 - 0.02}] [expr {$hyA + 17.5 + $dC}]
-    R m6 [expr {$x0 + 0.02}] [expr {$hyB - 21.5 - $dC}] [expr {$x1 - 0.02}] [expr {$hyB - 11.05 - $dC}]
+    R m6 [expr {$x0 + 0.02}] [expr {$hyB - 17.5 - $dC}] [expr {$x1 - 0.02}] [expr {$hyB - 11.05 - $dC}]
 }
-# spines
-R m7 $xSP0 [lindex $ytA 0] $xSP1 [expr {$hyA + 19.0}]
-R m7 $xSN0 [lindex $ytB 0] $xSN1 [expr {$hyA + 19.0}]
-# half A
-R m7 $xSP0 [lindex $ybA 0] [expr {$cLx1 - 0.02}] [lindex $ybA 1]
-R via6 [expr {$cL + 0.02}] [lindex $ybA 0] [expr {$cLx1 - 0.02}] [lindex $ybA 1]
-R m7 [expr {$cN + 0.02}] [lindex $ybA 0] $xSN1 [lindex $ybA 1]
-R via6 [expr {$cN + 0.02}] [lindex $ybA 0] [expr {$cNx1 - 0.02}] [lindex $ybA 1]
+# half A's sheets run on under the whole length of both bands (DP's left to 1.64 um from the MIM's VSS
+# tab, right to 0.82 um short of the centre line; DN's its mirror image), so that each band lies over
+# TopMetal1 of DP or DN everywhere: the near and the far band then see the same (no substrate, no ring,
+# no source link below them), and DP and DN the same coupling to everything under half A's bands
+R m6 -2.54 [expr {$hyA + 11.05 + $dC}] [expr {$XC - 0.82}] [expr {$hyA + 21.5 + $dC}]
+R m6 [expr {$XC + 0.82}] [expr {$hyA + 11.05 + $dC}] [expr {2*$XC + 2.54}] [expr {$hyA + 21.5 + $dC}]
+# spines, and their leads above the top ring to the pads
+R m7 $xDN0 [lindex $ybB 0] $xDN1 [lindex $yaF 1]
+R m7 $xDP0 [lindex $ybB 0] $xDP1 [lindex $yaF 1]
+R m7 $xDNt0 [lindex $yaF 1] $xDN1 $yTop
+R m7 $xDP0 [lindex $yaF 1] $xDPt1 $yTop
 # half B
-R m7 $xSP0 [lindex $ytA 0] [expr {$cNx1 - 0.02}] [lindex $ytA 1]
-R via6 [expr {$cN + 0.02}] [lindex $ytA 0] [expr {$cNx1 - 0.02}] [lindex $ytA 1]
-R m7 [expr {$cL + 0.02}] [lindex $ytB 0] $xSN1 [lindex $ytB 1]
-R via6 [expr {$cL + 0.02}] [lindex $ytB 0] [expr {$cLx1 - 0.02}] [lindex $ytB 1]
+R m7 $xDN0 [lindex $ybB 0] [expr {$cLx1 - 0.02}] [lindex $ybB 1]
+R via6 [expr {$cL + 0.02}] [lindex $ybB 0] [expr {$cLx1 - 0.02}] [lindex $ybB 1]
+R m7 [expr {$cN + 0.02}] [lindex $ybB 0] $xDP1 [lindex $ybB 1]
+R via6 [expr {$cN + 0.02}] [lindex $ybB 0] [expr {$cNx1 - 0.02}] [lindex $ybB 1]
+# half A: each band 4 um over its own segment (two rows of TopVia2) and 3 um elsewhere
+R m7 [expr {$cL + 0.02}] [lindex $yaN 0] $xDP1 [expr {[lindex $yaN 1] - 1.0}]
+R m7 [expr {$cL + 0.02}] [lindex $yaN 0] [expr {$cLx1 - 0.02}] [lindex $yaN 1]
+R via6 [expr {$cL + 0.02}] [lindex $yaN 0] [expr {$cLx1 - 0.02}] [lindex $yaN 1]
+R m7 $xDN0 [lindex $yaF 0] [expr {$cNx1 - 0.02}] [expr {[lindex $yaF 1] - 1.0}]
+R m7 [expr {$cN + 0.02}] [lindex $yaF 0] [expr {$cNx1 - 0.02}] [lindex $yaF 1]
+R via6 [expr {$cN + 0.02}] [lindex $yaF 0] [expr {$cNx1 - 0.02}] [lindex $yaF 1]
 
-# ---------------------------------------------------------------- spines (metal5 and metal3, vertical)
-# REP: half A's replica cascode drain to half B's
-VW 5 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
+# ---------------------------------------------------------------- spines (metal3, vertical)
+# REP: half A's replica cascode drain to half B's, on the empty m = 3 track (metal3, clear of the gates'
+# crossover)
+VW 3 $xREP [expr {$hyB - $yC - 5.84}] [expr {$hyA + $yC + 5.84}] 0.3
 # VCG (metal3, left, 0.4 um: it feeds only gates): half A's cascode gate bus to half B's, past the
 # cascode gate switches (vcg_block)
 VW 3 $xVCG [expr {$hyB - [lindex $o1 1]}] [expr {$hyA + [lindex $o0 1]}] 0.4
 
 # ---------------------------------------------------------------- channel B: gate links and crossover
 # P sits top left and bottom right, N top right and bottom left, so the gates cross in the centre
-# column (GP's and GN's links below; review DR-32). Each link is one metal5 vertical and one metal4 run
-# (with metal4 and metal5 stacked where the centre column leaves room), and the two are sized so that
-# their wiring resistance differs by less than 5 % (the drawn bench's r_gate_pn_pct). The ports GP and
-# GN sit at the middle of their links.
-# metal5 verticals of the centre column: the RX link, the REP spine and the RT spine (0.3 um)
-set xRX 21.62 ;# RX  half A's replica drain strap to half B's (the replica's empty k = 3 track)
-set xRT 23.24 ;# RT spine (RT track down to the replica tail)
+# column (review DR-32), in a drawing that maps onto itself under a 180 degree rotation about the core's
+# centre (x = 22.13, the middle of channel B); the rotation maps each link onto itself, so the two cross
+# once, at the centre, one over the other. Both links are metal4 and metal5 stacked (via4 arrays):
+#   GN: half A's right strip and half B's left strip run on to 1.75 um past the centre line (2.6 um tall,
+#       down to 0.5 um from GP's bar) and join by a 3.5 um vertical bar on it; over the crossing the bar
+#       keeps its metal5 alone (its metal4 stops 0.5 um either side of GP's bar);
+#   GP: half A's left strip runs on to 2.25 um short of the centre line, an arm (3 um, 6.5 to 3.5 um left
+#       of the centre line, clear of XP's link) down from it to a 3 um bar across the middle of channel B,
+#       and its image, an arm up from the bar into half B's right strip; over the crossing the bar keeps
+#       its metal4 alone (its metal5 stops 0.5 um either side of GN's bar).
+# Each link drops one of its two layers over the crossing: GP its metal5 over 4.5 x 3 um, GN its metal4
+# over 4 x 3.5 um; GN's bar is the wider one because GN's path to it runs along its strip's run-on, where
+# GP's drops at once into its arm: the two sides' r_gate then agree within 3 % (the drawn bench's
+# r_gate_pn_pct; a 4 um bar for both left GN 8 % above GP, and a 4 um GN bar over the replica's VBG links
+# gave GN-VBG 1.1 fF more than GP-VBG). The centre column's other nets keep off metal4 and metal5 there:
+# the RX link and the REP spine run in metal3 on the replica's empty tracks, the RT spine stops in half
+# B's replica pair row on its k = 6 riser, the replica's middle gate link stops at its near bar, and the
+# VBG and RT tracks run in metal2 under the crossing.
+set xRX 21.62 ;# RX (metal3) half A's replica drain strap to half B's (the replica's empty k = 3 track)
+set xRT 23.24 ;# RT spine (metal5) from the replica tail up to half B's k = 6 riser
 set xNe [expr {$xN + 0.3 + 32*$PP}]   ;# 42.44
 set xRe [expr {$xR + 0.3 + 8*$PP}]    ;# 24.32
 set xLe [expr {$xL + 0.3 + 32*$PP}]   ;# 18.44
@@ -457,76 +503,129 @@ set yGB [list [expr {$hyB + 0.6}] [expr {$hyB + 2.6}]]    ;# half B's gate strip
 # feeders from the pull-downs: GP (left) into half A's left strip, GN (right) into half A's right one
 TR4 $tG_A [expr {$xGPd - 0.2}] [expr {$xL + 0.5}]
 TR4 $tG_A [expr {$xNe - 0.5}] [expr {$xGNd + 0.2}]
-# GP: half A's left strip runs on in metal4 and metal5 to x = 20.9; a 2 um metal5 jump down to half B's
-# strip level, with metal4 under it from half B's strip to 0.3 um short of x1, as far right as the VBG
-# and RT tracks leave room (via4 arrays: one over half B's strip level, one above it); then a 2 um
-# metal4 run at half B's strip level under the centre column's metal5 verticals into half B's right strip
-set xa0 18.9
-set xa1 20.9
-R m4 [expr {$xLe - 0.1}] [lindex $yGA 0] $xa1 [lindex $yGA 1]
-R m5 [expr {$xLe - 0.1}] [lindex $yGA 0] $xa1 [lindex $yGA 1]
-R via4 [expr {$xLe - 0.3}] [expr {[lindex $yGA 0] + 0.05}] [expr {$xa1 - 0.05}] [expr {[lindex $yGA 1] - 0.05}]
-R m5 $xa0 [lindex $yGB 0] $xa1 [lindex $yGA 1]
-R m4 $xa0 [lindex $yGB 0] [expr {$xR - 0.28}] [expr {[lindex $tX1 0] - 0.3}]
-R via4 [expr {$xa0 + 0.05}] [expr {[lindex $yGB 1] + 0.2}] [expr {$xR - 0.33}] [expr {[lindex $tX1 0] - 0.35}]
-R m4 $xa0 [lindex $yGB 0] [expr {$xN + 0.5}] [lindex $yGB 1]
-R via4 [expr {$xa0 + 0.05}] [expr {[lindex $yGB 0] + 0.05}] [expr {$xa1 - 0.05}] [expr {[lindex $yGB 1] - 0.05}]
-# GN: a 2 um bridge (metal4 and metal5, via4 array) from half A's right strip down to x1, a metal4 run
-# (1 um: narrower than GP's 2 um so that the two links' resistances agree) under GP's jump and the
-# centre column's metal5 verticals, and a 2 um vertical (metal4 and metal5, via4 array) down into half
-# B's left strip
-set xc0 [expr {$xN + 0.02}]               ;# 25.84
-set xc1 [expr {$xc0 + 2.0}]
-set xb0 16.4
-set xb1 18.4
-foreach m {m4 m5} {
-    R $m $xc0 [lindex $tX1 0] $xc1 [lindex $yGA 1]
-    R $m $xb0 [lindex $yGB 0] $xb1 [lindex $tX1 1]
+# the crossing (see above)
+proc M45 {x0 y0 x1 y1} {
+    R m4 $x0 $y0 $x1 $y1
+    R m5 $x0 $y0 $x1 $y1
+    R via4 [expr {min($x0,$x1) + 0.05}] [expr {min($y0,$y1) + 0.05}] [expr {max($x0,$x1) - 0.05}] [expr {max($y0,$y1) - 0.05}]
 }
-R m4 $xb0 [lindex $tX1 0] $xc1 [lindex $tX1 1]
-R via4 [expr {$xc0 + 0.05}] [expr {[lindex $tX1 0] + 0.05}] [expr {$xc1 - 0.05}] [expr {[lindex $yGA 1] - 0.05}]
-R via4 [expr {$xb0 + 0.05}] [expr {[lindex $yGB 0] + 0.05}] [expr {$xb1 - 0.05}] [expr {[lindex $tX1 1] - 0.05}]
+set xgv0 [expr {$XC - 1.75}]                ;# 20.38: GN's bar
+set xgv1 [expr {$XC + 1.75}]                ;# 23.88
+set ycB [expr {($hyA + $hyB) / 2.0}]        ;# 73.04, the core's centre (y)
+set ygh0 [expr {$ycB - 1.5}]                ;# 71.54: GP's bar
+set ygh1 [expr {$ycB + 1.5}]                ;# 74.54
+set xgh0 [expr {$XC - 6.5}]                 ;# 15.63: GP's arm, clear of XP's link (x = 19.19)
+set xgh1 [expr {$XC - 3.5}]                 ;# 18.63
+set xgc0 [expr {$XC - 2.25}]                ;# 19.88: GP's bar keeps its metal4 alone from here
+# GN: its strips' run-ons and the bar
+M45 $xgv0 [expr {$ygh1 + 0.5}] [expr {$xN + 0.02}] [lindex $yGA 1]
+M45 [expr {$xLe - 0.02}] [lindex $yGB 0] $xgv1 [expr {$ygh0 - 0.5}]
+R m5 $xgv0 [lindex $yGB 0] $xgv1 [lindex $yGA 1]
+# GP: its strips' run-ons, the arms and the bar
+M45 [expr {$xLe - 0.02}] [lindex $yGA 0] $xgc0 [lindex $yGA 1]
+M45 [expr {2*$XC - $xgc0}] [lindex $yGB 0] [expr {$xN + 0.02}] [lindex $yGB 1]
+M45 $xgh0 $ygh0 $xgh1 [lindex $yGA 0]
+M45 [expr {2*$XC - $xgh1}] [lindex $yGB 1] [expr {2*$XC - $xgh0}] $ygh1
+M45 $xgh0 $ygh0 $xgc0 $ygh1
+M45 [expr {2*$XC - $xgc0}] $ygh0 [expr {2*$XC - $xgh0}] $ygh1
+R m4 $xgh0 $ygh0 [expr {2*$XC - $xgh0}] $ygh1
 
-# the replica's VBG and RT tracks
-TR4 $tVBG $xR [expr {$xVBGd + 0.2}]                    ;# VBG, to its pull-down
-TR4 $tRT [expr {$xR + 0.15 + 2*$PP - 0.4}] $xRe       ;# RT, from the first source riser (k = 2),
-                                                       ;# 0.8 um clear of GP's jump
-# RT spine (metal5): the RT track down to the replica tail's strap (row 3 of the tail, below)
-STACK $xRT [mid $tRT] 4 5
+# the replica's VBG and RT tracks (metal2 under the crossing; the replica's gate links and source risers,
+# metal3, land on them by via2); VBG runs on in metal2 to x = 46.9 and goes up there to metal4 (tVBG4)
+# and on to its pull-down, so that little of it lies under GN's lead
+set xVB4 46.9                               ;# 0.41 um short of the VTAIL line
+R m2 $xR [lindex $tVBG 0] [expr {$xVB4 + 0.15}] [lindex $tVBG 1]
+STACK $xVB4 [mid $tVBG] 2 4
+R m4 [expr {$xVB4 - 0.15}] [lindex $tVBG4 0] [expr {$xVB4 + 0.15}] [mid $tVBG]
+TR4 $tVBG4 [expr {$xVB4 - 0.15}] [expr {$xVBGd + 0.2}]
+R m2 [expr {$xR + 0.15 + 2*$PP - 0.4}] [lindex $tRT 0] $xRe [lindex $tRT 1]
+# VSS shields (metal4) over the VBG track between GP's arm and its metal4 riser, and the mirror image on
+# the left, each tied by a stack to the metal1 bridge between the channel-B ptap stripe and the pair's
+# dummy: GN's lead (TopMetal1) passes over the VBG
+# track, GP's over nothing, so without them GN would see VBG and GP not
+foreach side {1 -1} {
+    set xs0 [MX $side [expr {2*$XC - $xgh0 + 0.47}]]
+    set xs1 [MX $side [expr {$xVB4 - 0.45}]]
+    R m4 $xs0 [expr {[lindex $tVBG 0] - 0.15}] $xs1 [expr {[lindex $tVBG 1] + 0.15}]
+    # and a metal5 plate over VBG's rise to metal4 and its run to the pull-down (under GN's lead and pad)
+    R m5 [MX $side 46.0] [expr {$ycB - 1.04}] [MX $side 50.5] [expr {[lindex $tVBG 1] + 0.3}]
+    R via4 [MX $side 46.05] [expr {[lindex $tVBG 0] - 0.1}] [MX $side 46.4] [expr {[lindex $tVBG 1] + 0.1}]
+    set xk [MX $side 43.6]
+    STACK $xk [expr {$hyA - 2.64}] 1 4
+    R m4 [expr {$xk - 0.15}] [lindex $tVBG 0] [expr {$xk + 0.15}] [expr {$hyA - 2.39}]
+}
 
 # ---------------------------------------------------------------- source links (top metals)
-# The source sheets' metal5 is the landing of the top metals. SP: TopMetal1 over half A's left sheet
-# (TopVia1 array), down the centre column (2 um) and over half B's right sheet (TopVia1 array). SN is
-# its mirror about the centre line in TopMetal2, over TopMetal1 pads on its two sheets (TopVia2 and
-# TopVia1 arrays). The two cross once, in the centre column, TopMetal2 over TopMetal1. The ports SP and
-# SN sit at the middle of their links.
+# The source sheets' metal5 is the landing of the top metals. Every sheet, SP's and SN's alike (review
+# DR-32), carries a TopMetal1 pad (TopVia1 array) under a TopMetal2 sheet (TopVia2 array over the whole
+# sheet), and both links are the same stack of TopMetal1 and TopMetal2 (TopVia2 arrays between them).
+# The links cross in the middle of channel B in a drawing that maps onto itself under a 180 degree
+# rotation about the core's centre (x = 22.13, the middle of channel B); that rotation maps P's two
+# sheets onto each other (top left, bottom right) and N's likewise, so each link maps onto itself, and
+# the two cross once, at the centre, one over the other:
+#   SN: half A's right sheet and half B's left sheet run on (as the sheets' stack) to the centre line
+#       and join by a 3.4 um vertical bar in the centre column; over the crossing the bar keeps its
+#       TopMetal1 alone (its TopMetal2 stops 2 um either side of SP's bar);
+#   SP: an arm (2.5 um, over the end of half A's left sheet, left of GP's arm) down from half A's left
+#       sheet to a 4 um bar across the middle of channel B, and its image, an arm up from the bar into
+#       half B's right sheet; the bar keeps its TopMetal2 alone between the arms (its TopMetal1 stays in
+#       the arms).
+# Each link drops one of its two layers over the crossing, SP its TopMetal1 (over 10.3 um) and SN its
+# TopMetal2 (over 8 um). SN keeps the lower of the two there because GN's bar, under it, is the one that
+# keeps metal5 (the upper gate layer) over the gates' crossing: the two adjacent layers of the stack at
+# the centre (metal5 and TopMetal1) then belong to the N side alone, and GP-SP and GN-SN come out within
+# 1 fF (with SP keeping TopMetal1 instead, GN-SP stood 2 fF above GP-SN).
+# The degeneration transformer faces the bottom edge: SP's lead leaves half B's right sheet (the one
+# that the rotation gives SP in half B) down through half B's centre gap, beside the replica column, and
+# on over the tail array to SP's landing pad at the bottom edge; SN's is its mirror image about the
+# centre line (see "landing pads").
 set ySA [list [expr {$hyA + 0.55}] [expr {$hyA + 4.75}]]   ;# half A's source sheets
 set ySB [list [expr {$hyB - 4.75}] [expr {$hyB - 0.55}]]   ;# half B's source sheets
-set xs0 19.0
-set xs1 21.0
-set xn0 [expr {2*$XC - $xs1}]   ;# 23.26
-set xn1 [expr {2*$XC - $xs0}]   ;# 25.26
 # TopVia1 array over a sheet: the via area 0.32 inside TopMetal1 (TopMetal1 encloses the cuts by 0.42)
 proc tv1 {x0 x1 yl} {
     R via5 [expr {$x0 + 0.34}] [expr {[lindex $yl 0] + 0.32}] [expr {$x1 - 0.34}] [expr {[lindex $yl 1] - 0.32}]
 }
-# SP
-R m6 [expr {$xL + 0.02}] [lindex $ySA 0] $xs1 [lindex $ySA 1]
-R m6 $xs0 [lindex $ySB 0] $xs1 [lindex $ySA 1]
-R m6 $xs0 [lindex $ySB 0] [expr {$xNe - 0.02}] [lindex $ySB 1]
-tv1 [expr {$xL + 0.02}] [expr {$xLe - 0.02}] $ySA
-tv1 [expr {$xN + 0.02}] [expr {$xNe - 0.02}] $ySB
-# SN
-R m7 $xn0 [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
-R m7 $xn0 [lindex $ySB 0] $xn1 [lindex $ySA 1]
-R m7 [expr {$xL + 0.02}] [lindex $ySB 0] $xn1 [lindex $ySB 1]
-set xpB1 [expr {$xs0 - 1.64}]   ;# SN's pad on half B's left sheet stops 1.64 um short of SP
-R m6 [expr {$xN + 0.02}] [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
-R m6 [expr {$xL + 0.02}] [lindex $ySB 0] $xpB1 [lindex $ySB 1]
-tv1 [expr {$xN + 0.02}] [expr {$xNe - 0.02}] $ySA
-tv1 [expr {$xL + 0.02}] $xpB1 $ySB
-R via6 [expr {$xN + 0.02}] [lindex $ySA 0] [expr {$xNe - 0.02}] [lindex $ySA 1]
-R via6 [expr {$xL + 0.02}] [lindex $ySB 0] $xpB1 [lindex $ySB 1]
+# a stack of TopMetal1 and TopMetal2 with a TopVia2 array over all of it
+proc TSTK {x0 y0 x1 y1} {
+    R m6 $x0 $y0 $x1 $y1
+    R m7 $x0 $y0 $x1 $y1
+    R via6 $x0 $y0 $x1 $y1
+}
+foreach {x0 x1} [list [expr {$xL + 0.02}] [expr {$xLe - 0.02}] [expr {$xN + 0.02}] [expr {$xNe - 0.02}]] {
+    foreach yl [list $ySA $ySB] {
+        TSTK $x0 [lindex $yl 0] $x1 [lindex $yl 1]
+        tv1 $x0 $x1 $yl
+    }
+}
+set xv0 [expr {$XC - 1.7}]          ;# 20.43: SN's bar, 2.01 um from half A's left sheet
+set xv1 [expr {$XC + 1.7}]          ;# 23.83
+set yh0 [expr {$ycB - 2.0}]         ;# 71.04: SP's bar
+set yh1 [expr {$ycB + 2.0}]         ;# 75.04
+set xsa1 17.0                        ;# SP's upper arm (2.5 um), under the end of half A's left sheet,
+set xsa0 14.5                        ;# left of GP's arm
+# SN (its TopMetal1 runs the whole bar; its TopMetal2 stops 2 um either side of SP's bar)
+TSTK $xv0 [lindex $ySA 0] [expr {$xN + 0.02}] [lindex $ySA 1]
+TSTK [expr {$xLe - 0.02}] [lindex $ySB 0] $xv1 [lindex $ySB 1]
+R m6 $xv0 [lindex $ySB 1] $xv1 [lindex $ySA 0]
+TSTK $xv0 [lindex $ySB 1] $xv1 [expr {$yh0 - 2.0}]
+TSTK $xv0 [expr {$yh1 + 2.0}] $xv1 [lindex $ySA 0]
+# SP (its TopMetal2 runs the whole bar; its TopMetal1 stays in the arms)
+TSTK $xsa0 $yh0 $xsa1 [lindex $ySA 0]
+TSTK [expr {2*$XC - $xsa1}] [lindex $ySB 1] [expr {2*$XC - $xsa0}] $yh1
+R m7 $xsa0 $yh0 [expr {2*$XC - $xsa0}] $yh1
+# SP's lead down to the bottom edge (SN's, mirrored): from half B's right sheet (2.08 um, 2 um from SN's
+# sheet), through the centre gap (TopMetal1 from x = 24.13 to 28.28, TopMetal2 to 27.92: 1.64 and 2 um from
+# the drains' TopMetal1 sheet and band, 2 um from SN's lead), then 8 um wide over the tail array
+set ySL0 [expr {[lindex $ybB 0] - 2.0}]      ;# 49.69: below half B's drain bands and sheets
+set ySL1 [expr {[lindex $ySB 0] - 2.0}]      ;# 61.09
+set xSL [list 24.13 27.92 28.28]             ;# the centre gap: inner edge, TopMetal2 and TopMetal1 outer edges
+set xSW [list 25.77 33.77]                   ;# over the tail array, 1.64 um clear of the TAIL pad
+foreach side {1 -1} {
+    TSTK [MX $side [expr {$xN + 0.02}]] $ySL1 [MX $side [lindex $xSL 1]] [lindex $ySB 0]
+    TSTK [MX $side [lindex $xSL 0]] [expr {$ySL0 - 2.0}] [MX $side [lindex $xSL 1]] $ySL1
+    R m6 [MX $side [lindex $xSL 1]] [expr {$ySL0 - 2.0}] [MX $side [lindex $xSL 2]] $ySL1
+    TSTK [MX $side [lindex $xSW 0]] 0.0 [MX $side [lindex $xSW 1]] $ySL0
+}
 
 # ---------------------------------------------------------------- links between the halves
 # XP, XN and RX each appear in both halves (pair drains and cascode sources, joined locally by the
@@ -548,12 +647,12 @@ R m2 [expr {$xLe - 0.1}] [expr {$yA - 0.4}] [expr {$xXP + 0.15}] [expr {$yA + 0.
 R m2 [expr {$xXN - 0.15}] [expr {$yA - 0.4}] [expr {$xN + 0.1}] [expr {$yA + 0.4}]
 STACK $xXP $yA 2 3
 STACK $xXN $yA 2 3
-STACK $xRX $yA 2 5
+STACK $xRX $yA 2 3
 VW 3 $xXP $yCx $yA 0.3
 VW 3 $xXN $yCs $yA 0.3
-VW 5 $xRX $yCc $yA 0.3
+VW 3 $xRX $yCc $yA 0.3
 STACK $xXP $yCx 3 4
-STACK $xRX $yCc 2 5
+STACK $xRX $yCc 2 3
 STACK $xXPl $yCc 2 4
 R m4 $xXP [expr {$yCx - 0.15}] $xXPl [expr {$yCx + 0.15}]
 VW 4 $xXPl $yCc $yCx 0.3
@@ -615,8 +714,8 @@ STACK $xGNd $yV 1 3
 VW 3 $xGNd [expr {$yV - 0.25}] [lindex $tG_A 1]
 V via3 $xGNd [mid $tG_A]
 STACK $xVBGd $yV 1 3
-VW 3 $xVBGd [lindex $tVBG 0] [expr {$yV + 0.25}]
-V via3 $xVBGd [mid $tVBG]
+VW 3 $xVBGd [lindex $tVBG4 0] [expr {$yV + 0.25}]
+V via3 $xVBGd [mid $tVBG4]
 STACK $xVTd $yV 1 3
 R m3 [expr {$xVT - 0.2}] [expr {$yV - 0.15}] $xVTd [expr {$yV + 0.15}]
 # inverter: EN on metal1 over both top gate contacts; drains (ENB) down to the ENB line;
@@ -751,9 +850,12 @@ R m4 [expr {[xt 0] - 0.13}] [expr {[yt 0] + 1.61}] [expr {[xt 24] + 0.13}] $yTP
 E m4 [expr {[xt 14] - 0.3}] [yt 2] [expr {[xt 14] + 0.3}] $yTP
 R m4 [expr {[xt 0] - 0.13}] $yTP [expr {[xt 4] - 0.3}] [lindex $yTL 0]
 E m4 [expr {$xRT - 0.39}] [expr {[yt 3] + 1.93}] [expr {$xRT + 0.39}] [expr {[yt 3] + 2.91}]
-# RT spine lands on the replica tail's RT riser (k = 13, beside it: the metal3 pads merge)
+# RT spine lands on the replica tail's RT riser (k = 13, beside it: the metal3 pads merge), and rises in
+# metal5 to half B's replica pair, where it drops onto that pair's k = 6 source riser (metal3), which goes
+# on up to the RT track
 STACK $xRT [expr {[yt 3] + 2.42}] 3 5
-VW 5 $xRT [expr {[yt 3] + 2.42}] [mid $tRT] 0.4
+VW 5 $xRT [expr {[yt 3] + 2.42}] [expr {$hyB - 1.09}] 0.4
+STACK $xRT [expr {$hyB - 1.34}] 3 5
 # channel D: the TAIL line (metal4, drawn above with the plane) and the VTAIL line (metal4), which runs
 # on to the right side's metal3 line
 R m4 [expr {[xt 0] - 0.13}] [lindex $yTL 0] [expr {[xt 4] - 0.3}] [lindex $yTL 1]
@@ -804,9 +906,11 @@ foreach xr [list [expr {$xRing0 + $RW/2.0}] [expr {$xRing1 - $RW/2.0}]] {
 # own with its tap on VDD. Drains (metal2 strap) to the VCG line (metal3 at xVCG, which joins both
 # halves' cascode gate buses); MS1's sources and tap (metal2 strap) to the VDD line (metal3 at xVDD),
 # which goes on up to the EN inverter's VDD rail and the VDD port. CVCG, two MIMs of 30 x 30 um (2.7 pF)
-# from VCG to VSS, stands above the top ring, off the RF buses: their bottom plates (metal5, joined in the
-# centre column) take VCG from half A's bus by a metal4 feeder up the centre line (half A's DP and DN
-# lines stop 7.8 um either side of it), their top plates (TopMetal1) go down to the ring at both ends.
+# from VCG to VSS, stands 4.5 um above the top ring (so that DN's far band, the upper of half A's two,
+# sees no more of their top plates' edge than DP's near band does of anything: DN-VSS and DP-VSS within
+# 1 fF), under the drain leads: their bottom plates (metal5, joined in the centre column) take VCG from
+# half A's bus by a metal4 feeder up the centre line, their top plates (TopMetal1) go down to the ring at
+# both ends.
 proc vcg_block {} {
     set ys [expr {$::hyB + 1.06}]   ;# lower edge of both switches
     set yE [lindex $::yENB 1]
@@ -851,9 +955,9 @@ proc vcg_block {} {
     V via2 $::xVCG $yD 0.2 0.2
     V via2 $::xVDD $yS 0.2 0.2
     VW 3 $::xVDD [expr {$yS - 0.15}] [expr {$::hyA + 3.3}] 0.4
-    # CVCG: two MIMs (the kit's generator, 30 x 30 um each), centred on the core's centre line, 0.5 um
+    # CVCG: two MIMs (the kit's generator, 30 x 30 um each), centred on the core's centre line, 4.5 um
     # above the top ring; the bottom plates (metal5, 31.2 um) joined across their 0.6 um gap
-    set ym [expr {$::yRingT + 0.5}]
+    set ym $::yMIM
     set xm0 [expr {$::XC - 0.3 - 31.2}]
     set xm1 [expr {$::XC + 0.3}]
     foreach {name x} [list cvcg1 $xm0 cvcg2 $xm1] {
@@ -882,20 +986,71 @@ proc vcg_block {} {
 }
 vcg_block
 
+# ---------------------------------------------------------------- landing pads
+# The RF ports stand on landing pads at the core's edge (review DR-34), each facing the coil whose lead
+# lands on it (architecture, "Blocks and ports"), P and N mirror images about the centre line, with no
+# metal of another net over them, and the pad's via stack down to its bus drawn as arrays:
+#   GP, GN (the gate coils, left and right): TopMetal1 pads, 5 x 6.15 um, at the left and right edges
+#     beside half A's gate strips. A gate coil's core-side end is its inner turn, which leaves the spiral
+#     on the TopMetal1 underpass (the outer turn, TopMetal2, goes to the DC block of rf_input); TopMetal1
+#     also passes under the drain spines (TopMetal2) on its way in. A TopMetal1 lead (6.15 um) runs from
+#     the pad under the spine to half A's strip and on over it, to 1.64 um short of SP's arm; the strip's
+#     metal5 is widened down to the lead's lower edge, its metal4 and metal5 down to 0.25 um from the VBG
+#     shield (via4 array), and a TopVia1 array (six rows) joins lead and strip. GP's path to half B's
+#     strip is the gates' crossover (see "channel B").
+#   SP, SN (the degeneration transformer's two ends, below): TopMetal2 pads, 8 x 6 um, at the bottom
+#     edge, the ends of the source leads (see "source links"); the transformer's winding is TopMetal2.
+#   TAIL (its centre tap): a TopMetal1 pad, 4 x 8 um, at the bottom edge on the centre line, between SP's
+#     and SN's; a centre tap leaves a centre-tapped winding on its far side and comes back to the core
+#     under the winding, on the TopMetal1 underpass. The pad runs on up the centre line as a TopMetal1
+#     strip over a metal5 plate on TAIL's metal4 plane, with TopVia1 and via4 arrays over all of it.
+#   DP, DN (the load transformer's two ends, above): TopMetal2 pads, 8.8 x 6 um, at the top edge, the
+#     ends of the drain spines' leads (see "drain links").
+set gpad [list -10.0 [expr {$ycB - 2.04}] -5.0 [expr {$ycB + 4.11}]]   ;# GP's pad: x0 y0 x1 y1
+set yGL [list [expr {$ycB - 2.04}] [lindex $gpad 3]]                   ;# GP's lead: 71.0 to 77.15
+                                                                       ;# (clear of the VBG track)
+set xGL1 [expr {$xsa0 - 1.64}]                                          ;# 12.78
+foreach side {1 -1} {
+    R m6 [MX $side [lindex $gpad 0]] [lindex $gpad 1] [MX $side [lindex $gpad 2]] [lindex $gpad 3]
+    R m6 [MX $side [lindex $gpad 2]] [lindex $yGL 0] [MX $side $xGL1] [lindex $yGL 1]
+    R m5 [MX $side [expr {$xL + 0.02}]] [expr {[lindex $yGL 0] + 0.1}] [MX $side $xGL1] [lindex $yGA 1]
+    M45 [MX $side [expr {$xL + 0.02}]] [expr {[lindex $tVBG 1] + 0.4}] [MX $side [expr {$xgh0 - 0.5}]] [lindex $yGA 0]
+    R via5 [MX $side [expr {$xL + 0.36}]] [expr {[lindex $yGL 0] + 0.32}] [MX $side [expr {$xGL1 - 0.34}]] \
+        [expr {[lindex $yGL 1] - 0.32}]
+}
+# TAIL: pad, and a TopMetal1 strip over a metal5 plate on the centre line from the plane's lower edge to
+# 0.8 um short of the RT spine's landing (tail row 3), between the source leads, with a TopVia1 array and
+# a via4 array over all of it (2.4 mA through one pad: the arrays keep a cut's share small, review DR-36)
+set tpad [list [expr {$XC - 2.0}] 0.0 [expr {$XC + 2.0}] 8.0]
+set yTT [expr {[yt 3] + 2.42 - 0.25 - 0.8}]
+R m6 {*}$tpad
+R m6 [lindex $tpad 0] 0.0 [lindex $tpad 2] $yTT
+R m5 [lindex $tpad 0] [expr {[yt 0] + 1.61}] [lindex $tpad 2] $yTT
+R via4 [expr {[lindex $tpad 0] + 0.1}] [expr {[yt 0] + 1.71}] [expr {[lindex $tpad 2] - 0.1}] [expr {$yTT - 0.1}]
+R via5 [expr {[lindex $tpad 0] + 0.34}] [expr {[yt 0] + 1.93}] [expr {[lindex $tpad 2] - 0.34}] [expr {$yTT - 0.32}]
+set spad [list 25.77 0.0 33.77 6.0]                                    ;# SP's pad (SN's mirrored)
+set dpad [list $xDP0 [expr {$yTop - 6.0}] $xDPt1 $yTop]                 ;# DP's pad (DN's mirrored)
+foreach side {1 -1} {
+    R m7 [MX $side [lindex $spad 0]] [lindex $spad 1] [MX $side [lindex $spad 2]] [lindex $spad 3]
+    R m7 [MX $side [lindex $dpad 0]] [lindex $dpad 1] [MX $side [lindex $dpad 2]] [lindex $dpad 3]
+}
+proc cx {l} { return [expr {([lindex $l 0] + [lindex $l 2]) / 2.0}] }
+proc cy {l} { return [expr {([lindex $l 1] + [lindex $l 3]) / 2.0}] }
+
 # ---------------------------------------------------------------- labels
 # Ports in the schematic's order, on metal in the top cell; and the inner nets XP, XN, RX, RT.
 set n 0
 foreach {name layer x y} [list \
-    GP   m5 [expr {($xa0 + $xa1) / 2.0}] [expr {$hyA - 5.2}] \
-    GN   m4 $XC [mid $tX1] \
-    SP   m6 [expr {($xs0 + $xs1) / 2.0}] [expr {$hyA - 5.2}] \
-    SN   m7 [expr {($xn0 + $xn1) / 2.0}] [expr {$hyA - 5.2}] \
-    TAIL m4 [xt 1] [mid $yTL] \
-    DP   m7 [expr {($xSP0 + $xSP1) / 2.0}] [expr {$hyA + [mid $o1]}] \
-    DN   m7 [expr {($xSN0 + $xSN1) / 2.0}] [expr {$hyA + [mid $o1]}] \
-    VBG  m4 [expr {$xVBGd - 1.0}] [mid $tVBG] \
+    GP   m6 [cx $gpad] [cy $gpad] \
+    GN   m6 [expr {2*$XC - [cx $gpad]}] [cy $gpad] \
+    SP   m7 [cx $spad] [cy $spad] \
+    SN   m7 [expr {2*$XC - [cx $spad]}] [cy $spad] \
+    TAIL m6 [cx $tpad] [cy $tpad] \
+    DP   m7 [cx $dpad] [cy $dpad] \
+    DN   m7 [expr {2*$XC - [cx $dpad]}] [cy $dpad] \
+    VBG  m4 [expr {$xVBGd - 1.0}] [mid $tVBG4] \
     VTAIL m4 [expr {$xVT - 1.0}] [mid $yVTL] \
-    REP  m5 $xREP [expr {$hyA + 3.0}] \
+    REP  m3 $xREP [expr {$hyA + 3.0}] \
     EN   m1 -5.2 [expr {$yb + 1.975}] \
     VDD  m3 $xVDD [expr {$hyA + 3.0}] \
     VSS  m2 [expr {$xRing0 + $RW/2.0}] [expr {$hyB - 3.0}]] {
@@ -905,7 +1060,7 @@ foreach {name layer x y} [list \
 label_at XP m2 [expr {$xL + 1.0}] [expr {$hyA + 5.59}]
 label_at XN m2 [expr {$xNe - 1.0}] [expr {$hyA + 5.59}]
 label_at RX m2 [expr {$xR + 0.5}] [expr {$hyA + 5.59}]
-label_at RT m4 [expr {$xR + 0.5}] [mid $tRT]
+label_at RT m2 [expr {$xR + 1.0}] [mid $tRT]
 label_at VCG m3 $xVCG [expr {$hyA + 3.0}]
 
 # ---------------------------------------------------------------- output
