@@ -17,7 +17,7 @@ import re
 import sys
 
 CELL = "lna_core"
-DRAWN_ROWS = ["r_gate", "r_source", "r_drain", "r_tail", "tie_distance", "pn_coupling"]
+DRAWN_ROWS = ["r_gate", "r_gate_pn", "r_source", "r_drain", "r_tail", "rf_ports_on_pads", "tie_distance", "pn_coupling"]
 RF_NETS = ["GP", "GN", "SP", "SN", "XP", "XN", "DP", "DN", "TAIL"]
 
 
@@ -41,7 +41,7 @@ def drawn_figures(path, report):
         print("layout-check: the drawn bench did not run (no spec/drawn/*/command.log)")
         return False
     with open(logs[0]) as f:
-        lines = [ln.rstrip() for ln in f if re.match(r"^(r_\w+|tie_distance\w*|pn_coupling\w*)[: ]", ln)]
+        lines = [ln.rstrip() for ln in f if re.match(r"^(r_\w+|tie_distance\w*|pn_coupling\w*|landing|rf_ports\w*|i_cut\w*|c_wiring\w*)[: ]", ln)]
     if not any(ln.startswith("pn_coupling_net:") for ln in lines):
         print(f"layout-check: the drawn bench printed no figures ({logs[0]})")
         return False

@@ -26,7 +26,8 @@ Prints `name = number` lines (echo lines, without " = ", name the nets, parts an
       worst cut, its layer and place, and its worst contact's current (review DR-36).
   rf_ports_off_pad
       How many of the RF ports GP, GN, SP, SN, DP, DN, TAIL are not on a landing pad (landing()): a label
-      on a lower metal, on a top-metal shape that is no rectangle, or on a pad away from the core's edge.
+      on a metal below TopMetal1, on a TopMetal1 pad with TopMetal2 over it, on a top-metal shape that is
+      no rectangle, or on a pad away from the core's edge.
       Each port's echo line says which, and where; such a port is measured from its label instead.
   tie_distance_um
       The largest distance from any point of any NMOS active (Activ outside NWell and outside pSD: the
@@ -111,7 +112,7 @@ CONTACT_VIA = {"gate": "Cont", "diff": "ContIntActiv"}
 # (VIA ... RPV for a cut of AREA um^2); they are read from it at run time, never typed in here.
 ITF = ("ihp-sg13g2", "libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
 LABEL_DATATYPES = (25, 1, 2)      # text, label, pin
-PIN_DATATYPE = 2                  # Magic's port label with a rectangle writes it as a pin shape (134/2)
+PIN_DATATYPE = 2                  # Magic's port label with a rectangle writes it as a pin shape (134/2, 126/2)
 REQUIRED = [ACTIV, GATPOLY, CONT, PSD] + [m[1] for m in METALS[:2]] + [VIAS[0][1]]
 
 MAX_CELL_UM = 0.2                 # longest side of a wiring cell
@@ -265,12 +266,15 @@ def landing(drawn, name):
     region (the landing, equipotential), on_pad (bool) and text (what was found, for the echo line).
 
     The lead's landing is modelled as the whole landing pad at one potential: the pad is the labelled
-    shape of the top metal (TopMetal2), or, where the label carries a rectangle that Magic writes as a pin
-    shape (TopMetal2 pin, 134/2), the part of that shape under the pin. It is a landing pad when it is one
-    rectangle whose outer side lies within EDGE_UM of the core's outline (the bounding box of every drawn
-    shape) with no other top metal between them, so that a lead from off the core reaches it. Anything
-    else is off a landing pad: the label on a lower metal, a shape that is no rectangle, a pad inside the
-    core. Off a pad, the landing is the labelled metal within PORT_HALF_UM of the label (a 1 um landing),
+    shape of a top metal (TopMetal2, or TopMetal1, the underpass layer that a coil's inner turn or centre
+    tap leaves on), or, where the label carries a rectangle that Magic writes as a pin shape (134/2 on
+    TopMetal2, 126/2 on TopMetal1), the part of that shape under the pin. It is a landing pad when it is
+    one rectangle whose outer side lies within EDGE_UM of the core's outline (the bounding box of every
+    drawn shape) with no other metal of its layer between them, so that a lead from off the core reaches
+    it, and, on TopMetal1, with no TopMetal2 over it (the architecture: nothing of another net over a
+    pad; TopMetal2 over a TopMetal1 pad would also take the lead's place). Anything else is off a landing
+    pad: the label on a lower metal, a TopMetal1 pad under TopMetal2, a shape that is no rectangle, a pad
+    inside the core. Off a pad, the landing is the labelled metal within PORT_HALF_UM of the label (a 1 um landing),
     and the text says so."""
     midx, point = port_label(drawn, name)
     layer = METALS[midx][1]
@@ -283,12 +287,17 @@ def landing(drawn, name):
     at = f"({point[0] * drawn.dbu:.3f}, {point[1] * drawn.dbu:.3f}) um"
     off = {"midx": midx, "point": point, "region": near_label, "on_pad": False}
     top = len(METALS) - 1
-    if midx != top:
-        off["text"] = (f"off a landing pad: label on {METALS[midx][0]} at {at}, not on {METALS[top][0]}; "
-                       f"measured from the label (its metal within {PORT_HALF_UM} um)")
+    if midx < top - 1:
+        off["text"] = (f"off a landing pad: label on {METALS[midx][0]} at {at}, not on {METALS[top - 1][0]} "
+                       f"or {METALS[top][0]}; measured from the label (its metal within {PORT_HALF_UM} um)")
         return off
     pins = drawn.region((layer[0], PIN_DATATYPE)).interacting(probe)
     pad = (shape & pins).merged() if not pins.is_empty() else shape
+    if midx == top - 1 and not (drawn.region(METALS[top][1]) & pad).is_empty():
+        off["text"] = (f"off a landing pad: label on {METALS[midx][0]} at {at}, a pad with {METALS[top][0]} "
+                       f"over it; measured from the label (its metal within {PORT_HALF_UM} um)")
+        return off
+    top = midx
     polys = list(pad.each())
     if len(polys) != 1 or not polys[0].is_box():
         bb = pad.bbox()

@@ -77,8 +77,15 @@ proc DEV {name type x y args} {
     eval magic::gencell sg13g2::$type $name $args
     select clear
 }
-proc label_at {name layer x y {port 0}} {
-    box values [g $x]um [g $y]um [g $x]um [g $y]um
+proc label_at {name layer x y {port 0} {rect {}}} {
+    if {[llength $rect] == 4} {
+        # a label over a whole landing pad: Magic writes it as a pin shape of the pad's size (the drawn
+        # bench takes the pad from it, where the pad's metal runs on into its bus)
+        lassign $rect x0 y0 x1 y1
+        box values [g $x0]um [g $y0]um [g $x1]um [g $y1]um
+    } else {
+        box values [g $x]um [g $y]um [g $x]um [g $y]um
+    }
     label $name c $layer
     if {$port > 0} {
         select area label
@@ -1038,7 +1045,11 @@ proc cx {l} { return [expr {([lindex $l 0] + [lindex $l 2]) / 2.0}] }
 proc cy {l} { return [expr {([lindex $l 1] + [lindex $l 3]) / 2.0}] }
 
 # ---------------------------------------------------------------- labels
-# Ports in the schematic's order, on metal in the top cell; and the inner nets XP, XN, RX, RT.
+# Ports in the schematic's order, on metal in the top cell; and the inner nets XP, XN, RX, RT. The RF
+# ports' labels cover their whole landing pads (a pin shape each).
+proc mirror_rect {r} { lassign $r x0 y0 x1 y1; return [list [expr {2*$::XC - $x1}] $y0 [expr {2*$::XC - $x0}] $y1] }
+set padrect [dict create GP $gpad GN [mirror_rect $gpad] SP $spad SN [mirror_rect $spad] TAIL $tpad \
+    DP $dpad DN [mirror_rect $dpad]]
 set n 0
 foreach {name layer x y} [list \
     GP   m6 [cx $gpad] [cy $gpad] \
@@ -1055,7 +1066,7 @@ foreach {name layer x y} [list \
     VDD  m3 $xVDD [expr {$hyA + 3.0}] \
     VSS  m2 [expr {$xRing0 + $RW/2.0}] [expr {$hyB - 3.0}]] {
     incr n
-    label_at $name $layer $x $y $n
+    label_at $name $layer $x $y $n [expr {[dict exists $padrect $name] ? [dict get $padrect $name] : {}}]
 }
 label_at XP m2 [expr {$xL + 1.0}] [expr {$hyA + 5.59}]
 label_at XN m2 [expr {$xNe - 1.0}] [expr {$hyA + 5.59}]

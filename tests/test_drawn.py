@@ -372,6 +372,39 @@ def test_port_off_a_pad():
     assert land["on_pad"], land["text"]
 
 
+def test_topmetal1_pad():
+    """A TopMetal1 pad (the underpass layer of a coil's inner turn) is a landing pad when no TopMetal2 lies
+    over it: the stack of pad_sketch without its TopMetal2 and TopVia2, the label on TopMetal1 at the
+    left edge: on a pad, and the stack is (2.2 + 4 x 9)/4 = 9.55 ohm plus the bus and the contacts as in
+    test_edge_port. A TopMetal2 strap of another net over that pad puts the port off a pad."""
+    s = Sketch()
+    sizes = {"TopVia1": 0.42}
+    for mi, (_, layer) in enumerate(drawn.METALS[:6]):
+        s.box(layer, 0, 0, 13.0 if mi == 0 else 3.0, 3.0)
+    for vname, vlayer, _ in drawn.VIAS:
+        if vname == "TopVia2":
+            continue
+        h = sizes.get(vname, 0.19) / 2
+        for xc in (0.75, 2.25):
+            for yc in (0.75, 2.25):
+                s.box(vlayer, xc - h, yc - h, xc + h, yc + h)
+    for k in range(6):
+        yc = 0.25 + 0.5 * k
+        s.box(drawn.CONT, 12.5, yc - 0.08, 12.66, yc + 0.08)
+    s.box(drawn.ACTIV, 12.3, 0, 13.3, 3.0)
+    s.box(drawn.GATPOLY, 12.96, -0.3, 13.09, 3.3)
+    s.label(drawn.METALS[5][1], "SP", 1.5, 1.5)
+    land = drawn.landing(s.drawn(), "SP")
+    assert land["on_pad"], land["text"]
+    assert "TopMetal1 3.00 x 3.00 um" in land["text"]
+    r = drawn.net_resistance(s.drawn(), "SP", "diff")
+    expected = (2.2 + 4 * 9.0) / 4 + (0.25 * 1.5 + 10.25 + 0.16 / 3) * RS1 / 3 + 17.0 / 6
+    assert near(r["eff"], expected)
+    s.box(drawn.METALS[6][1], -1.0, 1.0, 4.0, 2.0)          # a TopMetal2 strap (no net of the port's) over the pad
+    land = drawn.landing(s.drawn(), "SP")
+    assert not land["on_pad"] and "TopMetal2 over it" in land["text"]
+
+
 def test_kit_resistances(tmp_path):
     """The resistances come from the kit's typical ITF ($PDK_ROOT): the values that the known answers
     above use; without the file the bench cannot run, and fails."""
