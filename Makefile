@@ -10,6 +10,9 @@
 #   make mc                  trim bench with 64 mismatch samples at tt and ss_cold, report in docs/mc.md
 #   make datasheet           docs/datasheet.md and its PNGs from the last sign-off run (RUN=FOLDER for another)
 #   make test                pytest, the core's sign-off, the whole sign-off (signoff run), the pending list
+#   make rx                  what-if: NF, gain and S11 at tt and ss_hot on the core's resistance extraction beside
+#                            the capacitance-only core's, the drawn wiring as lumped resistors, and the cost by
+#                            net group (benches/rx.mk; build/rx/rx.txt, which the datasheet reads)
 #   make netlist | venv | cosim | rtl-bench | rtl-reset | layout-gds
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -52,6 +55,7 @@ $(VENV)/.done: requirements.txt
 -include layout/layout.mk
 -include docs/docs.mk
 -include flow/flow.mk
+-include benches/rx.mk
 
 # What every simulation of the LNA needs: the leaf netlists, the venv, the d_cosim library, and the
 # core's GDS (signoff/esker_wake.toml gives the core its layout, so each bench simulates it extracted).

@@ -196,7 +196,7 @@ def core_devices(cells_path):
     """{device name: block} of an extracted core, read from the run's netlist (cells.spice).
 
     An extracted lna_core renumbers its devices (X0, X1, ...), so they are placed by their nets, which
-    keep the schematic's names: a gate on GP or GN is the pair; a gate on VCG (the cascodes' gate node,
+    keep the schematic's names (a resistance extraction's pieces NET__* count as NET): a gate on GP or GN is the pair; a gate on VCG (the cascodes' gate node,
     switched to VDD while EN is high) or VDD with a terminal on DP or DN is a cascode; every other device of the core (tail, replica, pull-downs, EN inverter) is bias. A
     missing file or a core written by xschem (devices XM1[1] ...) gives an empty map: the names serve.
     """
@@ -213,7 +213,7 @@ def core_devices(cells_path):
             elif w[0].lower() == ".ends":
                 inside = False
             elif inside and w[0][0] in "xXmM" and len(w) >= 5 and "[" not in w[0]:
-                d, g, s = (n.lower() for n in w[1:4])
+                d, g, s = (n.lower().split("__")[0] for n in w[1:4])    # an rc extraction's pieces NET__*
                 if g in ("gp", "gn"):
                     out[w[0].lower()] = "pair"
                 elif g in ("vcg", "vdd") and {d, s} & {"dp", "dn"}:
