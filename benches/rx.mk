@@ -29,9 +29,13 @@ RX_VARIANTS ?= wired wired_drains asis $(foreach s,$(RX_SHORTS),short_$(firstwor
 
 rx: rx-runs rx-variants rx-model rx-report
 
-# A run that fails stops make rx with its log's tail.
+# A run that fails stops make rx with its log's tail. signoff sim exits 1 when a row of the included
+# limits misses (nf_budget at tt does today): that alone is no failure here, since no row is judged,
+# but an exit with no missed row, or a row not measured, is; rxreport.py then needs every figure.
 define rx_sim
-$(RX_SIM) $(1) --corner $(RX_CORNERS) --samples 0 -j 2 --out $(2) >$(2).log 2>&1 || { tail -30 $(2).log; exit 1; }
+$(RX_SIM) $(1) --corner $(RX_CORNERS) --samples 0 -j 2 --out $(2) >$(2).log 2>&1; rc=$$?; \
+  if [ $$rc -ne 0 ] && { ! grep -qE '^row [^ ,]+, missed' $(2).log || grep -qE '^row [^ ,]+, not measured' $(2).log; }; \
+  then tail -30 $(2).log; exit 1; fi
 endef
 
 rx-runs: inputs

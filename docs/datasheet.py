@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the datasheet of esker-wake (datasheet.md and its PNG plots) from one sign-off run.
 
-    build/venv/bin/python docs/datasheet.py [--label TEXT] [--out FOLDER] [RUN_FOLDER [CORE_RUN_FOLDER]]
+    build/venv/bin/python docs/datasheet.py [--label TEXT] [--out FOLDER] [--rx RX_FOLDER] [RUN_FOLDER [CORE_RUN_FOLDER]]
 
 RUN_FOLDER is the folder that `signoff run signoff/esker_wake.toml` fills (default build/signoff/esker_wake),
 CORE_RUN_FOLDER that of `signoff run signoff/lna_core.toml` (default build/signoff/lna_core), FOLDER where
@@ -21,6 +21,10 @@ It reads, for each corner C of the specification (signoff/esker_wake.limits.toml
                                            drawn by benches/plot_wake.py
   RUN/spec/model/C/model.json              the model bench's gain against code, IIP3, P1dB, noise terms
   CORE_RUN/report.json                     the core's DRC, LVS, extraction, rows and planted fault
+  RX/rx.txt                                the what-if runs of make rx (benches/rx.mk, default build/rx):
+                                           NF, gain and S11 at tt and ss_hot on the core's resistance
+                                           extraction beside the capacitance-only core's, the lumped wiring
+                                           and the cost by net group; it must be of the working tree's commit
 and in the project: README.md (what the IP is, block diagram), spice/esker_wake.sp (ports, from its
 header), signoff/*.toml (corners, rows, [[fault]] entries), signoff/pending, tests/faults/*.patch (what
 each planted fault is), docs/lna_core.png (the drawn core, made by make layout-png; linked).
@@ -330,6 +334,73 @@ def collect(run, core_run):
     d["faults"] = faults(d["report"], d["core"])
     d["pending"] = pending()
     return d
+
+
+RX_CORNERS = ("tt", "ss_hot")
+RX_SHORTS = (("gate", "GP/GN"), ("source", "SP/SN"), ("drain", "DP/DN"), ("xp", "XP/XN"), ("vcg", "VCG"),
+             ("tail", "TAIL"), ("vbg", "VBG"), ("other", "VTAIL, VSS and the rest"), ("all", "every net"))
+RX_MATTERS_DB = 0.01     # a net group whose shorting takes at least this off the rc core's NF is named
+
+
+def read_rx(folder):
+    """make rx's summary (FOLDER/rx.txt, benches/rxreport.py): its commit and `CORNER.name = value` figures.
+    It must be of the working tree's commit: a summary of another commit would be a stale number."""
+    path = need(os.path.join(folder, "rx.txt"), "the what-if runs on the core's resistance extraction: make rx")
+    head = open(path).readline()
+    m = re.match(r"^# make rx on commit (\w+)", head)
+    if not m:
+        raise Missing(f"{path}: no 'make rx on commit' first line")
+    here = results_table.source_text().split()[1]
+    if m[1] != here:
+        raise Missing(f"{path} is from commit {m[1]}, the working tree is at {here}: run make rx")
+    figs = {}
+    for line in open(path):
+        mm = re.match(r"^([\w.]+) = ([-+0-9.eE]+)\s*$", line)
+        if mm:
+            figs[mm[1]] = float(mm[2])
+    names = (["gain_c_db", "gain_rc_db", "nf_c_db", "nf_rc_db", "s11_c_db", "s11_rc_db", "nf_wired_db",
+              "gain_wired_db", "nf_wired_drains_db", "gain_wired_drains_db", "wired_dnf_db", "model_wired_dnf_db",
+              "nf_model_wired_db"] + [f"nf_short_{g}_db" for g, _ in RX_SHORTS] + [f"gain_short_{g}_db" for g, _ in RX_SHORTS])
+    lost = [f"{c}.{n}" for c in RX_CORNERS for n in names if f"{c}.{n}" not in figs]
+    if lost:
+        raise Missing(f"{path}: no {', '.join(lost[:4])}{' ...' if len(lost) > 4 else ''} (make rx at tt and ss_hot)")
+    return {"path": path, "commit": m[1], "head": head[2:].strip(),
+            "at": {c: {n: figs[f"{c}.{n}"] for n in names} for c in RX_CORNERS}}
+
+
+def rx_section(rx):
+    """The datasheet's lines on what the drawn wiring adds, from make rx's summary."""
+    at = rx["at"]
+    L = ["", "### What the drawn wiring adds (what-if: make rx)", "",
+         "The rows above simulate the core extracted with capacitance only. `make rx` (benches/rx.mk) runs "
+         "the same ac, noise and s11 benches at tt and ss_hot on the core's resistance-and-capacitance "
+         "extraction (Magic's extresist, signoff/what_if_rx.toml) beside the capacitance-only core of the same "
+         f"commit ({rx['path']}: {rx['head']}). No row judges these figures; they are what the drawn wiring "
+         "adds to the rows' NF and gain:", ""]
+    L += table(["corner", "gain, c only (dB)", "gain, rc (dB)", "NF, c only (dB)", "NF, rc (dB)", "S11, c only (dB)",
+                "S11, rc (dB)", "the wiring adds: gain, NF (dB)"],
+               [[c, fmt(a["gain_c_db"]), fmt(a["gain_rc_db"]), fmt(a["nf_c_db"]), fmt(a["nf_rc_db"]),
+                 fmt(a["s11_c_db"]), fmt(a["s11_rc_db"]),
+                 f"{a['gain_rc_db'] - a['gain_c_db']:+.3f}, {a['nf_rc_db'] - a['nf_c_db']:+.3f}"]
+                for c, a in at.items()])
+    L += ["", "The drawn bench's gate and source resistances as lumped resistors at the core's ports (on the "
+          "capacitance-only core) add to NF " + ", ".join(f"{at[c]['wired_dnf_db']:+.3f} dB at {c}" for c in at) +
+          " (with the drains' too: " + ", ".join(f"{at[c]['nf_wired_drains_db'] - at[c]['nf_c_db']:+.3f} dB" for c in at) +
+          "); the model's gate and source terms give " + ", ".join(f"{at[c]['model_wired_dnf_db']:+.3f} dB" for c in at) +
+          ". The rest lies on other nets. The rc core with one net group's resistors shorted at a time "
+          "(benches/rxnet.py short), what each group costs (the rc core's NF and gain less the shorted one's):", ""]
+    L += table(["net group"] + [f"NF at {c} (dB)" for c in at] + [f"gain at {c} (dB)" for c in at],
+               [[label] + [f"{at[c]['nf_rc_db'] - at[c][f'nf_short_{g}_db']:+.3f}" for c in at] +
+                [f"{at[c]['gain_rc_db'] - at[c][f'gain_short_{g}_db']:+.3f}" for c in at] for g, label in RX_SHORTS])
+    beyond = [label for g, label in RX_SHORTS if g not in ("gate", "source", "all") and
+              max(at[c]["nf_rc_db"] - at[c][f"nf_short_{g}_db"] for c in at) >= RX_MATTERS_DB]
+    L += ["", "The nets that carry the part of the cost that lumped gate and source resistors leave out (each "
+          f"{RX_MATTERS_DB} dB of NF or more at a corner): " + (", ".join(beyond) if beyond else "none") +
+          ". The model with its wiring terms on the extraction's resistances (gate, source, XP and VCG; "
+          "model/lna.py, wiring_noise) gives NF " + ", ".join(
+              f"{at[c]['nf_model_wired_db']:.3f} dB at {c} (rc {at[c]['nf_rc_db']:.3f})" for c in at) +
+          " on the capacitance-only NF."]
+    return L
 
 
 def pending():
@@ -691,6 +762,8 @@ def write(d, out, label):
                [["mim, bias (not in the model)"] + [f"{fmt(nz[n]['fm1_mim'] + nz[n]['fm1_bias'], 3)} / -" for n in names],
                 ["NF (dB)"] + [f"{fmt(nz[n]['nf_db'])} / {fmt(model[n]['nf_model_db'])}" for n in names]])
 
+    L += rx_section(d["rx"])
+
     L += ["", "## Linearity (from the model)", "",
           "IIP3 and input-referred 1 dB compression come from the Python model, not from a transistor "
           "simulation: available power of the 100 ohm differential source, at 2.44 GHz. IIP3 is the "
@@ -788,16 +861,19 @@ def bench_text(x):
 
 
 def main(argv):
-    label, out = None, "docs"
+    label, out, rx = None, "docs", "build/rx"
     args = list(argv)
     while args[:1] and args[0].startswith("--"):
-        if args[0] not in ("--label", "--out") or len(args) < 2:
+        if args[0] not in ("--label", "--out", "--rx") or len(args) < 2:
             sys.exit(__doc__)
         if args[0] == "--label":
             label = args[1]
+        elif args[0] == "--rx":
+            rx = args[1]
         else:
             out = args[1]
         args = args[2:]
+    rx = os.path.abspath(rx)
     if len(args) > 2:
         sys.exit(__doc__)
     run = os.path.abspath(args[0] if args else "build/signoff/esker_wake")
@@ -812,6 +888,8 @@ def main(argv):
                      f"{results_table.source_text()}")
         d = collect(run, core_run)
         d["run"], d["core_run"] = run, shown(core_run)
+        d["rx"] = read_rx(rx)
+        d["rx"]["path"] = shown(d["rx"]["path"])
         os.makedirs(out, exist_ok=True)
         text, png = write(d, out, label)
         # every file is drawn into a temporary folder first: a plot that fails leaves the old files as they were

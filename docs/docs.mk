@@ -8,6 +8,10 @@
 #                                   CI's); CORE_RUN=FOLDER for the core's; nothing is run then.
 #   LABEL="TEXT"                    names the run in every file written (default: the run folder, the time
 #                                   of its report and the commit).
+#   RX_RUN=FOLDER                   make rx's folder (default build/rx): the what-if figures on the core's
+#                                   resistance extraction, which must be of the working tree's commit; the
+#                                   datasheet stops when build/rx/rx.txt is missing or of another commit
+#                                   (make rx first, about 40 minutes; nothing runs it from here).
 # The generator stops, and writes nothing, when anything it needs is missing from the run.
 
 DATASHEET_RUN := $(if $(RUN),$(RUN),build/signoff/esker_wake)
@@ -25,7 +29,7 @@ endif
 
 .PHONY: datasheet datasheet-signoff datasheet-core-signoff
 datasheet: venv $(DATASHEET_FIRST)
-	$(PY) docs/datasheet.py $(if $(LABEL),--label "$(LABEL)") $(DATASHEET_RUN) $(DATASHEET_CORE_RUN)
+	$(PY) docs/datasheet.py $(if $(LABEL),--label "$(LABEL)") --rx $(if $(RX_RUN),$(RX_RUN),build/rx) $(DATASHEET_RUN) $(DATASHEET_CORE_RUN)
 
 datasheet-signoff: inputs
 	@echo "datasheet: build/signoff/esker_wake/report.json is missing, so the whole sign-off runs first:"

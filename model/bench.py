@@ -17,7 +17,8 @@ then fits the model (model/fit.py), evaluates its equations (model/lna.py) and p
   gain_err_db     the largest |model - transistors| of the gain over the 64 codes (row model_gain)
   iip3_dbm        IIP3 at the pins from the model, at the calibrated code (row iip3, stretch)
   and beside them the worst code, the model's gain, NF, S11, input 1 dB compression, its F-1 split and
-  the terms that .noise leaves out. It writes model.json in the run folder (read by make model and the
+  the terms that .noise leaves out, and each wiring term of the model per ohm (wiring_fm1_per_ohm_NET,
+  model/lna.py's wiring_noise; make rx multiplies them by the resistance extraction's figures). It writes model.json in the run folder (read by make model and the
   datasheet). Nothing is read from another bench's run or from a cache. Any failed simulation or
   unreadable output exits non-zero with no figure.
 """
@@ -157,6 +158,12 @@ def evaluate(p, temp_k, t_gains):
         "rg_fm1": float(split_rg["gate_r"]),
         "wiring_fm1": float(split_rg["wiring_gate"] + split_rg["wiring_source"]),
         "wiring_split_fm1": {k: float(split_rg[k]) for k in ("wiring_gate", "wiring_source")},
+        # what each net's wiring adds to F per ohm a half, its noise and (gate, source) its loss, and its
+        # noise alone (make rx multiplies them by the resistance extraction's figures)
+        "wiring_fm1_per_ohm": {k: float(v) for k, v in lna.wiring_cost_per_ohm(w0, i_cal, p, temp_k).items()},
+        "wiring_noise_fm1_per_ohm": {k: float(v) for k, v in
+                                     lna.wiring_noise(w0, i_cal, p, temp_k, {n: 1.0 for n in lna.WIRING_NETS}).items()},
+        "cascode_gm_s": float(lna.cascode_gm(i_cal, p, temp_k)),
         "re_zin_dm_model_ohm": float(zin.real),
         "re_zin_wt_ls_dm_ohm": float(2 * lna.re_zin_degenerated(cp["gm_s"], cp["cgg_f"], ls_eff)),
         "core_at_model_code": {k: float(v) for k, v in cp.items()},
@@ -225,6 +232,8 @@ def bench():
                ("nf_optimism_db", res["nf_optimism_db"]), ("rg_fm1", res["rg_fm1"]),
                ("wiring_fm1", res["wiring_fm1"]), ("igate_est_fm1", res["igate_est_fm1"])]
     figures += [(f"fm1_model_{k}", v) for k, v in sorted(res["fm1_model"].items())]
+    figures += [(f"wiring_fm1_per_ohm_{k}", v) for k, v in res["wiring_fm1_per_ohm"].items()]
+    figures += [("cascode_gm_ms", res["cascode_gm_s"] * 1e3)]
     for name, val in figures:
         if not np.isfinite(val):
             raise BenchError(f"{name} is not finite")

@@ -172,9 +172,13 @@ def core_params(y_lo, y_rf, w_lo):
 
 
 # ---------------------------------------------------------------- the half circuit
-def half_circuit_y(w, i_t, p, rs=R_SRC_HALF):
+def half_circuit_y(w, i_t, p, rs=R_SRC_HALF, series=None):
     """The nodal admittance matrix of the half circuit (nodes PIN GP0 G S D) at the tail current i_t,
-    with the source resistance rs at PIN (None: no source)."""
+    with the source resistance rs at PIN (None: no source). series = {"gate": R_g, "source": R_s} puts
+    resistances in series with the gate coil (between it and G) and with the degeneration coil (between
+    S and it): the gate's distributed resistance and the drawn wiring, which the extracted core's
+    measured admittances do not hold (lna_noise)."""
+    series = series or {}
     yy = np.zeros((N_NODES, N_NODES), complex)
 
     def branch(a, b, y):
@@ -187,8 +191,8 @@ def half_circuit_y(w, i_t, p, rs=R_SRC_HALF):
     branch(PIN, GP0, y_series)
     yy[PIN, PIN] += y_pin
     yy[GP0, GP0] += y_gp0
-    branch(GP0, G, 1.0 / coil_z(w, p["lg_h"], p["lg_q"]))
-    yy[S, S] += 1.0 / xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"])
+    branch(GP0, G, 1.0 / (coil_z(w, p["lg_h"], p["lg_q"]) + series.get("gate", 0.0)))
+    yy[S, S] += 1.0 / (xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"]) + series.get("source", 0.0))
     yy[D, D] += load_y(w, p)
     yc = core_y(w, i_t, p)
     for a, na in enumerate((G, S, D)):
@@ -293,7 +297,7 @@ def induced_gate_noise(w, gm, cgs, gamma, temp_k):
 C_CORR = 0.395j  # Zhou 2.6: correlation coefficient of induced gate noise and channel noise (long channel)
 
 
-def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
+def lna_noise(w, i_t, p, temp_k, with_gate_r=False, wiring=None):
     """Noise factor of the LNA at the buffered output, as the noise bench measures it (Zhou 3.3.1 with
     the blocks' own losses). Sources, each a current into the half circuit's nodes:
       rb         Rb at GP0; lg: the gate coil's loss (a Norton current across the coil);
@@ -305,15 +309,29 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
       followers_mixer  the followers' and the mixer resistor's noise at the output;
       gate_r     (with_gate_r) the gate's distributed resistance R/(12 N^2) in series with G, which the
                  kit's PSP leaves out at rfmode = 0 (Zhou 2.4);
-      wiring_gate, wiring_source  (with_gate_r) the drawn core's RF wiring resistance from its ports to
-                 the devices (the drawn bench's effective figures), in series with G and with S: the
-                 benches' capacitance-only netlist leaves it out. Each is a noise voltage in series with
-                 the coil at that node, so a current v / Z across the coil. The drain wiring lies in series
-                 with the cascodes' drains, a current source: its noise reaches D only through their
-                 output conductance and drain capacitance, and the model leaves it out.
+      wiring_gate, wiring_source, wiring_xp, wiring_vcg  (with_gate_r) the drawn core's wiring
+                 resistance, which the benches' capacitance-only netlist leaves out (wiring_noise below):
+                 the drawn bench's effective figures for the gate and the source (p's wiring_gate_ohm,
+                 wiring_source_ohm), or the resistances that `wiring` gives ({net: ohm a half}, nets of
+                 WIRING_NETS; make rx's figures from the resistance extraction). The drain wiring lies
+                 in series with the cascodes' drains, a current source: its noise reaches D only through
+                 their output conductance and drain capacitance, and the model leaves it out.
+    With with_gate_r the gate's resistances (R/(12 N^2) and the gate wiring) and the source wiring also
+    stand in the half circuit, in series with the gate coil and the degeneration coil (half_circuit_y's
+    series): the input's match and the gain lose by them, and every other source's share grows with
+    that loss. XP's and VCG's wiring change the signal by far less (omega C R of about 0.004 and 0.008
+    at 2.44 GHz with the cascodes' capacitances) and enter as noise only.
     The source is the 50 ohm half source at T0; every other resistor and device sits at temp_k.
     Returns F and the split of F - 1."""
-    yy = half_circuit_y(w, i_t, p)
+    r_wire = {}
+    series = None
+    if with_gate_r:
+        r_wire = {"gate": p["wiring_gate_ohm"], "source": p["wiring_source_ohm"]}
+        r_wire.update(wiring or {})
+        series = {"gate": p["gate_r_ohm"] + r_wire.get("gate", 0.0), "source": r_wire.get("source", 0.0)}
+    elif wiring:
+        raise ValueError("lna_noise: wiring needs with_gate_r")
+    yy = half_circuit_y(w, i_t, p, series=series)
     kt = 4 * K_B * temp_k
     cp = p["core_params_at"](i_t)
     gm, cgs = cp["gm_s"], cp["cgs_f"]
@@ -324,10 +342,13 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
     z_lg = coil_z(w, p["lg_h"], p["lg_q"])
     z_deg = xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"])
     z_load = xfmr_dm_z(w, p["load_l_h"], p["load_k"], p["load_q"])
+    # a noise voltage in series with a coil is a current v / Z across the coil's whole branch
+    z_g_branch = z_lg + (series or {}).get("gate", 0.0)
+    z_s_branch = z_deg + (series or {}).get("source", 0.0)
     srcs = [
         ("rb", {GP0: 1}, kt / p["rb_ohm"]),
-        ("lg", {GP0: 1, G: -1}, kt * z_lg.real / abs(z_lg) ** 2),
-        ("deg_coils", {S: 1}, kt * z_deg.real / abs(z_deg) ** 2),
+        ("lg", {GP0: 1, G: -1}, kt * z_lg.real / abs(z_g_branch) ** 2),
+        ("deg_coils", {S: 1}, kt * z_deg.real / abs(z_s_branch) ** 2),
         ("load_coils", {D: 1}, kt * z_load.real / abs(z_load) ** 2),
         ("rsh", {D: 1}, kt * 2.0 / p["rsh_ohm"]),
         ("pair", pair_w, s_id),
@@ -344,11 +365,79 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False):
     n_src = source_noise(z_out, PIN, R_SRC_HALF, a_f)
     split["igate"] = (abs(h_g) ** 2 * s_ig + cross) * abs(a_f) ** 2 / n_src
     if with_gate_r:
-        # the gate resistance's noise voltage in series with the coil: a current v / Z_lg across it
-        split["gate_r"] = abs((z_out[GP0] - z_out[G]) / z_lg * a_f) ** 2 * kt * p["gate_r_ohm"] / n_src
-        split["wiring_gate"] = abs((z_out[GP0] - z_out[G]) / z_lg * a_f) ** 2 * kt * p["wiring_gate_ohm"] / n_src
-        split["wiring_source"] = abs(z_out[S] / z_deg * a_f) ** 2 * kt * p["wiring_source_ohm"] / n_src
+        # the gate resistance's noise voltage in series with the coil: a current v / Z across its branch
+        split["gate_r"] = abs((z_out[GP0] - z_out[G]) / z_g_branch * a_f) ** 2 * kt * p["gate_r_ohm"] / n_src
+        for net, val in wiring_noise(w, i_t, p, temp_k, r_wire, series).items():
+            split["wiring_" + net] = val
     return 1.0 + sum(split.values()), split
+
+
+WIRING_NETS = ("gate", "source", "xp", "vcg")
+
+
+def cascode_gm(i_t, p, temp_k):
+    """The cascode's transconductance a half, from its measured noise: the core bench gives the cascodes'
+    noise as a current S_c between D and XP (channel and induced gate noise together); with the channel
+    noise 4 k T gamma g_mc and the pair's fitted gamma (the same device at the same current),
+    g_mc = S_c / (4 k T gamma). The induced gate noise in S_c makes it an upper bound."""
+    return p["casc_noise_at"](i_t) / (4 * K_B * temp_k * p["gamma_at"](i_t))
+
+
+def wiring_noise(w, i_t, p, temp_k, r_ohm, series=None):
+    """The drawn wiring's own thermal noise as shares of F - 1, a term a net, for the resistances r_ohm
+    {net: ohm a half} (nets of WIRING_NETS), in the half circuit with the series resistances `series`
+    (half_circuit_y). Each R is a noise voltage v, 4 k T R, in series somewhere in the half circuit;
+    N_src is the 50 ohm half source's output noise at T0, a_f the follower's gain, z the transfer to D
+    (transfer_to), Z_g and Z_s the gate coil's and the degeneration coil's branches with their series R:
+      gate    R_g between the gate coil and G, in series with the coil: a current v / Z_g across the
+              branch (GP0 to G), F-1 = |(z_GP0 - z_G) / Z_g|^2 |a_f|^2 4kT R_g / N_src
+      source  R_s between S and the degeneration coil: a current v / Z_s into S,
+              F-1 = |z_S / Z_s|^2 |a_f|^2 4kT R_s / N_src
+      xp      R_x between the pair's drains and the cascodes' sources (the net XP, which the core's
+              measured admittances hold at no resistance): v in series with the cascode's source moves
+              its channel current as its gate-source voltage does, by g_mc v, which is where the
+              cascode's own channel noise sits (a current from D to XP, entering the half circuit through
+              T as the cascodes' term does): F-1 = |z_D (1 - T_D) - z_G T_G - z_S T_S|^2 |a_f|^2
+              g_mc^2 4kT R_x / N_src
+      vcg     R_c between the cascodes' gates and VCG's AC ground: v at the cascode's gate, the same
+              current g_mc v, F-1 as xp's with R_c. In differential mode the virtual ground lies between
+              the two sides' gates, so a half's R_c is half the P-to-N resistance of VCG's wiring.
+    g_mc from cascode_gm."""
+    unknown = set(r_ohm) - set(WIRING_NETS)
+    if unknown:
+        raise ValueError(f"wiring_noise: no term for {sorted(unknown)}")
+    series = series or {}
+    yy = half_circuit_y(w, i_t, p, series=series)
+    kt = 4 * K_B * temp_k
+    a_f = p["buf_gain"]
+    z_out = transfer_to(yy, D)
+    n_src = source_noise(z_out, PIN, R_SRC_HALF, a_f)
+    z_g = coil_z(w, p["lg_h"], p["lg_q"]) + series.get("gate", 0.0)
+    z_s = xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"]) + series.get("source", 0.0)
+    t_g, t_s, t_d = core_t(w, i_t, p)
+    h_casc = through(z_out, {G: -t_g, S: -t_s, D: 1.0 - t_d})
+    g_mc = cascode_gm(i_t, p, temp_k)
+    per_ohm = {
+        "gate": abs((z_out[GP0] - z_out[G]) / z_g * a_f) ** 2 * kt / n_src,
+        "source": abs(z_out[S] / z_s * a_f) ** 2 * kt / n_src,
+        "xp": abs(h_casc * a_f) ** 2 * g_mc ** 2 * kt / n_src,
+        "vcg": abs(h_casc * a_f) ** 2 * g_mc ** 2 * kt / n_src,
+    }
+    return {net: per_ohm[net] * r for net, r in r_ohm.items()}
+
+
+def wiring_cost_per_ohm(w, i_t, p, temp_k):
+    """What each net's wiring adds to F, per ohm a half: F with one ohm on that net alone (its noise and,
+    for the gate and the source, its loss in the half circuit) less F with no wiring, both with the
+    gate's R/(12 N^2) (lna_noise with with_gate_r). The secant over one ohm; the drawn figures are
+    0.2 to 3 ohm, and the terms are linear in R but for the loss, which is (1 + R/Re Zin)^2 to first order."""
+    zero = {n: 0.0 for n in WIRING_NETS}
+    f0, _ = lna_noise(w, i_t, p, temp_k, with_gate_r=True, wiring=zero)
+    out = {}
+    for net in WIRING_NETS:
+        f1, _ = lna_noise(w, i_t, p, temp_k, with_gate_r=True, wiring=dict(zero, **{net: 1.0}))
+        out[net] = f1 - f0
+    return out
 
 
 # ---------------------------------------------------------------- linearity

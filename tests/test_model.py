@@ -6,7 +6,10 @@
 - an ideal device (gm and Cgs only) with a lossless degeneration has Re Zin = gm Ls(1+k) / Cgs =
   wT Ls(1+k) (section 3.2.3), found by the model's own nodal solve of the half circuit;
 - a matched resistive pad at T0 has a noise factor equal to its loss (the model's noise_factor);
-- the gate's distributed resistance with both ends contacted is R/(12 N^2) (section 2.4).
+- the gate's distributed resistance with both ends contacted is R/(12 N^2) (section 2.4);
+- the drawn wiring's gate term and the gain with it (model/lna.py, wiring_noise and half_circuit_y's
+  series) equal a nodal solve with the resistor drawn in; a voltage at an ideal cascode's source or gate
+  (all of XP's current reaching D) adds no noise.
 """
 import os
 import sys
@@ -89,3 +92,46 @@ def test_s11_of_a_matched_and_a_known_input():
     p = ideal_stage(gm, cgs, ls, k)
     z = 2 * lna.zin_half(W0, 2.5e-3, p)
     assert lna.s11_db(W0, 2.5e-3, p) == pytest.approx(20 * np.log10(abs((z - 100) / (z + 100))), abs=1e-9)
+
+
+def wired_stage(t=(0.0, 0.0, 1.0)):
+    """ideal_stage with what wiring_noise needs: the core's transfer T from XP (the same at every bias and
+    frequency), the cascodes' noise and gamma, a follower of gain 1 and no noise of its own."""
+    p = ideal_stage(20e-3, 0.5e-12, 0.7e-9, 0.5)
+    p.update({"core_t": np.array([[np.array(t, complex)] * 3] * 4), "buf_gain": 1.0, "buf_noise_v2": 0.0,
+              "casc_noise_at": lambda i: 4 * lna.K_B * 300.0 * 1.0 * 15e-3, "gamma_at": lambda i: 1.0})
+    return p
+
+
+def test_wiring_gate_term_is_a_resistor_between_coil_and_gate():
+    """The gate term (a noise voltage in series with the coil, carried as v / Z across the coil's branch
+    with the resistor in series) and the half circuit's gain with it, against a nodal solve with the
+    resistor drawn in between the coil and G (a sixth node)."""
+    p, r, temp = wired_stage(), 0.5, 300.0
+    term = lna.wiring_noise(W0, 2.5e-3, p, temp, {"gate": r}, series={"gate": r})["gate"]
+    yy5 = lna.half_circuit_y(W0, 2.5e-3, p)
+    y_lg = 1 / lna.coil_z(W0, p["lg_h"], p["lg_q"])
+    yy = np.zeros((6, 6), complex)
+    yy[:5, :5] = yy5
+    gx = 5                                                  # the node between the coil and the resistor
+    for a, b, y in ((lna.GP0, lna.G, -y_lg), (lna.GP0, gx, y_lg), (gx, lna.G, 1 / r)):
+        yy[a, a] += y
+        yy[b, b] += y
+        yy[a, b] -= y
+        yy[b, a] -= y
+    f, split = lna.noise_factor(yy, lna.D, lna.PIN, lna.R_SRC_HALF,
+                                [("r", {gx: 1, lna.G: -1}, 4 * lna.K_B * temp / r)])
+    assert term == pytest.approx(split["r"], rel=1e-9)
+    # and the gain the resistor takes: the half circuit with it in series against the drawn-in one
+    v = lna.solve(lna.half_circuit_y(W0, 2.5e-3, p, series={"gate": r}), {lna.PIN: 1 / lna.R_SRC_HALF})
+    v6 = np.linalg.solve(yy, np.eye(6)[lna.PIN] / lna.R_SRC_HALF)        # yy holds the 50 ohm source
+    assert v[lna.D] / v[lna.PIN] == pytest.approx(v6[lna.D] / v6[lna.PIN], rel=1e-9)
+
+
+def test_wiring_xp_and_vcg_vanish_behind_an_ideal_cascode():
+    """All of a current at XP reaching D (T = 0, 0, 1): the cascode's noise, and so a voltage in series with
+    its source or gate, changes no current at the ports."""
+    terms = lna.wiring_noise(W0, 2.5e-3, wired_stage(), 300.0, {"xp": 1.0, "vcg": 1.0})
+    assert terms["xp"] == pytest.approx(0.0, abs=1e-15) and terms["vcg"] == pytest.approx(0.0, abs=1e-15)
+    lossy = lna.wiring_noise(W0, 2.5e-3, wired_stage((0.0, 0.1, 0.9)), 300.0, {"xp": 1.0, "vcg": 2.0})
+    assert lossy["xp"] > 0 and lossy["vcg"] == pytest.approx(2 * lossy["xp"], rel=1e-12)
