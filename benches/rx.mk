@@ -1,6 +1,7 @@
 # benches/rx.mk: the drawn wiring's whole cost in NF and gain (review DR-34), what-if runs beside the
 # sign-off's capacitance-only rows (included by the project's Makefile; run from the project root).
 #   make rx      on this commit's core (make layout-gds), at tt and ss_hot, two runs at once, under nice:
+#     build/rx/commit.txt  the commit simulated (git rev-parse --short HEAD) and clean or dirty
 #     build/rx/c       signoff sim signoff/esker_wake.toml ac noise s11: the sign-off's capacitance-only core
 #     build/rx/rc      signoff sim signoff/what_if_rx.toml ac noise s11: the core's resistance and
 #                      capacitance extraction (Magic's extresist, parasitics = "rc")
@@ -38,8 +39,10 @@ $(RX_SIM) $(1) --corner $(RX_CORNERS) --samples 0 -j 2 --out $(2) >$(2).log 2>&1
   then tail -30 $(2).log; exit 1; fi
 endef
 
+# The commit that the runs simulate (and whether the tree had uncommitted changes), read by the summary.
 rx-runs: inputs
 	@mkdir -p $(RX)
+	@{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo dirty || echo clean; } >$(RX)/commit.txt
 	@echo "make rx: the capacitance-only core (signoff/esker_wake.toml) at $(RX_CORNERS)"
 	@$(call rx_sim,$(CONFIG) ac noise s11,$(RX)/c)
 	@echo "make rx: the rc extraction (signoff/what_if_rx.toml) at $(RX_CORNERS)"

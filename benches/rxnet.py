@@ -31,6 +31,10 @@ check prints, as `name = number`:
   rx_r_vcg_pn_ohm                         the P cascodes' gates to the N cascodes' gates (in differential
                                           mode a half sees half of it, to the virtual ground between)
   rx_r_tail_ohm                           port TAIL to the tail's drain terminals
+  rx_r_vss_tail_ohm                       port VSS to the sources of every device gated by VTAIL (the
+                                          tail's and the replica tail's units): the DC path of the core
+                                          current, which the mirror's diode outside the core does not see
+  (the model takes the gate, source, XP and VCG figures; TAIL, the drains and VSS are shown)
 It fails (exit 1, no figure) when the rc netlist's devices differ from the capacitance-only one's (count,
 model, size, or the net group of any terminal), when a resistor joins two groups, when a piece of a net
 reaches neither its bare name nor another piece through resistors, or when the capacitances disagree.
@@ -225,6 +229,8 @@ def terminals(net):
             for x in (d, s):
                 if group(x) == "TAIL":
                     out["tail_drain"].append(x)
+                elif group(x) == "VSS":
+                    out["tail_source"].append(x)
     return out
 
 
@@ -251,7 +257,7 @@ def check(rc_path, c_path):
     t = terminals(rc)
     need = ["pair_gate_P", "pair_gate_N", "pair_source_P", "pair_source_N", "pair_drain_P", "pair_drain_N",
             "cascode_drain_P", "cascode_drain_N", "cascode_source_P", "cascode_source_N", "cascode_gate_P",
-            "cascode_gate_N", "tail_drain"]
+            "cascode_gate_N", "tail_drain", "tail_source"]
     lost = [k for k in need if not t.get(k)]
     if lost:
         raise NetError(f"no device terminals of {', '.join(lost)} in {rc_path}")
@@ -268,7 +274,8 @@ def check(rc_path, c_path):
             ("rx_r_xp_ohm", effective(res["xp"], t["pair_drain_P"], t["cascode_source_P"])),
             ("rx_r_xn_ohm", effective(res["xn"], t["pair_drain_N"], t["cascode_source_N"])),
             ("rx_r_vcg_pn_ohm", effective(res[CASCODE_GATE], t["cascode_gate_P"], t["cascode_gate_N"])),
-            ("rx_r_tail_ohm", effective(res["TAIL"], ["TAIL"], t["tail_drain"]))]
+            ("rx_r_tail_ohm", effective(res["TAIL"], ["TAIL"], t["tail_drain"])),
+            ("rx_r_vss_tail_ohm", effective(res["VSS"], ["VSS"], t["tail_source"]))]
     print(f"rxnet: {rc_path} against {c_path}: {len(drc)} devices alike (model, size, net of every terminal)")
     for name, val in fig:
         print(f"{name} = {val:.6g}")

@@ -6,6 +6,7 @@
 CORNERS has commas between the corners (tt,ss_hot). It reads what make rx left in the folder:
   c.log, rc.log              signoff sim's lines `BENCH CORNER: name=value, ...` (ac, noise, s11)
   run_VARIANT.log            the same for each variant (ac, noise)
+  commit.txt                 the commit that make rx simulated, and clean or dirty
   check.txt, drawn.txt       benches/rxnet.py check and the drawn bench (`name = value`)
   split_CORNER.txt           benches/rxnet.py split at each corner
   model/spec/model/CORNER/model.json   the model's wiring terms per ohm (wiring_fm1_per_ohm)
@@ -18,7 +19,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 AGREE_DB = 0.02          # the model's wiring terms against the runs (the tolerance)
@@ -85,14 +85,12 @@ def main(argv):
     runs = {v: sim_figures(os.path.join(folder, f"run_{v}.log")) for v in variants}
     check = printed(os.path.join(folder, "check.txt"))
     drawn = printed(os.path.join(folder, "drawn.txt"))
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as exc:
-        raise ReportError(f"git: {exc}") from None
-    label = commit + (" with uncommitted changes" if dirty else "")
+    stamp = open(os.path.join(folder, "commit.txt")).read().split() if os.path.isfile(
+        os.path.join(folder, "commit.txt")) else []
+    if len(stamp) != 2 or stamp[1] not in ("clean", "dirty"):
+        raise ReportError(f"{folder}/commit.txt: missing or unreadable (make rx-runs writes it)")
+    commit = stamp[0]
+    label = commit + (" with uncommitted changes" if stamp[1] == "dirty" else "")
     fig, lines = [], []
     lines.append(f"make rx on commit {label}: the core as make layout-gds draws it, at {', '.join(corners)}")
     lines.append(f"rc netlist (benches/rxnet.py check): {int(need(check, 'rx_devices', 'check.txt'))} devices as in "

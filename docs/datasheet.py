@@ -25,6 +25,7 @@ It reads, for each corner C of the specification (signoff/esker_wake.limits.toml
                                            NF, gain and S11 at tt and ss_hot on the core's resistance
                                            extraction beside the capacitance-only core's, the lumped wiring
                                            and the cost by net group; it must be of the working tree's commit
+                                           or of one from which only docs/ and README.md changed
 and in the project: README.md (what the IP is, block diagram), spice/esker_wake.sp (ports, from its
 header), signoff/*.toml (corners, rows, [[fault]] entries), signoff/pending, tests/faults/*.patch (what
 each planted fault is), docs/lna_core.png (the drawn core, made by make layout-png; linked).
@@ -344,15 +345,26 @@ RX_MATTERS_DB = 0.01     # a net group whose shorting takes at least this off th
 
 def read_rx(folder):
     """make rx's summary (FOLDER/rx.txt, benches/rxreport.py): its commit and `CORNER.name = value` figures.
-    It must be of the working tree's commit: a summary of another commit would be a stale number."""
+    It must be of the working tree's commit, or of one from which only docs/ and README.md changed: a
+    summary of another design would be a stale number."""
     path = need(os.path.join(folder, "rx.txt"), "the what-if runs on the core's resistance extraction: make rx")
     head = open(path).readline()
     m = re.match(r"^# make rx on commit (\w+)", head)
     if not m:
         raise Missing(f"{path}: no 'make rx on commit' first line")
-    here = results_table.source_text().split()[1]
-    if m[1] != here:
-        raise Missing(f"{path} is from commit {m[1]}, the working tree is at {here}: run make rx")
+    # current: the commit simulated is HEAD, or nothing but docs/ and README.md changed since; and the
+    # tree had no uncommitted changes then
+    if "with uncommitted changes" in head:
+        raise Missing(f"{path}: make rx ran on a tree with uncommitted changes: run make rx on a commit")
+    import subprocess
+    try:
+        changed = subprocess.run(["git", "diff", "--name-only", m[1], "HEAD", "--", ".", ":(exclude)docs",
+                                  ":(exclude)README.md"], capture_output=True, text=True, check=True).stdout.split()
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise Missing(f"{path}: its commit {m[1]} cannot be compared with HEAD ({exc})") from None
+    if changed:
+        raise Missing(f"{path} is from commit {m[1]}, and {len(changed)} files outside docs/ changed since "
+                      f"({', '.join(changed[:3])}{' ...' if len(changed) > 3 else ''}): run make rx")
     figs = {}
     for line in open(path):
         mm = re.match(r"^([\w.]+) = ([-+0-9.eE]+)\s*$", line)

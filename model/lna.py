@@ -174,10 +174,11 @@ def core_params(y_lo, y_rf, w_lo):
 # ---------------------------------------------------------------- the half circuit
 def half_circuit_y(w, i_t, p, rs=R_SRC_HALF, series=None):
     """The nodal admittance matrix of the half circuit (nodes PIN GP0 G S D) at the tail current i_t,
-    with the source resistance rs at PIN (None: no source). series = {"gate": R_g, "source": R_s} puts
-    resistances in series with the gate coil (between it and G) and with the degeneration coil (between
-    S and it): the gate's distributed resistance and the drawn wiring, which the extracted core's
-    measured admittances do not hold (lna_noise)."""
+    with the source resistance rs at PIN (None: no source). series = {"gate": R_g, "source": R_s,
+    "xp_kappa": k} puts resistances in series with the gate coil (between it and G) and with the
+    degeneration coil (between S and it), and scales the pair's current that reaches D (the core's
+    Y_DG and Y_DS) by k, the loss of a resistance in XP (xp_kappa): the gate's distributed resistance and
+    the drawn wiring, which the extracted core's measured admittances do not hold (lna_noise)."""
     series = series or {}
     yy = np.zeros((N_NODES, N_NODES), complex)
 
@@ -194,7 +195,8 @@ def half_circuit_y(w, i_t, p, rs=R_SRC_HALF, series=None):
     branch(GP0, G, 1.0 / (coil_z(w, p["lg_h"], p["lg_q"]) + series.get("gate", 0.0)))
     yy[S, S] += 1.0 / (xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"]) + series.get("source", 0.0))
     yy[D, D] += load_y(w, p)
-    yc = core_y(w, i_t, p)
+    yc = np.array(core_y(w, i_t, p))
+    yc[2, 0:2] *= series.get("xp_kappa", 1.0)
     for a, na in enumerate((G, S, D)):
         for b, nb in enumerate((G, S, D)):
             yy[na, nb] += yc[a, b]
@@ -319,8 +321,9 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False, wiring=None):
     With with_gate_r the gate's resistances (R/(12 N^2) and the gate wiring) and the source wiring also
     stand in the half circuit, in series with the gate coil and the degeneration coil (half_circuit_y's
     series): the input's match and the gain lose by them, and every other source's share grows with
-    that loss. XP's and VCG's wiring change the signal by far less (omega C R of about 0.004 and 0.008
-    at 2.44 GHz with the cascodes' capacitances) and enter as noise only.
+    that loss. XP's wiring takes its share of the pair's current away from the cascode (xp_kappa), which
+    scales what reaches D of the pair's signal and channel noise. VCG's enters as noise only (its loss,
+    omega Cgs R with the cascodes' gates, is under 0.01).
     The source is the 50 ohm half source at T0; every other resistor and device sits at temp_k.
     Returns F and the split of F - 1."""
     r_wire = {}
@@ -328,7 +331,8 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False, wiring=None):
     if with_gate_r:
         r_wire = {"gate": p["wiring_gate_ohm"], "source": p["wiring_source_ohm"]}
         r_wire.update(wiring or {})
-        series = {"gate": p["gate_r_ohm"] + r_wire.get("gate", 0.0), "source": r_wire.get("source", 0.0)}
+        series = {"gate": p["gate_r_ohm"] + r_wire.get("gate", 0.0), "source": r_wire.get("source", 0.0),
+                  "xp_kappa": xp_kappa(w, i_t, p, temp_k, r_wire.get("xp", 0.0))}
     elif wiring:
         raise ValueError("lna_noise: wiring needs with_gate_r")
     yy = half_circuit_y(w, i_t, p, series=series)
@@ -338,6 +342,7 @@ def lna_noise(w, i_t, p, temp_k, with_gate_r=False, wiring=None):
     gamma = p["gamma_at"](i_t)
     s_id = kt * gamma * gm
     t_g, t_s, t_d = core_t(w, i_t, p)
+    t_d = t_d * (series or {}).get("xp_kappa", 1.0)      # what reaches D through a resistance in XP
     pair_w = inner_current((t_g, t_s, t_d))
     z_lg = coil_z(w, p["lg_h"], p["lg_q"])
     z_deg = xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"])
@@ -383,6 +388,19 @@ def cascode_gm(i_t, p, temp_k):
     return p["casc_noise_at"](i_t) / (4 * K_B * temp_k * p["gamma_at"](i_t))
 
 
+def xp_kappa(w, i_t, p, temp_k, r_x):
+    """What a resistance R_x in XP leaves of the pair's current that reaches D. The pair's current at XP
+    divides between the cascode's source, an admittance g_mc, and all else at XP (its capacitance, the
+    pair's output), Y_x; with the ports shorted the core's bench measures the cascode's share,
+    T_D = g_mc / (g_mc + Y_x), so Y_x = g_mc (1 - T_D) / T_D. R_x in series with the cascode's source
+    makes its admittance g_mc / (1 + g_mc R_x), and the share
+        T_D' = T_D / (1 + g_mc R_x (1 - T_D)),   kappa = T_D' / T_D = 1 / (1 + g_mc R_x (1 - T_D)).
+    At 2.44 GHz XP's capacitance is of the cascode's g_mc (T_D well under 1), so a few ohm cost a tenth
+    of a dB of gain. g_mc from cascode_gm."""
+    t_d = core_t(w, i_t, p)[2]
+    return 1.0 / (1.0 + cascode_gm(i_t, p, temp_k) * r_x * (1.0 - t_d))
+
+
 def wiring_noise(w, i_t, p, temp_k, r_ohm, series=None):
     """The drawn wiring's own thermal noise as shares of F - 1, a term a net, for the resistances r_ohm
     {net: ohm a half} (nets of WIRING_NETS), in the half circuit with the series resistances `series`
@@ -415,6 +433,7 @@ def wiring_noise(w, i_t, p, temp_k, r_ohm, series=None):
     z_g = coil_z(w, p["lg_h"], p["lg_q"]) + series.get("gate", 0.0)
     z_s = xfmr_dm_z(w, p["deg_l_h"], p["deg_k"], p["deg_q"]) + series.get("source", 0.0)
     t_g, t_s, t_d = core_t(w, i_t, p)
+    t_d = t_d * series.get("xp_kappa", 1.0)
     h_casc = through(z_out, {G: -t_g, S: -t_s, D: 1.0 - t_d})
     g_mc = cascode_gm(i_t, p, temp_k)
     per_ohm = {
