@@ -372,7 +372,7 @@ def read_rx(folder):
             figs[mm[1]] = float(mm[2])
     names = (["gain_c_db", "gain_rc_db", "nf_c_db", "nf_rc_db", "s11_c_db", "s11_rc_db", "nf_wired_db",
               "gain_wired_db", "nf_wired_drains_db", "gain_wired_drains_db", "wired_dnf_db", "model_wired_dnf_db",
-              "nf_model_wired_db"] + [f"nf_short_{g}_db" for g, _ in RX_SHORTS] + [f"gain_short_{g}_db" for g, _ in RX_SHORTS])
+              "nf_model_wired_db", "code_c", "code_rc"] + [f"nf_short_{g}_db" for g, _ in RX_SHORTS] + [f"gain_short_{g}_db" for g, _ in RX_SHORTS])
     lost = [f"{c}.{n}" for c in RX_CORNERS for n in names if f"{c}.{n}" not in figs]
     if lost:
         raise Missing(f"{path}: no {', '.join(lost[:4])}{' ...' if len(lost) > 4 else ''} (make rx at tt and ss_hot)")
@@ -411,7 +411,9 @@ def rx_section(rx):
           ". The model with its wiring terms on the extraction's resistances (gate, source, XP and VCG; "
           "model/lna.py, wiring_noise) gives NF " + ", ".join(
               f"{at[c]['nf_model_wired_db']:.3f} dB at {c} (rc {at[c]['nf_rc_db']:.3f})" for c in at) +
-          " on the capacitance-only NF."]
+          " on the capacitance-only NF. The calibration trims the rc core to the same current at another code "
+          "(" + ", ".join(f"{int(at[c]['code_rc'])} against {int(at[c]['code_c'])} at {c}" for c in at) +
+          "): the core current's way to VSS has resistance that the bias mirror outside the core does not see."]
     return L
 
 

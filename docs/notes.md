@@ -791,6 +791,100 @@ within 0.1 %.
 differed by 6.44 fF and GP-SP and GN-SN by 1.09 fF. Cause: it compared only the two gates' input
 capacitance. Fix: the row pn_coupling over every P/N pair and every other net.
 
+### The wiring's whole cost (review DR-34)
+
+Figures from `make rx` (benches/rx.mk; its summary build/rx/rx.txt, printed by benches/rxreport.py) on the
+design of commit 94cea0c (the runs started at commit bc288c3, which changed no design file; benches/rx.mk's
+tolerance of the limits' missed rows was uncommitted then, and the model's run came after commit 62cb39b),
+at tt and ss_hot, unless another run is named. Every bench there is the sign-off's own deck: the
+capacitance-only core by `signoff sim signoff/esker_wake.toml ac noise s11`, the resistance-and-capacitance
+extraction by `signoff sim signoff/what_if_rx.toml` (the same cells and benches, lna_core with
+parasitics = "rc"), and each variant by `signoff sim signoff/what_if_variant.toml -D variant=NAME`, whose
+decks benches/rxnet.py writes from benches/*.sp and spice/esker_wake.sp with only the core's name changed,
+on a core netlist it made from one of those two extractions (no netlist edited by hand). The variant
+`asis`, the rc netlist through those decks, gives the rc run's NF and gain to the last digit
+(3.0570 dB and 18.645 dB at tt); the summary fails when it does not.
+
+**The rc netlist checked before its figures were used.** `benches/rxnet.py check` (build/rx/check.txt): 417
+devices in both extractions with the same model, size and net of every terminal; 7663 resistors, none
+joining two nets, every piece NET__* reached from its bare net through resistors; 982.9 fF of wiring
+capacitance in both. By net: VTAIL 1556, VSS 1335, GP 1276, GN 1275, vcg 593, TAIL 415, SP 224, SN 206,
+xn 173, xp 163, VBG 114, DP 97, DN 86, the rest 150. Solved from those resistors (current in and out in
+equal shares at the terminals): GP 0.533 and GN 0.521 ohm to the pair's gates (the drawn bench: 0.483 and
+0.462), SP 0.195 and SN 0.215 ohm (0.143, 0.164), DP 0.425 and DN 0.434 ohm (0.356, 0.366), TAIL 0.243 ohm
+(0.204); XP and XN 1.81 ohm from the pair's drains to the cascodes' sources, VCG 5.44 ohm from the P
+cascodes' gates to the N ones', VSS 2.71 ohm from the port to the sources of the tail and replica tail.
+Magic's figures run 5 to 35 % above the drawn bench's; which part of the difference is contacts and poly
+(which the drawn bench leaves out) was not isolated.
+
+**What the wiring adds.** The rc extraction against the capacitance-only core:
+
+| corner | gain c / rc (dB) | NF c / rc (dB) | S11 c / rc (dB) | code c / rc |
+|---|---|---|---|---|
+| tt | 18.836 / 18.645 (-0.191) | 2.9486 / 3.0570 (+0.108) | -15.97 / -15.70 | 27 / 46 |
+| ss_hot | 16.659 / 16.447 (-0.212) | 3.8254 / 3.9493 (+0.124) | -17.18 / -16.88 | 32 / 49 |
+
+The review's +0.15 and +0.19 dB and 0.44 dB of gain came from run folders edited by hand on an older core
+(before the drain, TAIL and crossover redraws); these replace them. The noise bench's split on the rc core
+(rfpost now places an rc core's pieces NET__* by their net): the core's resistors' own noise is F-1 0.0286
+at tt and 0.0349 at ss_hot (`benches/rxnet.py split`: gate 0.0098, VCG 0.0087, XP and XN 0.0081, source
+0.0018, drains 0.0002, every other net under 0.0001 at tt); the rest of the rise in F-1 (0.049 at tt) is the
+lower gain, which lifts the shares of the followers, Rsh, the load coils and the mixer by 0.018, and the
+pair's and the cascodes' by 0.003.
+
+**Lumped at the ports (DR-34's guard).** The variant `wired` puts the drawn bench's figures (r_gate_ohm
+0.4834 on both gates, r_source_ohm 0.164 on both sources: the bench prints no per-side figure yet) in
+series between the core's ports and its nets, on the capacitance-only core: NF +0.050 dB at tt and +0.055
+dB at ss_hot, gain -0.113 and -0.109 dB. `wired_drains` adds r_drain_ohm 0.3656 at DP and DN: NF +0.0014
+and +0.0016 dB more, gain -0.009 and -0.006 dB (in series with a current source, as DR-36 argued). So the
+lumped gate and source give less than half of the rc extraction's cost.
+
+**Where the rest lies.** The rc core with the resistors of one net group shorted at a time (`benches/rxnet.py
+short`), what each group costs (rc less shorted):
+
+| net group shorted | NF at tt (dB) | NF at ss_hot (dB) | gain at tt (dB) | gain at ss_hot (dB) |
+|---|---|---|---|---|
+| GP/GN | +0.0405 | +0.0437 | -0.103 | -0.096 |
+| SP/SN | +0.0103 | +0.0115 | -0.007 | -0.010 |
+| DP/DN | +0.0014 | +0.0016 | -0.009 | -0.007 |
+| XP/XN | +0.0469 | +0.0577 | -0.146 | -0.135 |
+| VCG | +0.0167 | +0.0209 | +0.058 | +0.011 |
+| TAIL | +0.0005 | +0.0005 | -0.001 | -0.001 |
+| VBG | 0.0000 | 0.0000 | 0.000 | 0.000 |
+| VTAIL, VSS, EN, ENB, RT, RX, REP, VDD | -0.0076 | -0.0120 | +0.014 | +0.022 |
+| every net | +0.1084 | +0.1239 | -0.191 | -0.212 |
+
+Shorting every net gives the capacitance-only core's figures to the last digit (2.9486 dB, 18.836 dB, code
+27 at tt), so the two extractions differ by the resistors alone. The groups' costs add to 0.109 dB at tt
+against the whole 0.108.
+
+Beyond the gate and the source, XP/XN and VCG carry the cost. XP's 1.81 ohm costs NF and 0.146 dB of gain
+at tt: its capacitance (the pair's drains, the cascodes' sources and 130 fF of wiring) is of the cascode's
+g_mc at 2.44 GHz, so a resistance in series with the cascode's source moves a tenth of the pair's current
+into that capacitance. VCG's noise costs NF, while its resistance raises the gain (0.058 dB at tt, 0.011
+at ss_hot; shorting VCG lowers it), which was not traced further. The drains, TAIL, VBG and the rest
+cost under 0.002 dB each; the last group (VSS and the bias nets) shows a small gain, since shorting it
+moves the code back to 27 and the core current from 2.419 to 2.402 mA (below).
+
+**The rc core trims 17 to 19 codes higher.** Codes 27 and 32 on the capacitance-only core, 46 and 49 on the
+rc core, at a core current within 0.7 % (2.403 against 2.419 mA at tt). Cause: the core current's way to
+the VSS port, 2.71 ohm from the tail's sources (rx_r_vss_tail_ohm), about 6.5 mV of source degeneration
+at 2.4 mA that the mirror's diode outside the core does not have; the calibration closes the gap with more
+DAC current. The row trim_code (6 to 57) has no margin for this at ss_cold (56 with mismatch on the
+capacitance-only core). SSCOLD Not fixed here: VSS's drawing is the layout's, and the sign-off's benches keep
+capacitance only.
+
+**The model against both runs.** The model bench of the same run (`make rx-model`, `signoff sim
+signoff/esker_wake.toml model --corner tt,ss_hot`) prints what each net's wiring adds to F per ohm a half
+(wiring_fm1_per_ohm_NET: gate 0.0384, source 0.0225, XP 0.0106, VCG 0.0039 at tt; 0.0507, 0.0305, 0.0140,
+0.0046 at ss_hot), and benches/rxreport.py multiplies them by the figures above and adds them to the
+capacitance-only F. On the drawn bench's gate and source figures: NF +0.0488 dB at tt and +0.0528 dB at
+ss_hot against the lumped run's +0.0502 and +0.0548. On the rc extraction's gate, source, XP and VCG
+figures (half of VCG's P-to-N 5.44 ohm a half): F-1 0.0203, 0.0046, 0.0192, 0.0105 at tt, NF 3.0672 dB
+against the rc run's 3.0570 (+0.010 dB), and 3.9512 against 3.9493 dB at ss_hot (+0.002 dB); both within
+the issue's 0.02 dB. The model counts VCG's noise and not the gain VCG's resistance adds, which is most of
+its 0.010 dB over the run at tt.
+
 ## Model
 
 Figures from `make model CORNER=NAME` (`signoff sim signoff/esker_wake.toml model noise s11 --corner NAME
@@ -830,6 +924,25 @@ in series with a current source changes no current, so it reaches DP only throug
 conductance and drain capacitance. Fix: the model counts the gate and the source wiring (a noise voltage
 in series with the gate coil and with the degeneration coil) and leaves the drain's out: wiring_fm1
 0.0144 and NF optimism 0.036 dB at tt (`signoff sim signoff/esker_wake.toml model --corner tt --samples 0`).
+
+**The wiring counted as noise alone missed half of its cost (review DR-34).** The model's first wiring
+terms (wiring_gate, wiring_source) added the drawn gate and source resistances' noise to F and nothing
+else: +0.036 dB at tt, while the lumped run of `make rx` (variant wired) gives +0.050 dB and the rc
+extraction +0.108 dB. Cause: the gate's and the source's resistance also cost the match and the gain
+(-0.113 dB at tt in the lumped run), which lifts every later block's share; and the rc extraction puts
+half of the cost on nets the model did not count, XP and VCG (the design notes, Layout, "The wiring's
+whole cost"). Fix (model/lna.py): with with_gate_r the gate's R/(12N^2) and wiring and the source's wiring
+stand in the half circuit in series with the gate coil and the degeneration coil (half_circuit_y's
+series), so their loss counts; a resistance R_x in XP scales the pair's current that reaches D by
+1/(1 + g_mc R_x (1 - T_D)) (xp_kappa: the core's bench measures T_D, the cascode's share against XP's
+capacitance); XP's and VCG's noise enter as a voltage at the cascode's source or gate, the cascodes' own
+noise place with S = g_mc^2 4kT R (wiring_noise), with g_mc from the cascodes' measured noise and the
+pair's gamma (cascode_gm: 15.9 mS at tt, 15.1 mS at ss_hot, an upper bound, since that noise holds their
+induced gate noise too). tests/test_model.py checks the gate term and the gain against a resistor drawn
+into the nodal solve. The model bench prints each net's cost per ohm (wiring_fm1_per_ohm_NET) for make
+rx; its own NF optimism takes the drawn bench's gate and source figures as before, now with their loss:
+0.058 dB at tt and 0.063 dB at ss_hot (was 0.036 at tt), gain_err_db unchanged (0.0136 at tt, 0.0170 at
+ss_hot). The agreement with the runs is under Layout.
 
 ## OpenROAD flow of sar_cal
 
