@@ -866,12 +866,16 @@ at ss_hot; shorting VCG lowers it), which was not traced further. The drains, TA
 cost under 0.002 dB each; the last group (VSS and the bias nets) shows a small gain, since shorting it
 moves the code back to 27 and the core current from 2.419 to 2.402 mA (below).
 
-**The rc core trims 17 to 19 codes higher.** Codes 27 and 32 on the capacitance-only core, 46 and 49 on the
+**The rc core trims 17 to 24 codes higher.** Codes 27 and 32 on the capacitance-only core, 46 and 49 on the
 rc core, at a core current within 0.7 % (2.403 against 2.419 mA at tt). Cause: the core current's way to
 the VSS port, 2.71 ohm from the tail's sources (rx_r_vss_tail_ohm), about 6.5 mV of source degeneration
 at 2.4 mA that the mirror's diode outside the core does not have; the calibration closes the gap with more
 DAC current. The row trim_code (6 to 57) has no margin for this at ss_cold (56 with mismatch on the
-capacitance-only core). SSCOLD Not fixed here: VSS's drawing is the layout's, and the sign-off's benches keep
+capacitance-only core), and the shift is largest there: `signoff sim signoff/what_if_rx.toml ac --corner ss_cold
+--samples 0` gives code 61 (core current 2.426 mA, gain 17.417 dB) against 37 on the capacitance-only core
+(`signoff sim signoff/esker_wake.toml ac --corner ss_cold --samples 0`, 2.401 mA, 17.643 dB): 24 codes, past
+the row's 57 without mismatch, and a sample that trims 19 codes above nominal would run out of the DAC.
+The sign-off's capacitance-only benches cannot see it. Not fixed here: VSS's drawing is the layout's, and the sign-off's benches keep
 capacitance only.
 
 **The model against both runs.** The model bench of the same run (`make rx-model`, `signoff sim
