@@ -257,6 +257,16 @@ proc pair_rf {x0 nf cx0 cnf} {
     HR m1 [expr {$x0+0.15}] 6.76 [expr {$x1-0.15}] 7.36
     HR m2 [expr {$x0+0.15}] 6.81 [expr {$x1-0.15}] 7.31
     HR via1 [expr {$x0+0.2}] 6.96 [expr {$x1-0.2}] 7.16
+    # a second gate contact on every finger head: the generator draws one contact a head (0.3 x 0.3 um
+    # poly); each head grows 0.34 um outwards, away from the channel (under the bars' metal1), and takes
+    # one more contact 0.18 um beyond the generator's, so that the 15 ohm contacts come two a head
+    for {set j 0} {$j < $nf} {incr j} {
+        set xf [expr {$x0 + 0.405 + $j * $::PP}]
+        HR poly [expr {$xf-0.15}] -0.34 [expr {$xf+0.15}] 0.05
+        HR pc [expr {$xf-0.08}] -0.27 [expr {$xf+0.08}] -0.11
+        HR poly [expr {$xf-0.15}] 6.94 [expr {$xf+0.15}] 7.33
+        HR pc [expr {$xf-0.08}] 7.10 [expr {$xf+0.08}] 7.26
+    }
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + 0.15 + $k * $::PP}]
         if {$k % 2 == 0} {
