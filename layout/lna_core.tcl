@@ -275,12 +275,18 @@ proc pair_rf {x0 nf cx0 cnf} {
             V via1 $x [Y 5.59] 0.2 0.61
         }
         if {$k % 4 == 0} {
-            # gate link: far bar down into the strip (three cuts of via1 and of via2 on the far bar)
+            # gate link: far bar down into the strip (three cuts of via1 and five of via2 on the far bar)
             # (two at the segment's ends, kept inside it)
             set pl [expr {$k == 0 ? 0.15 : 0.66}]
             set pr [expr {$k == $nf ? 0.15 : 0.66}]
+            # the link's metal2 and metal3 grown down to 6.5 (0.51 um from the drain strap) over 0.72 um
+            # for a second row of via2 (two cuts), kept 0.51 um from the drain risers (XP)
             foreach m {m1 m2 m3} { HR $m [expr {$x-$pl}] 6.81 [expr {$x+$pr}] 7.31 }
+            set ql [expr {min($pl, 0.36)}]
+            set qr [expr {min($pr, 0.36)}]
+            foreach m {m2 m3} { HR $m [expr {$x-$ql}] 6.5 [expr {$x+$qr}] 6.81 }
             foreach v {via1 via2} { HR $v [expr {$x-$pl+0.05}] 6.96 [expr {$x+$pr-0.05}] 7.16 }
+            HR via2 [expr {$x-$ql+0.05}] 6.55 [expr {$x+$qr-0.05}] 6.75
             STACK $x [Y -0.07] 1 3
             VW 3 $x [Y 7.31] [Y 0.0]
             # metal3 of the source sheet between this link and the next
