@@ -878,6 +878,34 @@ devices and 13 ports, replica_ratio 1.36 % at worst, r_gate 0.404, r_source 0.22
 0.138 ohm, tie_distance 9.3 um, pn_coupling 0.933 fF (DN-VSS against DP-VSS), tie_stripe_dropped caught
 (11.3 um), gp_supply_strap not caught (the run's verdict FAIL until it stands on the pending list).
 
+**r_gate with the contacts counted, one more attempt.** Figures from the fast loop as above on each
+step's GDS, then `signoff run signoff/lna_core.toml --only drc,lvs -j 2` (clean and matched at each kept
+step) and `signoff run signoff/lna_core.toml -j 2` on the last. Before: r_gate 0.5585 ohm (GN; GP
+0.547), metal and vias 0.394, contacts 0.118 (128 Cont), gate poly 0.047. Steps, GN first:
+- A second gate contact on every pair finger head: the generator's 0.3 x 0.3 um head grown 0.34 um
+  outwards (away from the channel, under the bars' metal1; the far heads then stand 0.62 um from the
+  cascodes' heads) with one more Cont 0.18 um beyond the generator's. 0.4993 ohm (GP 0.488), contacts
+  0.059 (256 Cont a side); GP's wiring 122.8 to 124.4 fF (the heads' poly). Kept.
+- A second row of via2 under each far-bar link (metal2 and metal3 grown down to 0.51 um from the drain
+  strap): across the link's whole 1.32 um pad (six cuts) 0.4779 ohm but GP-XP 15.23 to 16.96 fF (the
+  pad 0.21 um from the drain risers over 0.31 um more); over 0.72 um only (two cuts, 0.51 um from the
+  risers) 0.4826 ohm (GP 0.471), Via2 0.047 to 0.032, GP-XP 15.82 fF, GP's wiring 125.2 fF. The second
+  kept.
+
+Met: r_gate 0.4826 ohm (GP 0.471, r_gate_pn_pct 2.47, metal and vias alone 3.17 %). The core's sign-off
+gave DRC clean, LVS matched, r_source 0.250, r_drain 0.455, r_tail 0.157 ohm, tie_distance 9.3 um,
+pn_coupling 0.934 fF, replica_ratio 1.36 % at worst, tie_stripe_dropped caught, gp_supply_strap missed
+(GP-VSS 33.337 against GN-VSS 32.876 fF with it, 33.152 without; pn_coupling 0.911 fF). The margin is
+thin in one respect: the drawn bench joins a head's two contacts at one node, so the 0.18 um of head
+poly between them (0.6 square, 4.2 ohm at 7.0 ohm/sq) is not counted; with it a head's contacts are
+15 in parallel with 19.2 ohm, 8.4 against 7.5 ohm, and the contacts' share would be about 0.066 instead
+of 0.059 ohm (r_gate about 0.490). What is left in GN's 0.483: metal5 0.111 (the crossing, where GN keeps
+metal5 alone), TopMetal1 0.040, via4 0.039, via3 0.038, via1 0.032, via2 0.032, TopVia1 0.031, metal3 0.028
+(the far-bar links), metal4 0.026; contacts 0.059, gate poly 0.045. `signoff sim signoff/esker_wake.toml
+ac noise s11 --corner tt --samples 0` on the extracted core: gain 18.816 to 18.804 dB, NF 2.994 to 3.000
+dB, S11 -14.44 to -14.28 dB, Re Zin,dm 65.6 to 65.4 ohm (the added 2.4 fF on each gate; the benches keep
+capacitance only, so the lower gate resistance is in none of these); nf_budget 0.006 dB further off.
+
 ### The drawn bench (layout/drawn.py)
 
 **Cell centres as equipotential ends.** The first network put the port's and the tied terminals'
