@@ -17,10 +17,11 @@
 #     build/rx/split_CORNER.txt  the rc core's resistors' own noise by net group (benches/rxnet.py split)
 #     build/rx/model   signoff sim signoff/esker_wake.toml model: the model's wiring terms per ohm
 #     build/rx/rx.txt  the summary (benches/rxreport.py), printed; docs/datasheet.py reads it
-# About 40 minutes. RX_CORNERS and RX_VARIANTS narrow it while working (the summary then says what is
+# About 40 minutes (RX_J=2); RX_J=6 on an idle machine takes less. RX_CORNERS and RX_VARIANTS narrow it while working (the summary then says what is
 # missing and fails). Nothing here is a sign-off row; the sign-off's benches keep capacitance only.
 RX := build/rx
 RX_CORNERS ?= tt,ss_hot
+RX_J ?= 2                      # runs at once within each signoff sim (each has at most 6: 3 benches x 2 corners)
 RX_SIM := nice -n 19 signoff sim
 RX_SHORTS := gate:GP,GN source:SP,SN drain:DP,DN xp:xp,xn vcg:vcg tail:TAIL vbg:VBG \
              other:VTAIL,VSS,EN,enb,rt,rx,REP,VDD all:all
@@ -34,7 +35,7 @@ rx: rx-runs rx-variants rx-model rx-report
 # limits misses (nf_budget at tt does today): that alone is no failure here, since no row is judged,
 # but an exit with no missed row, or a row not measured, is; rxreport.py then needs every figure.
 define rx_sim
-$(RX_SIM) $(1) --corner $(RX_CORNERS) --samples 0 -j 2 --out $(2) >$(2).log 2>&1; rc=$$?; \
+$(RX_SIM) $(1) --corner $(RX_CORNERS) --samples 0 -j $(RX_J) --out $(2) >$(2).log 2>&1; rc=$$?; \
   if [ $$rc -ne 0 ] && { ! grep -qE '^row [^ ,]+, missed' $(2).log || grep -qE '^row [^ ,]+, not measured' $(2).log; }; \
   then tail -30 $(2).log; exit 1; fi
 endef

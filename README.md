@@ -41,12 +41,15 @@ ngspice decks in `benches/`, with one Python module for NF (and its split by blo
 The core as drawn (docs/lna_core.png, written by layout/render_png.py through `make layout`): the pair,
 its replica and the cascodes in common-centroid quads above the tail array, whose centre 2 x 2 units
 are the replica's tail, inside a substrate ring, with ptap stripes between the pair and cascode rows and
-in the tail array; the pair's gate strips and source sheets run up to the top metals, whose links cross
-in the centre column, with the ports at the links' centres; the cascodes' drains are covered by sheets
-of metal2 to TopMetal1 with via arrays, joined by TopMetal2 bands and spines down both sides (the DP and
-DN ports on the spines), and the tail's drains by metal3 plates and a metal4 plane; the cascode gate
-switches sit at the left end of the gate channel and VCG's MIM decoupling above the top ring (the core is
-64.3 x 130.5 um).
+in the tail array; every RF port stands on a landing pad at the core's edge, facing its coil: GP and GN
+on TopMetal1 at the left and right edges, SP and SN on TopMetal2 and TAIL on TopMetal1 at the bottom
+edge, DP and DN on TopMetal2 at the top edge. The pair's gate strips (two contacts on every finger head)
+and source sheets run up to the top metals, and the gates and the sources each cross over in one drawing
+that maps onto itself under a 180 degree rotation about the core's centre; the cascodes' drains are
+covered by sheets of metal2 to TopMetal1 with via arrays, joined by TopMetal2 bands and spines (crossing
+in half A), and the tail's drains by metal3 plates and a metal4 plane; the cascode gate switches sit at
+the left end of the gate channel and VCG's MIM decoupling above the top ring (the core is 64.3 x 134.4
+um).
 
 ## Results
 
@@ -130,6 +133,8 @@ strap over a gate bus, which stopped failing and is to stand again as a listed m
     make model CORNER=tt  # the model fitted at a corner: parameters, gain, NF, S11, IIP3, agreement with the transistors
     make flow     # the kit's stock OpenROAD flow on sar_cal: setup and hold slack, routed DRC and antenna violations
     make mc       # the trim bench with 64 mismatch samples at tt and ss_cold (all cores), report in docs/mc.md
+    make rx       # what the drawn wiring adds: ac, noise and s11 at tt and ss_hot on the core's resistance
+                  # extraction beside the capacitance-only core, lumped wiring, one net group shorted at a time (build/rx/rx.txt)
     make datasheet  # docs/datasheet.md and its PNG plots from the last sign-off run (RUN=FOLDER for another run's folder)
     make test     # pytest, the core's sign-off, the whole sign-off (signoff run signoff/esker_wake.toml), the pending list
 

@@ -56,9 +56,9 @@ after the sign-off runs named in the README's table of results.
 | finding | what it changed | guarded by | status |
 |---|---|---|---|
 | DR-31 the base copy from IREF watched a node that the comparator kicks | the cause confirmed by the committed deck benches/kick_confirm.sp (codes 47 on the kicked pin, 40 on an unkicked copy, 40 on op); the OTA's reference sampled on a 2 pF MIM through a switch open while CMP_EN is high and closed about 60 ns after it falls, once the comparator's kick at its disable has died out; VPB from the whole base, so it settles within the hold; the loop's start and step in benches/base_loop.sp | rows code_match (five corners, nominal devices), bias_trimmed, trim_code and supply_step (five corners) | guarded: code_match 1 LSB, supply_step at most 1.35 %, bias_trimmed at most 2.41 % on 8 samples at five corners, trim_code 15 to 51, VPB within 2 mV 125 to 220 ns after EN (design notes, Calibration, attempt 3) |
-| DR-32 SN's source link carries pads that SP's does not | the gate crossover redrawn so the two links agree (r_gate 4.6 % apart); a rotation-symmetric source crossover tried (layout/dr32_source_staircase.patch) and not kept (pn_coupling 1.12 fF); the 180 degree drawing of the gate crossover not drawn (the centre column's RX, REP, RT and VBG wiring sits on the centre) | row pn_coupling (<= 1 fF); r_gate_pn_pct printed by the drawn bench | pn_coupling met (0.951 fF); the crossovers' rotation symmetry open, for the issue on the core's landing pads |
+| DR-32 SN's source link carries pads that SP's does not | every source sheet on the same TopMetal1/TopMetal2 stack; the gates and the sources each cross over in one drawing that maps onto itself under a 180 degree rotation about the core's centre, both links of a pair on the same two layers, each dropping one of them over the one crossing (a link cannot swap layers for half of a crossing that maps it onto itself: design notes, Layout, "Landing pads and the 180-degree crossover") | rows pn_coupling (<= 1 fF) and r_gate_pn (the two sides' gate wiring within 5 %, metal and vias from the pad) | guarded: pn_coupling 0.934 fF, r_gate_pn 3.24 % (GP 0.462, GN 0.474 ohm with contacts) |
 | DR-33 the NF budget lost at XP and between the gate links and the source sheets | attempt 2 (gate links on every eighth stripe, layout/dr33_sheet_metal3.patch, not kept: r_gate 0.613 ohm) and attempt 3 (cascode row abutted to the pair row, kept: XP 139.8 to 129.7 fF) | row nf_budget; the drawn bench's wiring capacitance in the design notes | pending: 2.951 dB at tt after three attempts |
-| DR-34 the wiring figures start where no lead can land and leave out the contacts | not in this issue (the issue on the core's landing pads) | none yet | open (later issue) |
-| DR-35 the power-down fix and the wiring's NF cost rest on hand-edited run folders | VCG drawn in the core with its switches and 2.7 pF of MIM; the pd, cm and Re Zout,cm figures made by committed benches (pd, cm, benches/zout_cm.sp, benches/vcg_switch.sp) and named in the design notes; the lumped-wiring noise run is the landing-pad issue's | rows pd_budget, pd_current, cm_kick, re_zin_cm, cm_rejection (five corners) | guarded for power-down; the wiring's NF cost from a committed deck open (later issue) |
-| DR-36 the drain and TAIL wiring argued by their NF | the rows argued by DC drop and current a cut in signoff/lna_core.toml; drain sheets, TopMetal2 spines, tail plates and plane with via arrays; the drawn bench prints i_cut_max_ma | rows r_drain, r_tail; i_cut_max_ma printed (0.078 mA, a TopVia2 cut) | guarded |
+| DR-34 the wiring figures start where no lead can land and leave out the contacts | GP, GN, SP, SN, DP, DN and TAIL on landing pads at the core's edge (TopMetal1 or TopMetal2, nothing over them), labels over the whole pads; the drawn bench measures from the pad, counts the kit's contacts (15 and 17 ohm, read from its ITF) and the gate poly necks, with known-answer tests (via array, contacts, edge pad, TopMetal1 pad); a second gate contact on every finger head; make rx: the core's rc extraction at tt and ss_hot, the lumped wiring, and each net group's share, the model's wiring terms (gate, source, XP, VCG) within 0.02 dB of both | rows r_gate, r_source, rf_ports_on_pads; the model against make rx (design notes) | guarded: r_gate 0.474, r_source 0.245 ohm, 0 ports off a pad; make rx found the VSS drop under the tail (signoff/pending, trim_code_rc) |
+| DR-35 the power-down fix and the wiring's NF cost rest on hand-edited run folders | VCG drawn in the core with its switches and 2.7 pF of MIM; the pd, cm and Re Zout,cm figures made by committed benches (pd, cm, benches/zout_cm.sp, benches/vcg_switch.sp) and named in the design notes; the lumped-wiring noise run and the rc extraction by make rx (committed) | rows pd_budget, pd_current, cm_kick, re_zin_cm, cm_rejection (five corners) | guarded |
+| DR-36 the drain and TAIL wiring argued by their NF | the rows argued by DC drop and current a cut in signoff/lna_core.toml; drain sheets, TopMetal2 spines, tail plates and plane with via arrays; the drawn bench prints i_cut_max_ma | rows r_drain, r_tail; i_cut_max_ma printed (0.078 mA, a TopVia2 cut; 0.0045 mA the worst contact) | guarded: r_drain 0.449, r_tail 0.142 ohm from the pads, contacts counted |
 
