@@ -1079,6 +1079,20 @@ against the rc run's 3.0570 (+0.010 dB), and 3.9512 against 3.9493 dB at ss_hot 
 the issue's 0.02 dB. The model counts VCG's noise and not the gain VCG's resistance adds, which is most of
 its 0.010 dB over the run at tt.
 
+**make rx on the landing pads' core (commit b2adff8, `make rx RX_J=6`, 39 min; build/rx/rx.txt, the
+datasheet's section "What the drawn wiring adds").** The rc netlist: 417 devices as in the c one, 7979
+resistors, 1104.3 fF of wiring in both; solved from its resistors GP 0.407, GN 0.429, SP 0.297, SN
+0.302, DP 0.469, DN 0.459, XP and XN 1.815, VCG 5.441 (P to N), TAIL 0.205, VSS to the tail 2.707 ohm.
+At tt: gain 18.804 to 18.630 dB (-0.174), NF 3.0003 to 3.0990 dB (+0.099), S11 -14.28 to -14.07 dB; at
+ss_hot: 16.521 to 16.305 dB (-0.216), 3.9306 to 4.0540 dB (+0.123). The drawn bench's figures as lumped
+resistors: NF +0.053 (tt) and +0.058 dB (ss_hot), gain -0.110 and -0.107 dB; the model's gate and source
+terms +0.0515 and +0.0558 dB, within 0.02 dB. By net group at tt: GP/GN +0.033 dB, SP/SN +0.014, XP/XN
++0.048 (gain -0.155 dB), VCG +0.018 (gain +0.050 dB), the drains +0.002, the rest under 0.001 or negative
+(VSS and the bias nets, -0.016 dB through the code). The model on the rc figures: 3.1149 against 3.0990
+dB at tt (+0.016) and 4.0519 against 4.0540 dB at ss_hot (-0.002), within 0.02 dB. The code: 27 to 47
+at tt and 32 to 49 at ss_hot, the VSS drop under the tail as above (signoff/pending, trim_code_rc; ss_cold
+was not rerun on this core).
+
 ## Model
 
 Figures from `make model CORNER=NAME` (`signoff sim signoff/esker_wake.toml model noise s11 --corner NAME
