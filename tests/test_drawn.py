@@ -304,16 +304,17 @@ def test_diffusion_contacts():
     assert 0.25 <= r["cont_max"] <= 0.27          # a quarter each; the contact nearest the port a little more
 
 
-def pad_sketch(s, label_layer=drawn.METALS[6][1]):
+def pad_sketch(s, label_layer=drawn.METALS[6][1], metals=len(drawn.METALS)):
     """An edge port: a 3 x 3 um TopMetal2 pad at x 0..3 (the core's left edge), y 0..3, with the label in
     its middle, and under it a stack of 3 x 3 um pads of every metal joined by 4 cuts of every via, one in
     the middle of each quadrant (TopVia2 0.9 um, TopVia1 0.42 um, Via4 to Via1 0.19 um); Metal1 runs on as
     a 3 um bus to x 13, where 6 contacts (0.16 um, in the middle of six 0.5 um strips across the bus, x
-    12.5..12.66) sit on a drain strip of one finger."""
+    12.5..12.66) sit on a drain strip of one finger. With metals = 6 the stack stops at TopMetal1 (no
+    TopMetal2, no TopVia2)."""
     sizes = {"TopVia2": 0.9, "TopVia1": 0.42}
-    for mi, (_, layer) in enumerate(drawn.METALS):
+    for mi, (_, layer) in enumerate(drawn.METALS[:metals]):
         s.box(layer, 0, 0, 13.0 if mi == 0 else 3.0, 3.0)
-    for vname, vlayer, _ in drawn.VIAS:
+    for vname, vlayer, _ in drawn.VIAS[:metals - 1]:
         h = sizes.get(vname, 0.19) / 2
         for xc in (0.75, 2.25):
             for yc in (0.75, 2.25):
@@ -378,22 +379,7 @@ def test_topmetal1_pad():
     left edge: on a pad, and the stack is (2.2 + 4 x 9)/4 = 9.55 ohm plus the bus and the contacts as in
     test_edge_port. A TopMetal2 strap of another net over that pad puts the port off a pad."""
     s = Sketch()
-    sizes = {"TopVia1": 0.42}
-    for mi, (_, layer) in enumerate(drawn.METALS[:6]):
-        s.box(layer, 0, 0, 13.0 if mi == 0 else 3.0, 3.0)
-    for vname, vlayer, _ in drawn.VIAS:
-        if vname == "TopVia2":
-            continue
-        h = sizes.get(vname, 0.19) / 2
-        for xc in (0.75, 2.25):
-            for yc in (0.75, 2.25):
-                s.box(vlayer, xc - h, yc - h, xc + h, yc + h)
-    for k in range(6):
-        yc = 0.25 + 0.5 * k
-        s.box(drawn.CONT, 12.5, yc - 0.08, 12.66, yc + 0.08)
-    s.box(drawn.ACTIV, 12.3, 0, 13.3, 3.0)
-    s.box(drawn.GATPOLY, 12.96, -0.3, 13.09, 3.3)
-    s.label(drawn.METALS[5][1], "SP", 1.5, 1.5)
+    pad_sketch(s, label_layer=drawn.METALS[5][1], metals=6)
     land = drawn.landing(s.drawn(), "SP")
     assert land["on_pad"], land["text"]
     assert "TopMetal1 3.00 x 3.00 um" in land["text"]
