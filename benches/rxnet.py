@@ -308,6 +308,7 @@ WIRED_DRAINS = [("DP", "r_drain_dp_ohm", "r_drain_ohm"), ("DN", "r_drain_dn_ohm"
 
 
 def drawn_figures(path):
+    """Every `name = number` line of a file (the drawn bench's output, or benches/rxnet.py check's)."""
     out = {}
     for line in open(path):
         m = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)

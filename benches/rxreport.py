@@ -21,6 +21,8 @@ import os
 import re
 import sys
 
+from rxnet import drawn_figures
+
 AGREE_DB = 0.02          # the model's wiring terms against the runs (the tolerance)
 SAME_DB = 0.002          # the variant rc against the rc run
 # model terms: (term, resistance of a half, from check.txt's per-side figures)
@@ -53,12 +55,7 @@ def sim_figures(path):
 def printed(path):
     if not os.path.isfile(path):
         raise ReportError(f"{path}: missing (make rx)")
-    out = {}
-    for line in open(path):
-        m = re.match(r"^(\w+) = ([-+0-9.eE]+)\s*$", line)
-        if m:
-            out[m[1]] = float(m[2])
-    return out
+    return drawn_figures(path)
 
 
 def need(d, key, where):
