@@ -306,18 +306,21 @@ comparator's kick (kept).** Two changes to attempt 2, both in bias_mirror and id
   base/125, one LSB: bits 5 to 0 are 32 to 1 units, the half-LSB a 0.6u/8u device (half a unit's
   current), and the base copy MPB 178 units, so I = LSB (178 + code + 1/2) as before. About 370 units hang
   on VPB (diode, copy, DAC; attempt 2 put 608 units on half the current), as the release's 377 on 53 uA.
-- The sample closed about 60 ns after DONE. Traced in a deck of the wake transient at tt with the inner
-  nodes written out (the wake bench's run.sp of `signoff sim signoff/esker_wake.toml wake --corner tt`
-  with a `.save` and `wrdata` of V(IREF), REFH, X, VPB, VTAIL and the core current, one wake-up; not
-  committed): as CMP_EN falls at DONE the comparator's disable kicks IREF's node by +78 mV (0.9445 to
-  1.0224 V within 2 ns, gone with Rref times its 2 pF in about 7 ns each e-fold); MSW, closing at the same
-  edge, put 32 mV of it on REFH, X followed by 15 mV, the base fell about 6 % and the core current dipped to
-  2.307 mA (-4.2 %) 60 ns after DONE, back within 3 % only 95 ns later. Now MSW's gate is SWG, CMP_EN
-  through two inverters whose first is starved (MDP, PMOS 0.5u/8u, about 1 uA into CD, a 12 x 12 um MIM,
-  0.22 pF; MDN 1u/0.13u discharges it within a few ns): the switch still opens as CMP_EN rises, before the
-  comparator's first clock, and closes about 60 ns after it falls, when IREF's node is within 0.1 mV of
-  its value. In the same deck with the change the core current reads 2.4183 mA at DONE, 2.4119 mA 20 to
-  60 ns later, 2.4157 mA from 150 ns on (-0.27 % at worst).
+- The sample closed about 60 ns after DONE. The cause of attempt 2's dip was first read in an
+  uncommitted copy of the wake bench's run deck with V(IREF), REFH and X written out: as CMP_EN falls at
+  DONE the comparator's disable kicks IREF's node, MSW closing on the same edge passed part of the kick
+  to REFH, X followed, and the base and the core current dipped (attempt 2's dip itself: the wake
+  bench's own trace above, -3.1 %); that deck's figures are not given here, as no committed file remakes
+  them. Now MSW's gate is SWG, CMP_EN through two inverters whose first is starved (MDP, PMOS 0.5u/8u,
+  about 1 uA into CD, a 12 x 12 um MIM, 0.22 pF; MDN 1u/0.13u discharges it within a few ns): the switch
+  still opens as CMP_EN rises, before the comparator's first clock, and closes after the kick has died
+  out. The committed deck benches/done_close.sp (no row; `signoff sim signoff/esker_wake.toml done_close
+  --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, on the design of c71edc1) gives
+  at tt, ss_cold, ss_hot, ff_cold, ff_hot: the kick on IREF's node 94.3, 65.3, 68.4, 128.0, 130.0 mV;
+  SWG falls 67.9, 76.9, 101.8, 45.1, 58.5 ns after DONE, when V(IREF) is within 0.08 mV of its final
+  value; REFH moves at most 0.40, 0.32, 0.31, 0.49, 0.45 mV after DONE (the switch's charge at opening,
+  given back) and the core current at most 0.20, 0.23, 0.47, 0.20, 0.52 % from its value 0.5 us after
+  DONE.
 Figures (extracted core, the other blocks schematic, nominal devices unless samples are named; on the
 commit that brings this paragraph):
 - wake (`signoff sim signoff/esker_wake.toml wake code_match supply_step base_loop headroom --corner
