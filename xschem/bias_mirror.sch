@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SWG}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=REFH}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {sample switch, gate SWG (CMP_EN, its fall delayed below): on while CMP_EN is low (sar_cal's HALF and CMP_EN: low in the hold, from about 60 ns after DONE and in power-down), open while the comparator clocks; the minimum PMOS, near 10 kohm at V(IREF) ~ 0.95 V: tau ~ 20 ns with CH; its channel and overlap charge at opening (~1 fC) move REFH by ~0.5 mV, 0.2 % of the base, during the search only} 70 -40 0 0 0.2 0.2 {}
+T {sample switch, gate SWG (CMP_EN, its fall delayed below): on while CMP_EN is low (sar_cal's HALF and CMP_EN: low in the hold, from 45 to 102 ns after DONE and in power-down), open while the comparator clocks; the minimum PMOS, near 10 kohm at V(IREF) ~ 0.95 V: tau ~ 20 ns with CH; its channel and overlap charge at opening (~1 fC) move REFH by ~0.5 mV, 0.2 % of the base, during the search only} 70 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CH model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 230 0 0 {name=l6 sig_type=std_logic lab=REFH}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 3620 -30 0 1 {name=l200 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3580 0 0 0 {name=l201 sig_type=std_logic lab=CMP_EN}
 C {lab_pin.sym} 3620 30 0 1 {name=l202 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3620 0 0 1 {name=l203 sig_type=std_logic lab=VDD}
-T {delayed close of MSW: a starved inverter, ~1 uA, charges CD when CMP_EN falls (at DONE), so SWG falls ~60 ns later (tt), after the comparator's kick at its disable (+90 mV on IREF's node, gone with Rref x 2 pF ~ 7 ns); closing at DONE put a third of that kick on REFH and dipped the core current by 4 % for 0.1 us (design notes, Calibration)} 3670 -40 0 0 0.2 0.2 {}
+T {delayed close of MSW: a starved inverter, ~1 uA, charges CD when CMP_EN falls (at DONE), so SWG falls 45 to 102 ns later (68 ns at tt), after the comparator's kick at its disable (65 to 130 mV on IREF's node, e-folding with Rref x 2 pF ~ 7 ns; bench done_close); closing at DONE passed part of that kick to REFH and dipped the core current by about 3 % (design notes, Calibration)} 3670 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 170 0 1 {name=l204 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3580 200 0 0 {name=l205 sig_type=std_logic lab=CMP_EN}
@@ -196,7 +196,7 @@ T {discharges CD within a few ns when CMP_EN rises, so MSW opens before the comp
 C {sg13g2_pr/cap_cmim.sym} 3600 400 0 0 {name=CD model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 370 0 0 {name=l208 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3600 430 0 0 {name=l209 sig_type=std_logic lab=VSS}
-T {~0.22 pF: with MDP's ~1 uA, NB reaches the inverter's threshold ~60 ns after CMP_EN falls at tt} 3670 360 0 0 0.2 0.2 {}
+T {~0.22 pF: with MDP's ~1 uA, NB reaches the inverter's threshold 68 ns after CMP_EN falls at tt (bench done_close)} 3670 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MGP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 570 0 1 {name=l210 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3580 600 0 0 {name=l211 sig_type=std_logic lab=NB}
