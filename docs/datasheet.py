@@ -601,7 +601,9 @@ def write(d, out, label):
 
     L += ["## What it is", "", d["intro"], "",
           f"Conditions: supply {min(vdd):g} to {max(vdd):g} V (VDD and VDDLNA), temperature {min(temp):g} to "
-          f"{max(temp):g} C; the sign-off corners are:", ""]
+          f"{max(temp):g} C. VDDLNA, VDD and VSS must be AC grounds at 2.4 GHz at the core, VDDLNA through "
+          "on-die decoupling at the load's centre tap: every row is measured with ideal supplies, and the "
+          "common-mode rejection fails through an undecoupled supply lead. The sign-off corners are:", ""]
     L += table(["corner", "process", "supply (V)", "temperature (C)", "resistors, capacitors"],
                [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical")] for c in corners_])
     L += ["", "## Summary", "",
@@ -620,12 +622,16 @@ def write(d, out, label):
           "so the mixer input must give that DC path to VSS. An AC-coupled mixer input needs its own resistor "
           "to VSS at the followers' side.", "",
           "**Enable and calibration timing.** EN is asynchronous and active high: the analog turns on at once. "
+          f"EN must rise after VDD and VDDLNA are within {min(vdd):g} to {max(vdd):g} V. A search that runs "
+          "while the supplies ramp trims the bias wrongly, and its code holds until EN falls. "
           "CLK is 10 MHz. sar_cal synchronises EN (two stages), holds the reset code for two cycles, then "
           "decides one bit a cycle from B5 to B0 (the comparator evaluates on CLK falling); DONE rises on the "
           "10th CLK rising edge after EN and the code then holds until EN falls. The SoC sinks 75 uA from "
           "IREF exactly while EN is high (the reference is gated with the same enable); with EN low IREF "
-          "carries nothing. EN low stops the search at once; without CLK the code stays at 100000 and DONE "
-          "low. Every wake-up calibrates again.", ""]
+          "carries nothing. IREF must carry its 75 uA before CMP_EN rises on the fourth CLK rising edge after "
+          "EN (0.3 us at 10 MHz): the base current holds its sample of IREF from then until DONE. A reference "
+          "that settles later fails the trim. EN low stops the search at once; without CLK the code stays at "
+          "100000 and DONE low. Every wake-up calibrates again.", ""]
 
     L += ["## Electrical characteristics", "",
           "Every row of the sign-off: the specification's locked rows, then the project's own. tt gives every "

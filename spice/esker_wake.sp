@@ -3,14 +3,22 @@
 *
 * Ports: RFINP RFINN   differential RF input pins (100 ohm differential source)
 *        OUTP OUTN     buffered outputs, each into the mixer input (200 fF || 1 kohm in the benches)
-*        EN            enable, active high (asynchronous; the analog turns on at once)
+*        EN            enable, active high (asynchronous; the analog turns on at once). EN must rise
+*                      after VDD and VDDLNA are within 1.14 to 1.26 V. A search that runs while the
+*                      supplies ramp trims the bias wrongly, and its code holds until EN falls.
 *        CLK           10 MHz calibration clock; the comparator evaluates on its falling edge
 *        IREF          reference current pin: the SoC sinks 75 uA from it while EN is high; the comparator's
-*                      reference (VDD - IREF Rref) and, sampled while CMP_EN is low, the base's (bias_mirror)
+*                      reference (VDD - IREF Rref) and, sampled while CMP_EN is low, the base's (bias_mirror).
+*                      IREF must carry its 75 uA before CMP_EN rises on the fourth CLK rising edge after
+*                      EN (0.3 us at 10 MHz): the base current holds its sample of IREF from then until
+*                      DONE. A reference that settles later fails the trim.
 *        CMP           comparator decision, 1 = replica current above target
 *        CMP_EN HALF B5..B0   from the calibration logic (sar_cal)
 *        REP           replica drain (kept as a pin so benches read it on the extracted core too)
-*        VDDLNA        the load transformer's centre tap: the core current is this pin's current alone
+*        VDDLNA        the load transformer's centre tap: the core current is this pin's current alone.
+*                      VDDLNA, VDD and VSS must be AC grounds at 2.4 GHz at the core, VDDLNA through
+*                      on-die decoupling at the load's centre tap: every row is measured with ideal
+*                      supplies, and the common-mode rejection fails through an undecoupled supply lead.
 *        VDD VSS       1.2 V supply and ground
 *
 * Sizes of the passives that live here (see the architecture, budgets):

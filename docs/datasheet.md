@@ -17,7 +17,7 @@ bench measures the wiring resistance of its RF nets, the tie distance and the P/
 schematics, the coils and transformers lumped models, and the calibration logic is SystemVerilog run
 under ngspice's d_cosim.
 
-Conditions: supply 1.14 to 1.26 V (VDD and VDDLNA), temperature -40 to 85 C; the sign-off corners are:
+Conditions: supply 1.14 to 1.26 V (VDD and VDDLNA), temperature -40 to 85 C. VDDLNA, VDD and VSS must be AC grounds at 2.4 GHz at the core, VDDLNA through on-die decoupling at the load's centre tap: every row is measured with ideal supplies, and the common-mode rejection fails through an undecoupled supply lead. The sign-off corners are:
 
 | corner | process | supply (V) | temperature (C) | resistors, capacitors |
 |---|---|---|---|---|
@@ -71,18 +71,18 @@ The ports of the esker_wake subcircuit (spice/esker_wake.sp), as its header list
 |---|---|---|
 | RFINP RFINN | analog in | differential RF input pins (100 ohm differential source) |
 | OUTP OUTN | analog out | buffered outputs, each into the mixer input (200 fF \|\| 1 kohm in the benches) |
-| EN | digital in | enable, active high (asynchronous; the analog turns on at once) |
+| EN | digital in | enable, active high (asynchronous; the analog turns on at once). EN must rise after VDD and VDDLNA are within 1.14 to 1.26 V. A search that runs while the supplies ramp trims the bias wrongly, and its code holds until EN falls. |
 | CLK | digital in | 10 MHz calibration clock; the comparator evaluates on its falling edge |
-| IREF | current reference | reference current pin: the SoC sinks 75 uA from it while EN is high; the comparator's reference (VDD - IREF Rref) and, sampled while CMP_EN is low, the base's (bias_mirror) |
+| IREF | current reference | reference current pin: the SoC sinks 75 uA from it while EN is high; the comparator's reference (VDD - IREF Rref) and, sampled while CMP_EN is low, the base's (bias_mirror). IREF must carry its 75 uA before CMP_EN rises on the fourth CLK rising edge after EN (0.3 us at 10 MHz): the base current holds its sample of IREF from then until DONE. A reference that settles later fails the trim. |
 | CMP | digital out | comparator decision, 1 = replica current above target |
 | CMP_EN HALF B5..B0 | digital in | from the calibration logic (sar_cal) |
 | REP | analog (observation) | replica drain (kept as a pin so benches read it on the extracted core too) |
-| VDDLNA | supply | the load transformer's centre tap: the core current is this pin's current alone |
+| VDDLNA | supply | the load transformer's centre tap: the core current is this pin's current alone. VDDLNA, VDD and VSS must be AC grounds at 2.4 GHz at the core, VDDLNA through on-die decoupling at the load's centre tap: every row is measured with ideal supplies, and the common-mode rejection fails through an undecoupled supply lead. |
 | VDD VSS | supply, ground | 1.2 V supply and ground |
 
 **Output bias.** OUTP and OUTN are NMOS source followers with no bias current of their own: their current flows through the mixer's input resistance (1 kohm to VSS in every bench, beside 200 fF), so the mixer input must give that DC path to VSS. An AC-coupled mixer input needs its own resistor to VSS at the followers' side.
 
-**Enable and calibration timing.** EN is asynchronous and active high: the analog turns on at once. CLK is 10 MHz. sar_cal synchronises EN (two stages), holds the reset code for two cycles, then decides one bit a cycle from B5 to B0 (the comparator evaluates on CLK falling); DONE rises on the 10th CLK rising edge after EN and the code then holds until EN falls. The SoC sinks 75 uA from IREF exactly while EN is high (the reference is gated with the same enable); with EN low IREF carries nothing. EN low stops the search at once; without CLK the code stays at 100000 and DONE low. Every wake-up calibrates again.
+**Enable and calibration timing.** EN is asynchronous and active high: the analog turns on at once. EN must rise after VDD and VDDLNA are within 1.14 to 1.26 V. A search that runs while the supplies ramp trims the bias wrongly, and its code holds until EN falls. CLK is 10 MHz. sar_cal synchronises EN (two stages), holds the reset code for two cycles, then decides one bit a cycle from B5 to B0 (the comparator evaluates on CLK falling); DONE rises on the 10th CLK rising edge after EN and the code then holds until EN falls. The SoC sinks 75 uA from IREF exactly while EN is high (the reference is gated with the same enable); with EN low IREF carries nothing. IREF must carry its 75 uA before CMP_EN rises on the fourth CLK rising edge after EN (0.3 us at 10 MHz): the base current holds its sample of IREF from then until DONE. A reference that settles later fails the trim. EN low stops the search at once; without CLK the code stays at 100000 and DONE low. Every wake-up calibrates again.
 
 ## Electrical characteristics
 
